@@ -1,0 +1,57 @@
+// Truth-table test of the ARLEQ_RH_SKY130A functional models (Icarus, -g2012).
+// Run: make -C verilog test   (exits non-zero on any mismatch)
+`timescale 1ns / 1ps
+`default_nettype none
+module tb_ARLEQ_RH_SKY130A;
+  reg A;
+  wire y_inv1, y_inv2, y_inv4, x_buf2, x_buf4, hi, lo;
+  wire VPWR = 1'b1, VGND = 1'b0, VPB = 1'b1, VNB = 1'b0;
+  integer errors = 0;
+
+`ifdef USE_POWER_PINS
+  `define PWR , .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB)
+  `define PWRONLY .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB)
+`else
+  `define PWR
+  `define PWRONLY
+`endif
+
+  RH_INV_X1 u_inv1 (.A(A), .Y(y_inv1) `PWR);
+  RH_INV_X2 u_inv2 (.A(A), .Y(y_inv2) `PWR);
+  RH_INV_X4 u_inv4 (.A(A), .Y(y_inv4) `PWR);
+  RH_BUF_X2 u_buf2 (.A(A), .X(x_buf2) `PWR);
+  RH_BUF_X4 u_buf4 (.A(A), .X(x_buf4) `PWR);
+  RH_TIEHI  u_tiehi (.HI(hi) `PWR);
+  RH_TIELO  u_tielo (.LO(lo) `PWR);
+  RH_DECAP  u_decap (`PWRONLY);
+  RH_TAP    u_tap   (`PWRONLY);
+  RH_FILL1  u_fill1 (`PWRONLY);
+  RH_FILL2  u_fill2 (`PWRONLY);
+  RH_FILL4  u_fill4 (`PWRONLY);
+  RH_FILL8  u_fill8 (`PWRONLY);
+
+  task automatic check(input string name, input logic got, input logic exp);
+    if (got !== exp) begin
+      $display("FAIL %-10s A=%b got %b expected %b", name, A, got, exp);
+      errors++;
+    end
+  endtask
+
+  initial begin
+    for (int i = 0; i < 2; i++) begin
+      A = i[0];
+      #1;
+      check("RH_INV_X1", y_inv1, ~A);
+      check("RH_INV_X2", y_inv2, ~A);
+      check("RH_INV_X4", y_inv4, ~A);
+      check("RH_BUF_X2", x_buf2, A);
+      check("RH_BUF_X4", x_buf4, A);
+      check("RH_TIEHI", hi, 1'b1);
+      check("RH_TIELO", lo, 1'b0);
+    end
+    if (errors != 0) $fatal(1, "FAILED: %0d mismatches", errors);
+    $display("PASS: all RH cell truth tables");
+    $finish;
+  end
+endmodule
+`default_nettype wire
