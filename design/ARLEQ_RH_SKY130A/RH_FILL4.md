@@ -1,0 +1,28 @@
+# RH_FILL4
+
+Library ARLEQ_RH_SKY130A. Schematic `RH_FILL4.sch`, symbol `RH_FILL4.sym`, layout `RH_FILL4.mag`, model in `verilog/ARLEQ_RH_SKY130A.v`.
+
+## Function
+
+Filler, 4 sites: rails and wells only, no devices.
+
+## Pins
+
+| pin | direction | layer |
+|---|---|---|
+| VGND | inout (supply) | met1 (rail) |
+| VNB | inout (supply) | pwell (body) |
+| VPB | inout (supply) | nwell (body) |
+| VPWR | inout (supply) | met1 (rail) |
+
+## Size
+
+4 sites x 0.48 um = 1.92 um wide, 3.33 um high; area 6.3936 um^2.
+
+## Devices
+
+None (no transistors).
+
+## Measured
+
+<!-- figures: filled by make -C work datasheets -->

@@ -1,0 +1,40 @@
+# RH_TIEHI
+
+Library ARLEQ_RH_SKY130A. Schematic `RH_TIEHI.sch`, symbol `RH_TIEHI.sym`, layout `RH_TIEHI.mag`, model in `verilog/ARLEQ_RH_SKY130A.v`.
+
+## Function
+
+Tie-high cell: drives HI to VPWR through a PMOS whose gate TN is held low by a diode-connected NMOS (no gate tied directly to a rail).
+
+## Truth table
+
+| HI |
+|----|
+| 1 |
+
+## Pins
+
+| pin | direction | layer |
+|---|---|---|
+| VGND | inout (supply) | met1 (rail) |
+| VNB | inout (supply) | pwell (body) |
+| VPB | inout (supply) | nwell (body) |
+| VPWR | inout (supply) | met1 (rail) |
+| HI | output | li1 |
+
+## Size
+
+2 sites x 0.48 um = 0.96 um wide, 3.33 um high; area 3.1968 um^2.
+
+## Devices
+
+| name | type | D | G | S | B | W (um) | L (um) |
+|---|---|---|---|---|---|---|---|
+| MN1 | nfet_01v8 | TN | TN | VGND | VNB | 0.42 | 0.15 |
+| MP1 | pfet_01v8_hvt | HI | TN | VPWR | VPB | 0.84 | 0.15 |
+
+One finger per device (nf=1, mult=1).
+
+## Measured
+
+<!-- figures: filled by make -C work datasheets -->
