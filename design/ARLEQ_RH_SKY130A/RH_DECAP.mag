@@ -1,0 +1,69 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect 0 289 384 666
+<< pwell >>
+rect 0 0 384 289
+<< ndiff >>
+rect 27 56 357 166
+<< pdiff >>
+rect 27 410 357 610
+<< nmos >>
+rect 80 56 304 166
+<< pmoshvt >>
+rect 80 410 304 610
+<< poly >>
+rect 80 30 304 192
+rect 80 166 134 308
+rect 80 384 304 636
+rect 250 242 304 410
+<< ndiffc >>
+rect 35 68 69 154
+rect 315 68 349 154
+<< pdiffc >>
+rect 35 422 69 598
+rect 315 422 349 598
+<< polycont >>
+rect 90 258 124 292
+rect 260 258 294 292
+<< locali >>
+rect 0 -17 384 17
+rect 0 649 384 683
+rect 35 0 69 170
+rect 35 242 69 666
+rect 35 242 124 308
+rect 260 242 349 308
+rect 315 0 349 308
+rect 315 406 349 666
+<< viali >>
+rect 31 -17 65 17
+rect 31 649 65 683
+rect 127 -17 161 17
+rect 127 649 161 683
+rect 223 -17 257 17
+rect 223 649 257 683
+rect 319 -17 353 17
+rect 319 649 353 683
+<< metal1 >>
+rect 0 -48 384 48
+rect 0 618 384 714
+<< labels >>
+flabel metal1 s 0 -48 384 48 0 FreeSans 200 0 0 0 VGND
+port 1 nsew ground bidirectional abutment
+flabel pwell s 192 144 192 144 0 FreeSans 200 0 0 0 VNB
+port 2 nsew ground bidirectional
+flabel nwell s 192 477 192 477 0 FreeSans 200 0 0 0 VPB
+port 3 nsew power bidirectional
+flabel metal1 s 0 618 384 714 0 FreeSans 200 0 0 0 VPWR
+port 4 nsew power bidirectional abutment
+<< properties >>
+string FIXED_BBOX 0 0 384 666
+string LEFclass CORE
+string LEFsite unit
+string LEFsymmetry X Y
+string MASKHINTS_HVTP 0 289 384 666
+string MASKHINTS_NSDM 0 0 384 318
+string MASKHINTS_PSDM 0 318 384 666
+<< end >>

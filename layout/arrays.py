@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Writes the test library design/ARLEQ_RH_TEST_SKY130A/: abutment arrays of
+the ARLEQ_RH_SKY130A cells, for Magic drc(full) and the kit's KLayout deck.
+
+  TT_<CELL>.mag   RH_TAP | CELL | RH_TAP            (a tapless cell checked in context)
+  ABUT_ARRAY.mag  one row per cell A: for every cell B the run A B A' B'
+                  (' = mirrored about Y), RH_TAP between runs so every
+                  diffusion lies within 7.5 um of a tap; rows alternate
+                  normal / mirrored about X so neighbouring rows share a rail.
+Every use line carries its relative library path (../ARLEQ_RH_SKY130A).
+"""
+import argparse
+import os
+import re
+import sys
+
+import yaml
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+LIBPATH = "../ARLEQ_RH_SKY130A"
+
+
+def cell_width(libdir, name):
+    with open(os.path.join(libdir, name + ".mag")) as f:
+        m = re.search(r"string FIXED_BBOX 0 0 (\d+) (\d+)", f.read())
+    if not m:
+        raise SystemExit(f"arrays.py: {libdir}/{name}.mag: no FIXED_BBOX")
+    return int(m.group(1)), int(m.group(2))
+
+
+def write_mag(path, uses, text_only=False):
+    out = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+    for i, (name, x, y, w, h, fx, fy) in enumerate(uses):
+        a = -1 if fx else 1
+        e = -1 if fy else 1
+        c = x + (w if fx else 0)
+        f = y + (h if fy else 0)
+        out.append(f"use {name} {name}_{i} {LIBPATH}")
+        out.append("timestamp 0")
+        out.append(f"transform {a} 0 {c} 0 {e} {f}")
+        out.append(f"box 0 0 {w} {h}")
+    out.append("<< end >>")
+    text = "\n".join(out) + "\n"
+    tmp = path + ".tmp"
+    with open(tmp, "w") as fh:
+        fh.write(text)
+    os.replace(tmp, path)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--cells", default=os.path.join(HERE, "cells.yaml"))
+    ap.add_argument("--lib", default=os.path.join(ROOT, "design", "ARLEQ_RH_SKY130A"))
+    ap.add_argument("--out", default=os.path.join(ROOT, "design", "ARLEQ_RH_TEST_SKY130A"))
+    a = ap.parse_args()
+    names = list(yaml.safe_load(open(a.cells)))
+    os.makedirs(a.out, exist_ok=True)
+    size = {n: cell_width(a.lib, n) for n in names}
+    tw, h = size["RH_TAP"]
+    for n in names:
+        w = size[n][0]
+        write_mag(os.path.join(a.out, f"TT_{n}.mag"),
+                  [("RH_TAP", 0, 0, tw, h, False, False),
+                   (n, tw, 0, w, h, False, False),
+                   ("RH_TAP", tw + w, 0, tw, h, False, False)])
+    uses = []
+    for k, A in enumerate(names):
+        y = k * h
+        fy = k % 2 == 1
+        x = 0
+        row = [("RH_TAP", False)]
+        for B in names:
+            row += [(A, False), (B, False), (A, True), (B, True), ("RH_TAP", False)]
+        for n, fx in row:
+            w = size[n][0]
+            uses.append((n, x, y, w, h, fx, fy))
+            x += w
+    write_mag(os.path.join(a.out, "ABUT_ARRAY.mag"), uses)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
