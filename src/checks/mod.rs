@@ -1,0 +1,73 @@
+//! The checks, one module per stable check ID, and the runner that applies
+//! them to every cell in parallel.
+
+pub mod abutment;
+pub mod cell_height;
+pub mod convention;
+pub mod grid;
+pub mod mag_gds;
+pub mod mag_use_path;
+pub mod rails;
+pub mod site_width;
+pub mod wells;
+
+use crate::library::Library;
+use crate::profile::Profile;
+use crate::report::{CellReport, CheckResult, CHECKS};
+use rayon::prelude::*;
+
+pub struct Outcome {
+    pub reports: Vec<CellReport>,
+    pub abutment: Option<abutment::Stats>,
+}
+
+/// Run the selected checks (IDs from `report::CHECKS`), reports sorted by cell.
+pub fn run(lib: &Library, profile: &Profile, only: &[&'static str], progress: &(dyn Fn(usize, usize) + Sync)) -> Outcome {
+    let want = |id: &str| only.contains(&id);
+    let done = std::sync::atomic::AtomicUsize::new(0);
+    let total = lib.cells.len();
+    let mut reports: Vec<CellReport> = lib
+        .cells
+        .par_iter()
+        .map(|c| {
+            let mut checks = Vec::new();
+            for id in CHECKS.iter().copied().filter(|id| want(id)) {
+                let r: Option<CheckResult> = match id {
+                    "convention" => Some(convention::check(lib, c)),
+                    "mag-use-path" => Some(mag_use_path::check(c)),
+                    "grid" => Some(grid::check(lib, profile, c)),
+                    "site-width" => Some(site_width::check(profile, c)),
+                    "cell-height" => Some(cell_height::check(profile, c)),
+                    "rails" => Some(rails::check(lib, profile, c)),
+                    "wells" => Some(wells::check(lib, profile, c)),
+                    "mag-gds" => Some(mag_gds::check(lib, c)),
+                    _ => None, // library-wide, filled below
+                };
+                checks.extend(r);
+            }
+            let n = done.fetch_add(1, std::sync::atomic::Ordering::Relaxed) + 1;
+            progress(n, total);
+            CellReport { arleq: env!("CARGO_PKG_VERSION"), library: lib.name.clone(), profile: profile.name.clone(), cell: c.name.clone(), checks }
+        })
+        .collect();
+    let mut stats = None;
+    if want(abutment::ID) {
+        let (mut per, st) = abutment::run(lib, profile);
+        stats = Some(st);
+        for r in &mut reports {
+            if let Some(c) = per.remove(&r.cell) {
+                r.checks.push(c);
+            }
+        }
+    }
+    if want(convention::ID) {
+        for (base, exts) in &lib.orphans {
+            reports.push(CellReport { arleq: env!("CARGO_PKG_VERSION"), library: lib.name.clone(), profile: profile.name.clone(), cell: base.clone(), checks: vec![convention::orphan(base, exts)] });
+        }
+    }
+    for r in &mut reports {
+        r.checks.sort_by_key(|c| CHECKS.iter().position(|x| *x == c.id));
+    }
+    reports.sort_by(|a, b| a.cell.cmp(&b.cell));
+    Outcome { reports, abutment: stats }
+}
