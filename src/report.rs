@@ -96,7 +96,7 @@ pub fn write_atomic(path: &Path, data: &[u8]) -> ArqResult<()> {
     let tmp = path.with_file_name(format!(".{name}.tmp{}", std::process::id()));
     let mut f = std::fs::File::create(&tmp).map_err(werr)?;
     f.write_all(data).map_err(werr)?;
-    f.sync_all().map_err(werr)?;
+    drop(f);
     std::fs::rename(&tmp, path).map_err(werr)
 }
 

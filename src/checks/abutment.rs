@@ -125,26 +125,31 @@ pub fn run(lib: &Library, profile: &Profile) -> (HashMap<String, CheckResult>, S
     let mut layers: Vec<&str> = rules.iter().flat_map(|r| r.layers.iter().map(|s| s.as_str())).collect();
     layers.sort_unstable();
     layers.dedup();
-    // Largest overhang past any edge, per family, so the window never misses a
-    // shape that sticks out of a neighbour.
-    let mut over = [0i64; 3];
+    // Largest overhang past an edge, per family and layer: a partner shape can
+    // reach that far into this cell, so the window must cover rule + overhang.
+    let mut over: HashMap<(usize, &str), i64> = HashMap::new();
     for (_, lay, b) in &boxes {
         for l in &layers {
             for r in lay.layer(l) {
-                over[0] = over[0].max(b.x0 - r.x0).max(r.x1 - b.x1);
-                over[1] = over[1].max(r.y1 - b.y1);
-                over[2] = over[2].max(b.y0 - r.y0);
+                for (fam, o) in [(0, (b.x0 - r.x0).max(r.x1 - b.x1)), (1, r.y1 - b.y1), (2, b.y0 - r.y0)] {
+                    let e = over.entry((fam, *l)).or_insert(0);
+                    *e = (*e).max(o);
+                }
             }
         }
     }
-    let reach: HashMap<&str, i64> = layers
-        .iter()
-        .map(|l| {
-            let m = rules.iter().filter(|r| r.layers.iter().any(|x| x == l)).map(|r| to(r.value)).max().unwrap_or(0);
-            (*l, m)
-        })
-        .collect();
-
+    let ov = |fam: usize, l: &str| over.get(&(fam, l)).copied().unwrap_or(0);
+    // reach[(family, layer)] = max over rules on the layer of value + overhang of its layers.
+    let mut reach: HashMap<(usize, &str), i64> = HashMap::new();
+    for r in rules {
+        for fam in 0..3 {
+            let o = r.layers.iter().map(|l| ov(fam, l)).max().unwrap_or(0);
+            for l in &r.layers {
+                let e = reach.entry((fam, l.as_str())).or_insert(0);
+                *e = (*e).max(to(r.value) + o);
+            }
+        }
+    }
     // Face profiles, grouped per (family, layer). members[group] = (cell idx, face)
     type Key = (u8, String, Vec<Rect>);
     let profiles: Vec<Vec<(Face, &str, Vec<Rect>)>> = boxes
@@ -153,7 +158,7 @@ pub fn run(lib: &Library, profile: &Profile) -> (HashMap<String, CheckResult>, S
             let mut v = Vec::new();
             for f in FACES {
                 for l in &layers {
-                    let w = reach[l] + over[f.family() as usize];
+                    let w = reach.get(&(f.family() as usize, *l)).copied().unwrap_or(0);
                     let rs: Vec<Rect> = lay
                         .layer(l)
                         .iter()
@@ -161,7 +166,9 @@ pub fn run(lib: &Library, profile: &Profile) -> (HashMap<String, CheckResult>, S
                         .filter(|r| r.x0 < w)
                         .map(|r| Rect { x1: r.x1.min(w), ..r })
                         .collect();
-                    v.push((f, *l, merge(&rs)));
+                    let mut m = merge(&rs);
+                    m.sort_unstable_by_key(|r| (r.y0, r.x0));
+                    v.push((f, *l, m));
                 }
             }
             v
@@ -185,6 +192,11 @@ pub fn run(lib: &Library, profile: &Profile) -> (HashMap<String, CheckResult>, S
     let mut by_fl: BTreeMap<(u8, &str), Vec<usize>> = BTreeMap::new();
     for (g, (fam, l, _)) in groups.iter().enumerate() {
         by_fl.entry((*fam, l.as_str())).or_default().push(g);
+    }
+    if std::env::var_os("ARLEQ_DEBUG").is_some() {
+        for ((fam, l), g) in &by_fl {
+            eprintln!("abutment: family {fam} layer {l}: {} profile groups", g.len());
+        }
     }
     let mut jobs: Vec<(usize, usize, usize)> = Vec::new();
     for (ri, r) in rules.iter().enumerate() {
@@ -215,11 +227,18 @@ pub fn run(lib: &Library, profile: &Profile) -> (HashMap<String, CheckResult>, S
         placements: (boxes.len() as u64).pow(2) * 4 * 2,
         group_pairs: jobs.len() as u64,
     };
+    // Connected pieces inside each face profile, once per group.
+    let comps: Vec<Vec<usize>> = groups.par_iter().map(|g| components(&g.2, &[])).collect();
+    let dbg = std::env::var_os("ARLEQ_DEBUG").is_some();
+    let t0 = std::time::Instant::now();
     let violations: Vec<Violation> = jobs
         .par_iter()
-        .filter_map(|&(ri, p, q)| compare(&rules[ri], ri, p, &groups[p].2, q, &groups[q].2))
+        .filter_map(|&(ri, p, q)| compare(&rules[ri], ri, p, &groups[p].2, &comps[p], q, &groups[q].2, &comps[q]))
         .collect();
 
+    if dbg {
+        eprintln!("abutment: {} jobs, {} violations, compare {:.2} s", jobs.len(), violations.len(), t0.elapsed().as_secs_f64());
+    }
     // Fan out to cells: one finding per (cell, rule, other group), listing partners.
     let mut per_cell: BTreeMap<usize, Vec<Finding>> = BTreeMap::new();
     let name = |ci: usize| boxes[ci].0;
@@ -262,6 +281,9 @@ pub fn run(lib: &Library, profile: &Profile) -> (HashMap<String, CheckResult>, S
             }
         }
     }
+    if dbg {
+        eprintln!("abutment: fan-out done {:.2} s", t0.elapsed().as_secs_f64());
+    }
     for (ci, (n, ..)) in boxes.iter().enumerate() {
         let mut f = per_cell.remove(&ci).unwrap_or_default();
         f.sort_by(|a, b| a.message.cmp(&b.message).then(a.rule.cmp(&b.rule)));
@@ -269,6 +291,35 @@ pub fn run(lib: &Library, profile: &Profile) -> (HashMap<String, CheckResult>, S
         out.insert(n.to_string(), CheckResult::from_findings(ID, f));
     }
     (out, stats)
+}
+
+/// Component labels after joining the two sides: index pc[i] for a P piece,
+/// ps.len() + qc[j] for a Q piece (labels are < len, so this never collides).
+fn joined(ps: &[Rect], pc: &[usize], qs: &[Rect], qc: &[usize]) -> Vec<usize> {
+    let n = ps.len() + qs.len();
+    let mut parent: Vec<usize> = (0..n).collect();
+    fn find(p: &mut [usize], mut i: usize) -> usize {
+        while p[i] != i {
+            p[i] = p[p[i]];
+            i = p[i];
+        }
+        i
+    }
+    let max_len_q = qs.iter().map(|r| r.height()).max().unwrap_or(0);
+    for (i, a) in ps.iter().enumerate() {
+        let la = Rect::new(-a.x1, a.y0, -a.x0, a.y1);
+        let start = qs.partition_point(|b| b.y0 < a.y0 - max_len_q);
+        for (j, b) in qs.iter().enumerate().skip(start) {
+            if b.y0 > a.y1 {
+                break;
+            }
+            if la.gap2(b) == 0 {
+                let (x, y) = (find(&mut parent, pc[i]), find(&mut parent, ps.len() + qc[j]));
+                parent[x] = y;
+            }
+        }
+    }
+    (0..n).map(|i| find(&mut parent, i)).collect()
 }
 
 /// Connected-component label of every rectangle of `a` then `b` (touching counts).
@@ -294,26 +345,49 @@ fn components(a: &[Rect], b: &[Rect]) -> Vec<usize> {
 }
 
 /// Compare face groups p (left of the edge, x = -u) and q (right, x = +u).
-fn compare(rule: &Rule, ri: usize, p: usize, ps: &[Rect], q: usize, qs: &[Rect]) -> Option<Violation> {
+#[allow(clippy::too_many_arguments)]
+fn compare(rule: &Rule, ri: usize, p: usize, ps: &[Rect], pc: &[usize], q: usize, qs: &[Rect], qc: &[usize]) -> Option<Violation> {
     let val = crate::geom::to_dbu(rule.value);
-    let left: Vec<Rect> = ps.iter().map(|r| Rect::new(-r.x1, r.y0, -r.x0, r.y1)).collect();
+    let left = |ps: &[Rect]| -> Vec<Rect> { ps.iter().map(|r| Rect::new(-r.x1, r.y0, -r.x0, r.y1)).collect() };
     match rule.kind {
         RuleKind::Spacing => {
+            // Cheap rejections first: the gap across the edge is at least the
+            // sum of both sides' smallest inward depth (u); faces are sorted by
+            // v, so only shapes within `val` along the edge are paired.
+            let min_q = qs.iter().map(|r| r.x0).min()?;
+            let min_p = ps.iter().map(|r| r.x0).min()?;
+            if min_p + min_q >= val {
+                return None;
+            }
+            let max_len_q = qs.iter().map(|r| r.height()).max().unwrap_or(0);
             // Shapes of one polygon (connected through the other side, e.g. via
             // a shared rail) are not a spacing pair: label connected pieces.
             let same_layer = rule.layers.len() == 1;
-            let comp = if same_layer { components(&left, qs) } else { Vec::new() };
-            for (i, a) in left.iter().enumerate() {
-                for (j, b) in qs.iter().enumerate() {
-                    let g2 = a.gap2(b);
-                    if g2 > 0 && g2 < val * val && (!same_layer || comp[i] != comp[left.len() + j]) {
+            let mut comp: Option<Vec<usize>> = None;
+            for (i, a) in ps.iter().enumerate() {
+                if a.x0 + min_q >= val {
+                    continue;
+                }
+                let la = Rect::new(-a.x1, a.y0, -a.x0, a.y1);
+                let start = qs.partition_point(|b| b.y0 < a.y0 - val - max_len_q);
+                for (j, b) in qs.iter().enumerate().skip(start) {
+                    if b.y0 >= a.y1 + val {
+                        break;
+                    }
+                    let g2 = la.gap2(b);
+                    if g2 == 0 || g2 >= val * val {
+                        continue;
+                    }
+                    // Components only when a candidate exists: most pairs have none.
+                    let c = comp.get_or_insert_with(|| if same_layer { joined(ps, pc, qs, qc) } else { Vec::new() });
+                    if !same_layer || c[pc[i]] != c[ps.len() + qc[j]] {
                         let gap = (g2 as f64).sqrt() / 1000.0;
                         return Some(Violation {
                             rule: ri,
                             p,
                             q,
-                            u: -a.x1.max(b.x0.min(0)),
-                            v: a.y0.max(b.y0).min(a.y1),
+                            u: -la.x1.max(b.x0.min(0)),
+                            v: la.y0.max(b.y0).min(la.y1),
                             msg: format!("gap {gap:.3} < {} um", rule.value),
                         });
                     }
@@ -332,7 +406,10 @@ fn compare(rule: &Rule, ri: usize, p: usize, ps: &[Rect], q: usize, qs: &[Rect])
                 v.sort_unstable();
                 v
             };
-            let (lc, rc) = (col(&left, true), col(qs, false));
+            if ps.iter().all(|r| r.x0 > 0) || qs.iter().all(|r| r.x0 > 0) {
+                return None;
+            }
+            let (lc, rc) = (col(&left(ps), true), col(qs, false));
             if lc.is_empty() || rc.is_empty() {
                 return None;
             }
@@ -372,6 +449,11 @@ fn compare(rule: &Rule, ri: usize, p: usize, ps: &[Rect], q: usize, qs: &[Rect])
 mod tests {
     use super::*;
     use crate::profile::RuleKind;
+
+    fn compare(rule: &Rule, ri: usize, p: usize, ps: &[Rect], q: usize, qs: &[Rect]) -> Option<Violation> {
+        let (pc, qc) = (components(ps, &[]), components(qs, &[]));
+        super::compare(rule, ri, p, ps, &pc, q, qs, &qc)
+    }
 
     fn rule(kind: RuleKind, v: f64) -> Rule {
         Rule { id: "t.1".into(), kind, layers: vec!["met1".into()], value: v, description: "t".into() }
