@@ -44,3 +44,19 @@ One finger per device (nf=1, mult=1).
 ## Measured
 
 <!-- figures: filled by make -C work datasheets -->
+
+Extracted netlist (Magic, parasitics) in ngspice with the combined sky130 models; bench `sim/RH_BUF_X2/tran.spi`, measures `sim/RH_BUF_X2/tran.meas`, spec `sim/RH_BUF_X2/tran.yaml`.
+Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
+
+| quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
+|---|---:|---:|---|
+| Input slew 20-80 % (condition) (ps) | 50 | 50 | tt [49, 51] pass; ss [49, 51] pass |
+| Delay A to output rising (50 %) (ps) | 95.3 | 139 | tt [76.2, 114] pass; ss [111, 167] pass |
+| Delay A to output falling (50 %) (ps) | 126 | 179 | tt [101, 151] pass; ss [143, 215] pass |
+| Output rise transition (20-80 %) (ps) | 37.4 | 53.4 | tt [29.9, 44.9] pass; ss [42.7, 64.1] pass |
+| Output fall transition (20-80 %) (ps) | 28.7 | 41.5 | tt [23, 34.4] pass; ss [33.2, 49.8] pass |
+| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 16.1 | 13 | tt [12.9, 19.3] pass; ss [10.4, 15.6] pass |
+
+Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
+
+Nearest kit cell sky130_fd_sc_hs__buf_2 (tt, 50 ps / 5 fF): t_rise 75.0 ps, t_fall 88.0 ps, E 16.75 fJ, 5 sites.

@@ -48,3 +48,19 @@ One finger per device (nf=1, mult=1).
 ## Measured
 
 <!-- figures: filled by make -C work datasheets -->
+
+Extracted netlist (Magic, parasitics) in ngspice with the combined sky130 models; bench `sim/RH_BUF_X4/tran.spi`, measures `sim/RH_BUF_X4/tran.meas`, spec `sim/RH_BUF_X4/tran.yaml`.
+Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
+
+| quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
+|---|---:|---:|---|
+| Input slew 20-80 % (condition) (ps) | 50 | 50 | tt [49, 51] pass; ss [49, 51] pass |
+| Delay A to output rising (50 %) (ps) | 93.3 | 135 | tt [74.6, 112] pass; ss [108, 162] pass |
+| Delay A to output falling (50 %) (ps) | 139 | 195 | tt [111, 167] pass; ss [156, 234] pass |
+| Output rise transition (20-80 %) (ps) | 27.9 | 40.8 | tt [22.3, 33.5] pass; ss [32.6, 49] pass |
+| Output fall transition (20-80 %) (ps) | 28.6 | 39.9 | tt [22.9, 34.3] pass; ss [31.9, 47.9] pass |
+| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 29.4 | 23.6 | tt [23.5, 35.3] pass; ss [18.9, 28.3] pass |
+
+Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
+
+Nearest kit cell sky130_fd_sc_hs__buf_4 (tt, 50 ps / 5 fF): t_rise 81.8 ps, t_fall 85.3 ps, E 30.55 fJ, 7 sites.

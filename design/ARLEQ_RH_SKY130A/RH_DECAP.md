@@ -31,3 +31,13 @@ One finger per device (nf=1, mult=1).
 ## Measured
 
 <!-- figures: filled by make -C work datasheets -->
+
+Extracted netlist (Magic, parasitics) in ngspice with the combined sky130 models; bench `sim/RH_DECAP/tran.spi`, measures `sim/RH_DECAP/tran.meas`, spec `sim/RH_DECAP/tran.yaml`.
+Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
+
+| quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
+|---|---:|---:|---|
+| Capacitance VPWR(+VPB) to VGND(+VNB), small signal at VDD, 1 MHz (fF) | 15.2 | 15 | tt [12.2, 18.2] pass; ss [12, 18] pass |
+| Leakage \|I(VPWR)\| at VDD (VPB=VPWR, VNB=VGND) (nA) | 1.39e-08 | 3.47e-09 | tt [0, 1] pass; ss [0, 1] pass |
+
+Nearest kit cell sky130_fd_sc_hs__decap_4: 4 sites.

@@ -26,3 +26,12 @@ None (no transistors).
 ## Measured
 
 <!-- figures: filled by make -C work datasheets -->
+
+Extracted netlist (Magic, parasitics) in ngspice with the combined sky130 models; bench `sim/RH_FILL4/tran.spi`, measures `sim/RH_FILL4/tran.meas`, spec `sim/RH_FILL4/tran.yaml`.
+Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
+
+| quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
+|---|---:|---:|---|
+| Leakage \|I(VPWR)\| at VDD (VPB=VPWR, VNB=VGND) (nA) | 0 | 0 | tt [0, 1] pass; ss [0, 1] pass |
+
+Nearest kit cell sky130_fd_sc_hs__fill_4: 4 sites.

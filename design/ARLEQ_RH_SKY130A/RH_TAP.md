@@ -28,3 +28,14 @@ None (no transistors).
 ## Measured
 
 <!-- figures: filled by make -C work datasheets -->
+
+Extracted netlist (Magic, parasitics) in ngspice with the combined sky130 models; bench `sim/RH_TAP/tran.spi`, measures `sim/RH_TAP/tran.meas`, spec `sim/RH_TAP/tran.yaml`.
+Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
+
+| quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
+|---|---:|---:|---|
+| Leakage \|I(VPWR)\| at VDD (VPB, VNB only through the tap) (nA) | 0 | 0 | tt [0, 1] pass; ss [0, 1] pass |
+| Resistance VPWR-VPB (1 mA forced) (ohm) | 1.11e-12 | 1.11e-12 | tt [0, 1] pass; ss [0, 1] pass |
+| Resistance VNB-VGND (1 mA forced) (ohm) | 1e-12 | 1e-12 | tt [0, 1] pass; ss [0, 1] pass |
+
+Nearest kit cell sky130_fd_sc_hs__tapvpwrvgnd_1: 1 sites.

@@ -38,3 +38,14 @@ One finger per device (nf=1, mult=1).
 ## Measured
 
 <!-- figures: filled by make -C work datasheets -->
+
+Extracted netlist (Magic, parasitics) in ngspice with the combined sky130 models; bench `sim/RH_TIEHI/tran.spi`, measures `sim/RH_TIEHI/tran.meas`, spec `sim/RH_TIEHI/tran.yaml`.
+Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
+
+| quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
+|---|---:|---:|---|
+| \|HI - VPWR\| after settling (5 fF load) (mV) | 5.43e-12 | 1.49e-11 | tt [0, 10] pass; ss [0, 10] pass |
+
+Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
+
+Nearest kit cell sky130_fd_sc_hs__conb_1: 3 sites.
