@@ -148,7 +148,9 @@ impl Library {
             None => {
                 let p = self.default_gds();
                 if !p.is_file() {
-                    self.gds_note = Some(format!("no GDS at {} (build it, or pass --gds)", p.display()));
+                    // Relative to the repo root so reports do not depend on the checkout path.
+                    let shown = self.root.as_deref().and_then(|r| p.strip_prefix(r).ok()).unwrap_or(&p).to_path_buf();
+                    self.gds_note = Some(format!("no GDS at {} (build it, or pass --gds)", shown.display()));
                     return Ok(());
                 }
                 p

@@ -1,0 +1,70 @@
+//! Runs `arleq check` on every library tree under tests/cases/ and checks the
+//! result against the case's `expect` file:
+//!   lib <LIBNAME>        library folder under design/
+//!   fires <check-id>     a check that must fail (none listed: must exit 0)
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn cases_dir() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases")
+}
+
+struct Expect {
+    lib: String,
+    fires: Vec<String>,
+}
+
+fn read_expect(p: &Path) -> Expect {
+    let text = std::fs::read_to_string(p).unwrap_or_else(|e| panic!("{}: {e}", p.display()));
+    let mut e = Expect { lib: String::new(), fires: Vec::new() };
+    for l in text.lines().map(str::trim).filter(|l| !l.is_empty() && !l.starts_with('#')) {
+        match l.split_once(' ') {
+            Some(("lib", v)) => e.lib = v.trim().to_string(),
+            Some(("fires", v)) => e.fires.push(v.trim().to_string()),
+            _ => panic!("{}: bad line `{l}`", p.display()),
+        }
+    }
+    assert!(!e.lib.is_empty(), "{}: no lib line", p.display());
+    e
+}
+
+#[test]
+fn every_case_fires_its_named_check() {
+    let mut seen = 0;
+    let mut entries: Vec<_> = std::fs::read_dir(cases_dir()).unwrap().map(|e| e.unwrap().path()).collect();
+    entries.sort();
+    for case in entries.into_iter().filter(|p| p.is_dir()) {
+        let name = case.file_name().unwrap().to_string_lossy().to_string();
+        let exp = read_expect(&case.join("expect"));
+        let out = std::env::temp_dir().join(format!("arleq-case-{}-{name}", std::process::id()));
+        let res = Command::new(env!("CARGO_BIN_EXE_arleq"))
+            .args(["check", "-q", "--out"])
+            .arg(&out)
+            .arg(case.join("design").join(&exp.lib))
+            .output()
+            .unwrap();
+        let code = res.status.code().unwrap();
+        let stderr = String::from_utf8_lossy(&res.stderr);
+        if exp.fires.is_empty() {
+            assert_eq!(code, 0, "case {name}: clean library must pass; stderr: {stderr}\n{}", std::fs::read_to_string(out.join("summary.md")).unwrap_or_default());
+        } else {
+            assert_eq!(code, 1, "case {name}: expected violations; stderr: {stderr}");
+            for check in &exp.fires {
+                let failed = std::fs::read_dir(&out).unwrap().any(|e| {
+                    let p = e.unwrap().path();
+                    if p.extension().is_none_or(|x| x != "json") {
+                        return false;
+                    }
+                    let v: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&p).unwrap()).unwrap();
+                    v["checks"].as_array().unwrap().iter().any(|c| c["id"] == check.as_str() && c["status"] == "fail")
+                });
+                assert!(failed, "case {name}: check {check} did not fire");
+            }
+        }
+        assert!(out.join("summary.md").is_file(), "case {name}: no summary.md");
+        let _ = std::fs::remove_dir_all(&out);
+        seen += 1;
+    }
+    assert!(seen >= 4, "expected the clean case and the three damaged cases, found {seen}");
+}

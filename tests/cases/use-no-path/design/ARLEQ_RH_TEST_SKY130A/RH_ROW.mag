@@ -1,0 +1,15 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+use RH_INV_X1 RH_INV_X1_0
+timestamp 0
+transform 1 0 0 0 1 0
+box 0 0 192 666
+use RH_INV_X1 RH_INV_X1_1 ../ARLEQ_RH_SKY130A
+timestamp 0
+transform -1 0 384 0 1 0
+box 0 0 192 666
+<< properties >>
+string FIXED_BBOX 0 0 384 666
+<< end >>

@@ -1,0 +1,140 @@
+//! Command-line behaviour: golden report format, and bad input giving one
+//! clear `error[ARQ-NNNN]` line naming the file (and line), exit 2, no panic.
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+fn arleq(args: &[&std::ffi::OsStr]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_arleq")).args(args).output().unwrap()
+}
+
+fn clean_lib() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/clean")
+}
+
+/// Copy the clean case into a fresh temp tree so a test can damage it.
+fn scratch(tag: &str) -> PathBuf {
+    let dst = std::env::temp_dir().join(format!("arleq-cli-{}-{tag}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dst);
+    copy_dir(&clean_lib(), &dst);
+    dst
+}
+
+fn copy_dir(src: &Path, dst: &Path) {
+    std::fs::create_dir_all(dst).unwrap();
+    for e in std::fs::read_dir(src).unwrap() {
+        let p = e.unwrap().path();
+        let d = dst.join(p.file_name().unwrap());
+        if p.is_dir() { copy_dir(&p, &d) } else { std::fs::copy(&p, &d).unwrap(); }
+    }
+}
+
+fn lib_of(root: &Path) -> PathBuf {
+    root.join("design/ARLEQ_RH_SKY130A")
+}
+
+fn expect_exit2(out: &Output, id: &str, needles: &[&str]) {
+    let err = String::from_utf8_lossy(&out.stderr);
+    assert_eq!(out.status.code(), Some(2), "stderr: {err}");
+    assert!(!err.contains("panicked"), "{err}");
+    assert_eq!(err.lines().count(), 1, "one message expected: {err}");
+    assert!(err.starts_with(&format!("error[{id}]")), "{err}");
+    for n in needles {
+        assert!(err.contains(n), "`{n}` not in: {err}");
+    }
+}
+
+fn golden(case: &str, code: i32) -> PathBuf {
+    let out_dir = std::env::temp_dir().join(format!("arleq-golden-{}-{case}", std::process::id()));
+    let lib = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(case);
+    let o = arleq(&["check".as_ref(), "-q".as_ref(), "--out".as_ref(), out_dir.as_os_str(), lib_of(&lib).as_os_str()]);
+    assert_eq!(o.status.code(), Some(code), "{}", String::from_utf8_lossy(&o.stderr));
+    let got = std::fs::read_to_string(out_dir.join("summary.md")).unwrap();
+    let golden = Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("tests/golden/{case}-summary.md"));
+    if std::env::var_os("UPDATE_GOLDEN").is_some() {
+        std::fs::write(&golden, &got).unwrap();
+    }
+    assert_eq!(got, std::fs::read_to_string(&golden).unwrap(), "summary.md format changed (UPDATE_GOLDEN=1 to accept)");
+    out_dir
+}
+
+#[test]
+fn golden_summary_with_a_finding() {
+    let out_dir = golden("nwell-moved", 1);
+    let j: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(out_dir.join("RH_INV_X1.json")).unwrap()).unwrap();
+    let wells = j["checks"].as_array().unwrap().iter().find(|c| c["id"] == "wells").unwrap();
+    assert_eq!(wells["status"], "fail");
+    assert_eq!(wells["findings"][0]["at"][1], 1.445);
+    let _ = std::fs::remove_dir_all(&out_dir);
+}
+
+#[test]
+fn golden_summary_for_the_clean_case() {
+    let out_dir = golden("clean", 0);
+    let j: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(out_dir.join("RH_INV_X1.json")).unwrap()).unwrap();
+    assert_eq!(j["cell"], "RH_INV_X1");
+    assert_eq!(j["checks"].as_array().unwrap().len(), 9);
+    // No temp files left behind by the atomic writes.
+    assert!(std::fs::read_dir(&out_dir).unwrap().all(|e| !e.unwrap().file_name().to_string_lossy().starts_with('.')));
+    let _ = std::fs::remove_dir_all(&out_dir);
+}
+
+#[test]
+fn truncated_gds_is_exit_2() {
+    let root = scratch("gds");
+    let gds = root.join("lib.gds");
+    // A real GDS header cut off mid-record.
+    std::fs::write(&gds, [0u8, 6, 0, 2, 0, 7, 0, 28, 1, 2, 0, 0]).unwrap();
+    let o = arleq(&["check".as_ref(), "--gds".as_ref(), gds.as_os_str(), "--out".as_ref(), root.join("out").as_os_str(), lib_of(&root).as_os_str()]);
+    expect_exit2(&o, "ARQ-0005", &["lib.gds"]);
+    assert!(!root.join("out/summary.md").exists());
+}
+
+#[test]
+fn malformed_mag_line_names_file_and_line() {
+    let root = scratch("syntax");
+    let mag = lib_of(&root).join("RH_INV_X1.mag");
+    let text = std::fs::read_to_string(&mag).unwrap();
+    let line = text.lines().position(|l| l.starts_with("rect ")).unwrap() + 1;
+    let bad: Vec<String> = text.lines().enumerate().map(|(i, l)| if i + 1 == line { "rect 1 2 x 4".into() } else { l.into() }).collect();
+    std::fs::write(&mag, bad.join("\n")).unwrap();
+    let o = arleq(&["check".as_ref(), lib_of(&root).as_os_str()]);
+    expect_exit2(&o, "ARQ-0003", &[&format!("RH_INV_X1.mag:{line}")]);
+}
+
+#[test]
+fn unknown_layer_names_file_and_line() {
+    let root = scratch("layer");
+    let mag = lib_of(&root).join("RH_FILL1.mag");
+    let text = std::fs::read_to_string(&mag).unwrap();
+    let line = text.lines().position(|l| l == "<< nwell >>").unwrap() + 1;
+    std::fs::write(&mag, text.replace("<< nwell >>", "<< nwel >>")).unwrap();
+    let o = arleq(&["check".as_ref(), lib_of(&root).as_os_str()]);
+    expect_exit2(&o, "ARQ-0004", &[&format!("RH_FILL1.mag:{line}"), "nwel"]);
+}
+
+#[test]
+fn missing_layout_view_is_exit_2() {
+    let root = scratch("view");
+    std::fs::remove_file(lib_of(&root).join("RH_TAP.mag")).unwrap();
+    let o = arleq(&["check".as_ref(), lib_of(&root).as_os_str()]);
+    expect_exit2(&o, "ARQ-0009", &["RH_TAP.mag"]);
+}
+
+#[test]
+fn unreadable_dir_is_exit_2() {
+    let missing = std::env::temp_dir().join("arleq-no-such-dir/design/X");
+    let o = arleq(&["check".as_ref(), missing.as_os_str()]);
+    expect_exit2(&o, "ARQ-0007", &["arleq-no-such-dir"]);
+    let file = clean_lib().join("expect");
+    let o = arleq(&["check".as_ref(), file.as_os_str()]);
+    expect_exit2(&o, "ARQ-0007", &["expect"]);
+}
+
+#[test]
+fn bad_usage_is_exit_2() {
+    let o = arleq(&["check".as_ref(), "--only".as_ref(), "nosuch".as_ref(), lib_of(&clean_lib()).as_os_str()]);
+    expect_exit2(&o, "ARQ-0008", &["nosuch"]);
+    let o = arleq(&["frobnicate".as_ref()]);
+    assert_eq!(o.status.code(), Some(2));
+}

@@ -1,0 +1,23 @@
+# arleq check: ARLEQ_RH_SKY130A
+
+- arleq 0.1.0
+- profile: sky130-rh333
+- cells: 3, failing: 1
+- note: no GDS at build/gds/ARLEQ_RH_SKY130A.gds (build it, or pass --gds)
+- note: abutment: 3 cells, 72 placements covered, 148 profile pairs compared
+
+| cell | convention | mag-use-path | grid | site-width | cell-height | rails | wells | abutment | mag-gds |
+|---|---|---|---|---|---|---|---|---|---|
+| RH_FILL1 | pass | pass | pass | pass | pass | pass | pass | pass | skipped |
+| RH_INV_X1 | pass | pass | pass | pass | pass | pass | **FAIL 1** | pass | skipped |
+| RH_TAP | pass | pass | pass | pass | pass | pass | pass | pass | skipped |
+
+## Findings
+
+- `RH_INV_X1` **wells**: mag: nwell does not fill y 1.445..3.330 across the cell; missing from (0.000, 1.445) to (0.960, 1.495) (at 0.000, 1.445)
+
+## Skipped
+
+- `RH_FILL1` mag-gds: no GDS at build/gds/ARLEQ_RH_SKY130A.gds (build it, or pass --gds)
+- `RH_INV_X1` mag-gds: no GDS at build/gds/ARLEQ_RH_SKY130A.gds (build it, or pass --gds)
+- `RH_TAP` mag-gds: no GDS at build/gds/ARLEQ_RH_SKY130A.gds (build it, or pass --gds)
