@@ -1,0 +1,46 @@
+# ARLEQ top level. Read README.md first.
+#   make setup   check the tools this machine must have, build arleq
+#   make check   build ARLEQ_RH_SKY130A from source, sign it off, run arleq check on it
+#   make test    every gate CI runs (.ci/run calls exactly this)
+#   make bench   arleq speed on the kit's sky130_fd_sc_hd (a benchmark, not a test)
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+LIB      := ARLEQ_RH_SKY130A
+JOBS     ?= $(shell nproc 2>/dev/null || echo 2)
+ARLEQ    := target/release/arleq
+TOOLS    := magic netgen klayout ngspice xschem iverilog cargo python3
+
+.PHONY: setup check test library sim verilog cargo-test arleq bench
+setup:
+	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "setup: $$t not found on PATH"; exit 1; }; done
+	@test -f $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc || { echo "setup: sky130A not under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@python3 -c 'import yaml' || { echo "setup: python3 lacks PyYAML"; exit 1; }
+	cargo build --release --locked
+	@echo "setup: tools found, arleq built"
+
+arleq:
+	cargo build --release --locked
+
+# The library: generated views equal the committed ones; GDS, DRC (Magic full and
+# the kit's KLayout deck, each cell between taps and the abutment array), LVS, LPE.
+library:
+	$(MAKE) -C work -j$(JOBS) all
+
+sim: library
+	$(MAKE) -C sim -j$(JOBS) all
+
+verilog:
+	$(MAKE) -C verilog test
+
+cargo-test:
+	cargo test --release --locked
+
+check: arleq library
+	$(ARLEQ) check design/$(LIB)
+
+test: cargo-test verilog check sim
+	@echo "make test: all gates passed"
+
+bench: arleq
+	@bash tools/bench.sh
