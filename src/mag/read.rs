@@ -14,7 +14,7 @@ pub fn read_file(path: &Path) -> ArqResult<MagFile> {
 }
 
 fn int(tok: &str, path: &Path, line: usize, what: &str) -> ArqResult<i64> {
-    tok.parse::<i64>().ok().filter(|v| v.abs() < (1 << 40)).ok_or_else(|| ArqError::MagSyntax {
+    tok.parse::<i64>().ok().filter(|v| v.abs() < (1 << 31)).ok_or_else(|| ArqError::MagSyntax {
         path: path.to_path_buf(),
         line,
         msg: format!("{what}: `{tok}` is not an integer"),
@@ -86,7 +86,7 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<MagFile> {
                     return Err(syntax(path, ln, "magscale needs two integers"));
                 }
                 let (a, b) = (int(t[1], path, ln, "magscale")?, int(t[2], path, ln, "magscale")?);
-                if a <= 0 || b <= 0 || (10 * a) % b != 0 {
+                if a <= 0 || b <= 0 || (10 * a) % b != 0 || 10 * a / b > 1000 {
                     return Err(syntax(path, ln, "magscale must give a whole number of nm per unit"));
                 }
                 f.magscale = (a, b);
@@ -111,6 +111,10 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<MagFile> {
                     return Err(syntax(path, ln, "transform needs 6 integers"));
                 }
                 let v: Vec<i64> = t[1..].iter().map(|s| int(s, path, ln, "transform")).collect::<ArqResult<_>>()?;
+                // Magic writes only Manhattan orientations: a, b, d, e in {-1, 0, 1}.
+                if [v[0], v[1], v[3], v[4]].iter().any(|x| x.abs() > 1) {
+                    return Err(syntax(path, ln, "transform must be a Manhattan orientation"));
+                }
                 u.transform = Transform { a: v[0], b: v[1], c: v[2], d: v[3], e: v[4], f: v[5] };
             }
             "rect" => match &sec {
