@@ -18,6 +18,7 @@ D        := ../design/$(LIB)
 T        := ../design/$(TLIB)
 BUILD    ?= ../build
 B        := $(abspath $(BUILD))
+override BUILD := $(B)
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)

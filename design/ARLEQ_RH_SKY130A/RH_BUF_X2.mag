@@ -7,17 +7,17 @@ rect 0 289 480 666
 << pwell >>
 rect 0 0 480 289
 << ndiff >>
-rect 27 56 163 160
+rect 27 56 163 166
 rect 217 56 439 204
 << pdiff >>
-rect 27 452 163 610
+rect 27 410 163 610
 rect 217 386 439 610
 << nmos >>
-rect 80 56 110 160
+rect 80 56 110 166
 rect 270 56 300 204
 rect 356 56 386 204
 << pmoshvt >>
-rect 80 452 110 610
+rect 80 410 110 610
 rect 270 386 300 610
 rect 356 386 386 610
 << poly >>
@@ -27,14 +27,14 @@ rect 152 242 386 308
 rect 270 30 300 636
 rect 356 30 386 636
 << ndiffc >>
-rect 35 68 69 148
-rect 121 68 155 148
+rect 35 68 69 154
+rect 121 68 155 154
 rect 225 68 259 192
 rect 311 68 345 192
 rect 397 68 431 192
 << pdiffc >>
-rect 35 464 69 598
-rect 121 464 155 598
+rect 35 422 69 598
+rect 121 422 155 598
 rect 225 398 259 598
 rect 311 398 345 598
 rect 397 398 431 598
@@ -45,8 +45,8 @@ rect 162 258 196 292
 rect 0 -17 480 17
 rect 0 649 480 683
 rect 31 242 81 308
-rect 35 0 69 164
-rect 35 448 69 666
+rect 35 0 69 170
+rect 35 406 69 666
 rect 121 52 155 308
 rect 121 242 155 614
 rect 121 242 196 308

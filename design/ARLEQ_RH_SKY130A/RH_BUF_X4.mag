@@ -10,7 +10,7 @@ rect 0 0 672 289
 rect 27 56 163 204
 rect 217 56 611 204
 << pdiff >>
-rect 27 386 163 610
+rect 27 346 163 610
 rect 217 386 611 610
 << nmos >>
 rect 80 56 110 204
@@ -19,7 +19,7 @@ rect 356 56 386 204
 rect 442 56 472 204
 rect 528 56 558 204
 << pmoshvt >>
-rect 80 386 110 610
+rect 80 346 110 610
 rect 270 386 300 610
 rect 356 386 386 610
 rect 442 386 472 610
@@ -41,8 +41,8 @@ rect 397 68 431 192
 rect 483 68 517 192
 rect 569 68 603 192
 << pdiffc >>
-rect 35 398 69 598
-rect 121 398 155 598
+rect 35 358 69 598
+rect 121 358 155 598
 rect 225 398 259 598
 rect 311 398 345 598
 rect 397 398 431 598
@@ -56,7 +56,7 @@ rect 0 -17 672 17
 rect 0 649 672 683
 rect 31 242 81 308
 rect 35 0 69 208
-rect 35 382 69 666
+rect 35 342 69 666
 rect 121 52 155 308
 rect 121 242 155 614
 rect 121 242 196 308

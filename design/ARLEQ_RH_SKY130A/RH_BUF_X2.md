@@ -32,8 +32,8 @@ Non-inverting buffer, drive 2: small input inverter (A -> A_N) then a 2-finger o
 
 | name | type | D | G | S | B | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
-| MN1 | nfet_01v8 | A_N | A | VGND | VNB | 0.52 | 0.15 |
-| MP1 | pfet_01v8_hvt | A_N | A | VPWR | VPB | 0.79 | 0.15 |
+| MN1 | nfet_01v8 | A_N | A | VGND | VNB | 0.55 | 0.15 |
+| MP1 | pfet_01v8_hvt | A_N | A | VPWR | VPB | 1.0 | 0.15 |
 | MN2 | nfet_01v8 | X | A_N | VGND | VNB | 0.74 | 0.15 |
 | MN3 | nfet_01v8 | X | A_N | VGND | VNB | 0.74 | 0.15 |
 | MP2 | pfet_01v8_hvt | X | A_N | VPWR | VPB | 1.12 | 0.15 |
@@ -51,11 +51,11 @@ Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
 | quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
 |---|---:|---:|---|
 | Input slew 20-80 % (condition) (ps) | 50 | 50 | tt [49, 51] pass; ss [49, 51] pass |
-| Delay A to output rising (50 %) (ps) | 95.3 | 139 | tt [76.2, 114] pass; ss [111, 167] pass |
-| Delay A to output falling (50 %) (ps) | 126 | 179 | tt [101, 151] pass; ss [143, 215] pass |
-| Output rise transition (20-80 %) (ps) | 37.4 | 53.4 | tt [29.9, 44.9] pass; ss [42.7, 64.1] pass |
-| Output fall transition (20-80 %) (ps) | 28.7 | 41.5 | tt [23, 34.4] pass; ss [33.2, 49.8] pass |
-| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 16.1 | 13 | tt [12.9, 19.3] pass; ss [10.4, 15.6] pass |
+| Delay A to output rising (50 %) (ps) | 94.4 | 137 | tt [76.2, 114] pass; ss [111, 167] pass |
+| Delay A to output falling (50 %) (ps) | 111 | 156 | tt [101, 151] pass; ss [143, 215] pass |
+| Output rise transition (20-80 %) (ps) | 37.2 | 53.2 | tt [29.9, 44.9] pass; ss [42.7, 64.1] pass |
+| Output fall transition (20-80 %) (ps) | 25.4 | 36.8 | tt [23, 34.4] pass; ss [33.2, 49.8] pass |
+| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 16.4 | 13.3 | tt [12.9, 19.3] pass; ss [10.4, 15.6] pass |
 
 Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
 
