@@ -34,6 +34,10 @@ pub enum ArqError {
     Lef { path: PathBuf, msg: String },
     #[error("ARQ-0012 {}:{line}: subcell nesting deeper than {depth} (recursive use?)", path.display())]
     MagDepth { path: PathBuf, line: usize, depth: usize },
+    #[error("ARQ-0013 {}:{line}: bad spec: {msg}", path.display())]
+    Spec { path: PathBuf, line: usize, msg: String },
+    #[error("ARQ-0014 {}:{line}: unreadable measure output: {msg}", path.display())]
+    Measure { path: PathBuf, line: usize, msg: String },
 }
 
 impl ArqError {
@@ -55,6 +59,8 @@ impl ArqError {
             ArqError::Write { .. } => "ARQ-0010",
             ArqError::Lef { .. } => "ARQ-0011",
             ArqError::MagDepth { .. } => "ARQ-0012",
+            ArqError::Spec { .. } => "ARQ-0013",
+            ArqError::Measure { .. } => "ARQ-0014",
         }
     }
 }
