@@ -14,6 +14,7 @@ pub mod error;
 pub mod gds;
 pub mod geom;
 pub mod layers;
+pub mod lef;
 pub mod library;
 pub mod mag;
 pub mod profile;

@@ -53,6 +53,8 @@ pub struct Library {
     /// Why GDS checks are skipped, when they are.
     pub gds_note: Option<String>,
     pub lef_macros: Option<usize>,
+    /// The cell LEF, when there is one (see `lef::read`).
+    pub lef: Option<crate::lef::LefLib>,
 }
 
 pub struct Options {
@@ -135,7 +137,7 @@ impl Library {
                 Ok(Cell { name: base, mag_path: p, mag, mag_layout, views })
             })
             .collect::<ArqResult<_>>()?;
-        let mut lib = Library { name, dir: dir.to_path_buf(), kit, root, cells, orphans, gds: None, gds_note: None, lef_macros: None };
+        let mut lib = Library { name, dir: dir.to_path_buf(), kit, root, cells, orphans, gds: None, gds_note: None, lef_macros: None, lef: None };
         lib.load_gds(opts.gds.as_deref())?;
         lib.load_lef(opts.lef.as_deref())?;
         Ok(lib)
@@ -162,8 +164,7 @@ impl Library {
         Ok(())
     }
 
-    /// LEF is parsed for validity only (later issues use it). lef21 has no
-    /// string API and a !Send error, so it is opened by path and mapped here.
+    /// LEF through `lef::read` (lef21 with the NAMESCASESENSITIVE pre-filter).
     fn load_lef(&mut self, given: Option<&Path>) -> ArqResult<()> {
         let path = match given {
             Some(p) => p.to_path_buf(),
@@ -178,15 +179,10 @@ impl Library {
         if !path.is_file() {
             return Err(ArqError::Lef { path, msg: "no such file".into() });
         }
-        let res = std::panic::catch_unwind(|| lef21::LefLibrary::open(&path).map(|l| l.macros.len()).map_err(|e| format!("{e}")));
-        match res {
-            Ok(Ok(n)) => {
-                self.lef_macros = Some(n);
-                Ok(())
-            }
-            Ok(Err(m)) => Err(ArqError::Lef { path, msg: m.lines().next().unwrap_or("").chars().take(300).collect() }),
-            Err(_) => Err(ArqError::Lef { path, msg: "parser aborted".into() }),
-        }
+        let lef = crate::lef::read(&path)?;
+        self.lef_macros = Some(lef.macros.len());
+        self.lef = Some(lef);
+        Ok(())
     }
 
     /// The layout the geometric checks look at: the GDS (what is fabricated)
