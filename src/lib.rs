@@ -19,3 +19,4 @@ pub mod library;
 pub mod mag;
 pub mod profile;
 pub mod report;
+pub mod spec;
