@@ -15,6 +15,7 @@ pub mod gds;
 pub mod geom;
 pub mod layers;
 pub mod lef;
+pub mod router;
 pub mod library;
 pub mod mag;
 pub mod profile;
