@@ -3,6 +3,9 @@
 the ARLEQ_RH_SKY130A cells, for Magic drc(full) and the kit's KLayout deck.
 
   TT_<CELL>.mag   RH_TAP | CELL | RH_TAP            (a tapless cell checked in context)
+  TAP_PITCH.mag   two rows, mirrored about X, RH_TAP at the template's
+                  largest tap distance (tap.max_distance) with RH_INV_X4 /
+                  RH_INV_X1 between: proves LU.2/LU.3 hold at that pitch
   ABUT_ARRAY.mag  one row per cell A: for every cell B the run A B A' B'
                   (' = mirrored about Y), RH_TAP between runs so every
                   diffusion lies within 7.5 um of a tap; rows alternate
@@ -77,6 +80,28 @@ def main():
             uses.append((n, x, y, w, h, fx, fy))
             x += w
     write_mag(os.path.join(a.out, "ABUT_ARRAY.mag"), uses)
+
+    # Taps at the largest pitch the library states: fill the gap with
+    # diffusion-bearing cells only (the worst case for latch-up).
+    tpl = yaml.safe_load(open(os.path.join(ROOT, "tech", "template.yaml")))
+    pitch = round(tpl["tap"]["max_distance"] / 0.005)
+    gap = pitch - tw
+    fillers = []
+    while gap > 0:
+        for n in ("RH_INV_X4", "RH_INV_X1"):
+            if size[n][0] <= gap:
+                fillers.append(n)
+                gap -= size[n][0]
+                break
+        else:
+            break
+    uses = []
+    for k in range(2):
+        x = 0
+        for n in ["RH_TAP"] + fillers + ["RH_TAP"] + fillers + ["RH_TAP"]:
+            uses.append((n, x, k * h, size[n][0], h, False, k == 1))
+            x += size[n][0]
+    write_mag(os.path.join(a.out, "TAP_PITCH.mag"), uses)
     return 0
 
 

@@ -37,7 +37,7 @@ include xschem.mk
 .DELETE_ON_ERROR:
 
 .PHONY: all gds lef drc lvs lpe png check-generated clean
-all: check-generated gds drc lvs lpe $(B)/drc/ABUT_ARRAY.magic.ok $(B)/drc/ABUT_ARRAY.klayout.ok
+all: check-generated gds drc lvs lpe $(foreach a,ABUT_ARRAY TAP_PITCH,$(B)/drc/$(a).magic.ok $(B)/drc/$(a).klayout.ok)
 gds: $(patsubst %,$(B)/gds/%.gds,$(CELL)) $(B)/gds/$(LIB).gds
 drc: $(foreach c,$(CELL),$(B)/drc/TT_$(c).magic.ok $(B)/drc/TT_$(c).klayout.ok)
 lvs: $(patsubst %,$(B)/lvs/%.ok,$(CELL))

@@ -43,8 +43,10 @@ every cell carries these bands (Magic `MASKHINTS_*` properties), so any two cell
 RH_TAP (class CORE WELLTAP, 2 sites) keeps a 0.38 um strip of the regular implant along each rail and swaps
 the implants around its taps. Tracks as sky130hs `make_tracks`: li1 x 0.48/0.24, met1 0.37/0.185, met2
 0.48/0.24. Signal pins are li1 shapes covering an li1-x / met1-y crossing; met1 holds only the rails.
-Latch-up: Magic's LU.2/LU.3 allow 15 um from a contacted tap; place RH_TAP every 14 um (as sky130hs
-`tapcell.tcl`), so no diffusion is farther than 7 um from a tap.
+Latch-up: Magic's LU.2/LU.3 allow 15 um from any diffusion to a contacted tap. The library states a
+largest RH_TAP pitch of **29 um** (`tap.max_distance`): the test array `TAP_PITCH` places taps at that
+pitch with only diffusion-bearing cells between and passes `drc(full)`; measured with Magic, a 29.76 um
+pitch passes and 30.72 um fails LU.2/LU.3. The flow places taps every 14 um, as sky130hs `tapcell.tcl`.
 
 ## Sign-off gates (make -C work all)
 

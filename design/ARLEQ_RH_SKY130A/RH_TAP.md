@@ -8,6 +8,12 @@ Well/substrate tap: an n-tap ties the n-well (VPB) to VPWR and a p-tap ties the 
 
 Schematic: two 0-ohm resistors (`devices/res.sym`, value=0) R1 VNB-VGND and R2 VPWR-VPB stand for the diffusion ties. They match a layout netlist written with `ext2spice short resistor`; with plain `ext2spice lvs` Magic drops the shorted ports and netgen reports the empty cell as "not checked" (pin lists equivalent).
 
+## Tap distance
+
+Largest RH_TAP pitch: **29 um** (every diffusion within Magic's 15 um LU.2/LU.3 limit of a contacted
+tap). Proven by `design/ARLEQ_RH_TEST_SKY130A/TAP_PITCH.mag` in `make -C work all` (Magic `drc(full)`, 0
+errors); a 30.72 um pitch fails LU.2/LU.3. The sky130hs flow places taps every 14 um.
+
 ## Pins
 
 | pin | direction | layer |
