@@ -41,6 +41,19 @@ enum Cmd {
         #[arg(short, long)]
         quiet: bool,
     },
+    /// Check ngspice measure output against the spec YAML: design/<LIB>,
+    /// sim/<CELL> or build/sim/<CELL> (semantics: `cargo doc`, module spec)
+    Spec {
+        path: PathBuf,
+        /// Only these corners (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, or tt/ss/ff)
+        #[arg(long, num_args = 1..)]
+        corner: Vec<String>,
+        /// Also write <CELL>.json and summary.md here
+        #[arg(long)]
+        out: Option<PathBuf>,
+        #[arg(short, long)]
+        quiet: bool,
+    },
 }
 
 fn main() -> ExitCode {
@@ -62,7 +75,10 @@ fn main() -> ExitCode {
 }
 
 fn run(cli: Cli) -> ArqResult<bool> {
-    let Cmd::Check { libdir, profile, gds, lef, out, only, quiet } = cli.cmd;
+    let (libdir, profile, gds, lef, out, only, quiet) = match cli.cmd {
+        Cmd::Check { libdir, profile, gds, lef, out, only, quiet } => (libdir, profile, gds, lef, out, only, quiet),
+        Cmd::Spec { path, corner, out, quiet } => return arleq::spec::cli::run(&path, &corner, out.as_deref(), quiet),
+    };
     let only: Vec<&'static str> = if only.is_empty() {
         CHECKS.to_vec()
     } else {

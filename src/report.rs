@@ -9,7 +9,7 @@ use std::io::Write;
 use std::path::Path;
 
 pub const CHECKS: &[&str] =
-    &["convention", "mag-use-path", "grid", "site-width", "cell-height", "rails", "wells", "abutment", "mag-gds"];
+    &["convention", "mag-use-path", "grid", "site-width", "cell-height", "rails", "wells", "abutment", "mag-gds", "spec"];
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize)]
 #[serde(rename_all = "lowercase")]
@@ -50,15 +50,19 @@ pub struct CheckResult {
     #[serde(skip_serializing_if = "Option::is_none")]
     pub note: Option<String>,
     pub findings: Vec<Finding>,
+    /// Per-item results that are not violations too (e.g. `spec`: every
+    /// quantity, corner, measured value, limits, pass/fail).
+    #[serde(skip_serializing_if = "Vec::is_empty")]
+    pub results: Vec<serde_json::Value>,
 }
 
 impl CheckResult {
     pub fn from_findings(id: &'static str, findings: Vec<Finding>) -> CheckResult {
         let status = if findings.is_empty() { Status::Pass } else { Status::Fail };
-        CheckResult { id, status, note: None, findings }
+        CheckResult { id, status, note: None, findings, results: Vec::new() }
     }
     pub fn skipped(id: &'static str, note: impl Into<String>) -> CheckResult {
-        CheckResult { id, status: Status::Skipped, note: Some(note.into()), findings: Vec::new() }
+        CheckResult { id, status: Status::Skipped, note: Some(note.into()), findings: Vec::new(), results: Vec::new() }
     }
     pub fn with_note(mut self, note: impl Into<String>) -> CheckResult {
         self.note = Some(note.into());
@@ -128,6 +132,7 @@ pub fn summary_md(info: &RunInfo, cells: &[CellReport]) -> String {
         for id in &info.checks {
             let cell_txt = match cell.checks.iter().find(|c| c.id == *id) {
                 Some(c) => match c.status {
+                    Status::Pass if !c.results.is_empty() => format!("pass {}/{}", c.results.iter().filter(|r| r["pass"] == true).count(), c.results.len()),
                     Status::Pass => "pass".to_string(),
                     Status::Skipped => "skipped".to_string(),
                     Status::Fail => format!("**FAIL {}**", c.findings.len()),

@@ -73,7 +73,7 @@ fn golden_summary_for_the_clean_case() {
     let out_dir = golden("clean", 0);
     let j: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(out_dir.join("RH_INV_X1.json")).unwrap()).unwrap();
     assert_eq!(j["cell"], "RH_INV_X1");
-    assert_eq!(j["checks"].as_array().unwrap().len(), 9);
+    assert_eq!(j["checks"].as_array().unwrap().len(), arleq::report::CHECKS.len());
     // No temp files left behind by the atomic writes.
     assert!(std::fs::read_dir(&out_dir).unwrap().all(|e| !e.unwrap().file_name().to_string_lossy().starts_with('.')));
     let _ = std::fs::remove_dir_all(&out_dir);

@@ -9,6 +9,7 @@ pub mod mag_gds;
 pub mod mag_use_path;
 pub mod rails;
 pub mod site_width;
+pub mod spec;
 pub mod wells;
 
 use crate::library::Library;
@@ -41,6 +42,7 @@ pub fn run(lib: &Library, profile: &Profile, only: &[&'static str], progress: &(
                     "rails" => Some(rails::check(lib, profile, c)),
                     "wells" => Some(wells::check(lib, profile, c)),
                     "mag-gds" => Some(mag_gds::check(lib, c)),
+                    "spec" => Some(spec::check(lib, c)),
                     _ => None, // library-wide, filled below
                 };
                 checks.extend(r);

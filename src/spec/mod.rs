@@ -32,8 +32,9 @@
 //! - **Corner (ARLEQ extension).** `corner: tt` (or `ss`, `ff`, or a full
 //!   kit name such as `tt_025C_1v80`) restricts the quantity to that corner;
 //!   without it the quantity applies at every corner that has output.
-//!   A quantity restricted to a corner that has no output is a violation, not
-//!   a skip (a missing run must not look like a pass).
+//!   A quantity restricted to a corner that has no output, and a corner asked
+//!   for with `--corner` that has no output, are violations, not skips (a
+//!   missing run must not look like a pass).
 //! - **Failed measures.** A measure ngspice reports as failed
 //!   (`Error: measure NAME ...`, `meas ... NAME ... failed!`, `NAME = failed`),
 //!   a measure absent from the output, and a non-numeric or non-finite value
@@ -56,6 +57,7 @@
 //! differ (relative 1e-6) that is a violation. Each result names the file and
 //! line its number came from.
 
+pub mod cli;
 pub mod measure;
 pub mod spec_file;
 
@@ -96,13 +98,17 @@ pub struct SpecResult {
     pub problem: Option<String>,
 }
 
-/// Format with `digits` significant digits.
+/// Format with `digits` significant digits (`digits` of the spec is the
+/// number of significant digits shown; exponent form below 1e-3 and from 1e6).
 pub fn fmt_sig(v: f64, digits: usize) -> String {
     if v == 0.0 || !v.is_finite() {
         return format!("{v}");
     }
     let d = digits.max(1) as i32;
     let mag = v.abs().log10().floor() as i32;
+    if !(-3..6).contains(&mag) {
+        return format!("{:.*e}", (d - 1) as usize, v);
+    }
     let dec = (d - 1 - mag).max(0) as usize;
     let p = 10f64.powi(d - 1 - mag);
     let r = (v * p).round() / p;
@@ -210,13 +216,15 @@ pub fn check_cell(spec: &SpecFile, out_dir: &Path, only: &[&'static str], root: 
         outs.push(CornerOutput::read(&dir, corner)?);
     }
     // corners that some quantity is restricted to must have run
-    let mut need: Vec<&'static str> = spec.quantities.iter().filter_map(|q| q.corner).collect();
+    // (and corners asked for explicitly)
+    let mut need: Vec<&'static str> = spec.quantities.iter().filter_map(|q| q.corner).chain(only.iter().copied()).collect();
     need.sort();
     need.dedup();
     for c in need {
         if (only.is_empty() || only.contains(&c)) && !outs.iter().any(|o| o.corner == c) {
-            let qs: Vec<&str> = spec.quantities.iter().filter(|q| q.corner == Some(c)).map(|q| q.key.as_str()).collect();
-            cs.problems.push(format!("no measure output for corner {c} under {} ({} quantities unchecked: {})", shown_path(out_dir, root), qs.len(), qs.join(", ")));
+            let qs: Vec<&str> = spec.quantities.iter().filter(|q| q.corner.map_or(true, |x| x == c)).map(|q| q.key.as_str()).collect();
+            let what = if qs.is_empty() { "no quantity of the spec applies there".to_string() } else { format!("{} quantities unchecked: {}", qs.len(), qs.join(", ")) };
+            cs.problems.push(format!("no measure output for corner {c} under {} ({what})", shown_path(out_dir, root)));
         }
     }
     for o in &outs {

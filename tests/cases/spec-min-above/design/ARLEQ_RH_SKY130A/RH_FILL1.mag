@@ -1,0 +1,35 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect 0 289 96 666
+<< pwell >>
+rect 0 0 96 289
+<< locali >>
+rect 0 -17 96 17
+rect 0 649 96 683
+<< viali >>
+rect 31 -17 65 17
+rect 31 649 65 683
+<< metal1 >>
+rect 0 -48 96 48
+rect 0 618 96 714
+<< labels >>
+flabel metal1 s 0 -48 96 48 0 FreeSans 200 0 0 0 VGND
+port 1 nsew ground bidirectional abutment
+flabel pwell s 48 144 48 144 0 FreeSans 200 0 0 0 VNB
+port 2 nsew ground bidirectional
+flabel nwell s 48 477 48 477 0 FreeSans 200 0 0 0 VPB
+port 3 nsew power bidirectional
+flabel metal1 s 0 618 96 714 0 FreeSans 200 0 0 0 VPWR
+port 4 nsew power bidirectional abutment
+<< properties >>
+string FIXED_BBOX 0 0 96 666
+string LEFclass CORE SPACER
+string LEFsite unit
+string LEFsymmetry X Y
+string MASKHINTS_HVTP 0 289 96 666
+string MASKHINTS_NSDM 0 0 96 318
+string MASKHINTS_PSDM 0 318 96 666
+<< end >>
