@@ -15,6 +15,10 @@ use std::process::ExitCode;
 struct Cli {
     #[command(subcommand)]
     cmd: Cmd,
+    /// Write SVG pictures of each cell's track grid, access points and
+    /// array routes (pin-access, array-route) into this folder
+    #[arg(long, global = true)]
+    svg: Option<PathBuf>,
 }
 
 #[derive(Subcommand)]
@@ -75,6 +79,9 @@ fn main() -> ExitCode {
 }
 
 fn run(cli: Cli) -> ArqResult<bool> {
+    if let Some(d) = &cli.svg {
+        let _ = arleq::checks::lef_common::SVG_DIR.set(d.clone());
+    }
     let (libdir, profile, gds, lef, out, only, quiet) = match cli.cmd {
         Cmd::Check { libdir, profile, gds, lef, out, only, quiet } => (libdir, profile, gds, lef, out, only, quiet),
         Cmd::Spec { path, corner, out, quiet } => return arleq::spec::cli::run(&path, &corner, out.as_deref(), quiet),

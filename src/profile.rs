@@ -83,6 +83,22 @@ pub struct Rule {
     pub description: String,
 }
 
+/// Routing tracks of one layer (`make_tracks` arguments), um.
+#[derive(Debug, Clone, Copy, Deserialize, PartialEq)]
+pub struct Track {
+    pub x_pitch: f64,
+    pub x_offset: f64,
+    pub y_pitch: f64,
+    pub y_offset: f64,
+}
+
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+pub struct Tracks {
+    pub li1: Track,
+    pub met1: Track,
+    pub met2: Track,
+}
+
 #[derive(Debug, Clone, Deserialize)]
 pub struct Profile {
     pub name: String,
@@ -101,6 +117,15 @@ pub struct Profile {
     pub tap: Option<TapInfo>,
     #[serde(default)]
     pub rules: Vec<Rule>,
+    /// Routing tracks (pin-access, array-route).
+    #[serde(default)]
+    pub tracks: Option<Tracks>,
+    /// Technology LEF; `${VAR}` is expanded from the environment.
+    #[serde(default)]
+    pub tech_lef: Option<String>,
+    /// LEF SYMMETRY every macro must have, e.g. "X Y".
+    #[serde(default)]
+    pub symmetry: Option<String>,
 }
 
 fn default_grid() -> f64 {
@@ -158,6 +183,20 @@ impl Profile {
     }
     pub fn site_h(&self) -> i64 {
         to_dbu(self.site.height)
+    }
+    /// `tech_lef` with `${VAR}` expanded; None when unset or a variable is missing.
+    pub fn tech_lef_path(&self) -> Option<PathBuf> {
+        let t = self.tech_lef.as_ref()?;
+        let mut out = String::new();
+        let mut rest = t.as_str();
+        while let Some(i) = rest.find("${") {
+            out.push_str(&rest[..i]);
+            let j = rest[i..].find('}')? + i;
+            out.push_str(&std::env::var(&rest[i + 2..j]).ok()?);
+            rest = &rest[j + 1..];
+        }
+        out.push_str(rest);
+        Some(PathBuf::from(out))
     }
     pub fn grid_dbu(&self) -> i64 {
         to_dbu(self.grid).max(1)

@@ -9,7 +9,8 @@ use std::io::Write;
 use std::path::Path;
 
 pub const CHECKS: &[&str] =
-    &["convention", "mag-use-path", "grid", "site-width", "cell-height", "rails", "wells", "abutment", "mag-gds", "spec"];
+    &["convention", "mag-use-path", "grid", "site-width", "cell-height", "rails", "wells", "abutment", "mag-gds", "spec",
+      "lef-macro", "lef-pin-shape", "lef-obs", "lef-grid", "pin-access", "array-route"];
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize)]
 #[serde(rename_all = "lowercase")]

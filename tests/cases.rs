@@ -2,6 +2,7 @@
 //! result against the case's `expect` file:
 //!   lib <LIBNAME>        library folder under design/
 //!   fires <check-id>     a check that must fail (none listed: must exit 0)
+//!   fires <check-id> <CELL> [text]   ... for that cell, with a finding containing text
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -50,16 +51,27 @@ fn every_case_fires_its_named_check() {
             assert_eq!(code, 0, "case {name}: clean library must pass; stderr: {stderr}\n{}", std::fs::read_to_string(out.join("summary.md")).unwrap_or_default());
         } else {
             assert_eq!(code, 1, "case {name}: expected violations; stderr: {stderr}");
-            for check in &exp.fires {
+            for spec in &exp.fires {
+                let mut parts = spec.splitn(3, ' ');
+                let check = parts.next().unwrap();
+                let cell = parts.next();
+                let text = parts.next();
                 let failed = std::fs::read_dir(&out).unwrap().any(|e| {
                     let p = e.unwrap().path();
                     if p.extension().is_none_or(|x| x != "json") {
                         return false;
                     }
                     let v: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&p).unwrap()).unwrap();
-                    v["checks"].as_array().unwrap().iter().any(|c| c["id"] == check.as_str() && c["status"] == "fail")
+                    if cell.is_some_and(|c| v["cell"] != c) {
+                        return false;
+                    }
+                    v["checks"].as_array().unwrap().iter().any(|c| {
+                        c["id"] == check
+                            && c["status"] == "fail"
+                            && text.is_none_or(|t| c["findings"].as_array().unwrap().iter().any(|f| f["message"].as_str().unwrap_or("").contains(t)))
+                    })
                 });
-                assert!(failed, "case {name}: check {check} did not fire");
+                assert!(failed, "case {name}: `fires {spec}` did not happen");
             }
         }
         assert!(out.join("summary.md").is_file(), "case {name}: no summary.md");

@@ -2,11 +2,18 @@
 //! them to every cell in parallel.
 
 pub mod abutment;
+pub mod array_route;
 pub mod cell_height;
 pub mod convention;
 pub mod grid;
+pub mod lef_common;
+pub mod lef_grid;
+pub mod lef_macro;
+pub mod lef_obs;
+pub mod lef_pin_shape;
 pub mod mag_gds;
 pub mod mag_use_path;
+pub mod pin_access;
 pub mod rails;
 pub mod site_width;
 pub mod spec;
@@ -59,6 +66,25 @@ pub fn run(lib: &Library, profile: &Profile, only: &[&'static str], progress: &(
         for r in &mut reports {
             if let Some(c) = per.remove(&r.cell) {
                 r.checks.push(c);
+            }
+        }
+    }
+    // LEF checks: library-wide runs keyed by cell (or by LEF macro without a cell).
+    let lef_runs: [(&str, &dyn Fn() -> std::collections::BTreeMap<String, CheckResult>); 6] = [
+        (lef_macro::ID, &|| lef_macro::run(lib, profile)),
+        (lef_pin_shape::ID, &|| lef_pin_shape::run(lib)),
+        (lef_obs::ID, &|| lef_obs::run(lib)),
+        (lef_grid::ID, &|| lef_grid::run(lib, profile)),
+        (pin_access::ID, &|| pin_access::run(lib, profile)),
+        (array_route::ID, &|| array_route::run(lib, profile)),
+    ];
+    for (id, f) in lef_runs {
+        if want(id) {
+            for (cell, c) in f() {
+                match reports.iter_mut().find(|r| r.cell == cell) {
+                    Some(r) => r.checks.push(c),
+                    None => reports.push(CellReport { arleq: env!("CARGO_PKG_VERSION"), library: lib.name.clone(), profile: profile.name.clone(), cell, checks: vec![c] }),
+                }
             }
         }
     }
