@@ -1,6 +1,6 @@
 # ARLEQ top level. Read README.md first.
 #   make setup   check the tools this machine must have, build arleq
-#   make check   build ARLEQ_RH_SKY130A from source, sign it off, run arleq check on it
+#   make check   build ARLEQ_RH_SKY130A from source, sign it off, simulate it, run arleq check on it
 #   make test    every gate CI runs (.ci/run calls exactly this)
 #   make bench   arleq speed on the kit's sky130_fd_sc_hd (a benchmark, not a test)
 
@@ -36,7 +36,8 @@ verilog:
 cargo-test:
 	cargo test --release --locked
 
-check: arleq library
+# arleq's geometric checks, and its spec check over the fresh bench results
+check: arleq library sim
 	$(ARLEQ) check design/$(LIB)
 
 test: cargo-test verilog check sim
