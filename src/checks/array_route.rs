@@ -40,7 +40,10 @@ fn edge_score(m: &LefMacro, o: Orient, right_edge: bool, band: i64) -> i128 {
 }
 
 /// (left neighbour, right neighbour) worst cases among `cands`.
-pub fn worst_neighbours<'a>(cands: &[&'a LefMacro], band: i64) -> Option<((&'a LefMacro, Orient), (&'a LefMacro, Orient))> {
+/// A placed neighbour: macro and orientation.
+pub type Placed<'a> = (&'a LefMacro, Orient);
+
+pub fn worst_neighbours<'a>(cands: &[&'a LefMacro], band: i64) -> Option<(Placed<'a>, Placed<'a>)> {
     let pick = |right_edge: bool| {
         cands
             .iter()

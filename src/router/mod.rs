@@ -336,7 +336,7 @@ impl Grid {
         if !self.node[n].ok_for(net) || used[n].is_some_and(|u| u != net) {
             return false;
         }
-        self.track_neighbours(n).iter().flatten().all(|m| used[*m].is_none_or(|u| u == net))
+        self.track_neighbours(n).iter().flatten().all(|m| used[*m].map_or(true, |u| u == net))
     }
 }
 

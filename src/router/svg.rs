@@ -27,11 +27,11 @@ pub fn render(g: &Grid, title: &str, cells: &[(String, Rect)], marks: &[(i64, i6
         rect(&mut o, r, r#"fill="none" stroke="black" stroke-dasharray="6,4""#);
         let _ = writeln!(o, r#"<text x="{:.1}" y="{:.1}">{}</text>"#, px(r.x0) + 3.0, py(r.y1) + 14.0, esc(name));
     }
-    for l in 0..NL {
+    for (l, fill) in FILL.iter().enumerate() {
         for sh in g.shapes.iter().filter(|x| x.layer == l) {
             let style = match sh.net {
-                None => format!(r#"fill="url(#obs)" stroke="{}" fill-opacity="0.6""#, FILL[l]),
-                Some(_) => format!(r#"fill="{}" fill-opacity="0.45" stroke="{}""#, FILL[l], FILL[l]),
+                None => format!(r#"fill="url(#obs)" stroke="{}" fill-opacity="0.6""#, fill),
+                Some(_) => format!(r#"fill="{}" fill-opacity="0.45" stroke="{}""#, fill, fill),
             };
             rect(&mut o, &sh.rect, &style);
         }

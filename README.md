@@ -77,6 +77,11 @@ Checks (stable IDs): `convention`, `mag-use-path`, `grid`, `site-width`, `cell-h
 Benchmark (`make bench`): `arleq check` over the kit's sky130_fd_sc_hd (446 GDS cells, profile
 `sky130-hd`) with all-pairs abutment: **4.8–5.0 s wall on 2 threads** (1,591,328 placements,
 3,694,333 profile pairs compared), measured 2026-12-16 with `make bench`. Its findings are real.
+`pin-access` alone on the same kit library (437 LEF macros, tech LEF `sky130_fd_sc_hd__nom.tlef`):
+**0.85–0.89 s wall on 2 cores** (`taskset -c 0,1 arleq check $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
+--profile sky130-hd --only pin-access`, 3 runs, including reading the 446 .mag and the GDS);
+with `array-route` too 2.0 s. Our 13-cell library, all checks: 0.05 s. LEF checks: `lef-macro`,
+`lef-pin-shape`, `lef-obs`, `lef-grid`, `pin-access`, `array-route` (`--svg DIR` draws grids and routes).
 
 Crates: gds21 and lef21 pinned `=3.0.0-pre.2` (Cargo.lock committed; GDS is read with
 `GdsLibrary::from_bytes`), clap, serde, serde_json, rayon, thiserror, and **serde_norway** for YAML (a
