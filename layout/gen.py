@@ -132,7 +132,7 @@ class Cell:
         self.contacts = []  # dict(x1, x2, n, p, wn, wp)
         self.gates = []     # dict(x1, x2, n, p, wn, wp, island)
         self.islands = []
-        x = self.margin + u(self.desc.get("shift", 0.0))
+        x = self.margin + getattr(self, "_shift", 0)
         for k, isl in enumerate(self.desc["islands"]):
             wn, wp = u(isl["wn"]), u(isl["wp"])
             if wn > self.max_wn or wp > self.max_wp:
@@ -145,8 +145,8 @@ class Cell:
             prev = None
             for el in seq:
                 if isinstance(el, dict):
-                    if prev != "c":
-                        x += POLY_SP - 2 * GATE_CON - CON  # gate after gate: poly.2
+                    if prev == "g":
+                        x += POLY_SP  # gate after gate, no contact between: poly.2
                     l = u(el.get("l", 0.15))
                     n = el.get("g", el.get("n"))
                     p = el.get("g", el.get("p"))
@@ -171,7 +171,8 @@ class Cell:
             self.islands.append(dict(x1=left, x2=x, wn=wn, wp=wp))
             x += DIFF_SP
         need = x - DIFF_SP + self.margin
-        sites = math.ceil(need / self.site)
+        self._need = need - getattr(self, "_shift", 0)
+        sites = math.ceil(self._need / self.site)
         if "sites" in self.desc:
             if self.desc["sites"] < sites:
                 raise GenError(f"{self.name}: needs {sites} sites, description says {self.desc['sites']}")
@@ -206,8 +207,13 @@ class Cell:
             c["py"] = (py1, py2)
 
     def route(self):
-        """Vertical li1 strips and the lane search."""
+        """Vertical li1 strips and the lane: every lane net gets li1 islands
+        placed by an exhaustive search that keeps li.3 (0.17) and poly.2
+        (0.21) to every other net, and every signal pin at least two
+        on-grid access points (an li1-x / met1-y crossing where a whole mcon
+        cut lies on the pin's li1)."""
         ports = self.desc["ports"]
+        pins = [n for n in ports if n not in ("VGND", "VPWR", "VPB", "VNB")]
         gate_nets = []
         for g in self.gates:
             for net in (g["n"], g["p"]):
@@ -217,58 +223,109 @@ class Cell:
         lane_nets = set(gate_nets) | both
         W = self.width
         L0, L1 = self.lane
+        H = CON // 2
         tx0, tp = self.li_x
-        tracks = [t for t in range(tx0, W, tp)]
+        tracks = list(range(tx0, W, tp))
+        ty = self.lane_track_y()
+        m1y = self.met1_tracks()
 
-        # Fixed lane occupants: strips of nets that need the lane.
-        li = {}    # net -> [x1, x2] lane interval
-        strips = []  # (net, x1, x2) vertical li1 through the lane
+        # Vertical li1 on each contact (x widened onto a nearby li1 track for
+        # pin nets, so a whole mcon cut fits on the track).
+        self.vstrips = []  # (net, x1, x2, y1, y2)
         for c in self.contacts:
             for side in ("n", "p"):
                 net = c[side]
-                if net in lane_nets and net not in ("VGND", "VPWR"):
-                    strips.append((net, c["x1"], c["x2"]))
-        for net, x1, x2 in strips:
-            a = li.setdefault(net, [x1, x2])
-            a[0], a[1] = min(a[0], x1), max(a[1], x2)
+                cy = c["ny"] if side == "n" else c["py"]
+                if side == "n":
+                    if net == "VGND":
+                        y1, y2 = 0, cy[1] + LI_ENC
+                    elif net in lane_nets:
+                        y1, y2 = cy[0] - LI_ENC, L1
+                    else:
+                        y1, y2 = cy[0] - LI_ENC, cy[1] + LI_ENC
+                else:
+                    if net == "VPWR":
+                        y1, y2 = cy[0] - LI_ENC, self.height
+                    elif net in lane_nets:
+                        y1, y2 = L0, cy[1] + LI_ENC
+                    else:
+                        y1, y2 = cy[0] - LI_ENC, cy[1] + LI_ENC
+                x1, x2 = c["x1"], c["x2"]
+                if net in pins:
+                    for t in tracks:
+                        if abs(t - (x1 + x2) // 2) <= u(0.1):
+                            x1, x2 = min(x1, t - H), max(x2, t + H)
+                c.setdefault("li", {})[side] = [x1, x2, y1, y2]
+                self.vstrips.append((net, x1, x2, y1, y2, c, side))
 
-        poly = {}  # poly object -> [x1, x2] in the lane; key (net, kind)
+        def access(net, islands):
+            pts = set()
+            for (n, x1, x2, y1, y2, c, side) in self.vstrips:
+                if n != net:
+                    continue
+                for t in tracks:
+                    if x1 <= t - H and t + H <= x2:
+                        for y in m1y:
+                            if y1 <= y - H and y + H <= y2:
+                                pts.add((t, y))
+            for x1, x2 in islands:
+                for t in tracks:
+                    if x1 <= t - H and t + H <= x2:
+                        pts.add((t, ty))
+            return sorted(pts)
+
+        def gap_ok(iv, others, sp):
+            return all(iv[1] + sp <= o[0] or o[1] + sp <= iv[0] for o in others)
+
+        li = {}  # net -> list of lane li1 intervals
+        for (net, x1, x2, y1, y2, c, side) in self.vstrips:
+            if y1 <= L0 and y2 >= L1 or (net in lane_nets and net not in ("VGND", "VPWR")):
+                if net in ("VGND", "VPWR"):
+                    continue
+                lst = li.setdefault(net, [])
+                if lst:
+                    lst[0] = [min(lst[0][0], x1), max(lst[0][1], x2)]
+                else:
+                    lst.append([x1, x2])
+
+        def others_li(net):
+            return [iv for k, v in li.items() if k != net for iv in v]
+
+        poly = {}  # net -> [x1, x2] of poly in the lane
         for g in self.gates:
             if g["n"] == g["p"]:
                 a = poly.setdefault(g["n"], [g["x1"], g["x2"]])
                 a[0], a[1] = min(a[0], g["x1"]), max(a[1], g["x2"])
 
-        def gap_ok(iv, others, sp):
-            return all(iv[1] + sp <= o[0] or o[1] + sp <= iv[0] for o in others)
-
-        # Output pins that live on a lane strip: extend to a track crossing.
         self.pin_xy = {}
+        # Output nets on strips: extend their lane interval to more tracks
+        # only if the strips alone give fewer than two access points.
         for net in sorted(both):
-            if net not in ports:
+            if net not in pins or net in gate_nets:
                 continue
-            iv = li[net]
+            iv = li[net][0]
             best = None
-            for t in tracks:
-                cand = [min(iv[0], t - CON // 2), max(iv[1], t + CON // 2)]
-                others = [v for k, v in li.items() if k != net]
-                if gap_ok(cand, others, LI_SP):
-                    cost = cand[1] - cand[0]
-                    if best is None or cost < best[0]:
-                        best = (cost, cand, t)
-            if best is None:
-                raise GenError(f"{self.name}: no track crossing reachable for pin {net}")
-            li[net] = best[1]
-            self.pin_xy[net] = (best[2], self.lane_track_y())
+            for cand in [iv] + [[min(iv[0], t - H), max(iv[1], t + H)] for t in tracks]:
+                if not gap_ok(cand, others_li(net), LI_SP):
+                    continue
+                n_acc = len(access(net, [cand]))
+                key = (n_acc < 2, cand[1] - cand[0])
+                if best is None or key < best[0]:
+                    best = (key, cand)
+            if best is None or best[0][0]:
+                raise GenError(f"{self.name}: pin {net} has fewer than two access points")
+            li[net] = [best[1]]
 
-        # Poly contacts, one per gate net (split gates: one per half).
-        pcs = []  # (net, px) pc centre
-        stub_ext = []  # rail stubs pulled into the lane: (contact, side)
+        pcs = []      # (net, px, split gate or None)
+        stub_ext = []
         for net in gate_nets:
             split = [g for g in self.gates if g["n"] != g["p"] and net in (g["n"], g["p"])]
-            shared = [g for g in self.gates if g["n"] == g["p"] == net]
-            best = None
-            for px in range(PC_EDGE + CON // 2, W - PC_EDGE - CON // 2 + 1):
-                pc = [px - CON // 2, px + CON // 2]
+            fixed = li.get(net, [])  # strips of this net already in the lane
+            need_acc = net in pins
+            cands = []  # (cost, islands, pcs, poly_iv, extra)
+            singles = []
+            for px in range(PC_EDGE + H, W - PC_EDGE - H + 1):
+                pc = [px - H, px + H]
                 pad = [pc[0] - PC_ENC_X, pc[1] + PC_ENC_X]
                 if split:
                     g = split[0]
@@ -277,91 +334,103 @@ class Cell:
                     piv = pad
                 else:
                     piv = [min(pad[0], poly[net][0]), max(pad[1], poly[net][1])]
-                pothers = [v for k, v in poly.items() if k != net]
-                if not gap_ok(piv, pothers, POLY_SP):
+                if not gap_ok(piv, [v for k, v in poly.items() if k != net], POLY_SP):
                     continue
-                base = li.get(net)
-                cands = []
                 if net in ("VGND", "VPWR"):
                     side = "n" if net == "VGND" else "p"
                     for c in self.contacts:
                         if c[side] == net:
-                            cands.append(([min(pc[0], c["x1"]), max(pc[1], c["x2"])], c))
-                else:
-                    iv = [pc[0], pc[1]] if base is None else [min(pc[0], base[0]), max(pc[1], base[1])]
-                    if net in ports:
-                        for t in tracks:
-                            cands.append(([min(iv[0], t - CON // 2), max(iv[1], t + CON // 2)], t))
-                    else:
-                        cands.append((iv, None))
-                others = [v for k, v in li.items() if k != net]
-                for iv, extra in cands:
-                    if not gap_ok(iv, others, LI_SP):
+                            iv = [min(pc[0], c["x1"]), max(pc[1], c["x2"])]
+                            if gap_ok(iv, others_li(net), LI_SP):
+                                cands.append((piv[1] - piv[0] + iv[1] - iv[0], [iv], [px], piv, c))
+                    continue
+                base = [pc[0], pc[1]]
+                for f in fixed:
+                    base = [min(base[0], f[0]), max(base[1], f[1])]
+                ext = [None] + tracks
+                for t in ext:
+                    iv = base if t is None else [min(base[0], t - H), max(base[1], t + H)]
+                    if not gap_ok(iv, others_li(net), LI_SP):
                         continue
-                    cost = (piv[1] - piv[0]) + (iv[1] - iv[0])
-                    if best is None or cost < best[0]:
-                        best = (cost, px, iv, piv, extra)
-            if best is None:
-                raise GenError(f"{self.name}: no room in the lane for the poly contact of {net}")
-            _, px, iv, piv, extra = best
-            li[net] = iv
+                    singles.append((iv, px, piv))
+            for iv, px, piv in singles:
+                acc = len(access(net, [iv])) if need_acc else 2
+                if acc >= 2:
+                    cands.append((piv[1] - piv[0] + iv[1] - iv[0], [iv], [px], piv, None))
+            if not cands and need_acc and not split and not fixed and self._allow_split:
+                # Two islands on the same poly, e.g. either side of a drain strip.
+                uniq = {}
+                for iv, px, piv in singles:
+                    k = tuple(iv)
+                    if k not in uniq or px < uniq[k][0]:
+                        uniq[k] = (px, piv)
+                items = sorted(uniq.items())
+                for i, (iv1, (p1, pv1)) in enumerate(items):
+                    for iv2, (p2, pv2) in items[i + 1:]:
+                        if iv1[1] + LI_SP > iv2[0]:
+                            continue
+                        piv = [min(pv1[0], pv2[0]), max(pv1[1], pv2[1])]
+                        if not gap_ok(piv, [v for k, v in poly.items() if k != net], POLY_SP):
+                            continue
+                        if len(access(net, [list(iv1), list(iv2)])) >= 2:
+                            cost = piv[1] - piv[0] + iv1[1] - iv1[0] + iv2[1] - iv2[0]
+                            cands.append((cost, [list(iv1), list(iv2)], [p1, p2], piv, None))
+            if not cands:
+                raise GenError(f"{self.name}: no room in the lane for net {net}")
+            cands.sort(key=lambda c: (c[0], c[2]))
+            _, ivs, pxs, piv, extra = cands[0]
+            li[net] = ivs
             poly[net] = piv
-            pcs.append((net, px, split[0] if split else None))
+            for px in pxs:
+                pcs.append((net, px, split[0] if split else None))
             if net in ("VGND", "VPWR"):
                 stub_ext.append((extra, "n" if net == "VGND" else "p"))
-            elif net in ports:
-                self.pin_xy[net] = (extra, self.lane_track_y())
 
-        # Draw: poly in the lane, pcs, lane li1.
+        for net in pins:
+            pts = access(net, li.get(net, []))
+            if len(pts) < 2:
+                raise GenError(f"{self.name}: pin {net} has {len(pts)} access point(s), needs 2")
+            self.pin_xy[net] = pts[0]
+            self.access_points = getattr(self, "access_points", {})
+            self.access_points[net] = pts
+
+        # Draw: poly in the lane, pcs, lane li1, vertical li1.
         for net, px, sg in pcs:
-            pc = (px - CON // 2, L0 + LI_ENC, px + CON // 2, L1 - LI_ENC)
-            self.add("polycont", *pc)
-            if sg is None:
-                x1, x2 = poly[net]
+            self.add("polycont", px - H, L0 + LI_ENC, px + H, L1 - LI_ENC)
+        for net, (x1, x2) in poly.items():
+            split = [g for g in self.gates if g["n"] != g["p"] and net in (g["n"], g["p"])]
+            if not split:
                 self.add("poly", x1, L0, x2, L1)
             else:
-                x1, x2 = poly[net]
+                sg = split[0]
                 if net == sg["n"]:  # stem from the nfet gate up through the lane
                     self.add("poly", x1, self.nd_y0 + sg["wn"], x2, L1)
                 else:
                     self.add("poly", x1, L0, x2, self.pd_y1 - sg["wp"])
-        for net, (x1, x2) in li.items():
-            self.add("locali", x1, L0, x2, L1)
-
-        # Vertical li1 on every contact.
-        for c in self.contacts:
-            for side in ("n", "p"):
-                net = c[side]
-                cy = c["ny"] if side == "n" else c["py"]
-                ext = any(e is c and s == side for e, s in stub_ext)
+        for net, ivs in li.items():
+            for x1, x2 in ivs:
+                self.add("locali", x1, L0, x2, L1)
+        for (net, x1, x2, y1, y2, c, side) in self.vstrips:
+            if any(e is c and s == side for e, s in stub_ext):
                 if side == "n":
-                    if net == "VGND":
-                        y1, y2 = 0, (L1 if ext else cy[1] + LI_ENC)
-                    elif net in lane_nets:
-                        y1, y2 = cy[0] - LI_ENC, L1
-                    else:
-                        y1, y2 = cy[0] - LI_ENC, cy[1] + LI_ENC
+                    y2 = L1
                 else:
-                    if net == "VPWR":
-                        y1, y2 = (L0 if ext else cy[0] - LI_ENC), self.height
-                    elif net in lane_nets:
-                        y1, y2 = L0, cy[1] + LI_ENC
-                    else:
-                        y1, y2 = cy[0] - LI_ENC, cy[1] + LI_ENC
-                self.add("locali", c["x1"], y1, c["x2"], y2)
-                if net in ports and net not in self.pin_xy and net not in ("VGND", "VPWR"):
-                    t = [t for t in tracks if c["x1"] <= t <= c["x2"]]
-                    ys = [y for y in self.met1_tracks() if y1 <= y <= y2]
-                    if not t or not ys:
-                        raise GenError(f"{self.name}: pin {net} strip holds no track crossing")
-                    self.pin_xy[net] = (t[0], ys[0])
-        for net in ports:
-            if net in ("VGND", "VPWR", "VPB", "VNB"):
-                continue
-            if net not in self.pin_xy:
-                raise GenError(f"{self.name}: port {net} not drawn")
-            x, y = self.pin_xy[net]
-            self.labels.append(("locali", x, y, x, y, net, True))
+                    y1 = L0
+            self.add("locali", x1, y1, x2, y2)
+        for net in pins:
+            # One label per separate li1 shape of the pin (islands joined only
+            # through their poly), so each LEF pin rectangle carries the name.
+            pts = self.access_points[net]
+            seen = []
+            for x, y in pts:
+                shape = next(((a, b) for a, b in li.get(net, []) if a <= x <= b and y == ty), None)
+                on_strip = shape is None or any(
+                    n == net and x1 < shape[1] and shape[0] < x2 for (n, x1, x2, _, _, _, _) in self.vstrips)
+                key = "strip" if on_strip else shape
+                if key in seen:
+                    continue
+                seen.append(key)
+                self.labels.append(("locali", x, y, x, y, net, True))
 
     def lane_track_y(self):
         ys = [y for y in self.met1_tracks() if self.lane[0] + CON // 2 <= y <= self.lane[1] - CON // 2]
@@ -393,17 +462,35 @@ class Cell:
     # ---------------------------------------------------------------- write
     def build(self):
         kind = self.desc.get("kind", "logic")
-        if kind == "logic":
-            width = self.place_columns()
-        else:
-            width = self.desc["sites"] * self.site
-        self.frame(width)
-        if kind == "logic":
-            self.draw_devices()
-            self.route()
-        elif kind == "tap":
-            self.draw_tap()
-        return self
+        if kind != "logic":
+            self.frame(self.desc["sites"] * self.site)
+            if kind == "tap":
+                self.draw_tap()
+            return self
+        # Smallest width first, then the leftmost placement of the devices
+        # for which the lane holds every net and every pin has two access
+        # points.
+        self.desc = dict(self.desc)
+        base = self.place_columns()
+        fixed = "sites" in self.desc
+        last = None
+        tries = [(w, split) for w in ([base] if fixed else [base + k * self.site for k in range(3)])
+                 for split in (False, True)]
+        for width, split in tries:
+            self._allow_split = split
+            need = self._need
+            for shift in range(0, width - need + 1):
+                self.rects, self.labels = {}, []
+                self._shift = shift
+                self.place_columns()
+                self.frame(width)
+                self.draw_devices()
+                try:
+                    self.route()
+                    return self
+                except GenError as e:
+                    last = e
+        raise last
 
     def mag_text(self):
         order = ["nwell", "pwell", "ndiff", "pdiff", "psubdiff", "nsubdiff", "nmos", "pmoshvt",

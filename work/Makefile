@@ -97,10 +97,10 @@ $(B)/lvs/%.ok: $(B)/ext/%.lvs.spice $(B)/xschem/%.spice
 	else tail -30 $(@D)/$*.lvs.out; echo "LVS FAIL $*"; exit 1; fi
 
 # ---- LEF (committed) from Magic; one file for the library
-$(B)/lef/$(LIB).lef: $(MAGS)
+$(B)/lef/$(LIB).lef: $(MAGS) tools/lef_body_pins.py
 	@mkdir -p $(@D)
 	cd $(@D) && LIB=$(abspath $(D)) CELLS="$(CELLS)" $(MAGIC) $(CURDIR)/magic/lef.tcl > lef.log 2>&1
-	mv $(@D)/lef_top.lef $@
+	$(PY) tools/lef_body_pins.py $(@D)/lef_top.lef $@
 
 lef: $(B)/lef/$(LIB).lef
 	cp $< ../lef/$(LIB).lef

@@ -17,7 +17,7 @@ rect 166 56 196 204
 rect 80 386 110 610
 rect 166 386 196 610
 << poly >>
-rect 37 242 196 308
+rect 37 242 239 308
 rect 80 30 110 636
 rect 166 30 196 636
 << ndiffc >>
@@ -30,15 +30,17 @@ rect 121 398 155 598
 rect 207 398 241 598
 << polycont >>
 rect 47 258 81 292
+rect 195 258 229 292
 << locali >>
 rect 0 -17 288 17
 rect 0 649 288 683
 rect 31 242 81 308
 rect 35 0 69 208
 rect 35 382 69 666
-rect 121 52 155 308
-rect 121 242 155 614
+rect 121 52 161 308
 rect 121 242 161 308
+rect 121 242 161 614
+rect 195 242 257 308
 rect 207 0 241 208
 rect 207 382 241 666
 << viali >>
@@ -54,6 +56,8 @@ rect 0 618 288 714
 << labels >>
 flabel locali s 48 259 48 259 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
+flabel locali s 240 259 240 259 0 FreeSans 200 0 0 0 A
+port 1 nsew signal input
 flabel metal1 s 0 -48 288 48 0 FreeSans 200 0 0 0 VGND
 port 2 nsew ground bidirectional abutment
 flabel pwell s 144 144 144 144 0 FreeSans 200 0 0 0 VNB
@@ -62,7 +66,7 @@ flabel nwell s 144 477 144 477 0 FreeSans 200 0 0 0 VPB
 port 4 nsew power bidirectional
 flabel metal1 s 0 618 288 714 0 FreeSans 200 0 0 0 VPWR
 port 5 nsew power bidirectional abutment
-flabel locali s 144 259 144 259 0 FreeSans 200 0 0 0 Y
+flabel locali s 144 111 144 111 0 FreeSans 200 0 0 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 288 666

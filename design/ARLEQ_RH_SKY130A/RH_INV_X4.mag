@@ -21,7 +21,7 @@ rect 166 386 196 610
 rect 252 386 282 610
 rect 338 386 368 610
 << poly >>
-rect 37 242 368 308
+rect 37 242 405 308
 rect 80 30 110 636
 rect 166 30 196 636
 rect 252 30 282 636
@@ -40,19 +40,21 @@ rect 293 398 327 598
 rect 379 398 413 598
 << polycont >>
 rect 47 258 81 292
+rect 361 258 395 292
 << locali >>
 rect 0 -17 480 17
 rect 0 649 480 683
 rect 31 242 81 308
 rect 35 0 69 208
 rect 35 382 69 666
-rect 121 52 155 308
-rect 121 242 155 614
+rect 121 52 161 308
+rect 121 242 161 614
 rect 121 242 327 308
 rect 207 0 241 208
 rect 207 382 241 666
 rect 293 52 327 308
 rect 293 242 327 614
+rect 361 242 449 308
 rect 379 0 413 208
 rect 379 382 413 666
 << viali >>
@@ -72,6 +74,8 @@ rect 0 618 480 714
 << labels >>
 flabel locali s 48 259 48 259 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
+flabel locali s 432 259 432 259 0 FreeSans 200 0 0 0 A
+port 1 nsew signal input
 flabel metal1 s 0 -48 480 48 0 FreeSans 200 0 0 0 VGND
 port 2 nsew ground bidirectional abutment
 flabel pwell s 240 144 240 144 0 FreeSans 200 0 0 0 VNB
@@ -80,7 +84,7 @@ flabel nwell s 240 477 240 477 0 FreeSans 200 0 0 0 VPB
 port 4 nsew power bidirectional
 flabel metal1 s 0 618 480 714 0 FreeSans 200 0 0 0 VPWR
 port 5 nsew power bidirectional abutment
-flabel locali s 144 259 144 259 0 FreeSans 200 0 0 0 Y
+flabel locali s 144 111 144 111 0 FreeSans 200 0 0 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 480 666

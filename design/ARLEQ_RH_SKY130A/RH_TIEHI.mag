@@ -32,7 +32,7 @@ rect 35 0 69 144
 rect 35 438 69 666
 rect 90 242 155 308
 rect 121 52 155 308
-rect 121 438 155 614
+rect 121 438 161 614
 << viali >>
 rect 31 -17 65 17
 rect 31 649 65 683

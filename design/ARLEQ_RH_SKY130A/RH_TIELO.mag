@@ -7,19 +7,19 @@ rect 0 289 192 666
 << pwell >>
 rect 0 0 192 289
 << ndiff >>
-rect 27 56 163 166
+rect 27 56 163 204
 << pdiff >>
 rect 27 442 163 610
 << nmos >>
-rect 80 56 110 166
+rect 80 56 110 204
 << pmoshvt >>
 rect 80 442 110 610
 << poly >>
 rect 80 30 110 636
 rect 80 242 134 308
 << ndiffc >>
-rect 35 68 69 154
-rect 121 68 155 154
+rect 35 68 69 192
+rect 121 68 155 192
 << pdiffc >>
 rect 35 454 69 598
 rect 121 454 155 598
@@ -28,10 +28,10 @@ rect 90 258 124 292
 << locali >>
 rect 0 -17 192 17
 rect 0 649 192 683
-rect 35 0 69 170
+rect 35 0 69 208
 rect 35 438 69 666
 rect 90 242 155 308
-rect 121 52 155 170
+rect 121 52 161 208
 rect 121 242 155 614
 << viali >>
 rect 31 -17 65 17

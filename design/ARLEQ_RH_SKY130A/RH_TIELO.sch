@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 80 120 0 0 {name=l1 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 120 150 2 0 {name=l2 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 120 90 2 0 {name=l3 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 120 120 2 0 {name=l4 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 100 280 0 0 {name=MN1 L=0.15 W=0.55 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 280 0 0 {name=MN1 L=0.15 W=0.74 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 280 0 0 {name=l5 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 120 250 2 0 {name=l6 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 120 310 2 0 {name=l7 sig_type=std_logic lab=VGND}

@@ -53,62 +53,62 @@ box 0 0 480 666
 use RH_INV_X1 RH_INV_X1_12 ../ARLEQ_RH_SKY130A
 timestamp 0
 transform 1 0 5472 0 1 0
-box 0 0 192 666
+box 0 0 288 666
 use RH_TAP RH_TAP_13 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 5664 0 1 0
+transform 1 0 5760 0 1 0
 box 0 0 192 666
 use RH_INV_X4 RH_INV_X4_14 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 5856 0 1 0
+transform 1 0 5952 0 1 0
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_15 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 6336 0 1 0
+transform 1 0 6432 0 1 0
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_16 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 6816 0 1 0
+transform 1 0 6912 0 1 0
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_17 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 7296 0 1 0
+transform 1 0 7392 0 1 0
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_18 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 7776 0 1 0
+transform 1 0 7872 0 1 0
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_19 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 8256 0 1 0
+transform 1 0 8352 0 1 0
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_20 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 8736 0 1 0
+transform 1 0 8832 0 1 0
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_21 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 9216 0 1 0
+transform 1 0 9312 0 1 0
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_22 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 9696 0 1 0
+transform 1 0 9792 0 1 0
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_23 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 10176 0 1 0
+transform 1 0 10272 0 1 0
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_24 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 10656 0 1 0
+transform 1 0 10752 0 1 0
 box 0 0 480 666
 use RH_INV_X1 RH_INV_X1_25 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 11136 0 1 0
-box 0 0 192 666
+transform 1 0 11232 0 1 0
+box 0 0 288 666
 use RH_TAP RH_TAP_26 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 11328 0 1 0
+transform 1 0 11520 0 1 0
 box 0 0 192 666
 use RH_TAP RH_TAP_27 ../ARLEQ_RH_SKY130A
 timestamp 0
@@ -161,61 +161,61 @@ box 0 0 480 666
 use RH_INV_X1 RH_INV_X1_39 ../ARLEQ_RH_SKY130A
 timestamp 0
 transform 1 0 5472 0 -1 1332
-box 0 0 192 666
+box 0 0 288 666
 use RH_TAP RH_TAP_40 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 5664 0 -1 1332
+transform 1 0 5760 0 -1 1332
 box 0 0 192 666
 use RH_INV_X4 RH_INV_X4_41 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 5856 0 -1 1332
+transform 1 0 5952 0 -1 1332
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_42 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 6336 0 -1 1332
+transform 1 0 6432 0 -1 1332
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_43 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 6816 0 -1 1332
+transform 1 0 6912 0 -1 1332
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_44 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 7296 0 -1 1332
+transform 1 0 7392 0 -1 1332
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_45 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 7776 0 -1 1332
+transform 1 0 7872 0 -1 1332
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_46 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 8256 0 -1 1332
+transform 1 0 8352 0 -1 1332
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_47 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 8736 0 -1 1332
+transform 1 0 8832 0 -1 1332
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_48 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 9216 0 -1 1332
+transform 1 0 9312 0 -1 1332
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_49 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 9696 0 -1 1332
+transform 1 0 9792 0 -1 1332
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_50 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 10176 0 -1 1332
+transform 1 0 10272 0 -1 1332
 box 0 0 480 666
 use RH_INV_X4 RH_INV_X4_51 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 10656 0 -1 1332
+transform 1 0 10752 0 -1 1332
 box 0 0 480 666
 use RH_INV_X1 RH_INV_X1_52 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 11136 0 -1 1332
-box 0 0 192 666
+transform 1 0 11232 0 -1 1332
+box 0 0 288 666
 use RH_TAP RH_TAP_53 ../ARLEQ_RH_SKY130A
 timestamp 0
-transform 1 0 11328 0 -1 1332
+transform 1 0 11520 0 -1 1332
 box 0 0 192 666
 << end >>

@@ -220,11 +220,18 @@ def report(simdir):
 
 def datasheets(cfg, res, kit):
     cnames = cfg["corners"]
+    sites = our_sites()
     for c, d in cfg["cells"].items():
         p = os.path.join(ROOT, "design", "ARLEQ_RH_SKY130A", c + ".md")
         if not os.path.exists(p):
             continue
-        text = open(p).read()
+        text = orig = open(p).read()
+        # The size line follows the LEF (the generator picks the width).
+        n = sites.get(c)
+        if n:
+            text = re.sub(r"^\d+ sites? x 0\.48 um = [\d.]+ um wide, 3\.33 um high; area [\d.]+ um\^2\.$",
+                          f"{n} site{'s' if n > 1 else ''} x 0.48 um = {n * SITE_W:.2f} um wide, 3.33 um high; "
+                          f"area {n * SITE_W * SITE_H:.4f} um^2.", text, flags=re.M)
         if MARKER not in text:
             print(f"{p}: no marker line, left alone")
             continue
@@ -267,7 +274,7 @@ def datasheets(cfg, res, kit):
             L += ["", f"Nearest kit cell sky130_fd_sc_hs__{d['kit']}: {h['sites']} sites."]
         L.append("")
         new = text.split(MARKER)[0] + MARKER + "\n" + "\n".join(L)
-        if new != text:
+        if new != orig:
             with open(p, "w") as fh:
                 fh.write(new)
 

@@ -16,11 +16,11 @@ Run time of `make -C sim -j2 all` (26 ngspice sessions, clean build/sim, 2 cores
 
 | cell | sites | area um^2 | hs cell | hs sites | hs area | area ratio | Magic DRC (in taps) | KLayout DRC | LVS | sim tt/ss |
 |---|---:|---:|---|---:|---:|---:|---|---|---|---|
-| RH_INV_X1 | 2 | 3.197 | inv_1 | 3 | 4.795 | 0.67 | 0 errors | 0 items | match | pass/pass |
+| RH_INV_X1 | 3 | 4.795 | inv_1 | 3 | 4.795 | 1.00 | 0 errors | 0 items | match | pass/pass |
 | RH_INV_X2 | 3 | 4.795 | inv_2 | 3 | 4.795 | 1.00 | 0 errors | 0 items | match | pass/pass |
 | RH_INV_X4 | 5 | 7.992 | inv_4 | 5 | 7.992 | 1.00 | 0 errors | 0 items | match | pass/pass |
-| RH_BUF_X2 | 5 | 7.992 | buf_2 | 5 | 7.992 | 1.00 | 0 errors | 0 items | match | pass/pass |
-| RH_BUF_X4 | 7 | 11.189 | buf_4 | 7 | 11.189 | 1.00 | 0 errors | 0 items | match | pass/pass |
+| RH_BUF_X2 | 6 | 9.590 | buf_2 | 5 | 7.992 | 1.20 | 0 errors | 0 items | match | pass/pass |
+| RH_BUF_X4 | 8 | 12.787 | buf_4 | 7 | 11.189 | 1.14 | 0 errors | 0 items | match | pass/pass |
 | RH_TIEHI | 2 | 3.197 | conb_1 | 3 | 4.795 | 0.67 | 0 errors | 0 items | match | pass/pass |
 | RH_TIELO | 2 | 3.197 | conb_1 | 3 | 4.795 | 0.67 | 0 errors | 0 items | match | pass/pass |
 | RH_TAP | 2 | 3.197 | tapvpwrvgnd_1 | 1 | 1.598 | 2.00 | 0 errors | 0 items | match | pass/pass |
@@ -34,23 +34,23 @@ Run time of `make -C sim -j2 all` (26 ngspice sessions, clean build/sim, 2 cores
 
 | cell | corner | t_rise ps | t_fall ps | slew_r ps | slew_f ps | E fJ | hs t_rise | hs t_fall | hs E fJ | ratio t_rise | ratio t_fall | ratio E |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| RH_INV_X1 | tt | 72.3 | 40.9 | 61.1 | 26.9 | 3.34 | 48.1 | 34.3 | 6.75 | 1.50 | 1.19 | 0.49 |
-| RH_INV_X1 | ss | 94.1 | 54.9 | 84.3 | 37.3 | 2.88 | | | | | | |
-| RH_INV_X2 | tt | 52.3 | 30.5 | 34.4 | 19.1 | 4.77 | 37.0 | 24.7 | 9.97 | 1.41 | 1.24 | 0.48 |
-| RH_INV_X2 | ss | 66.0 | 41.8 | 46.4 | 22.7 | 4.15 | | | | | | |
-| RH_INV_X4 | tt | 43.9 | 24.8 | 24.4 | 15.3 | 9.07 | 34.3 | 20.2 | 19.67 | 1.28 | 1.23 | 0.46 |
-| RH_INV_X4 | ss | 54.2 | 35.4 | 30.8 | 17.6 | 7.87 | | | | | | |
-| RH_BUF_X2 | tt | 94.4 | 111.3 | 37.2 | 25.4 | 16.45 | 75.0 | 88.0 | 16.75 | 1.26 | 1.26 | 0.98 |
-| RH_BUF_X2 | ss | 137.1 | 155.7 | 53.2 | 36.8 | 13.30 | | | | | | |
-| RH_BUF_X4 | tt | 94.0 | 125.0 | 28.0 | 25.6 | 29.73 | 81.8 | 85.3 | 30.55 | 1.15 | 1.47 | 0.97 |
+| RH_INV_X1 | tt | 72.5 | 41.0 | 61.4 | 27.0 | 3.39 | 48.1 | 34.3 | 6.75 | 1.51 | 1.20 | 0.50 |
+| RH_INV_X1 | ss | 94.4 | 55.1 | 84.7 | 37.5 | 2.93 | | | | | | |
+| RH_INV_X2 | tt | 52.5 | 30.7 | 34.5 | 19.1 | 4.83 | 37.0 | 24.7 | 9.97 | 1.42 | 1.24 | 0.48 |
+| RH_INV_X2 | ss | 66.3 | 42.0 | 46.6 | 22.7 | 4.20 | | | | | | |
+| RH_INV_X4 | tt | 44.0 | 24.9 | 24.5 | 15.3 | 9.12 | 34.3 | 20.2 | 19.67 | 1.28 | 1.23 | 0.46 |
+| RH_INV_X4 | ss | 54.3 | 35.5 | 30.9 | 17.6 | 7.91 | | | | | | |
+| RH_BUF_X2 | tt | 94.8 | 111.7 | 37.6 | 25.7 | 16.64 | 75.0 | 88.0 | 16.75 | 1.27 | 1.27 | 0.99 |
+| RH_BUF_X2 | ss | 137.8 | 156.3 | 53.8 | 37.2 | 13.46 | | | | | | |
+| RH_BUF_X4 | tt | 94.0 | 125.1 | 28.0 | 25.6 | 29.73 | 81.8 | 85.3 | 30.55 | 1.15 | 1.47 | 0.97 |
 | RH_BUF_X4 | ss | 136.3 | 173.6 | 40.9 | 35.7 | 23.88 | | | | | | |
 
 ## Tie, tap, fill and decap
 
 | cell | check | tt | ss | limit |
 |---|---|---:|---:|---|
-| RH_TIEHI | \|HI - rail\| mV | 5.43e-12 | 1.49e-11 | <= 10 mV |
-| RH_TIELO | \|LO - rail\| mV | 1.2e-14 | 3.55e-10 | <= 10 mV |
+| RH_TIEHI | \|HI - rail\| mV | 1.92e-11 | 1.35e-11 | <= 10 mV |
+| RH_TIELO | \|LO - rail\| mV | 3.89e-13 | 2.85e-10 | <= 10 mV |
 | RH_TAP | R(VPWR-VPB) ohm, 1 mA | 1.11e-12 | 1.11e-12 | <= 1 ohm |
 | RH_TAP | R(VNB-VGND) ohm, 1 mA | 1e-12 | 1e-12 | <= 1 ohm |
 | RH_TAP | leakage \|I(VPWR)\| nA | 0 | 0 | <= 1 nA |

@@ -26,7 +26,7 @@ Non-inverting buffer, drive 2: small input inverter (A -> A_N) then a 2-finger o
 
 ## Size
 
-5 sites x 0.48 um = 2.40 um wide, 3.33 um high; area 7.9920 um^2.
+6 sites x 0.48 um = 2.88 um wide, 3.33 um high; area 9.5904 um^2.
 
 ## Devices
 
@@ -51,11 +51,11 @@ Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
 | quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
 |---|---:|---:|---|
 | Input slew 20-80 % (condition) (ps) | 50 | 50 | tt [49, 51] pass; ss [49, 51] pass |
-| Delay A to output rising (50 %) (ps) | 94.4 | 137 | tt [76.2, 114] pass; ss [111, 167] pass |
-| Delay A to output falling (50 %) (ps) | 111 | 156 | tt [101, 151] pass; ss [143, 215] pass |
-| Output rise transition (20-80 %) (ps) | 37.2 | 53.2 | tt [29.9, 44.9] pass; ss [42.7, 64.1] pass |
-| Output fall transition (20-80 %) (ps) | 25.4 | 36.8 | tt [23, 34.4] pass; ss [33.2, 49.8] pass |
-| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 16.4 | 13.3 | tt [12.9, 19.3] pass; ss [10.4, 15.6] pass |
+| Delay A to output rising (50 %) (ps) | 94.8 | 138 | tt [76.2, 114] pass; ss [111, 167] pass |
+| Delay A to output falling (50 %) (ps) | 112 | 156 | tt [101, 151] pass; ss [143, 215] pass |
+| Output rise transition (20-80 %) (ps) | 37.6 | 53.8 | tt [29.9, 44.9] pass; ss [42.7, 64.1] pass |
+| Output fall transition (20-80 %) (ps) | 25.7 | 37.2 | tt [23, 34.4] pass; ss [33.2, 49.8] pass |
+| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 16.6 | 13.5 | tt [12.9, 19.3] pass; ss [10.4, 15.6] pass |
 
 Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
 

@@ -26,7 +26,7 @@ Non-inverting buffer, drive 4: input inverter (A -> A_N) then a 4-finger output 
 
 ## Size
 
-7 sites x 0.48 um = 3.36 um wide, 3.33 um high; area 11.1888 um^2.
+8 sites x 0.48 um = 3.84 um wide, 3.33 um high; area 12.7872 um^2.
 
 ## Devices
 

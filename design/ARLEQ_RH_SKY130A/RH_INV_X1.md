@@ -26,7 +26,7 @@ Inverter, drive 1 (one N/P finger pair).
 
 ## Size
 
-2 sites x 0.48 um = 0.96 um wide, 3.33 um high; area 3.1968 um^2.
+3 sites x 0.48 um = 1.44 um wide, 3.33 um high; area 4.7952 um^2.
 
 ## Devices
 
@@ -47,11 +47,11 @@ Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
 | quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
 |---|---:|---:|---|
 | Input slew 20-80 % (condition) (ps) | 50 | 50 | tt [49, 51] pass; ss [49, 51] pass |
-| Delay A to output rising (50 %) (ps) | 72.3 | 94.1 | tt [57.8, 86.8] pass; ss [75.3, 113] pass |
-| Delay A to output falling (50 %) (ps) | 40.9 | 54.9 | tt [32.7, 49.1] pass; ss [43.9, 65.9] pass |
-| Output rise transition (20-80 %) (ps) | 61.1 | 84.3 | tt [48.9, 73.3] pass; ss [67.4, 101] pass |
-| Output fall transition (20-80 %) (ps) | 26.9 | 37.3 | tt [21.5, 32.3] pass; ss [29.8, 44.8] pass |
-| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 3.34 | 2.88 | tt [2.67, 4.01] pass; ss [2.3, 3.46] pass |
+| Delay A to output rising (50 %) (ps) | 72.5 | 94.4 | tt [57.8, 86.8] pass; ss [75.3, 113] pass |
+| Delay A to output falling (50 %) (ps) | 41 | 55.1 | tt [32.7, 49.1] pass; ss [43.9, 65.9] pass |
+| Output rise transition (20-80 %) (ps) | 61.4 | 84.7 | tt [48.9, 73.3] pass; ss [67.4, 101] pass |
+| Output fall transition (20-80 %) (ps) | 27 | 37.5 | tt [21.5, 32.3] pass; ss [29.8, 44.8] pass |
+| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 3.39 | 2.93 | tt [2.67, 4.01] pass; ss [2.3, 3.46] pass |
 
 Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
 

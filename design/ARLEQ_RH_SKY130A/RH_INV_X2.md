@@ -49,11 +49,11 @@ Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
 | quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
 |---|---:|---:|---|
 | Input slew 20-80 % (condition) (ps) | 50 | 50 | tt [49, 51] pass; ss [49, 51] pass |
-| Delay A to output rising (50 %) (ps) | 52.3 | 66 | tt [41.8, 62.8] pass; ss [52.8, 79.2] pass |
-| Delay A to output falling (50 %) (ps) | 30.5 | 41.8 | tt [24.4, 36.6] pass; ss [33.4, 50.2] pass |
-| Output rise transition (20-80 %) (ps) | 34.4 | 46.4 | tt [27.5, 41.3] pass; ss [37.1, 55.7] pass |
+| Delay A to output rising (50 %) (ps) | 52.5 | 66.3 | tt [41.8, 62.8] pass; ss [52.8, 79.2] pass |
+| Delay A to output falling (50 %) (ps) | 30.7 | 42 | tt [24.4, 36.6] pass; ss [33.4, 50.2] pass |
+| Output rise transition (20-80 %) (ps) | 34.5 | 46.6 | tt [27.5, 41.3] pass; ss [37.1, 55.7] pass |
 | Output fall transition (20-80 %) (ps) | 19.1 | 22.7 | tt [15.3, 22.9] pass; ss [18.2, 27.2] pass |
-| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 4.77 | 4.15 | tt [3.82, 5.72] pass; ss [3.32, 4.98] pass |
+| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 4.83 | 4.2 | tt [3.82, 5.72] pass; ss [3.32, 4.98] pass |
 
 Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
 

@@ -53,11 +53,11 @@ Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
 | quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
 |---|---:|---:|---|
 | Input slew 20-80 % (condition) (ps) | 50 | 50 | tt [49, 51] pass; ss [49, 51] pass |
-| Delay A to output rising (50 %) (ps) | 43.9 | 54.2 | tt [35.1, 52.7] pass; ss [43.4, 65] pass |
-| Delay A to output falling (50 %) (ps) | 24.8 | 35.4 | tt [19.8, 29.8] pass; ss [28.3, 42.5] pass |
-| Output rise transition (20-80 %) (ps) | 24.4 | 30.8 | tt [19.5, 29.3] pass; ss [24.6, 37] pass |
+| Delay A to output rising (50 %) (ps) | 44 | 54.3 | tt [35.1, 52.7] pass; ss [43.4, 65] pass |
+| Delay A to output falling (50 %) (ps) | 24.9 | 35.5 | tt [19.8, 29.8] pass; ss [28.3, 42.5] pass |
+| Output rise transition (20-80 %) (ps) | 24.5 | 30.9 | tt [19.5, 29.3] pass; ss [24.6, 37] pass |
 | Output fall transition (20-80 %) (ps) | 15.3 | 17.6 | tt [12.2, 18.4] pass; ss [14.1, 21.1] pass |
-| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 9.07 | 7.87 | tt [7.26, 10.9] pass; ss [6.3, 9.44] pass |
+| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 9.12 | 7.91 | tt [7.26, 10.9] pass; ss [6.3, 9.44] pass |
 
 Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
 

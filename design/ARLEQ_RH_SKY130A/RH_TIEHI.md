@@ -44,7 +44,7 @@ Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
 |---|---:|---:|---|
-| \|HI - VPWR\| after settling (5 fF load) (mV) | 5.43e-12 | 1.49e-11 | tt [0, 10] pass; ss [0, 10] pass |
+| \|HI - VPWR\| after settling (5 fF load) (mV) | 1.92e-11 | 1.35e-11 | tt [0, 10] pass; ss [0, 10] pass |
 
 Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
 

@@ -31,7 +31,7 @@ Tie-low cell: drives LO to VGND through an NMOS whose gate TP is held high by a 
 | name | type | D | G | S | B | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
 | MP1 | pfet_01v8_hvt | TP | TP | VPWR | VPB | 0.84 | 0.15 |
-| MN1 | nfet_01v8 | LO | TP | VGND | VNB | 0.55 | 0.15 |
+| MN1 | nfet_01v8 | LO | TP | VGND | VNB | 0.74 | 0.15 |
 
 One finger per device (nf=1, mult=1).
 
@@ -44,7 +44,7 @@ Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
 |---|---:|---:|---|
-| \|LO - VGND\| after settling (5 fF load) (mV) | 1.2e-14 | 3.55e-10 | tt [0, 10] pass; ss [0, 10] pass |
+| \|LO - VGND\| after settling (5 fF load) (mV) | 3.89e-13 | 2.85e-10 | tt [0, 10] pass; ss [0, 10] pass |
 
 Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
 
