@@ -67,12 +67,19 @@ about 35 s wall; `make -C sim -j2 all` 47 s wall median of 3 with farm-bench).
 ## arleq
 
 ```
-arleq check <LIBDIR> [--profile NAME|FILE] [--gds FILE] [--lef FILE] [--out DIR] [--only CHECK,..] [-q]
+arleq check <LIBDIR> [--profile NAME|FILE] [--gds FILE] [--lef FILE] [--out DIR] [--only CHECK,..] [-q] [--svg DIR]
+arleq spec  <LIBDIR|CELL-SIM-DIR> [--corner NAME..] [--out DIR]
 ```
 Exit 0 when every check passes, 1 on any violation, 2 on bad usage or unreadable input (one message
 `error[ARQ-NNNN] file:line: ...`). Writes `<CELL>.json` and `summary.md` into `build/arleq/<LIB>/` atomically.
 Checks (stable IDs): `convention`, `mag-use-path`, `grid`, `site-width`, `cell-height`, `rails`, `wells`,
-`abutment`, `mag-gds`.
+`abutment`, `mag-gds`, `lef-macro`, `lef-pin-shape`, `lef-obs`, `lef-grid`, `pin-access`, `array-route`,
+`spec`. `spec` reads the cicsim-style `sim/<CELL>/tran.yaml` and the ngspice measures of the last bench run
+(`build/sim/<CELL>/<corner>/`); its semantics (which value, percent of typ, scale, corner restriction) are
+documented in `src/spec/mod.rs`. `pin-access` asks for two on-grid access points per signal pin: an
+li1-x / met1-y track crossing where a whole mcon cut lies on the pin's li1 and its met1 pad keeps spacing.
+That rule is why RH_INV_X1 is 3 sites (not 2) and RH_BUF_X2/X4 are 6/8 sites (hs: 5/7): the generator
+searches for the smallest width that gives every pin two such points.
 
 Benchmark (`make bench`): `arleq check` over the kit's sky130_fd_sc_hd (446 GDS cells, profile
 `sky130-hd`) with all-pairs abutment: **4.8–5.0 s wall on 2 threads** (1,591,328 placements,
