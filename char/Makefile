@@ -1,0 +1,57 @@
+# ARLEQ characteriser: extracted netlists (build/pex) -> lib/ARLEQ_RH_SKY130A__<corner>.lib
+#   make -C char -j2 all        characterise every cell x corner, write ../lib/*.lib
+#   make -C char -j2 check      regenerate into ../build/char/lib and diff with ../lib (CI)
+#   make -C char -j2 accuracy   independent re-simulation, one arc per cell, tt and ss, 10 %
+#   make -C char tools          OpenSTA + Yosys read every lib; STA times an inv/buf chain
+#   make -C char unit           python3 -m unittest (parser/writer)
+#   make -C char test           unit check accuracy tools (everything CI needs)
+# One ngspice session per cell and corner: build/char/<corner>/<CELL>.json (+ run dir).
+B        := $(abspath ../build)
+C        := $(B)/char
+PY       ?= python3
+LIBNAME  := ARLEQ_RH_SKY130A
+CORNERS  := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+CELLS    := RH_INV_X1 RH_INV_X2 RH_INV_X4 RH_BUF_X2 RH_BUF_X4 RH_TIEHI RH_TIELO RH_DECAP
+LEF      := ../lef/$(LIBNAME).lef
+SIM_SRC  := cells.yaml arleqchar/__init__.py arleqchar/run.py arleqchar/spice.py arleqchar/logic.py
+LIB_SRC  := cells.yaml arleqchar/writelib.py arleqchar/liberty.py arleqchar/lef.py
+GEN      := $(foreach k,$(CORNERS),$(C)/lib/$(LIBNAME)__$(k).lib)
+
+.SECONDARY:
+.DELETE_ON_ERROR:
+.PHONY: all check accuracy tools unit test lpe clean
+all: $(GEN)
+	mkdir -p ../lib
+	cp $(GEN) ../lib/
+
+check: $(GEN)
+	@rc=0; for k in $(CORNERS); do \
+	  if diff -q ../lib/$(LIBNAME)__$$k.lib $(C)/lib/$(LIBNAME)__$$k.lib >/dev/null; then echo "check: $$k equal"; \
+	  else echo "check: $$k DIFFERS from committed lib/ (diff ../lib/$(LIBNAME)__$$k.lib $(C)/lib/$(LIBNAME)__$$k.lib)"; rc=1; fi; done; exit $$rc
+
+lpe:
+	$(MAKE) -C ../work lpe
+$(B)/pex/%.spice: | lpe ;
+
+define corner_rules
+$(C)/$(1)/%.json: $(B)/pex/%.spice $(SIM_SRC)
+	@mkdir -p $$(@D)
+	$(PY) -m arleqchar.run cells.yaml $$* $(1) $$< $$@
+$(C)/lib/$(LIBNAME)__$(1).lib: $(foreach c,$(CELLS),$(C)/$(1)/$(c).json) $(LEF) $(LIB_SRC)
+	$(PY) -m arleqchar.writelib cells.yaml $(LEF) $(1) $$@ $$(filter %.json,$$^)
+endef
+$(foreach k,$(CORNERS),$(eval $(call corner_rules,$(k))))
+
+accuracy: | lpe
+	$(PY) checks/accuracy.py -j 2 --out $(C)/accuracy ../lib
+
+tools:
+	bash checks/tools.sh ../lib $(C)/tools
+
+unit:
+	$(PY) -m unittest discover -s tests -t .
+
+test: unit check accuracy tools
+
+clean:
+	rm -rf $(C)

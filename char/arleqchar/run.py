@@ -1,0 +1,126 @@
+"""Characterise one cell at one corner: write the deck, run ONE ngspice session,
+turn its measures into tables. Output: a JSON file with everything the Liberty
+writer needs (numbers in Liberty units: ns, pF, pJ, nW)."""
+import hashlib
+import itertools
+import json
+import os
+import shutil
+import subprocess
+import sys
+
+from . import logic, spice
+
+
+def combined_models():
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return os.path.join(pdk, "sky130A", "libs.tech", "combined")
+
+
+def cell_io(spec):
+    outputs = list((spec.get("outputs") or {}).keys())
+    ins = sorted({p for f in (spec.get("outputs") or {}).values() for p in logic.pins(f)})
+    return ins, outputs
+
+
+def characterise(cfg, cell, corner_name, netlist, rundir):
+    spec = cfg["cells"][cell]
+    corner = dict(cfg["corners"][corner_name], name=corner_name)
+    vdd = float(corner["vdd"])
+    kind = spec["kind"]
+    ins, outs = cell_io(spec)
+    text = open(netlist).read()
+    ports = spice.subckt_ports(text, cell)
+    need = set(ins) | set(outs) | {"VPWR", "VGND", "VPB", "VNB"}
+    if set(ports) != need:
+        raise SystemExit(f"{cell}: netlist ports {ports} != expected {sorted(need)}")
+    slews = cfg["slews"] if kind == "comb" else []
+    loads = cfg["loads"][spec["loads"]] if kind == "comb" else []
+    out_arcs = [(o, logic.arcs(spec["outputs"][o], ins)) for o in outs] if kind == "comb" else []
+    copies = spice.plan(spec, ins, out_arcs, loads)
+    leak_states = [dict(zip(ins, b)) for b in itertools.product((0, 1), repeat=len(ins))]
+    models = os.path.join(combined_models(), "sky130.lib.spice")
+    os.makedirs(rundir, exist_ok=True)
+    shutil.copy(os.path.join(combined_models(), "spinit"), os.path.join(rundir, ".spiceinit"))
+    with open(os.path.join(rundir, ".spiceinit"), "a") as f:
+        f.write("set num_threads=1\n")
+    settle = float(cfg["settle_ns_per_pf"][spec["loads"]]) if kind == "comb" else 0.0
+    d = spice.deck(cell, ports, ins, outs, copies, leak_states, corner, slews, models,
+                   os.path.abspath(netlist), settle)
+    with open(os.path.join(rundir, "char.cir"), "w") as f:
+        f.write(d)
+    with open(os.path.join(rundir, "ngspice.log"), "w") as log:
+        r = subprocess.run(["ngspice", "-b", "char.cir"], cwd=rundir, stdout=log,
+                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    logtext = open(os.path.join(rundir, "ngspice.log")).read()
+    res, leak, done = spice.parse_log(logtext)
+    where = f"{cell} {corner_name}: see {rundir}/ngspice.log"
+    if not done or r.returncode != 0:
+        raise SystemExit(f"{where} (ngspice rc {r.returncode}, finished={done})")
+    if len(leak) != len(leak_states) or len(res) != len(copies) * len(slews):
+        raise SystemExit(f"{where}: {len(res)}/{len(copies) * len(slews)} measure lines, "
+                         f"{len(leak)}/{len(leak_states)} leakage lines")
+    out = {"cell": cell, "corner": corner_name, "kind": kind, "vdd": vdd,
+           "netlist_sha256": hashlib.sha256(text.encode()).hexdigest()[:16],
+           "inputs": ins, "outputs": outs,
+           "functions": spec.get("outputs") or {},
+           "leakage": [{"when": logic.when(st), "nW": -leak[s] * vdd * 1e9}
+                       for s, st in enumerate(leak_states)],
+           "slews": slews, "loads": loads, "arcs": [], "pincap": {}}
+    for o, arcs in out_arcs:
+        for pin, states in arcs:
+            for st, sense in states:
+                cs = [c for c in copies if c.out == o and c.pin == pin and c.state == st]
+                t = {k: [[0.0] * len(loads) for _ in slews] for k in
+                     ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                      "rise_power", "fall_power")}
+                for si in range(len(slews)):
+                    for c in cs:
+                        m = res[(si, c.k)]
+                        rise_first = sense == "positive_unate"
+                        # settle: each edge ends at the right rail (3 % of VDD)
+                        hi1, hi2 = (vdd, 0.0) if rise_first else (0.0, vdd)
+                        if abs(m["f1"] - hi1) > 0.03 * vdd or abs(m["f2"] - hi2) > 0.03 * vdd:
+                            raise SystemExit(f"{where}: {pin}->{o} slew {slews[si]} load "
+                                             f"{c.load_pf}: output not settled ({m['f1']}, {m['f2']})")
+                        d1, d2 = (m["o1"] - m["ti1"]) * 1e9, (m["o2"] - m["ti2"]) * 1e9
+                        s1, s2 = abs(m["b1"] - m["a1"]) * 1e9, abs(m["b2"] - m["a2"]) * 1e9
+                        half = 0.5 * c.load_pf * 1e-12 * vdd * vdd
+                        e1, e2 = (-m["e1"] * vdd - half) * 1e12, (-m["e2"] * vdd - half) * 1e12
+                        j = c.load_idx
+                        if rise_first:
+                            t["cell_rise"][si][j], t["cell_fall"][si][j] = d1, d2
+                            t["rise_transition"][si][j], t["fall_transition"][si][j] = s1, s2
+                            t["rise_power"][si][j], t["fall_power"][si][j] = e1, e2
+                        else:
+                            t["cell_fall"][si][j], t["cell_rise"][si][j] = d1, d2
+                            t["fall_transition"][si][j], t["rise_transition"][si][j] = s1, s2
+                            t["fall_power"][si][j], t["rise_power"][si][j] = e1, e2
+                out["arcs"].append({"output": o, "pin": pin, "when": logic.when(st),
+                                    "sense": sense, "tables": t})
+                # pin capacitance: first sensitising state, smallest load, slew nearest 50 ps
+                if pin not in out["pincap"]:
+                    si = min(range(len(slews)), key=lambda i: abs(slews[i] - 0.05))
+                    c0 = min(cs, key=lambda c: c.load_pf)
+                    m = res[(si, c0.k)]
+                    out["pincap"][pin] = {"rise": abs(m["q1"]) / vdd * 1e12,
+                                          "fall": abs(m["q2"]) / vdd * 1e12}
+    return out
+
+
+def main(argv):
+    import yaml
+    if len(argv) != 5:
+        raise SystemExit("usage: python3 -m arleqchar.run CELLS_YAML CELL CORNER NETLIST OUT_JSON")
+    cfgfile, cell, corner, netlist, outjson = argv
+    cfg = yaml.safe_load(open(cfgfile))
+    rundir = os.path.join(os.path.dirname(os.path.abspath(outjson)), cell)
+    out = characterise(cfg, cell, corner, netlist, rundir)
+    tmp = outjson + ".tmp"
+    with open(tmp, "w") as f:
+        json.dump(out, f, indent=1, sort_keys=True)
+    os.replace(tmp, outjson)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,13 @@
+// Small netlist of ARLEQ_RH_SKY130A cells for the Liberty checks (OpenSTA, Yosys).
+// in -> INV_X1 -> BUF_X2 -> INV_X2 -> INV_X4 -> BUF_X4 -> out, plus tie cells.
+module chain (input wire in, output wire out, output wire one, output wire zero);
+  wire n1, n2, n3, n4;
+  RH_INV_X1 u1 (.A(in), .Y(n1));
+  RH_BUF_X2 u2 (.A(n1), .X(n2));
+  RH_INV_X2 u3 (.A(n2), .Y(n3));
+  RH_INV_X4 u4 (.A(n3), .Y(n4));
+  RH_BUF_X4 u5 (.A(n4), .X(out));
+  RH_TIEHI  u6 (.HI(one));
+  RH_TIELO  u7 (.LO(zero));
+  RH_DECAP  u8 ();
+endmodule

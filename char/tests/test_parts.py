@@ -1,0 +1,85 @@
+import unittest
+
+from arleqchar import lef, logic, spice
+
+
+class TestLogic(unittest.TestCase):
+    def test_inverter_buffer(self):
+        self.assertEqual(logic.arcs("(!A)", ["A"]), [("A", [({}, "negative_unate")])])
+        self.assertEqual(logic.arcs("(A)", ["A"]), [("A", [({}, "positive_unate")])])
+
+    def test_nand_and_xor(self):
+        arcs = dict(logic.arcs("!(A&B)", ["A", "B"]))
+        self.assertEqual(arcs["A"], [({"B": 1}, "negative_unate")])
+        x = dict(logic.arcs("(A^B)", ["A", "B"]))
+        self.assertEqual(x["A"], [({"B": 0}, "positive_unate"), ({"B": 1}, "negative_unate")])
+        self.assertEqual(logic.arc_sense(x["A"]), "non_unate")
+        self.assertEqual(logic.when({"B": 1, "C": 0}), "B&!C")
+
+    def test_constants(self):
+        self.assertEqual(logic.evaluate("1", {}), 1)
+        self.assertEqual(logic.pins("(A&B)|!C"), ["A", "B", "C"])
+
+
+class TestLef(unittest.TestCase):
+    def test_sizes(self):
+        text = """MACRO RH_INV_X1
+  CLASS CORE ;
+  SIZE 0.960 BY 3.330 ;
+  PIN A
+  END A
+END RH_INV_X1
+MACRO RH_FILL1
+  SIZE 0.480 BY 3.330 ;
+END RH_FILL1
+"""
+        self.assertEqual(lef.sizes(text), {"RH_INV_X1": (0.96, 3.33), "RH_FILL1": (0.48, 3.33)})
+
+
+class TestSpice(unittest.TestCase):
+    def test_ports(self):
+        n = "* x\n.subckt RH_INV_X1 A VGND VNB VPB VPWR Y\nX0 Y A\n.ends\n"
+        self.assertEqual(spice.subckt_ports(n, "RH_INV_X1"), ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
+        with self.assertRaises(ValueError):
+            spice.subckt_ports(n, "RH_BUF_X2")
+
+    def test_parse_log(self):
+        vals = " ".join(["1.5E-09"] * len(spice.RES_FIELDS))
+        log = f"""Circuit: x
+LEAK 0 -1.23e-12
+LEAK 1 4.5E-13
+RES 0 3 {vals}
+DONE
+"""
+        res, leak, done = spice.parse_log(log)
+        self.assertTrue(done)
+        self.assertEqual(leak, {0: -1.23e-12, 1: 4.5e-13})
+        self.assertEqual(res[(0, 3)]["o1"], 1.5e-9)
+
+    def test_parse_log_rejects_failed_measure(self):
+        bad = "RES 0 0 " + " ".join(["1e-9"] * (len(spice.RES_FIELDS) - 1)) + " $&ti2"
+        with self.assertRaises(ValueError):
+            spice.parse_log(bad)
+
+    def test_deck_shape(self):
+        copies = spice.plan({}, ["A"], [("Y", [("A", [({}, "negative_unate")])])], [0.001, 0.01])
+        corner = {"name": "tt_025C_1v80", "lib": "tt", "temp": 25, "vdd": 1.8}
+        d = spice.deck("RH_INV_X1", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A"], ["Y"],
+                       copies, [{"A": 0}, {"A": 1}], corner, [0.01, 0.05], "m.lib", "n.spice", 50.0)
+        self.assertIn("XD1 i1 0 0 p1 p1 y1 RH_INV_X1", d)
+        self.assertIn("XL1 l1 0 0 l1 l1 m1_Y RH_INV_X1", d)
+        self.assertEqual(d.count("\ntran "), 2)
+        self.assertEqual(d.count("echo RES"), 4)
+        self.assertEqual(d, spice.deck("RH_INV_X1", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A"], ["Y"],
+                                       copies, [{"A": 0}, {"A": 1}], corner, [0.01, 0.05], "m.lib", "n.spice", 50.0))
+
+    def test_timing(self):
+        tr, pw, t2, tstop, tmax = spice.timing(0.06, 0.15, 50.0)
+        self.assertAlmostEqual(tr, 1e-10)
+        self.assertAlmostEqual(pw, 0.3e-9 + 7.5e-9 + 1e-10)
+        self.assertAlmostEqual(tmax, 1e-12)
+        self.assertAlmostEqual(spice.timing(1.5, 0.15)[4], 20e-12)
+
+
+if __name__ == "__main__":
+    unittest.main()
