@@ -3,8 +3,9 @@
 #   make -C char -j2 check      regenerate into ../build/char/lib and diff with ../lib (CI)
 #   make -C char -j2 accuracy   independent re-simulation, one arc per cell, tt and ss, 10 %
 #   make -C char tools          OpenSTA + Yosys read every lib; STA times an inv/buf chain
+#   make -C char verilog        specify delays of verilog/ match lib/ (tt); Icarus -gspecify test
 #   make -C char unit           python3 -m unittest (parser/writer)
-#   make -C char test           unit check accuracy tools (everything CI needs)
+#   make -C char test           unit check accuracy tools verilog (everything CI needs)
 # One ngspice session per cell and corner: build/char/<corner>/<CELL>.json (+ run dir).
 B        := $(abspath ../build)
 C        := $(B)/char
@@ -19,7 +20,7 @@ GEN      := $(foreach k,$(CORNERS),$(C)/lib/$(LIBNAME)__$(k).lib)
 
 .SECONDARY:
 .DELETE_ON_ERROR:
-.PHONY: all check accuracy tools unit test lpe clean
+.PHONY: all check accuracy tools verilog unit test lpe clean
 all: $(GEN)
 	mkdir -p ../lib
 	cp $(GEN) ../lib/
@@ -51,7 +52,16 @@ tools:
 unit:
 	$(PY) -m unittest discover -s tests -t .
 
-test: unit check accuracy tools
+V := ../verilog/$(LIBNAME).v
+verilog:
+	$(PY) checks/specify.py ../lib --check $(V)
+	@mkdir -p $(C)/verilog
+	iverilog -g2012 -gspecify -Wall -o $(C)/verilog/tb_specify.vvp $(V) ../verilog/tests/tb_specify.v
+	vvp -n $(C)/verilog/tb_specify.vvp > $(C)/verilog/tb_specify.log 2>&1; rc=$$?; cat $(C)/verilog/tb_specify.log; test $$rc -eq 0
+	@grep -q '^PASS' $(C)/verilog/tb_specify.log
+	yosys -q -p "read_verilog -specify $(V); hierarchy -check" > $(C)/verilog/yosys.log 2>&1 || { cat $(C)/verilog/yosys.log; exit 1; }
+
+test: unit check accuracy tools verilog
 
 clean:
 	rm -rf $(C)

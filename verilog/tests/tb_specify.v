@@ -1,0 +1,52 @@
+// Specify-block test (Icarus -gspecify): a step on A reaches each output after the
+// path delay of the cell's specify block (tt, 50 ps / 5 fF, from lib/).
+// Run: make -C char verilog   (exits non-zero on any mismatch)
+`timescale 1ns / 1ps
+`default_nettype none
+module tb_specify;
+  reg A = 1'b0;
+  wire y1, y2, y4, x2, x4;
+  integer errors = 0;
+  realtime t0;
+  RH_INV_X1 u1 (.A(A), .Y(y1));
+  RH_INV_X2 u2 (.A(A), .Y(y2));
+  RH_INV_X4 u4 (.A(A), .Y(y4));
+  RH_BUF_X2 b2 (.A(A), .X(x2));
+  RH_BUF_X4 b4 (.A(A), .X(x4));
+
+  task automatic expect_edge(input string name, input realtime got, input realtime want);
+    if (got - t0 < want - 0.0005 || got - t0 > want + 0.0005) begin
+      $display("FAIL %-10s delay %0.3f ns, expected %0.3f ns", name, got - t0, want);
+      errors++;
+    end
+  endtask
+
+  realtime ty1, ty2, ty4, tx2, tx4;
+  always @(y1) ty1 = $realtime;
+  always @(y2) ty2 = $realtime;
+  always @(y4) ty4 = $realtime;
+  always @(x2) tx2 = $realtime;
+  always @(x4) tx4 = $realtime;
+
+  initial begin
+    #10 t0 = $realtime; A = 1'b1;   // inverters fall, buffers rise
+    #2;
+    expect_edge("RH_INV_X1", ty1, 0.041);
+    expect_edge("RH_INV_X2", ty2, 0.031);
+    expect_edge("RH_INV_X4", ty4, 0.025);
+    expect_edge("RH_BUF_X2", tx2, 0.095);
+    expect_edge("RH_BUF_X4", tx4, 0.094);
+    t0 = $realtime; A = 1'b0;       // inverters rise, buffers fall
+    #2;
+    expect_edge("RH_INV_X1", ty1, 0.073);
+    expect_edge("RH_INV_X2", ty2, 0.052);
+    expect_edge("RH_INV_X4", ty4, 0.044);
+    expect_edge("RH_BUF_X2", tx2, 0.112);
+    expect_edge("RH_BUF_X4", tx4, 0.125);
+    if (y1 !== 1'b1 || x2 !== 1'b0) errors++;
+    if (errors != 0) $fatal(1, "FAILED: %0d specify delay mismatches", errors);
+    $display("PASS: specify path delays");
+    $finish;
+  end
+endmodule
+`default_nettype wire
