@@ -18,6 +18,8 @@ DELAY_TH = 0.5                    # delay threshold
 TD = 0.1e-9                       # ramp start
 RAMP = 1.0 / (SLEW_HI - SLEW_LO)  # 0-100 % ramp time per 20-80 % slew
 
+LEAK_GMIN = 1e-15
+TRAN_GMIN = 1e-12
 RES_FIELDS = ["o1", "o2", "a1", "b1", "a2", "b2", "e1", "e2", "q1", "q2", "f1", "f2", "ti1", "ti2"]
 
 
@@ -109,11 +111,15 @@ def deck(cell, ports, inputs, outputs, copies, leak_states, corner, slews, model
         L.append(f"VL{s} l{s} 0 {g(vdd)}")
         L.append(dut_line(f"L{s}", cell, ports, conn))
     L.append(".control")
+    # leakage: gmin 1e-15 (the default 1e-12 S across each junction is worth ~2 pA at
+    # 1.8 V, more than the real off-state current of our cells at tt); tran keeps 1e-12.
+    L.append(f"option gmin={g(LEAK_GMIN)}")
     L.append("op")
     for s in range(len(leak_states)):
         L.append(f"let lk{s} = vl{s}#branch")
         L.append(f"echo LEAK {s} $&lk{s}")
     L.append("destroy all")
+    L.append(f"option gmin={g(TRAN_GMIN)}")
     cmax = max([c.load_pf for c in copies] or [0.0])
     vh, v20, v80 = DELAY_TH * vdd, SLEW_LO * vdd, SLEW_HI * vdd
     for si, slew in enumerate(slews):

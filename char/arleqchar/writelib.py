@@ -35,7 +35,7 @@ def header(cfg, corner, cells, models):
     lines += [" * internal_power: supply energy of the edge minus the load's C*VDD^2/2 (kit convention:",
               " *   rise ~ +CV^2/2, fall ~ -CV^2/2; use the rise/fall average), pJ.",
               " * Pin capacitance: input charge / VDD, slew 50 ps, smallest load. Leakage: DC `op`, per input",
-              " *   state, outputs open, nW (negative solver noise written as 0).",
+              " *   state, outputs open, gmin 1e-15, nW (negative solver noise written as 0).",
               " * Not characterised: tap and fill cells (physical only, as the kit Liberty).",
               " * Netlist sha256 (first 16 hex): " + ", ".join(f"{c['cell']} {c['netlist_sha256']}" for c in cells),
               " */"]
