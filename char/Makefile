@@ -4,6 +4,7 @@
 #   make -C char -j2 accuracy   independent re-simulation, one arc per cell, tt and ss, 10 %
 #   make -C char tools          OpenSTA + Yosys read every lib; STA times an inv/buf chain
 #   make -C char verilog        specify delays of verilog/ match lib/ (tt); Icarus -gspecify test
+#   make -C char report         ../reports/liberty.md (ours vs sky130_fd_sc_hs/hd at 50 ps, 5 fF)
 #   make -C char unit           python3 -m unittest (parser/writer)
 #   make -C char test           unit check accuracy tools verilog (everything CI needs)
 # One ngspice session per cell and corner: build/char/<corner>/<CELL>.json (+ run dir).
@@ -20,7 +21,7 @@ GEN      := $(foreach k,$(CORNERS),$(C)/lib/$(LIBNAME)__$(k).lib)
 
 .SECONDARY:
 .DELETE_ON_ERROR:
-.PHONY: all check accuracy tools verilog unit test lpe clean
+.PHONY: all check accuracy tools verilog report unit test lpe clean
 all: $(GEN)
 	mkdir -p ../lib
 	cp $(GEN) ../lib/
@@ -48,6 +49,9 @@ accuracy: | lpe
 
 tools:
 	bash checks/tools.sh ../lib $(C)/tools
+
+report:
+	$(PY) checks/report.py ../lib ../reports/liberty.md checks/report_notes.md
 
 unit:
 	$(PY) -m unittest discover -s tests -t .
