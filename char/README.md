@@ -37,6 +37,7 @@ Needs: python3 + PyYAML, ngspice, the PDK (`$PDK_ROOT`), build/pex/<CELL>.spice 
 ## Measured run time
 `rm -rf build/char && make -C char -j2 check` (24 sessions) on the shared 8-core box at load 2.5-4:
 **120 s wall, 223 s CPU** (130 s at load 4-7). Accuracy 13 s, tools < 1 s, unit < 1 s.
+The whole `rm -rf build/char && make -C char -j2 test` (load 1-2): **120 s wall, 239 s CPU**.
 
 ## Sequential cells (issue 6) — designed for, not implemented
 Not done yet: `ff`/`latch` groups, CLK->Q / GATE->Q / D->Q (transparent) arcs, RESET_B->Q clear,
