@@ -12,6 +12,21 @@ import sys
 from . import logic, spice
 
 
+
+def canonical_netlist(text):
+    """The netlist as a sorted set of element lines without their names.
+    Magic's ext2spice writes devices and capacitors in an order that varies
+    from run to run (same elements, different names), so the lib header's
+    hash must not see the order."""
+    lines = []
+    for ln in text.splitlines():
+        if ln.startswith("*") or not ln.strip():
+            continue
+        if ln[0] in "XCRxcr":
+            ln = ln.split(None, 1)[1] if " " in ln else ln
+        lines.append(ln)
+    return "\n".join(sorted(lines))
+
 def combined_models():
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     return os.path.join(pdk, "sky130A", "libs.tech", "combined")
@@ -61,7 +76,7 @@ def characterise(cfg, cell, corner_name, netlist, rundir):
         raise SystemExit(f"{where}: {len(res)}/{len(copies) * len(slews)} measure lines, "
                          f"{len(leak)}/{len(leak_states)} leakage lines")
     out = {"cell": cell, "corner": corner_name, "kind": kind, "vdd": vdd,
-           "netlist_sha256": hashlib.sha256(text.encode()).hexdigest()[:16],
+           "netlist_sha256": hashlib.sha256(canonical_netlist(text).encode()).hexdigest()[:16],
            "inputs": ins, "outputs": outs,
            "functions": spec.get("outputs") or {},
            "leakage": [{"when": logic.when(st), "nW": -leak[s] * vdd * 1e9}

@@ -83,3 +83,19 @@ DONE
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CanonicalNetlistTest(unittest.TestCase):
+    """Magic names and orders extracted elements differently from run to run."""
+
+    def test_order_and_names_do_not_matter(self):
+        from arleqchar.run import canonical_netlist
+        a = ".subckt X A Y\nX0 Y A VGND VNB n w=1\nC0 Y A 0.05f\nC1 A VNB 0.1f\n.ends\n"
+        b = ".subckt X A Y\nX1 Y A VGND VNB n w=1\nC0 A VNB 0.1f\nC1 Y A 0.05f\n.ends\n"
+        self.assertEqual(canonical_netlist(a), canonical_netlist(b))
+
+    def test_a_changed_value_changes_it(self):
+        from arleqchar.run import canonical_netlist
+        a = ".subckt X A Y\nC0 Y A 0.05f\n.ends\n"
+        b = ".subckt X A Y\nC0 Y A 0.06f\n.ends\n"
+        self.assertNotEqual(canonical_netlist(a), canonical_netlist(b))
