@@ -11,7 +11,7 @@ JOBS     ?= $(shell nproc 2>/dev/null || echo 2)
 ARLEQ    := target/release/arleq
 TOOLS    := magic netgen klayout ngspice xschem iverilog cargo python3
 
-.PHONY: setup check test library sim liberty verilog cargo-test arleq bench
+.PHONY: setup check test library sim liberty verilog cargo-test layout-test arleq bench
 setup:
 	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "setup: $$t not found on PATH"; exit 1; }; done
 	@test -f $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc || { echo "setup: sky130A not under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
@@ -36,6 +36,9 @@ verilog:
 cargo-test:
 	cargo test --release --locked
 
+layout-test:
+	python3 -m unittest discover -s layout/tests
+
 # Liberty: regenerate every corner from the extracted cells and compare with lib/;
 # re-simulation accuracy; OpenSTA/Yosys read the files; Verilog specify delays.
 liberty: library
@@ -45,7 +48,7 @@ liberty: library
 check: arleq library sim
 	$(ARLEQ) check design/$(LIB)
 
-test: cargo-test verilog check liberty
+test: cargo-test layout-test verilog check liberty
 	@echo "make test: all gates passed"
 
 bench: arleq
