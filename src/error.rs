@@ -38,6 +38,10 @@ pub enum ArqError {
     Spec { path: PathBuf, line: usize, msg: String },
     #[error("ARQ-0014 {}:{line}: unreadable measure output: {msg}", path.display())]
     Measure { path: PathBuf, line: usize, msg: String },
+    #[error("ARQ-0015 {}:{line}: malformed Liberty: {msg}", path.display())]
+    Liberty { path: PathBuf, line: usize, msg: String },
+    #[error("ARQ-0016 {}:{line}: malformed Verilog: {msg}", path.display())]
+    Verilog { path: PathBuf, line: usize, msg: String },
 }
 
 impl ArqError {
@@ -61,6 +65,8 @@ impl ArqError {
             ArqError::MagDepth { .. } => "ARQ-0012",
             ArqError::Spec { .. } => "ARQ-0013",
             ArqError::Measure { .. } => "ARQ-0014",
+            ArqError::Liberty { .. } => "ARQ-0015",
+            ArqError::Verilog { .. } => "ARQ-0016",
         }
     }
 }

@@ -55,11 +55,25 @@ pub struct Library {
     pub lef_macros: Option<usize>,
     /// The cell LEF, when there is one (see `lef::read`).
     pub lef: Option<crate::lef::LefLib>,
+    /// Liberty files (one per corner) and the Verilog models: the pins a
+    /// user of the library sees, compared with the LEF by `lef-macro`.
+    pub liberty: Vec<crate::liberty::LibertyFile>,
+    pub verilog: Option<crate::verilog::VerilogFile>,
+    /// Why Liberty and/or Verilog are not compared, when they are not.
+    pub views_note: Option<String>,
 }
 
+#[derive(Default)]
 pub struct Options {
     pub gds: Option<PathBuf>,
     pub lef: Option<PathBuf>,
+    /// Explicit Liberty files (default: `lib/<LIB>__*.lib`, see `Library::default_liberty`).
+    pub liberty: Vec<PathBuf>,
+    /// Explicit Verilog file (default: `verilog/<LIB>.v`).
+    pub verilog: Option<PathBuf>,
+    /// Read the default Liberty/Verilog (only `lef-macro` uses them; explicit
+    /// files are always read).
+    pub views: bool,
 }
 
 fn lib_err(dir: &Path, e: impl ToString) -> ArqError {
@@ -81,6 +95,51 @@ impl Library {
             (None, false) => self.dir.join(format!("{}.lef", self.name)),
         }
     }
+    /// Folder holding `lib/` and `verilog/`: the repo root (project) or the kit lib dir.
+    fn views_base(&self) -> Option<&Path> {
+        if self.kit {
+            Some(&self.dir)
+        } else {
+            self.root.as_deref()
+        }
+    }
+    /// Default Liberty files: every `lib/<LIB>__*.lib` of the project; for a
+    /// kit (18 corners of 13 MB, same pins) only `__tt_025C_1v80` when present,
+    /// else the first corner. The pattern shown when there is none.
+    pub fn default_liberty(&self) -> Result<Vec<PathBuf>, String> {
+        let pat = format!("lib/{}__*.lib", self.name);
+        let Some(base) = self.views_base() else { return Err(pat) };
+        let dir = base.join("lib");
+        let prefix = format!("{}__", self.name);
+        let mut v: Vec<PathBuf> = std::fs::read_dir(&dir)
+            .map(|rd| {
+                rd.filter_map(|e| e.ok().map(|e| e.path()))
+                    .filter(|p| p.is_file() && p.extension().is_some_and(|x| x == "lib") && p.file_name().and_then(|n| n.to_str()).is_some_and(|n| n.starts_with(&prefix)))
+                    .collect()
+            })
+            .unwrap_or_default();
+        v.sort();
+        if self.kit && v.len() > 1 {
+            let tt = dir.join(format!("{}__tt_025C_1v80.lib", self.name));
+            v = vec![if v.contains(&tt) { tt } else { v[0].clone() }];
+        }
+        if v.is_empty() {
+            Err(pat)
+        } else {
+            Ok(v)
+        }
+    }
+    pub fn default_verilog(&self) -> PathBuf {
+        let rel = PathBuf::from("verilog").join(format!("{}.v", self.name));
+        self.views_base().map(|b| b.join(&rel)).unwrap_or(rel)
+    }
+    /// A path relative to the repo root when it is under it (reports do not
+    /// depend on the checkout path).
+    pub fn shown(&self, p: &Path) -> String {
+        let base = if self.kit { None } else { self.root.as_deref() };
+        base.and_then(|r| p.strip_prefix(r).ok()).unwrap_or(p).display().to_string()
+    }
+
     pub fn spec_path(&self, cell: &str) -> Option<PathBuf> {
         self.root.as_ref().map(|r| r.join("sim").join(cell).join("tran.yaml"))
     }
@@ -137,9 +196,10 @@ impl Library {
                 Ok(Cell { name: base, mag_path: p, mag, mag_layout, views })
             })
             .collect::<ArqResult<_>>()?;
-        let mut lib = Library { name, dir: dir.to_path_buf(), kit, root, cells, orphans, gds: None, gds_note: None, lef_macros: None, lef: None };
+        let mut lib = Library { name, dir: dir.to_path_buf(), kit, root, cells, orphans, gds: None, gds_note: None, lef_macros: None, lef: None, liberty: Vec::new(), verilog: None, views_note: None };
         lib.load_gds(opts.gds.as_deref())?;
         lib.load_lef(opts.lef.as_deref())?;
+        lib.load_views(opts)?;
         Ok(lib)
     }
 
@@ -182,6 +242,46 @@ impl Library {
         let lef = crate::lef::read(&path)?;
         self.lef_macros = Some(lef.macros.len());
         self.lef = Some(lef);
+        Ok(())
+    }
+
+    /// Liberty and Verilog: explicit files must be readable and well formed;
+    /// absent defaults only leave a note. Liberty corners are read in parallel.
+    fn load_views(&mut self, opts: &Options) -> ArqResult<()> {
+        let mut missing = Vec::new();
+        let libs: Vec<PathBuf> = if !opts.liberty.is_empty() {
+            opts.liberty.clone()
+        } else if opts.views {
+            match self.default_liberty() {
+                Ok(v) => v,
+                Err(pat) => {
+                    missing.push(format!("no Liberty at {pat} (pass --liberty)"));
+                    Vec::new()
+                }
+            }
+        } else {
+            Vec::new()
+        };
+        self.liberty = libs.par_iter().map(|p| crate::liberty::read(p)).collect::<ArqResult<_>>()?;
+        let v = match &opts.verilog {
+            Some(p) => Some(p.clone()),
+            None if opts.views => {
+                let p = self.default_verilog();
+                if p.is_file() {
+                    Some(p)
+                } else {
+                    missing.push(format!("no Verilog at {} (pass --verilog)", self.shown(&p)));
+                    None
+                }
+            }
+            None => None,
+        };
+        if let Some(p) = v {
+            self.verilog = Some(crate::verilog::read(&p)?);
+        }
+        if !missing.is_empty() {
+            self.views_note = Some(missing.join("; "));
+        }
         Ok(())
     }
 

@@ -35,6 +35,14 @@ enum Cmd {
         /// Library LEF (default: lef/<LIB>.lef under the repo root)
         #[arg(long)]
         lef: Option<PathBuf>,
+        /// Liberty file whose cells/pins lef-macro compares with the LEF, repeatable
+        /// (default: lib/<LIB>__*.lib under the repo root)
+        #[arg(long)]
+        liberty: Vec<PathBuf>,
+        /// Verilog models whose modules/ports lef-macro compares with the LEF
+        /// (default: verilog/<LIB>.v under the repo root)
+        #[arg(long)]
+        verilog: Option<PathBuf>,
         /// Report folder (default: build/arleq/<LIB> under the repo root)
         #[arg(long)]
         out: Option<PathBuf>,
@@ -82,8 +90,8 @@ fn run(cli: Cli) -> ArqResult<bool> {
     if let Some(d) = &cli.svg {
         let _ = arleq::checks::lef_common::SVG_DIR.set(d.clone());
     }
-    let (libdir, profile, gds, lef, out, only, quiet) = match cli.cmd {
-        Cmd::Check { libdir, profile, gds, lef, out, only, quiet } => (libdir, profile, gds, lef, out, only, quiet),
+    let (libdir, profile, gds, lef, liberty, verilog, out, only, quiet) = match cli.cmd {
+        Cmd::Check { libdir, profile, gds, lef, liberty, verilog, out, only, quiet } => (libdir, profile, gds, lef, liberty, verilog, out, only, quiet),
         Cmd::Spec { path, corner, out, quiet } => return arleq::spec::cli::run(&path, &corner, out.as_deref(), quiet),
     };
     let only: Vec<&'static str> = if only.is_empty() {
@@ -95,7 +103,7 @@ fn run(cli: Cli) -> ArqResult<bool> {
     };
     let profile = Profile::load(&profile)?;
     let t0 = std::time::Instant::now();
-    let lib = Library::load(&libdir, &Options { gds, lef })?;
+    let lib = Library::load(&libdir, &Options { gds, lef, liberty, verilog, views: only.contains(&"lef-macro") })?;
     let out = out.unwrap_or_else(|| match &lib.root {
         Some(r) if !lib.kit => r.join("build/arleq").join(&lib.name),
         _ => PathBuf::from("build/arleq").join(&lib.name),
