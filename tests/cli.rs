@@ -138,3 +138,26 @@ fn bad_usage_is_exit_2() {
     let o = arleq(&["frobnicate".as_ref()]);
     assert_eq!(o.status.code(), Some(2));
 }
+
+#[test]
+fn malformed_liberty_names_file_and_line() {
+    // The default lib/<LIB>__*.lib under the repo root is read.
+    let root = scratch("liberty");
+    std::fs::create_dir_all(root.join("lib")).unwrap();
+    std::fs::write(root.join("lib/ARLEQ_RH_SKY130A__tt_025C_1v80.lib"), "library (L) {\n  cell (RH_INV_X1) {\n    pin (A) { direction input; }\n  }\n}\n").unwrap();
+    let o = arleq(&["check".as_ref(), "--out".as_ref(), root.join("out").as_os_str(), lib_of(&root).as_os_str()]);
+    expect_exit2(&o, "ARQ-0015", &["ARLEQ_RH_SKY130A__tt_025C_1v80.lib:3"]);
+    assert!(!root.join("out/summary.md").exists());
+}
+
+#[test]
+fn malformed_or_missing_verilog_is_exit_2() {
+    let root = scratch("verilog");
+    let v = root.join("cells.v");
+    std::fs::write(&v, "module RH_INV_X1 (\n  output wire Y,\n`ifdef USE_POWER_PINS\n  inout wire VPWR\n);\nendmodule\n").unwrap();
+    let o = arleq(&["check".as_ref(), "--verilog".as_ref(), v.as_os_str(), lib_of(&root).as_os_str()]);
+    expect_exit2(&o, "ARQ-0016", &["cells.v:3", "`ifdef without `endif"]);
+    let missing = root.join("no-such.lib");
+    let o = arleq(&["check".as_ref(), "--liberty".as_ref(), missing.as_os_str(), lib_of(&root).as_os_str()]);
+    expect_exit2(&o, "ARQ-0001", &["no-such.lib"]);
+}
