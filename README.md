@@ -67,7 +67,7 @@ about 35 s wall; `make -C sim -j2 all` 47 s wall median of 3 with farm-bench).
 ## arleq
 
 ```
-arleq check <LIBDIR> [--profile NAME|FILE] [--gds FILE] [--lef FILE] [--out DIR] [--only CHECK,..] [-q] [--svg DIR]
+arleq check <LIBDIR> [--profile NAME|FILE] [--gds FILE] [--lef FILE] [--liberty FILE].. [--verilog FILE] [--out DIR] [--only CHECK,..] [-q] [--svg DIR]
 arleq spec  <LIBDIR|CELL-SIM-DIR> [--corner NAME..] [--out DIR]
 ```
 Exit 0 when every check passes, 1 on any violation, 2 on bad usage or unreadable input (one message
@@ -89,6 +89,13 @@ Benchmark (`make bench`): `arleq check` over the kit's sky130_fd_sc_hd (446 GDS 
 --profile sky130-hd --only pin-access`, 3 runs, including reading the 446 .mag and the GDS);
 with `array-route` too 2.0 s. Our 13-cell library, all checks: 0.05 s. LEF checks: `lef-macro`,
 `lef-pin-shape`, `lef-obs`, `lef-grid`, `pin-access`, `array-route` (`--svg DIR` draws grids and routes).
+`lef-macro` also compares the LEF with the Liberty and Verilog views (default `lib/<LIB>__*.lib` and
+`verilog/<LIB>.v` under the repo root, or the kit dir's `lib/` (tt corner only) and `verilog/`; a note when
+absent): every Liberty pin/pg_pin and Verilog port is a LEF pin with the same direction, every Verilog
+module has a macro and the reverse (Liberty may omit tap/fill). Malformed Liberty/Verilog is `ARQ-0015`/
+`ARQ-0016` with file:line. Scanners: `src/liberty.rs`, `src/verilog.rs`. On the kit's sky130_fd_sc_hd
+this finds 8 `sky130_ef_sc_hd__*` Verilog modules without a LEF macro and 4 Verilog ports (VPB/VNB of 3 tap
+cells) missing from their LEF macros; all 18 kit Liberty corners (300 MB) read in 1.3 s.
 
 Crates: gds21 and lef21 pinned `=3.0.0-pre.2` (Cargo.lock committed; GDS is read with
 `GdsLibrary::from_bytes`), clap, serde, serde_json, rayon, thiserror, and **serde_norway** for YAML (a
