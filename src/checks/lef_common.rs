@@ -4,10 +4,11 @@
 
 use crate::geom::{boolean, Op, Rect};
 use crate::lef::{LefLib, LefMacro};
-use crate::library::Library;
+use crate::library::{Cell, Library};
 use crate::profile::Profile;
 use crate::router::{layer_index, Grid, Lattice, Shape, Tech, NL};
-use std::collections::HashMap;
+use crate::report::CheckResult;
+use std::collections::{BTreeMap, HashMap};
 
 /// What every router-based check needs, built once per run.
 pub struct RouteSetup {
@@ -23,6 +24,29 @@ pub fn lef_of(lib: &Library) -> Result<&LefLib, String> {
         let shown = lib.root.as_deref().and_then(|r| p.strip_prefix(r).ok()).unwrap_or(&p).to_path_buf();
         format!("no LEF at {} (pass --lef)", shown.display())
     })
+}
+
+/// Runs `check` on every cell that has a LEF macro, in cell order. A library
+/// without a LEF, or a cell without a macro, is reported as skipped with the
+/// reason: `lef-macro` is the check that reports the missing macro itself.
+pub fn per_macro<F>(lib: &Library, id: &'static str, mut check: F) -> BTreeMap<String, CheckResult>
+where
+    F: FnMut(&Cell, &LefMacro) -> CheckResult,
+{
+    let lef = match lef_of(lib) {
+        Ok(l) => l,
+        Err(e) => return lib.cells.iter().map(|c| (c.name.clone(), CheckResult::skipped(id, e.clone()))).collect(),
+    };
+    lib.cells
+        .iter()
+        .map(|c| {
+            let r = match lef.get(&c.name) {
+                Some(m) => check(c, m),
+                None => CheckResult::skipped(id, "no LEF macro (see lef-macro)"),
+            };
+            (c.name.clone(), r)
+        })
+        .collect()
 }
 
 /// Profile tracks + tech LEF (or built-in sky130 values when it cannot be read).

@@ -2,7 +2,7 @@
 //! shapes) is on the manufacturing grid (tech LEF MANUFACTURINGGRID, else
 //! the profile's grid).
 
-use super::lef_common::lef_of;
+use super::lef_common::per_macro;
 use crate::library::Library;
 use crate::profile::Profile;
 use crate::report::{CheckResult, Finding};
@@ -21,17 +21,8 @@ pub fn grid_nm(profile: &Profile) -> (i64, String) {
 }
 
 pub fn run(lib: &Library, profile: &Profile) -> BTreeMap<String, CheckResult> {
-    let lef = match lef_of(lib) {
-        Ok(l) => l,
-        Err(e) => return lib.cells.iter().map(|c| (c.name.clone(), CheckResult::skipped(ID, e.clone()))).collect(),
-    };
     let (g, src) = grid_nm(profile);
-    let mut out = BTreeMap::new();
-    for c in &lib.cells {
-        let Some(m) = lef.get(&c.name) else {
-            out.insert(c.name.clone(), CheckResult::skipped(ID, "no LEF macro (see lef-macro)"));
-            continue;
-        };
+    per_macro(lib, ID, |_c, m| {
         let mut bad: Vec<String> = m.off_nm.iter().map(|(w, t)| format!("{w}: {t} um is not a whole nm")).collect();
         bad.extend(m.coords.iter().filter(|(_, v)| v % g != 0).map(|(w, v)| format!("{w}: {:.4} um is off the {:.3} um grid", *v as f64 / 1e3, g as f64 / 1e3)));
         let n = bad.len();
@@ -39,7 +30,6 @@ pub fn run(lib: &Library, profile: &Profile) -> BTreeMap<String, CheckResult> {
         if n > MAX_REPORTED {
             f.push(Finding::new(format!("{} more off-grid values", n - MAX_REPORTED)));
         }
-        out.insert(c.name.clone(), CheckResult::from_findings(ID, f).with_note(src.clone()));
-    }
-    out
+        CheckResult::from_findings(ID, f).with_note(src.clone())
+    })
 }

@@ -2,7 +2,7 @@
 //! cell (GDS, else .mag) is covered by the macro's pin shapes on that layer
 //! or its OBS; metal the LEF does not show would be routed over.
 
-use super::lef_common::lef_of;
+use super::lef_common::per_macro;
 use crate::geom::{boolean, Op, Rect};
 use crate::library::Library;
 use crate::report::{CheckResult, Finding};
@@ -12,16 +12,7 @@ pub const ID: &str = "lef-obs";
 pub const LAYERS: &[&str] = &["li1", "met1", "met2"];
 
 pub fn run(lib: &Library) -> BTreeMap<String, CheckResult> {
-    let lef = match lef_of(lib) {
-        Ok(l) => l,
-        Err(e) => return lib.cells.iter().map(|c| (c.name.clone(), CheckResult::skipped(ID, e.clone()))).collect(),
-    };
-    let mut out = BTreeMap::new();
-    for c in &lib.cells {
-        let Some(m) = lef.get(&c.name) else {
-            out.insert(c.name.clone(), CheckResult::skipped(ID, "no LEF macro (see lef-macro)"));
-            continue;
-        };
+    per_macro(lib, ID, |c, m| {
         let (lay, src) = lib.primary(c);
         let mut f = Vec::new();
         for l in LAYERS {
@@ -33,7 +24,6 @@ pub fn run(lib: &Library) -> BTreeMap<String, CheckResult> {
                 f.push(Finding::new(format!("{l}: {:.4} um2 of {src} metal in {} piece(s) is neither pin nor OBS", area as f64 / 1e6, left.len())).at(r.x0, r.y0));
             }
         }
-        out.insert(c.name.clone(), CheckResult::from_findings(ID, f));
-    }
-    out
+        CheckResult::from_findings(ID, f)
+    })
 }

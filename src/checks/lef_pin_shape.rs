@@ -5,7 +5,7 @@
 //! somewhere, not necessarily on the rectangle itself. nwell ports must lie
 //! on nwell; pwell ports have no GDS layer and are not compared.
 
-use super::lef_common::lef_of;
+use super::lef_common::per_macro;
 use crate::geom::{boolean, Layout, Op, Rect};
 use crate::library::Library;
 use crate::report::{CheckResult, Finding};
@@ -88,16 +88,7 @@ pub fn connect(l: &Layout) -> Nets {
 }
 
 pub fn run(lib: &Library) -> BTreeMap<String, CheckResult> {
-    let lef = match lef_of(lib) {
-        Ok(l) => l,
-        Err(e) => return lib.cells.iter().map(|c| (c.name.clone(), CheckResult::skipped(ID, e.clone()))).collect(),
-    };
-    let mut out = BTreeMap::new();
-    for c in &lib.cells {
-        let Some(m) = lef.get(&c.name) else {
-            out.insert(c.name.clone(), CheckResult::skipped(ID, "no LEF macro (see lef-macro)"));
-            continue;
-        };
+    per_macro(lib, ID, |c, m| {
         let (lay, src) = lib.primary(c);
         let nets = connect(lay);
         let mut f = Vec::new();
@@ -132,7 +123,6 @@ pub fn run(lib: &Library) -> BTreeMap<String, CheckResult> {
         if pwell > 0 {
             res = res.with_note(format!("{pwell} pwell port rect(s) not compared (pwell has no GDS layer)"));
         }
-        out.insert(c.name.clone(), res);
-    }
-    out
+        res
+    })
 }
