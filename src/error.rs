@@ -15,9 +15,17 @@ pub enum ArqError {
     #[error("ARQ-0002 {}:{line}: not a Magic file: first line must be `magic`", path.display())]
     MagHeader { path: PathBuf, line: usize },
     #[error("ARQ-0003 {}:{line}: malformed line: {msg}", path.display())]
-    MagSyntax { path: PathBuf, line: usize, msg: String },
+    MagSyntax {
+        path: PathBuf,
+        line: usize,
+        msg: String,
+    },
     #[error("ARQ-0004 {}:{line}: unknown Magic layer `{name}`", path.display())]
-    MagUnknownLayer { path: PathBuf, line: usize, name: String },
+    MagUnknownLayer {
+        path: PathBuf,
+        line: usize,
+        name: String,
+    },
     #[error("ARQ-0005 {}: unreadable GDS: {msg}", path.display())]
     Gds { path: PathBuf, msg: String },
     #[error("ARQ-0006 {}: bad profile: {msg}", path.display())]
@@ -33,20 +41,43 @@ pub enum ArqError {
     #[error("ARQ-0011 {}: unreadable LEF: {msg}", path.display())]
     Lef { path: PathBuf, msg: String },
     #[error("ARQ-0012 {}:{line}: subcell nesting deeper than {depth} (recursive use?)", path.display())]
-    MagDepth { path: PathBuf, line: usize, depth: usize },
+    MagDepth {
+        path: PathBuf,
+        line: usize,
+        depth: usize,
+    },
     #[error("ARQ-0013 {}:{line}: bad spec: {msg}", path.display())]
-    Spec { path: PathBuf, line: usize, msg: String },
+    Spec {
+        path: PathBuf,
+        line: usize,
+        msg: String,
+    },
     #[error("ARQ-0014 {}:{line}: unreadable measure output: {msg}", path.display())]
-    Measure { path: PathBuf, line: usize, msg: String },
+    Measure {
+        path: PathBuf,
+        line: usize,
+        msg: String,
+    },
     #[error("ARQ-0015 {}:{line}: malformed Liberty: {msg}", path.display())]
-    Liberty { path: PathBuf, line: usize, msg: String },
+    Liberty {
+        path: PathBuf,
+        line: usize,
+        msg: String,
+    },
     #[error("ARQ-0016 {}:{line}: malformed Verilog: {msg}", path.display())]
-    Verilog { path: PathBuf, line: usize, msg: String },
+    Verilog {
+        path: PathBuf,
+        line: usize,
+        msg: String,
+    },
 }
 
 impl ArqError {
     pub fn io(path: &Path, e: &std::io::Error) -> ArqError {
-        ArqError::Io { path: path.to_path_buf(), msg: e.to_string() }
+        ArqError::Io {
+            path: path.to_path_buf(),
+            msg: e.to_string(),
+        }
     }
     /// The stable ID, e.g. "ARQ-0003".
     pub fn id(&self) -> &'static str {

@@ -19,7 +19,12 @@ pub struct Rect {
 impl Rect {
     /// Normalises corner order, because .mag and GDS both allow either order.
     pub fn new(xa: i64, ya: i64, xb: i64, yb: i64) -> Rect {
-        Rect { x0: xa.min(xb), y0: ya.min(yb), x1: xa.max(xb), y1: ya.max(yb) }
+        Rect {
+            x0: xa.min(xb),
+            y0: ya.min(yb),
+            x1: xa.max(xb),
+            y1: ya.max(yb),
+        }
     }
     pub fn width(&self) -> i64 {
         self.x1 - self.x0
@@ -31,8 +36,17 @@ impl Rect {
         self.x1 <= self.x0 || self.y1 <= self.y0
     }
     pub fn intersect(&self, o: &Rect) -> Option<Rect> {
-        let r = Rect { x0: self.x0.max(o.x0), y0: self.y0.max(o.y0), x1: self.x1.min(o.x1), y1: self.y1.min(o.y1) };
-        if r.is_empty() { None } else { Some(r) }
+        let r = Rect {
+            x0: self.x0.max(o.x0),
+            y0: self.y0.max(o.y0),
+            x1: self.x1.min(o.x1),
+            y1: self.y1.min(o.y1),
+        };
+        if r.is_empty() {
+            None
+        } else {
+            Some(r)
+        }
     }
     /// Closed containment test for a point (labels sit on rectangle edges too).
     pub fn contains_pt(&self, x: i64, y: i64) -> bool {
@@ -42,10 +56,20 @@ impl Rect {
         o.x0 >= self.x0 && o.x1 <= self.x1 && o.y0 >= self.y0 && o.y1 <= self.y1
     }
     pub fn union_box(&self, o: &Rect) -> Rect {
-        Rect { x0: self.x0.min(o.x0), y0: self.y0.min(o.y0), x1: self.x1.max(o.x1), y1: self.y1.max(o.y1) }
+        Rect {
+            x0: self.x0.min(o.x0),
+            y0: self.y0.min(o.y0),
+            x1: self.x1.max(o.x1),
+            y1: self.y1.max(o.y1),
+        }
     }
     pub fn grow(&self, d: i64) -> Rect {
-        Rect { x0: self.x0 - d, y0: self.y0 - d, x1: self.x1 + d, y1: self.y1 + d }
+        Rect {
+            x0: self.x0 - d,
+            y0: self.y0 - d,
+            x1: self.x1 + d,
+            y1: self.y1 + d,
+        }
     }
     /// Squared euclidean gap between two rectangles; 0 when they touch or overlap.
     pub fn gap2(&self, o: &Rect) -> i64 {
@@ -73,9 +97,19 @@ pub struct Transform {
 }
 
 impl Transform {
-    pub const IDENTITY: Transform = Transform { a: 1, b: 0, c: 0, d: 0, e: 1, f: 0 };
+    pub const IDENTITY: Transform = Transform {
+        a: 1,
+        b: 0,
+        c: 0,
+        d: 0,
+        e: 1,
+        f: 0,
+    };
     pub fn apply(&self, x: i64, y: i64) -> (i64, i64) {
-        (self.a * x + self.b * y + self.c, self.d * x + self.e * y + self.f)
+        (
+            self.a * x + self.b * y + self.c,
+            self.d * x + self.e * y + self.f,
+        )
     }
     /// self after inner: first apply `inner`, then `self`.
     pub fn compose(&self, inner: &Transform) -> Transform {
@@ -108,7 +142,11 @@ fn merge_intervals(v: &mut Vec<(i64, i64)>) {
 
 fn combine(a: &[(i64, i64)], b: &[(i64, i64)], op: Op) -> Vec<(i64, i64)> {
     // Walk the merged breakpoints; both inputs are disjoint & sorted.
-    let mut xs: Vec<i64> = a.iter().chain(b.iter()).flat_map(|&(p, q)| [p, q]).collect();
+    let mut xs: Vec<i64> = a
+        .iter()
+        .chain(b.iter())
+        .flat_map(|&(p, q)| [p, q])
+        .collect();
     xs.sort_unstable();
     xs.dedup();
     let inside = |v: &[(i64, i64)], x: i64| v.iter().any(|&(p, q)| p <= x && x < q);
@@ -143,7 +181,11 @@ pub enum Op {
 /// Boolean of two rectangle sets; result is canonical (maximal x-runs per
 /// slab, vertically merged), so two equal regions give equal outputs.
 pub fn boolean(a: &[Rect], b: &[Rect], op: Op) -> Vec<Rect> {
-    let mut ys: Vec<i64> = a.iter().chain(b.iter()).flat_map(|r| [r.y0, r.y1]).collect();
+    let mut ys: Vec<i64> = a
+        .iter()
+        .chain(b.iter())
+        .flat_map(|r| [r.y0, r.y1])
+        .collect();
     ys.sort_unstable();
     ys.dedup();
     // Sweep with sorted-by-y0 lists and an active set: rect counts per slab stay small.
@@ -171,7 +213,11 @@ pub fn boolean(a: &[Rect], b: &[Rect], op: Op) -> Vec<Rect> {
         let mut vb: Vec<(i64, i64)> = act_b.iter().map(|r| (r.x0, r.x1)).collect();
         merge_intervals(&mut va);
         merge_intervals(&mut vb);
-        let v = if op == Op::Or && vb.is_empty() { va } else { combine(&va, &vb, op) };
+        let v = if op == Op::Or && vb.is_empty() {
+            va
+        } else {
+            combine(&va, &vb, op)
+        };
         if v.is_empty() {
             continue;
         }
@@ -195,7 +241,10 @@ pub fn merge(a: &[Rect]) -> Vec<Rect> {
 }
 
 pub fn area(a: &[Rect]) -> i128 {
-    merge(a).iter().map(|r| r.width() as i128 * r.height() as i128).sum()
+    merge(a)
+        .iter()
+        .map(|r| r.width() as i128 * r.height() as i128)
+        .sum()
 }
 
 /// Decompose a closed rectilinear polygon into rectangles (even-odd rule).
@@ -224,11 +273,20 @@ pub fn polygon_to_rects(pts: &[(i64, i64)]) -> Option<Vec<Rect>> {
     ys.dedup();
     let mut out = Vec::new();
     for w in ys.windows(2) {
-        let mut xs: Vec<i64> = vedges.iter().filter(|e| e.1 <= w[0] && e.2 >= w[1]).map(|e| e.0).collect();
+        let mut xs: Vec<i64> = vedges
+            .iter()
+            .filter(|e| e.1 <= w[0] && e.2 >= w[1])
+            .map(|e| e.0)
+            .collect();
         xs.sort_unstable();
         for c in xs.chunks(2) {
             if c.len() == 2 && c[0] != c[1] {
-                out.push(Rect { x0: c[0], y0: w[0], x1: c[1], y1: w[1] });
+                out.push(Rect {
+                    x0: c[0],
+                    y0: w[0],
+                    x1: c[1],
+                    y1: w[1],
+                });
             }
         }
     }
@@ -326,9 +384,26 @@ mod tests {
 
     #[test]
     fn transform_compose_matches_sequential_apply() {
-        let flip = Transform { a: -1, b: 0, c: 100, d: 0, e: 1, f: 0 };
-        let shift = Transform { a: 1, b: 0, c: 5, d: 0, e: 1, f: 7 };
+        let flip = Transform {
+            a: -1,
+            b: 0,
+            c: 100,
+            d: 0,
+            e: 1,
+            f: 0,
+        };
+        let shift = Transform {
+            a: 1,
+            b: 0,
+            c: 5,
+            d: 0,
+            e: 1,
+            f: 7,
+        };
         let c = flip.compose(&shift);
-        assert_eq!(c.apply(3, 4), flip.apply(shift.apply(3, 4).0, shift.apply(3, 4).1));
+        assert_eq!(
+            c.apply(3, 4),
+            flip.apply(shift.apply(3, 4).0, shift.apply(3, 4).1)
+        );
     }
 }

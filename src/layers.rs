@@ -16,12 +16,15 @@ pub fn magic_type_layers(t: &str) -> Option<&'static [&'static str]> {
         "nwell" | "nw" => &["nwell"],
         // pwell is a label carrier only: cifoutput writes no shape for it.
         "pwell" | "pw" => &["pwell"],
-        "ndiff" | "pdiff" | "ndiode" | "pdiode" | "ndiodelvt" | "pdiodelvt" | "pdiodehvt" => &["diff"],
+        "ndiff" | "pdiff" | "ndiode" | "pdiode" | "ndiodelvt" | "pdiodelvt" | "pdiodehvt" => {
+            &["diff"]
+        }
         "ndiffc" | "ndc" | "pdiffc" | "pdc" | "ndiodec" | "pdiodec" => &["diff", "licon1", "li1"],
         "psubdiff" | "psd" | "ptap" | "nsubdiff" | "nsd" | "ntap" => &["tap"],
         "psubdiffcont" | "psc" | "nsubdiffcont" | "nsc" => &["tap", "licon1", "li1"],
-        "nmos" | "nfet" | "ntransistor" | "scnmos" | "scnfet" | "pmos" | "pfet" | "ptransistor" | "pmoshvt"
-        | "pfethvt" | "scpmoshvt" | "scpfethvt" | "pmoslvt" | "pfetlvt" | "nmoslvt" | "nfetlvt" => &["diff", "poly"],
+        "nmos" | "nfet" | "ntransistor" | "scnmos" | "scnfet" | "pmos" | "pfet" | "ptransistor"
+        | "pmoshvt" | "pfethvt" | "scpmoshvt" | "scpfethvt" | "pmoslvt" | "pfetlvt" | "nmoslvt"
+        | "nfetlvt" => &["diff", "poly"],
         "poly" | "p" | "rmp" => &["poly"],
         "polycont" | "pc" => &["poly", "licon1", "li1"],
         "locali" | "li" | "li1" => &["li1"],
@@ -44,10 +47,12 @@ pub fn magic_type_layers(t: &str) -> Option<&'static [&'static str]> {
 /// n/psdm, 0.18 um for hvtp), or None.
 pub fn magic_type_implant(t: &str) -> Option<(&'static str, i64)> {
     match t {
-        "ndiff" | "ndiffc" | "ndc" | "nmos" | "nfet" | "scnmos" | "scnfet" | "nsubdiff" | "nsd" | "ntap"
-        | "nsubdiffcont" | "nsc" | "ndiode" | "ndiodec" => Some(("nsdm", 125)),
-        "pdiff" | "pdiffc" | "pdc" | "pmos" | "pfet" | "pmoshvt" | "pfethvt" | "scpmoshvt" | "scpfethvt"
-        | "psubdiff" | "psd" | "ptap" | "psubdiffcont" | "psc" | "pdiode" => Some(("psdm", 125)),
+        "ndiff" | "ndiffc" | "ndc" | "nmos" | "nfet" | "scnmos" | "scnfet" | "nsubdiff" | "nsd"
+        | "ntap" | "nsubdiffcont" | "nsc" | "ndiode" | "ndiodec" => Some(("nsdm", 125)),
+        "pdiff" | "pdiffc" | "pdc" | "pmos" | "pfet" | "pmoshvt" | "pfethvt" | "scpmoshvt"
+        | "scpfethvt" | "psubdiff" | "psd" | "ptap" | "psubdiffcont" | "psc" | "pdiode" => {
+            Some(("psdm", 125))
+        }
         _ => None,
     }
 }
@@ -141,8 +146,14 @@ mod tests {
 
     #[test]
     fn contact_types_imply_three_layers() {
-        assert_eq!(magic_type_layers("ndiffc").unwrap(), &["diff", "licon1", "li1"]);
-        assert_eq!(magic_type_layers("psubdiffcont").unwrap(), &["tap", "licon1", "li1"]);
+        assert_eq!(
+            magic_type_layers("ndiffc").unwrap(),
+            &["diff", "licon1", "li1"]
+        );
+        assert_eq!(
+            magic_type_layers("psubdiffcont").unwrap(),
+            &["tap", "licon1", "li1"]
+        );
         assert_eq!(magic_type_layers("pmoshvt").unwrap(), &["diff", "poly"]);
         assert!(magic_type_layers("unobtainium").is_none());
     }

@@ -53,7 +53,11 @@ enum Tok {
 }
 
 fn err(path: &Path, line: usize, msg: impl Into<String>) -> ArqError {
-    ArqError::Liberty { path: path.to_path_buf(), line, msg: msg.into() }
+    ArqError::Liberty {
+        path: path.to_path_buf(),
+        line,
+        msg: msg.into(),
+    }
 }
 
 fn lex(text: &str, path: &Path) -> ArqResult<Vec<(usize, Tok)>> {
@@ -142,10 +146,30 @@ fn lex(text: &str, path: &Path) -> ArqResult<Vec<(usize, Tok)>> {
             }
             _ => {
                 let s = i;
-                while i < b.len() && !matches!(b[i], b' ' | b'\t' | b'\r' | b'\n' | b'(' | b')' | b'{' | b'}' | b':' | b';' | b',' | b'"' | b'\\') && !(b[i] == b'/' && matches!(b.get(i + 1), Some(b'*') | Some(b'/'))) {
+                while i < b.len()
+                    && !matches!(
+                        b[i],
+                        b' ' | b'\t'
+                            | b'\r'
+                            | b'\n'
+                            | b'('
+                            | b')'
+                            | b'{'
+                            | b'}'
+                            | b':'
+                            | b';'
+                            | b','
+                            | b'"'
+                            | b'\\'
+                    )
+                    && !(b[i] == b'/' && matches!(b.get(i + 1), Some(b'*') | Some(b'/')))
+                {
                     i += 1;
                 }
-                out.push((line, Tok::Word(String::from_utf8_lossy(&b[s..i]).into_owned())));
+                out.push((
+                    line,
+                    Tok::Word(String::from_utf8_lossy(&b[s..i]).into_owned()),
+                ));
             }
         }
     }
@@ -177,7 +201,11 @@ impl Parser<'_> {
         self.toks.get(self.pos).map(|t| &t.1)
     }
     fn line(&self) -> usize {
-        self.toks.get(self.pos).or(self.toks.last()).map(|t| t.0).unwrap_or(1)
+        self.toks
+            .get(self.pos)
+            .or(self.toks.last())
+            .map(|t| t.0)
+            .unwrap_or(1)
     }
     fn fail<T>(&self, msg: impl Into<String>) -> ArqResult<T> {
         Err(err(self.path, self.line(), msg))
@@ -201,7 +229,12 @@ impl Parser<'_> {
                     continue;
                 }
                 Some(Tok::Word(w)) => w.clone(),
-                Some(t) => return self.fail(format!("expected an attribute or group name, found {}", show(t))),
+                Some(t) => {
+                    return self.fail(format!(
+                        "expected an attribute or group name, found {}",
+                        show(t)
+                    ))
+                }
             };
             self.pos += 1;
             match self.peek() {
@@ -216,7 +249,11 @@ impl Parser<'_> {
                             }
                             // A missing `;` at the end of a line or before `}` is tolerated.
                             Some(Tok::P('}')) if !vals.is_empty() => break,
-                            Some(Tok::Word(_)) | Some(Tok::Str(_)) if !vals.is_empty() && self.line() > line => break,
+                            Some(Tok::Word(_)) | Some(Tok::Str(_))
+                                if !vals.is_empty() && self.line() > line =>
+                            {
+                                break
+                            }
                             Some(Tok::Word(v)) | Some(Tok::Str(v)) => {
                                 vals.push(v.clone());
                                 self.pos += 1;
@@ -225,12 +262,25 @@ impl Parser<'_> {
                                 vals.push(c.to_string());
                                 self.pos += 1;
                             }
-                            None => return Err(err(self.path, line, format!("attribute `{name}` has no end (missing `;`)"))),
-                            Some(t) => return self.fail(format!("unexpected {} in attribute `{name}`", show(t))),
+                            None => {
+                                return Err(err(
+                                    self.path,
+                                    line,
+                                    format!("attribute `{name}` has no end (missing `;`)"),
+                                ))
+                            }
+                            Some(t) => {
+                                return self
+                                    .fail(format!("unexpected {} in attribute `{name}`", show(t)))
+                            }
                         }
                     }
                     if vals.is_empty() {
-                        return Err(err(self.path, line, format!("attribute `{name}` has no value")));
+                        return Err(err(
+                            self.path,
+                            line,
+                            format!("attribute `{name}` has no value"),
+                        ));
                     }
                     if name == "direction" && ctx == Ctx::Pin {
                         direction = Some(vals.join(" ").to_ascii_lowercase());
@@ -248,10 +298,22 @@ impl Parser<'_> {
                             }
                             Some(Tok::P(')')) => depth -= 1,
                             Some(Tok::P('(')) => depth += 1,
-                            Some(Tok::Word(v)) | Some(Tok::Str(v)) if depth == 0 => args.push(v.clone()),
-                            Some(Tok::P(',')) | Some(Tok::Word(_)) | Some(Tok::Str(_)) | Some(Tok::P(':')) => {}
-                            None => return Err(err(self.path, line, format!("`{name}(` is not closed"))),
-                            Some(t) => return self.fail(format!("unexpected {} in `{name}(...)`", show(t))),
+                            Some(Tok::Word(v)) | Some(Tok::Str(v)) if depth == 0 => {
+                                args.push(v.clone())
+                            }
+                            Some(Tok::P(',')) | Some(Tok::Word(_)) | Some(Tok::Str(_))
+                            | Some(Tok::P(':')) => {}
+                            None => {
+                                return Err(err(
+                                    self.path,
+                                    line,
+                                    format!("`{name}(` is not closed"),
+                                ))
+                            }
+                            Some(t) => {
+                                return self
+                                    .fail(format!("unexpected {} in `{name}(...)`", show(t)))
+                            }
                         }
                         self.pos += 1;
                     }
@@ -265,13 +327,25 @@ impl Parser<'_> {
                         _ => {}
                     }
                 }
-                Some(t) => return self.fail(format!("expected `:` or `(` after `{name}`, found {}", show(t))),
+                Some(t) => {
+                    return self.fail(format!(
+                        "expected `:` or `(` after `{name}`, found {}",
+                        show(t)
+                    ))
+                }
                 None => return self.fail(format!("end of file after `{name}`")),
             }
         }
     }
 
-    fn group(&mut self, ctx: Ctx, name: &str, args: Vec<String>, line: usize, cell: &mut Option<LibCell>) -> ArqResult<()> {
+    fn group(
+        &mut self,
+        ctx: Ctx,
+        name: &str,
+        args: Vec<String>,
+        line: usize,
+        cell: &mut Option<LibCell>,
+    ) -> ArqResult<()> {
         let inner = match (ctx, name) {
             (Ctx::Top, "library") => {
                 if self.library.is_some() {
@@ -280,7 +354,13 @@ impl Parser<'_> {
                 self.library = Some(args.first().cloned().unwrap_or_default());
                 Ctx::Library
             }
-            (Ctx::Top, _) => return Err(err(self.path, line, format!("`{name}` group outside `library`"))),
+            (Ctx::Top, _) => {
+                return Err(err(
+                    self.path,
+                    line,
+                    format!("`{name}` group outside `library`"),
+                ))
+            }
             (Ctx::Library, "cell") => Ctx::Cell,
             (Ctx::Cell, "bus" | "bundle") => Ctx::Bus,
             (Ctx::Cell | Ctx::Bus, "pin" | "pg_pin") => Ctx::Pin,
@@ -291,18 +371,31 @@ impl Parser<'_> {
                 let Some(n) = args.first() else {
                     return Err(err(self.path, line, "`cell` group without a name"));
                 };
-                let mut c = Some(LibCell { name: n.clone(), line, pins: Vec::new() });
+                let mut c = Some(LibCell {
+                    name: n.clone(),
+                    line,
+                    pins: Vec::new(),
+                });
                 self.body(Ctx::Cell, &mut c)?;
                 self.cells.extend(c);
             }
             Ctx::Pin => {
                 if args.is_empty() {
-                    return Err(err(self.path, line, format!("`{name}` group without a name")));
+                    return Err(err(
+                        self.path,
+                        line,
+                        format!("`{name}` group without a name"),
+                    ));
                 }
                 let dir = self.body(Ctx::Pin, cell)?;
                 if let Some(c) = cell.as_mut() {
                     for a in args {
-                        c.pins.push(LibPin { name: a, direction: dir.clone(), pg: name == "pg_pin", line });
+                        c.pins.push(LibPin {
+                            name: a,
+                            direction: dir.clone(),
+                            pg: name == "pg_pin",
+                            line,
+                        });
                     }
                 }
             }
@@ -324,12 +417,22 @@ fn show(t: &Tok) -> String {
 
 pub fn parse(text: &str, path: &Path) -> ArqResult<LibertyFile> {
     let toks = lex(text, path)?;
-    let mut p = Parser { toks, pos: 0, path, library: None, cells: Vec::new() };
+    let mut p = Parser {
+        toks,
+        pos: 0,
+        path,
+        library: None,
+        cells: Vec::new(),
+    };
     p.body(Ctx::Top, &mut None)?;
     let Some(library) = p.library else {
         return Err(err(path, 1, "no `library (...) {` group"));
     };
-    Ok(LibertyFile { path: path.to_path_buf(), library, cells: p.cells })
+    Ok(LibertyFile {
+        path: path.to_path_buf(),
+        library,
+        cells: p.cells,
+    })
 }
 
 pub fn read(path: &Path) -> ArqResult<LibertyFile> {
@@ -383,8 +486,19 @@ library ("L") {
         assert_eq!(l.cells.len(), 2);
         let inv = l.get("INV").unwrap();
         assert_eq!(inv.line, 7);
-        let names: Vec<(&str, Option<&str>, bool)> = inv.pins.iter().map(|p| (p.name.as_str(), p.direction.as_deref(), p.pg)).collect();
-        assert_eq!(names, [("VPWR", None, true), ("A", Some("input"), false), ("Y", Some("output"), false)]);
+        let names: Vec<(&str, Option<&str>, bool)> = inv
+            .pins
+            .iter()
+            .map(|p| (p.name.as_str(), p.direction.as_deref(), p.pg))
+            .collect();
+        assert_eq!(
+            names,
+            [
+                ("VPWR", None, true),
+                ("A", Some("input"), false),
+                ("Y", Some("output"), false)
+            ]
+        );
         assert_eq!(inv.pins[1].line, 10);
         // test_cell pins are not the cell's; bus member pins are.
         let ff = l.get("FF").unwrap();
@@ -396,9 +510,17 @@ library ("L") {
     fn malformed_input_names_the_line() {
         let cases: &[(&str, usize, &str)] = &[
             ("library (L) {\n cell (A) {\n pin (X) {\n", 3, "missing `}`"),
-            ("library (L) {\n cell (A) {\n pin (X) { direction : \"input; }\n}}\n", 3, "unterminated string"),
+            (
+                "library (L) {\n cell (A) {\n pin (X) { direction : \"input; }\n}}\n",
+                3,
+                "unterminated string",
+            ),
             ("library (L) {\n /* open\n", 2, "unterminated comment"),
-            ("library (L) {\n cell (A) {\n pin (X) { direction input; }\n}}\n", 3, "expected `:` or `(`"),
+            (
+                "library (L) {\n cell (A) {\n pin (X) { direction input; }\n}}\n",
+                3,
+                "expected `:` or `(`",
+            ),
             ("library (L) {\n}\n}\n", 3, "expected an attribute"),
             ("cell (A) { }\n", 1, "outside `library`"),
             ("/* nothing */\n", 1, "no `library"),
@@ -406,10 +528,16 @@ library ("L") {
         ];
         for (text, line, what) in cases {
             let e = p(text).unwrap_err();
-            let ArqError::Liberty { line: l, .. } = &e else { panic!("{e}") };
+            let ArqError::Liberty { line: l, .. } = &e else {
+                panic!("{e}")
+            };
             assert_eq!(*l, *line, "{text:?}: {e}");
             assert!(e.to_string().contains(what), "{text:?}: {e}");
-            assert!(e.to_string().starts_with(&format!("ARQ-0015 t.lib:{line}:")), "{e}");
+            assert!(
+                e.to_string()
+                    .starts_with(&format!("ARQ-0015 t.lib:{line}:")),
+                "{e}"
+            );
         }
     }
 

@@ -29,7 +29,10 @@ impl Cell {
     /// Cells that carry transistors need a spec YAML; taps/fills/decaps without
     /// nmos/pmos types do not.
     pub fn has_devices(&self) -> bool {
-        self.mag.has_type(|t| crate::layers::magic_type_layers(t).is_some_and(|l| l.contains(&"poly") && l.contains(&"diff")))
+        self.mag.has_type(|t| {
+            crate::layers::magic_type_layers(t)
+                .is_some_and(|l| l.contains(&"poly") && l.contains(&"diff"))
+        })
     }
 }
 
@@ -77,7 +80,10 @@ pub struct Options {
 }
 
 fn lib_err(dir: &Path, e: impl ToString) -> ArqError {
-    ArqError::LibDir { path: dir.to_path_buf(), msg: e.to_string() }
+    ArqError::LibDir {
+        path: dir.to_path_buf(),
+        msg: e.to_string(),
+    }
 }
 
 impl Library {
@@ -108,13 +114,21 @@ impl Library {
     /// else the first corner. The pattern shown when there is none.
     pub fn default_liberty(&self) -> Result<Vec<PathBuf>, String> {
         let pat = format!("lib/{}__*.lib", self.name);
-        let Some(base) = self.views_base() else { return Err(pat) };
+        let Some(base) = self.views_base() else {
+            return Err(pat);
+        };
         let dir = base.join("lib");
         let prefix = format!("{}__", self.name);
         let mut v: Vec<PathBuf> = std::fs::read_dir(&dir)
             .map(|rd| {
                 rd.filter_map(|e| e.ok().map(|e| e.path()))
-                    .filter(|p| p.is_file() && p.extension().is_some_and(|x| x == "lib") && p.file_name().and_then(|n| n.to_str()).is_some_and(|n| n.starts_with(&prefix)))
+                    .filter(|p| {
+                        p.is_file()
+                            && p.extension().is_some_and(|x| x == "lib")
+                            && p.file_name()
+                                .and_then(|n| n.to_str())
+                                .is_some_and(|n| n.starts_with(&prefix))
+                    })
                     .collect()
             })
             .unwrap_or_default();
@@ -137,11 +151,16 @@ impl Library {
     /// depend on the checkout path).
     pub fn shown(&self, p: &Path) -> String {
         let base = if self.kit { None } else { self.root.as_deref() };
-        base.and_then(|r| p.strip_prefix(r).ok()).unwrap_or(p).display().to_string()
+        base.and_then(|r| p.strip_prefix(r).ok())
+            .unwrap_or(p)
+            .display()
+            .to_string()
     }
 
     pub fn spec_path(&self, cell: &str) -> Option<PathBuf> {
-        self.root.as_ref().map(|r| r.join("sim").join(cell).join("tran.yaml"))
+        self.root
+            .as_ref()
+            .map(|r| r.join("sim").join(cell).join("tran.yaml"))
     }
 
     pub fn load(dir: &Path, opts: &Options) -> ArqResult<Library> {
@@ -150,9 +169,17 @@ impl Library {
             return Err(lib_err(dir, "not a directory"));
         }
         let canon = dir.canonicalize().map_err(|e| lib_err(dir, e))?;
-        let name = canon.file_name().and_then(|n| n.to_str()).unwrap_or("library").to_string();
+        let name = canon
+            .file_name()
+            .and_then(|n| n.to_str())
+            .unwrap_or("library")
+            .to_string();
         let kit = dir.join("mag").is_dir();
-        let mag_dir = if kit { dir.join("mag") } else { dir.to_path_buf() };
+        let mag_dir = if kit {
+            dir.join("mag")
+        } else {
+            dir.to_path_buf()
+        };
         // Files by base name -> set of extensions.
         let mut by_base: BTreeMap<String, BTreeSet<String>> = BTreeMap::new();
         for e in std::fs::read_dir(&mag_dir).map_err(|e| lib_err(&mag_dir, e))? {
@@ -161,17 +188,30 @@ impl Library {
             if !p.is_file() {
                 continue;
             }
-            let (Some(stem), Some(ext)) = (p.file_stem().and_then(|s| s.to_str()), p.extension().and_then(|s| s.to_str())) else {
+            let (Some(stem), Some(ext)) = (
+                p.file_stem().and_then(|s| s.to_str()),
+                p.extension().and_then(|s| s.to_str()),
+            ) else {
                 continue;
             };
             if kit && ext != "mag" {
                 continue;
             }
             if VIEWS.contains(&ext) {
-                by_base.entry(stem.to_string()).or_default().insert(ext.to_string());
+                by_base
+                    .entry(stem.to_string())
+                    .or_default()
+                    .insert(ext.to_string());
             }
         }
-        let root = if kit { None } else { canon.parent().and_then(|p| p.parent()).map(|p| p.to_path_buf()) };
+        let root = if kit {
+            None
+        } else {
+            canon
+                .parent()
+                .and_then(|p| p.parent())
+                .map(|p| p.to_path_buf())
+        };
         let mut orphans = BTreeMap::new();
         let mut mags = Vec::new();
         for (base, exts) in by_base {
@@ -179,7 +219,10 @@ impl Library {
                 mags.push((base, exts));
             } else if exts.contains("sch") || exts.contains("sym") {
                 // A schematic cell without layout: nothing geometric can be checked.
-                return Err(ArqError::MissingView { path: mag_dir.join(format!("{base}.mag")), cell: base });
+                return Err(ArqError::MissingView {
+                    path: mag_dir.join(format!("{base}.mag")),
+                    cell: base,
+                });
             } else {
                 orphans.insert(base, exts);
             }
@@ -193,10 +236,30 @@ impl Library {
                 let p = mag_dir.join(format!("{base}.mag"));
                 let mag = mag::read_file(&p)?;
                 let mag_layout = mag::to_layout(&mag, &base, &p)?;
-                Ok(Cell { name: base, mag_path: p, mag, mag_layout, views })
+                Ok(Cell {
+                    name: base,
+                    mag_path: p,
+                    mag,
+                    mag_layout,
+                    views,
+                })
             })
             .collect::<ArqResult<_>>()?;
-        let mut lib = Library { name, dir: dir.to_path_buf(), kit, root, cells, orphans, gds: None, gds_note: None, lef_macros: None, lef: None, liberty: Vec::new(), verilog: None, views_note: None };
+        let mut lib = Library {
+            name,
+            dir: dir.to_path_buf(),
+            kit,
+            root,
+            cells,
+            orphans,
+            gds: None,
+            gds_note: None,
+            lef_macros: None,
+            lef: None,
+            liberty: Vec::new(),
+            verilog: None,
+            views_note: None,
+        };
         lib.load_gds(opts.gds.as_deref())?;
         lib.load_lef(opts.lef.as_deref())?;
         lib.load_views(opts)?;
@@ -211,8 +274,16 @@ impl Library {
                 let p = self.default_gds();
                 if !p.is_file() {
                     // Relative to the repo root so reports do not depend on the checkout path.
-                    let shown = self.root.as_deref().and_then(|r| p.strip_prefix(r).ok()).unwrap_or(&p).to_path_buf();
-                    self.gds_note = Some(format!("no GDS at {} (build it, or pass --gds)", shown.display()));
+                    let shown = self
+                        .root
+                        .as_deref()
+                        .and_then(|r| p.strip_prefix(r).ok())
+                        .unwrap_or(&p)
+                        .to_path_buf();
+                    self.gds_note = Some(format!(
+                        "no GDS at {} (build it, or pass --gds)",
+                        shown.display()
+                    ));
                     return Ok(());
                 }
                 p
@@ -237,7 +308,10 @@ impl Library {
             }
         };
         if !path.is_file() {
-            return Err(ArqError::Lef { path, msg: "no such file".into() });
+            return Err(ArqError::Lef {
+                path,
+                msg: "no such file".into(),
+            });
         }
         let lef = crate::lef::read(&path)?;
         self.lef_macros = Some(lef.macros.len());
@@ -262,7 +336,10 @@ impl Library {
         } else {
             Vec::new()
         };
-        self.liberty = libs.par_iter().map(|p| crate::liberty::read(p)).collect::<ArqResult<_>>()?;
+        self.liberty = libs
+            .par_iter()
+            .map(|p| crate::liberty::read(p))
+            .collect::<ArqResult<_>>()?;
         let v = match &opts.verilog {
             Some(p) => Some(p.clone()),
             None if opts.views => {

@@ -11,7 +11,11 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 #[derive(Parser)]
-#[command(name = "arleq", version, about = "Standard-cell library checks (SKY130)")]
+#[command(
+    name = "arleq",
+    version,
+    about = "Standard-cell library checks (SKY130)"
+)]
 struct Cli {
     #[command(subcommand)]
     cmd: Cmd,
@@ -80,7 +84,11 @@ fn main() -> ExitCode {
     match run(cli) {
         Ok(failed) => ExitCode::from(if failed { 1 } else { 0 }),
         Err(e) => {
-            eprintln!("error[{}]: {}", e.id(), e.to_string().trim_start_matches(e.id()).trim_start());
+            eprintln!(
+                "error[{}]: {}",
+                e.id(),
+                e.to_string().trim_start_matches(e.id()).trim_start()
+            );
             ExitCode::from(2)
         }
     }
@@ -91,19 +99,52 @@ fn run(cli: Cli) -> ArqResult<bool> {
         let _ = arleq::checks::lef_common::SVG_DIR.set(d.clone());
     }
     let (libdir, profile, gds, lef, liberty, verilog, out, only, quiet) = match cli.cmd {
-        Cmd::Check { libdir, profile, gds, lef, liberty, verilog, out, only, quiet } => (libdir, profile, gds, lef, liberty, verilog, out, only, quiet),
-        Cmd::Spec { path, corner, out, quiet } => return arleq::spec::cli::run(&path, &corner, out.as_deref(), quiet),
+        Cmd::Check {
+            libdir,
+            profile,
+            gds,
+            lef,
+            liberty,
+            verilog,
+            out,
+            only,
+            quiet,
+        } => (
+            libdir, profile, gds, lef, liberty, verilog, out, only, quiet,
+        ),
+        Cmd::Spec {
+            path,
+            corner,
+            out,
+            quiet,
+        } => return arleq::spec::cli::run(&path, &corner, out.as_deref(), quiet),
     };
     let only: Vec<&'static str> = if only.is_empty() {
         CHECKS.to_vec()
     } else {
         only.iter()
-            .map(|o| CHECKS.iter().copied().find(|c| c == o).ok_or_else(|| ArqError::Usage(format!("--only {o}: unknown check (known: {})", CHECKS.join(", ")))))
+            .map(|o| {
+                CHECKS.iter().copied().find(|c| c == o).ok_or_else(|| {
+                    ArqError::Usage(format!(
+                        "--only {o}: unknown check (known: {})",
+                        CHECKS.join(", ")
+                    ))
+                })
+            })
             .collect::<ArqResult<_>>()?
     };
     let profile = Profile::load(&profile)?;
     let t0 = std::time::Instant::now();
-    let lib = Library::load(&libdir, &Options { gds, lef, liberty, verilog, views: only.contains(&"lef-macro") })?;
+    let lib = Library::load(
+        &libdir,
+        &Options {
+            gds,
+            lef,
+            liberty,
+            verilog,
+            views: only.contains(&"lef-macro"),
+        },
+    )?;
     let out = out.unwrap_or_else(|| match &lib.root {
         Some(r) if !lib.kit => r.join("build/arleq").join(&lib.name),
         _ => PathBuf::from("build/arleq").join(&lib.name),
@@ -123,16 +164,32 @@ fn run(cli: Cli) -> ArqResult<bool> {
         notes.push(n.clone());
     }
     if let Some(s) = &outcome.abutment {
-        notes.push(format!("abutment: {} cells, {} placements covered, {} profile pairs compared", s.cells, s.placements, s.group_pairs));
+        notes.push(format!(
+            "abutment: {} cells, {} placements covered, {} profile pairs compared",
+            s.cells, s.placements, s.group_pairs
+        ));
     }
-    let info = RunInfo { library: lib.name.clone(), profile: profile.name.clone(), checks: only.clone(), notes };
+    let info = RunInfo {
+        library: lib.name.clone(),
+        profile: profile.name.clone(),
+        checks: only.clone(),
+        notes,
+    };
     report::write_reports(&out, &info, &outcome.reports)?;
     let failed = outcome.reports.iter().filter(|r| r.failed()).count();
     if !quiet {
         if let Some(s) = &outcome.abutment {
-            eprintln!("arleq: abutment {} placements ({} profile pairs)", s.placements, s.group_pairs);
+            eprintln!(
+                "arleq: abutment {} placements ({} profile pairs)",
+                s.placements, s.group_pairs
+            );
         }
-        eprintln!("arleq: {} cells, {failed} failing, {:.2} s; report {}", outcome.reports.len(), t0.elapsed().as_secs_f64(), out.join("summary.md").display());
+        eprintln!(
+            "arleq: {} cells, {failed} failing, {:.2} s; report {}",
+            outcome.reports.len(),
+            t0.elapsed().as_secs_f64(),
+            out.join("summary.md").display()
+        );
     }
     Ok(failed > 0)
 }

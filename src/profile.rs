@@ -140,20 +140,30 @@ const BUILTIN: &[(&str, &str)] = &[
 
 impl Profile {
     pub fn parse(text: &str, origin: &Path) -> ArqResult<Profile> {
-        let p: Profile = serde_norway::from_str(text)
-            .map_err(|e| ArqError::Profile { path: origin.to_path_buf(), msg: e.to_string() })?;
+        let p: Profile = serde_norway::from_str(text).map_err(|e| ArqError::Profile {
+            path: origin.to_path_buf(),
+            msg: e.to_string(),
+        })?;
         p.validate(origin)?;
         Ok(p)
     }
 
     fn validate(&self, origin: &Path) -> ArqResult<()> {
-        let bad = |msg: String| Err(ArqError::Profile { path: origin.to_path_buf(), msg });
+        let bad = |msg: String| {
+            Err(ArqError::Profile {
+                path: origin.to_path_buf(),
+                msg,
+            })
+        };
         if self.site.width <= 0.0 || self.site.height <= 0.0 || self.grid <= 0.0 {
             return bad("site width/height and grid must be positive".into());
         }
         for r in &self.rules {
             if r.layers.is_empty() || r.layers.len() > 2 || r.value <= 0.0 {
-                return bad(format!("rule {}: needs 1 or 2 layers and a positive value", r.id));
+                return bad(format!(
+                    "rule {}: needs 1 or 2 layers and a positive value",
+                    r.id
+                ));
             }
             if r.kind == RuleKind::Width && r.layers.len() != 1 {
                 return bad(format!("rule {}: a width rule has one layer", r.id));
@@ -212,7 +222,10 @@ mod tests {
         for (n, _) in BUILTIN {
             let p = Profile::load(n).unwrap();
             assert_eq!(&p.name, n);
-            assert!(p.rules.iter().any(|r| r.id == "nwell.2a"), "{n} lacks nwell.2a");
+            assert!(
+                p.rules.iter().any(|r| r.id == "nwell.2a"),
+                "{n} lacks nwell.2a"
+            );
         }
         let rh = Profile::load("sky130-rh333").unwrap();
         assert_eq!(rh.site_w(), 480);
@@ -226,7 +239,13 @@ mod tests {
     #[test]
     fn bad_rule_is_rejected() {
         let t = "name: x\nsite: {name: s, width: 1, height: 1}\nrules:\n  - {id: a, kind: width, layers: [m, n], value: 1}\n";
-        assert!(matches!(Profile::parse(t, Path::new("t.yaml")), Err(ArqError::Profile { .. })));
-        assert!(matches!(Profile::load("no-such-profile"), Err(ArqError::Usage(_))));
+        assert!(matches!(
+            Profile::parse(t, Path::new("t.yaml")),
+            Err(ArqError::Profile { .. })
+        ));
+        assert!(matches!(
+            Profile::load("no-such-profile"),
+            Err(ArqError::Usage(_))
+        ));
     }
 }

@@ -8,9 +8,24 @@ use serde::Serialize;
 use std::io::Write;
 use std::path::Path;
 
-pub const CHECKS: &[&str] =
-    &["convention", "mag-use-path", "grid", "site-width", "cell-height", "rails", "wells", "abutment", "mag-gds", "spec",
-      "lef-macro", "lef-pin-shape", "lef-obs", "lef-grid", "pin-access", "array-route"];
+pub const CHECKS: &[&str] = &[
+    "convention",
+    "mag-use-path",
+    "grid",
+    "site-width",
+    "cell-height",
+    "rails",
+    "wells",
+    "abutment",
+    "mag-gds",
+    "spec",
+    "lef-macro",
+    "lef-pin-shape",
+    "lef-obs",
+    "lef-grid",
+    "pin-access",
+    "array-route",
+];
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize)]
 #[serde(rename_all = "lowercase")]
@@ -32,7 +47,11 @@ pub struct Finding {
 
 impl Finding {
     pub fn new(message: impl Into<String>) -> Finding {
-        Finding { rule: None, message: message.into(), at: None }
+        Finding {
+            rule: None,
+            message: message.into(),
+            at: None,
+        }
     }
     pub fn at(mut self, x: i64, y: i64) -> Finding {
         self.at = Some([crate::geom::um(x), crate::geom::um(y)]);
@@ -59,11 +78,27 @@ pub struct CheckResult {
 
 impl CheckResult {
     pub fn from_findings(id: &'static str, findings: Vec<Finding>) -> CheckResult {
-        let status = if findings.is_empty() { Status::Pass } else { Status::Fail };
-        CheckResult { id, status, note: None, findings, results: Vec::new() }
+        let status = if findings.is_empty() {
+            Status::Pass
+        } else {
+            Status::Fail
+        };
+        CheckResult {
+            id,
+            status,
+            note: None,
+            findings,
+            results: Vec::new(),
+        }
     }
     pub fn skipped(id: &'static str, note: impl Into<String>) -> CheckResult {
-        CheckResult { id, status: Status::Skipped, note: Some(note.into()), findings: Vec::new(), results: Vec::new() }
+        CheckResult {
+            id,
+            status: Status::Skipped,
+            note: Some(note.into()),
+            findings: Vec::new(),
+            results: Vec::new(),
+        }
     }
     pub fn with_note(mut self, note: impl Into<String>) -> CheckResult {
         self.note = Some(note.into());
@@ -96,8 +131,14 @@ pub struct RunInfo {
 }
 
 pub fn write_atomic(path: &Path, data: &[u8]) -> ArqResult<()> {
-    let werr = |e: std::io::Error| ArqError::Write { path: path.to_path_buf(), msg: e.to_string() };
-    let name = path.file_name().and_then(|n| n.to_str()).unwrap_or("report");
+    let werr = |e: std::io::Error| ArqError::Write {
+        path: path.to_path_buf(),
+        msg: e.to_string(),
+    };
+    let name = path
+        .file_name()
+        .and_then(|n| n.to_str())
+        .unwrap_or("report");
     let tmp = path.with_file_name(format!(".{name}.tmp{}", std::process::id()));
     let mut f = std::fs::File::create(&tmp).map_err(werr)?;
     f.write_all(data).map_err(werr)?;
@@ -114,7 +155,11 @@ pub fn summary_md(info: &RunInfo, cells: &[CellReport]) -> String {
     let mut s = String::new();
     let failed = cells.iter().filter(|c| c.failed()).count();
     s += &format!("# arleq check: {}\n\n", info.library);
-    s += &format!("- arleq {}\n- profile: {}\n", env!("CARGO_PKG_VERSION"), info.profile);
+    s += &format!(
+        "- arleq {}\n- profile: {}\n",
+        env!("CARGO_PKG_VERSION"),
+        info.profile
+    );
     s += &format!("- cells: {}, failing: {}\n", cells.len(), failed);
     for n in &info.notes {
         s += &format!("- note: {n}\n");
@@ -133,7 +178,11 @@ pub fn summary_md(info: &RunInfo, cells: &[CellReport]) -> String {
         for id in &info.checks {
             let cell_txt = match cell.checks.iter().find(|c| c.id == *id) {
                 Some(c) => match c.status {
-                    Status::Pass if !c.results.is_empty() => format!("pass {}/{}", c.results.iter().filter(|r| r["pass"] == true).count(), c.results.len()),
+                    Status::Pass if !c.results.is_empty() => format!(
+                        "pass {}/{}",
+                        c.results.iter().filter(|r| r["pass"] == true).count(),
+                        c.results.len()
+                    ),
                     Status::Pass => "pass".to_string(),
                     Status::Skipped => "skipped".to_string(),
                     Status::Fail => format!("**FAIL {}**", c.findings.len()),
@@ -167,8 +216,20 @@ pub fn summary_md(info: &RunInfo, cells: &[CellReport]) -> String {
     }
     let skipped: Vec<String> = cells
         .iter()
-        .flat_map(|cell| cell.checks.iter().filter(|c| c.status == Status::Skipped).map(move |c| (cell, c)))
-        .map(|(cell, c)| format!("- `{}` {}: {}\n", cell.cell, c.id, c.note.as_deref().unwrap_or("")))
+        .flat_map(|cell| {
+            cell.checks
+                .iter()
+                .filter(|c| c.status == Status::Skipped)
+                .map(move |c| (cell, c))
+        })
+        .map(|(cell, c)| {
+            format!(
+                "- `{}` {}: {}\n",
+                cell.cell,
+                c.id,
+                c.note.as_deref().unwrap_or("")
+            )
+        })
         .collect();
     if !skipped.is_empty() {
         s += "\n## Skipped\n\n";
@@ -178,13 +239,22 @@ pub fn summary_md(info: &RunInfo, cells: &[CellReport]) -> String {
 }
 
 pub fn write_reports(out: &Path, info: &RunInfo, cells: &[CellReport]) -> ArqResult<()> {
-    std::fs::create_dir_all(out).map_err(|e| ArqError::Write { path: out.to_path_buf(), msg: e.to_string() })?;
+    std::fs::create_dir_all(out).map_err(|e| ArqError::Write {
+        path: out.to_path_buf(),
+        msg: e.to_string(),
+    })?;
     let summary = out.join("summary.md");
     if summary.exists() {
-        std::fs::remove_file(&summary).map_err(|e| ArqError::Write { path: summary.clone(), msg: e.to_string() })?;
+        std::fs::remove_file(&summary).map_err(|e| ArqError::Write {
+            path: summary.clone(),
+            msg: e.to_string(),
+        })?;
     }
     for c in cells {
-        write_atomic(&out.join(format!("{}.json", c.cell)), cell_json(c).as_bytes())?;
+        write_atomic(
+            &out.join(format!("{}.json", c.cell)),
+            cell_json(c).as_bytes(),
+        )?;
     }
     write_atomic(&summary, summary_md(info, cells).as_bytes())
 }

@@ -48,7 +48,11 @@ impl VerilogFile {
 }
 
 fn err(path: &Path, line: usize, msg: impl Into<String>) -> ArqError {
-    ArqError::Verilog { path: path.to_path_buf(), line, msg: msg.into() }
+    ArqError::Verilog {
+        path: path.to_path_buf(),
+        line,
+        msg: msg.into(),
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -147,8 +151,18 @@ fn lex(text: &str, path: &Path) -> ArqResult<Vec<(usize, Tok)>> {
                             skip_line(&mut i, &mut line);
                         }
                     }
-                    "define" | "undef" | "include" | "timescale" | "default_nettype" | "resetall" | "celldefine" | "endcelldefine"
-                    | "unconnected_drive" | "nounconnected_drive" | "pragma" | "line" => skip_line(&mut i, &mut line),
+                    "define"
+                    | "undef"
+                    | "include"
+                    | "timescale"
+                    | "default_nettype"
+                    | "resetall"
+                    | "celldefine"
+                    | "endcelldefine"
+                    | "unconnected_drive"
+                    | "nounconnected_drive"
+                    | "pragma"
+                    | "line" => skip_line(&mut i, &mut line),
                     "" => return Err(err(path, line, "stray backtick")),
                     // A macro use: `NAME stands for some text; treat as an identifier.
                     _ => out.push((line, Tok::Id(format!("`{d}")))),
@@ -173,7 +187,9 @@ fn lex(text: &str, path: &Path) -> ArqResult<Vec<(usize, Tok)>> {
             _ if c.is_ascii_digit() || c == b'\'' => {
                 // Numbers (1'b0, 8'hFF, 0.5, 1e-3): dropped.
                 i += 1;
-                while i < b.len() && (b[i].is_ascii_alphanumeric() || matches!(b[i], b'\'' | b'.' | b'_')) {
+                while i < b.len()
+                    && (b[i].is_ascii_alphanumeric() || matches!(b[i], b'\'' | b'.' | b'_'))
+                {
                     i += 1;
                 }
                 out.push((line, Tok::P('0')));
@@ -255,7 +271,11 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<VerilogFile> {
         k += 1;
         if p(k) == Some('#') {
             if p(k + 1) != Some('(') {
-                return Err(err(path, line_at(k), format!("module {name}: `#` without a parameter list")));
+                return Err(err(
+                    path,
+                    line_at(k),
+                    format!("module {name}: `#` without a parameter list"),
+                ));
             }
             k = close(k + 1)?;
         }
@@ -295,7 +315,10 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<VerilogFile> {
                     Some(')') | Some(']') | Some('}') => depth = depth.saturating_sub(1),
                     Some(',') if depth == 0 => {
                         if let Some(n) = flush(&mut item, &mut dir) {
-                            ports.push(Port { name: n, direction: dir.clone() });
+                            ports.push(Port {
+                                name: n,
+                                direction: dir.clone(),
+                            });
                         }
                         continue;
                     }
@@ -304,25 +327,48 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<VerilogFile> {
                 item.push(j);
             }
             if let Some(n) = flush(&mut item, &mut dir) {
-                ports.push(Port { name: n, direction: dir.clone() });
+                ports.push(Port {
+                    name: n,
+                    direction: dir.clone(),
+                });
             }
             k = end;
         }
         if p(k) != Some(';') {
-            return Err(err(path, line_at(k), format!("module {name}: expected `;` after the port list")));
+            return Err(err(
+                path,
+                line_at(k),
+                format!("module {name}: expected `;` after the port list"),
+            ));
         }
         k += 1;
         // Body: declarations until endmodule.
         loop {
             match id(k) {
-                None if k >= t.len() => return Err(err(path, mline, format!("module {name} has no `endmodule`"))),
+                None if k >= t.len() => {
+                    return Err(err(
+                        path,
+                        mline,
+                        format!("module {name} has no `endmodule`"),
+                    ))
+                }
                 Some("endmodule") => {
                     k += 1;
                     break;
                 }
-                Some("module") | Some("macromodule") => return Err(err(path, line_at(k), format!("`module` inside module {name} (missing `endmodule`?)"))),
+                Some("module") | Some("macromodule") => {
+                    return Err(err(
+                        path,
+                        line_at(k),
+                        format!("`module` inside module {name} (missing `endmodule`?)"),
+                    ))
+                }
                 Some(kw @ ("function" | "task")) => {
-                    let end = if kw == "function" { "endfunction" } else { "endtask" };
+                    let end = if kw == "function" {
+                        "endfunction"
+                    } else {
+                        "endtask"
+                    };
                     while k < t.len() && id(k) != Some(end) && id(k) != Some("endmodule") {
                         k += 1;
                     }
@@ -352,7 +398,10 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<VerilogFile> {
                         match ports.iter_mut().find(|p| p.name == n) {
                             Some(p) => p.direction = Some(d.clone()),
                             // Declared but not in the header: a header-less module.
-                            None => ports.push(Port { name: n, direction: Some(d.clone()) }),
+                            None => ports.push(Port {
+                                name: n,
+                                direction: Some(d.clone()),
+                            }),
                         }
                     }
                 }
@@ -372,10 +421,17 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<VerilogFile> {
                     }
                 }
             }
-            None => modules.push(Module { name, line: mline, ports }),
+            None => modules.push(Module {
+                name,
+                line: mline,
+                ports,
+            }),
         }
     }
-    Ok(VerilogFile { path: path.to_path_buf(), modules })
+    Ok(VerilogFile {
+        path: path.to_path_buf(),
+        modules,
+    })
 }
 
 pub fn read(path: &Path) -> ArqResult<VerilogFile> {
@@ -392,7 +448,10 @@ mod tests {
     }
 
     fn ports(m: &Module) -> Vec<(&str, Option<&str>)> {
-        m.ports.iter().map(|p| (p.name.as_str(), p.direction.as_deref())).collect()
+        m.ports
+            .iter()
+            .map(|p| (p.name.as_str(), p.direction.as_deref()))
+            .collect()
     }
 
     #[test]
@@ -428,8 +487,19 @@ module EMPTY; endmodule
         assert_eq!(f.modules.len(), 3);
         let inv = f.get("RH_INV_X1").unwrap();
         assert_eq!(inv.line, 4);
-        assert_eq!(ports(inv), [("Y", Some("output")), ("A", Some("input")), ("VPWR", Some("inout")), ("VGND", Some("inout"))]);
-        assert_eq!(ports(f.get("RH_TAP").unwrap()), [("VPWR", Some("inout")), ("VGND", Some("inout"))]);
+        assert_eq!(
+            ports(inv),
+            [
+                ("Y", Some("output")),
+                ("A", Some("input")),
+                ("VPWR", Some("inout")),
+                ("VGND", Some("inout"))
+            ]
+        );
+        assert_eq!(
+            ports(f.get("RH_TAP").unwrap()),
+            [("VPWR", Some("inout")), ("VGND", Some("inout"))]
+        );
         assert!(f.get("EMPTY").unwrap().ports.is_empty());
     }
 
@@ -458,7 +528,15 @@ endmodule
         let f = v(&format!("{KIT}`endif\n")).unwrap();
         assert_eq!(f.modules.len(), 1);
         assert_eq!(f.modules[0].line, 6);
-        assert_eq!(ports(&f.modules[0]), [("Y", Some("output")), ("A", Some("input")), ("VPWR", Some("input")), ("VGND", Some("input"))]);
+        assert_eq!(
+            ports(&f.modules[0]),
+            [
+                ("Y", Some("output")),
+                ("A", Some("input")),
+                ("VPWR", Some("input")),
+                ("VGND", Some("input"))
+            ]
+        );
         // A module without a name, on line 19.
         let e = v(&format!("{KIT}module #(parameter W = 4) ;\n`endif\n")).unwrap_err();
         assert!(e.to_string().starts_with("ARQ-0016 t.v:19:"), "{e}");
@@ -470,17 +548,27 @@ endmodule
         let cases: &[(&str, usize, &str)] = &[
             ("module A (input x);\nassign y = x;\n", 1, "no `endmodule`"),
             ("module A (input x\n;\nendmodule\n", 1, "not closed"),
-            ("module A (input x)\nwire y;\nendmodule\n", 2, "expected `;`"),
+            (
+                "module A (input x)\nwire y;\nendmodule\n",
+                2,
+                "expected `;`",
+            ),
             ("`ifdef X\nmodule A; endmodule\n", 1, "without `endif"),
             ("module A; endmodule\n`endif\n", 2, "without `ifdef"),
-            ("\n/* open\nmodule A; endmodule\n", 2, "unterminated comment"),
+            (
+                "\n/* open\nmodule A; endmodule\n",
+                2,
+                "unterminated comment",
+            ),
             ("module A;\nmodule B; endmodule\n", 2, "inside module A"),
             ("endmodule\n", 1, "without `module`"),
             ("module (x);\nendmodule\n", 1, "without a name"),
         ];
         for (text, line, what) in cases {
             let e = v(text).unwrap_err();
-            let ArqError::Verilog { line: l, .. } = &e else { panic!("{e}") };
+            let ArqError::Verilog { line: l, .. } = &e else {
+                panic!("{e}")
+            };
             assert_eq!(*l, *line, "{text:?}: {e}");
             assert!(e.to_string().contains(what), "{text:?}: {e}");
         }

@@ -18,8 +18,15 @@ struct Expect {
 
 fn read_expect(p: &Path) -> Expect {
     let text = std::fs::read_to_string(p).unwrap_or_else(|e| panic!("{}: {e}", p.display()));
-    let mut e = Expect { lib: String::new(), fires: Vec::new() };
-    for l in text.lines().map(str::trim).filter(|l| !l.is_empty() && !l.starts_with('#')) {
+    let mut e = Expect {
+        lib: String::new(),
+        fires: Vec::new(),
+    };
+    for l in text
+        .lines()
+        .map(str::trim)
+        .filter(|l| !l.is_empty() && !l.starts_with('#'))
+    {
         match l.split_once(' ') {
             Some(("lib", v)) => e.lib = v.trim().to_string(),
             Some(("fires", v)) => e.fires.push(v.trim().to_string()),
@@ -33,7 +40,10 @@ fn read_expect(p: &Path) -> Expect {
 #[test]
 fn every_case_fires_its_named_check() {
     let mut seen = 0;
-    let mut entries: Vec<_> = std::fs::read_dir(cases_dir()).unwrap().map(|e| e.unwrap().path()).collect();
+    let mut entries: Vec<_> = std::fs::read_dir(cases_dir())
+        .unwrap()
+        .map(|e| e.unwrap().path())
+        .collect();
     entries.sort();
     for case in entries.into_iter().filter(|p| p.is_dir()) {
         let name = case.file_name().unwrap().to_string_lossy().to_string();
@@ -48,9 +58,17 @@ fn every_case_fires_its_named_check() {
         let code = res.status.code().unwrap();
         let stderr = String::from_utf8_lossy(&res.stderr);
         if exp.fires.is_empty() {
-            assert_eq!(code, 0, "case {name}: clean library must pass; stderr: {stderr}\n{}", std::fs::read_to_string(out.join("summary.md")).unwrap_or_default());
+            assert_eq!(
+                code,
+                0,
+                "case {name}: clean library must pass; stderr: {stderr}\n{}",
+                std::fs::read_to_string(out.join("summary.md")).unwrap_or_default()
+            );
         } else {
-            assert_eq!(code, 1, "case {name}: expected violations; stderr: {stderr}");
+            assert_eq!(
+                code, 1,
+                "case {name}: expected violations; stderr: {stderr}"
+            );
             for spec in &exp.fires {
                 let mut parts = spec.splitn(3, ' ');
                 let check = parts.next().unwrap();
@@ -61,22 +79,35 @@ fn every_case_fires_its_named_check() {
                     if p.extension().is_none_or(|x| x != "json") {
                         return false;
                     }
-                    let v: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&p).unwrap()).unwrap();
+                    let v: serde_json::Value =
+                        serde_json::from_str(&std::fs::read_to_string(&p).unwrap()).unwrap();
                     if cell.is_some_and(|c| v["cell"] != c) {
                         return false;
                     }
                     v["checks"].as_array().unwrap().iter().any(|c| {
                         c["id"] == check
                             && c["status"] == "fail"
-                            && text.is_none_or(|t| c["findings"].as_array().unwrap().iter().any(|f| f["message"].as_str().unwrap_or("").contains(t)))
+                            && text.is_none_or(|t| {
+                                c["findings"]
+                                    .as_array()
+                                    .unwrap()
+                                    .iter()
+                                    .any(|f| f["message"].as_str().unwrap_or("").contains(t))
+                            })
                     })
                 });
                 assert!(failed, "case {name}: `fires {spec}` did not happen");
             }
         }
-        assert!(out.join("summary.md").is_file(), "case {name}: no summary.md");
+        assert!(
+            out.join("summary.md").is_file(),
+            "case {name}: no summary.md"
+        );
         let _ = std::fs::remove_dir_all(&out);
         seen += 1;
     }
-    assert!(seen >= 4, "expected the clean case and the three damaged cases, found {seen}");
+    assert!(
+        seen >= 4,
+        "expected the clean case and the three damaged cases, found {seen}"
+    );
 }

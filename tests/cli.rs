@@ -5,7 +5,10 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 fn arleq(args: &[&std::ffi::OsStr]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_arleq")).args(args).output().unwrap()
+    Command::new(env!("CARGO_BIN_EXE_arleq"))
+        .args(args)
+        .output()
+        .unwrap()
 }
 
 fn clean_lib() -> PathBuf {
@@ -25,7 +28,11 @@ fn copy_dir(src: &Path, dst: &Path) {
     for e in std::fs::read_dir(src).unwrap() {
         let p = e.unwrap().path();
         let d = dst.join(p.file_name().unwrap());
-        if p.is_dir() { copy_dir(&p, &d) } else { std::fs::copy(&p, &d).unwrap(); }
+        if p.is_dir() {
+            copy_dir(&p, &d)
+        } else {
+            std::fs::copy(&p, &d).unwrap();
+        }
     }
 }
 
@@ -46,23 +53,48 @@ fn expect_exit2(out: &Output, id: &str, needles: &[&str]) {
 
 fn golden(case: &str, code: i32) -> PathBuf {
     let out_dir = std::env::temp_dir().join(format!("arleq-golden-{}-{case}", std::process::id()));
-    let lib = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(case);
-    let o = arleq(&["check".as_ref(), "-q".as_ref(), "--out".as_ref(), out_dir.as_os_str(), lib_of(&lib).as_os_str()]);
-    assert_eq!(o.status.code(), Some(code), "{}", String::from_utf8_lossy(&o.stderr));
+    let lib = Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases")
+        .join(case);
+    let o = arleq(&[
+        "check".as_ref(),
+        "-q".as_ref(),
+        "--out".as_ref(),
+        out_dir.as_os_str(),
+        lib_of(&lib).as_os_str(),
+    ]);
+    assert_eq!(
+        o.status.code(),
+        Some(code),
+        "{}",
+        String::from_utf8_lossy(&o.stderr)
+    );
     let got = std::fs::read_to_string(out_dir.join("summary.md")).unwrap();
-    let golden = Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("tests/golden/{case}-summary.md"));
+    let golden =
+        Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("tests/golden/{case}-summary.md"));
     if std::env::var_os("UPDATE_GOLDEN").is_some() {
         std::fs::write(&golden, &got).unwrap();
     }
-    assert_eq!(got, std::fs::read_to_string(&golden).unwrap(), "summary.md format changed (UPDATE_GOLDEN=1 to accept)");
+    assert_eq!(
+        got,
+        std::fs::read_to_string(&golden).unwrap(),
+        "summary.md format changed (UPDATE_GOLDEN=1 to accept)"
+    );
     out_dir
 }
 
 #[test]
 fn golden_summary_with_a_finding() {
     let out_dir = golden("nwell-moved", 1);
-    let j: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(out_dir.join("RH_INV_X1.json")).unwrap()).unwrap();
-    let wells = j["checks"].as_array().unwrap().iter().find(|c| c["id"] == "wells").unwrap();
+    let j: serde_json::Value =
+        serde_json::from_str(&std::fs::read_to_string(out_dir.join("RH_INV_X1.json")).unwrap())
+            .unwrap();
+    let wells = j["checks"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .find(|c| c["id"] == "wells")
+        .unwrap();
     assert_eq!(wells["status"], "fail");
     assert_eq!(wells["findings"][0]["at"][1], 1.445);
     let _ = std::fs::remove_dir_all(&out_dir);
@@ -71,11 +103,20 @@ fn golden_summary_with_a_finding() {
 #[test]
 fn golden_summary_for_the_clean_case() {
     let out_dir = golden("clean", 0);
-    let j: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(out_dir.join("RH_INV_X1.json")).unwrap()).unwrap();
+    let j: serde_json::Value =
+        serde_json::from_str(&std::fs::read_to_string(out_dir.join("RH_INV_X1.json")).unwrap())
+            .unwrap();
     assert_eq!(j["cell"], "RH_INV_X1");
-    assert_eq!(j["checks"].as_array().unwrap().len(), arleq::report::CHECKS.len());
+    assert_eq!(
+        j["checks"].as_array().unwrap().len(),
+        arleq::report::CHECKS.len()
+    );
     // No temp files left behind by the atomic writes.
-    assert!(std::fs::read_dir(&out_dir).unwrap().all(|e| !e.unwrap().file_name().to_string_lossy().starts_with('.')));
+    assert!(std::fs::read_dir(&out_dir).unwrap().all(|e| !e
+        .unwrap()
+        .file_name()
+        .to_string_lossy()
+        .starts_with('.')));
     let _ = std::fs::remove_dir_all(&out_dir);
 }
 
@@ -85,7 +126,14 @@ fn truncated_gds_is_exit_2() {
     let gds = root.join("lib.gds");
     // A real GDS header cut off mid-record.
     std::fs::write(&gds, [0u8, 6, 0, 2, 0, 7, 0, 28, 1, 2, 0, 0]).unwrap();
-    let o = arleq(&["check".as_ref(), "--gds".as_ref(), gds.as_os_str(), "--out".as_ref(), root.join("out").as_os_str(), lib_of(&root).as_os_str()]);
+    let o = arleq(&[
+        "check".as_ref(),
+        "--gds".as_ref(),
+        gds.as_os_str(),
+        "--out".as_ref(),
+        root.join("out").as_os_str(),
+        lib_of(&root).as_os_str(),
+    ]);
     expect_exit2(&o, "ARQ-0005", &["lib.gds"]);
     assert!(!root.join("out/summary.md").exists());
 }
@@ -96,7 +144,17 @@ fn malformed_mag_line_names_file_and_line() {
     let mag = lib_of(&root).join("RH_INV_X1.mag");
     let text = std::fs::read_to_string(&mag).unwrap();
     let line = text.lines().position(|l| l.starts_with("rect ")).unwrap() + 1;
-    let bad: Vec<String> = text.lines().enumerate().map(|(i, l)| if i + 1 == line { "rect 1 2 x 4".into() } else { l.into() }).collect();
+    let bad: Vec<String> = text
+        .lines()
+        .enumerate()
+        .map(|(i, l)| {
+            if i + 1 == line {
+                "rect 1 2 x 4".into()
+            } else {
+                l.into()
+            }
+        })
+        .collect();
     std::fs::write(&mag, bad.join("\n")).unwrap();
     let o = arleq(&["check".as_ref(), lib_of(&root).as_os_str()]);
     expect_exit2(&o, "ARQ-0003", &[&format!("RH_INV_X1.mag:{line}")]);
@@ -133,7 +191,12 @@ fn unreadable_dir_is_exit_2() {
 
 #[test]
 fn bad_usage_is_exit_2() {
-    let o = arleq(&["check".as_ref(), "--only".as_ref(), "nosuch".as_ref(), lib_of(&clean_lib()).as_os_str()]);
+    let o = arleq(&[
+        "check".as_ref(),
+        "--only".as_ref(),
+        "nosuch".as_ref(),
+        lib_of(&clean_lib()).as_os_str(),
+    ]);
     expect_exit2(&o, "ARQ-0008", &["nosuch"]);
     let o = arleq(&["frobnicate".as_ref()]);
     assert_eq!(o.status.code(), Some(2));
@@ -144,8 +207,17 @@ fn malformed_liberty_names_file_and_line() {
     // The default lib/<LIB>__*.lib under the repo root is read.
     let root = scratch("liberty");
     std::fs::create_dir_all(root.join("lib")).unwrap();
-    std::fs::write(root.join("lib/ARLEQ_RH_SKY130A__tt_025C_1v80.lib"), "library (L) {\n  cell (RH_INV_X1) {\n    pin (A) { direction input; }\n  }\n}\n").unwrap();
-    let o = arleq(&["check".as_ref(), "--out".as_ref(), root.join("out").as_os_str(), lib_of(&root).as_os_str()]);
+    std::fs::write(
+        root.join("lib/ARLEQ_RH_SKY130A__tt_025C_1v80.lib"),
+        "library (L) {\n  cell (RH_INV_X1) {\n    pin (A) { direction input; }\n  }\n}\n",
+    )
+    .unwrap();
+    let o = arleq(&[
+        "check".as_ref(),
+        "--out".as_ref(),
+        root.join("out").as_os_str(),
+        lib_of(&root).as_os_str(),
+    ]);
     expect_exit2(&o, "ARQ-0015", &["ARLEQ_RH_SKY130A__tt_025C_1v80.lib:3"]);
     assert!(!root.join("out/summary.md").exists());
 }
@@ -155,9 +227,19 @@ fn malformed_or_missing_verilog_is_exit_2() {
     let root = scratch("verilog");
     let v = root.join("cells.v");
     std::fs::write(&v, "module RH_INV_X1 (\n  output wire Y,\n`ifdef USE_POWER_PINS\n  inout wire VPWR\n);\nendmodule\n").unwrap();
-    let o = arleq(&["check".as_ref(), "--verilog".as_ref(), v.as_os_str(), lib_of(&root).as_os_str()]);
+    let o = arleq(&[
+        "check".as_ref(),
+        "--verilog".as_ref(),
+        v.as_os_str(),
+        lib_of(&root).as_os_str(),
+    ]);
     expect_exit2(&o, "ARQ-0016", &["cells.v:3", "`ifdef without `endif"]);
     let missing = root.join("no-such.lib");
-    let o = arleq(&["check".as_ref(), "--liberty".as_ref(), missing.as_os_str(), lib_of(&root).as_os_str()]);
+    let o = arleq(&[
+        "check".as_ref(),
+        "--liberty".as_ref(),
+        missing.as_os_str(),
+        lib_of(&root).as_os_str(),
+    ]);
     expect_exit2(&o, "ARQ-0001", &["no-such.lib"]);
 }

@@ -80,7 +80,14 @@ impl Face {
     }
 }
 
-const FACES: [Face; 6] = [Face::L, Face::R, Face::T, Face::TMirror, Face::B, Face::BMirror];
+const FACES: [Face; 6] = [
+    Face::L,
+    Face::R,
+    Face::T,
+    Face::TMirror,
+    Face::B,
+    Face::BMirror,
+];
 
 /// Statistics for the bench line.
 #[derive(Debug, Default, Clone)]
@@ -110,19 +117,28 @@ pub fn run(lib: &Library, profile: &Profile) -> (HashMap<String, CheckResult>, S
         match lay.boundary.or(c.mag_layout.boundary) {
             Some(b) => boxes.push((c.name.as_str(), lay, b)),
             None => {
-                out.insert(c.name.clone(), CheckResult::skipped(ID, "no cell boundary (FIXED_BBOX / 235/4)"));
+                out.insert(
+                    c.name.clone(),
+                    CheckResult::skipped(ID, "no cell boundary (FIXED_BBOX / 235/4)"),
+                );
             }
         }
     }
     let rules: &[Rule] = &profile.rules;
     if rules.is_empty() {
         for (n, ..) in &boxes {
-            out.insert(n.to_string(), CheckResult::skipped(ID, "profile has no rules"));
+            out.insert(
+                n.to_string(),
+                CheckResult::skipped(ID, "profile has no rules"),
+            );
         }
         return (out, Stats::default());
     }
     let to = |v: f64| crate::geom::to_dbu(v);
-    let mut layers: Vec<&str> = rules.iter().flat_map(|r| r.layers.iter().map(|s| s.as_str())).collect();
+    let mut layers: Vec<&str> = rules
+        .iter()
+        .flat_map(|r| r.layers.iter().map(|s| s.as_str()))
+        .collect();
     layers.sort_unstable();
     layers.dedup();
     // Largest overhang past an edge, per family and layer: a partner shape can
@@ -131,7 +147,11 @@ pub fn run(lib: &Library, profile: &Profile) -> (HashMap<String, CheckResult>, S
     for (_, lay, b) in &boxes {
         for l in &layers {
             for r in lay.layer(l) {
-                for (fam, o) in [(0, (b.x0 - r.x0).max(r.x1 - b.x1)), (1, r.y1 - b.y1), (2, b.y0 - r.y0)] {
+                for (fam, o) in [
+                    (0, (b.x0 - r.x0).max(r.x1 - b.x1)),
+                    (1, r.y1 - b.y1),
+                    (2, b.y0 - r.y0),
+                ] {
                     let e = over.entry((fam, *l)).or_insert(0);
                     *e = (*e).max(o);
                 }
@@ -164,7 +184,10 @@ pub fn run(lib: &Library, profile: &Profile) -> (HashMap<String, CheckResult>, S
                         .iter()
                         .map(|r| f.to_face(b, r))
                         .filter(|r| r.x0 < w)
-                        .map(|r| Rect { x1: r.x1.min(w), ..r })
+                        .map(|r| Rect {
+                            x1: r.x1.min(w),
+                            ..r
+                        })
                         .collect();
                     let mut m = merge(&rs);
                     m.sort_unstable_by_key(|r| (r.y0, r.x0));
@@ -195,12 +218,18 @@ pub fn run(lib: &Library, profile: &Profile) -> (HashMap<String, CheckResult>, S
     }
     if std::env::var_os("ARLEQ_DEBUG").is_some() {
         for ((fam, l), g) in &by_fl {
-            eprintln!("abutment: family {fam} layer {l}: {} profile groups", g.len());
+            eprintln!(
+                "abutment: family {fam} layer {l}: {} profile groups",
+                g.len()
+            );
         }
     }
     let mut jobs: Vec<(usize, usize, usize)> = Vec::new();
     for (ri, r) in rules.iter().enumerate() {
-        let (a, b) = (r.layers[0].as_str(), r.layers.get(1).unwrap_or(&r.layers[0]).as_str());
+        let (a, b) = (
+            r.layers[0].as_str(),
+            r.layers.get(1).unwrap_or(&r.layers[0]).as_str(),
+        );
         for fam in 0..3u8 {
             let ga = by_fl.get(&(fam, a)).map(|v| v.as_slice()).unwrap_or(&[]);
             let gb = by_fl.get(&(fam, b)).map(|v| v.as_slice()).unwrap_or(&[]);
@@ -233,11 +262,27 @@ pub fn run(lib: &Library, profile: &Profile) -> (HashMap<String, CheckResult>, S
     let t0 = std::time::Instant::now();
     let violations: Vec<Violation> = jobs
         .par_iter()
-        .filter_map(|&(ri, p, q)| compare(&rules[ri], ri, p, &groups[p].2, &comps[p], q, &groups[q].2, &comps[q]))
+        .filter_map(|&(ri, p, q)| {
+            compare(
+                &rules[ri],
+                ri,
+                p,
+                &groups[p].2,
+                &comps[p],
+                q,
+                &groups[q].2,
+                &comps[q],
+            )
+        })
         .collect();
 
     if dbg {
-        eprintln!("abutment: {} jobs, {} violations, compare {:.2} s", jobs.len(), violations.len(), t0.elapsed().as_secs_f64());
+        eprintln!(
+            "abutment: {} jobs, {} violations, compare {:.2} s",
+            jobs.len(),
+            violations.len(),
+            t0.elapsed().as_secs_f64()
+        );
     }
     // Fan out to cells: one finding per (cell, rule, other group), listing partners.
     let mut per_cell: BTreeMap<usize, Vec<Finding>> = BTreeMap::new();
@@ -266,7 +311,11 @@ pub fn run(lib: &Library, profile: &Profile) -> (HashMap<String, CheckResult>, S
                 let (x, y) = f.to_cell(b, u.max(0), v.v);
                 let shown: Vec<&str> = list.iter().take(4).copied().collect();
                 let more = list.len().saturating_sub(shown.len());
-                let partners_txt = if more > 0 { format!("{} and {more} more", shown.join(", ")) } else { shown.join(", ") };
+                let partners_txt = if more > 0 {
+                    format!("{} and {more} more", shown.join(", "))
+                } else {
+                    shown.join(", ")
+                };
                 per_cell.entry(ci).or_default().push(
                     Finding::new(format!(
                         "{} ({}): {}; with {}",
@@ -314,7 +363,10 @@ fn joined(ps: &[Rect], pc: &[usize], qs: &[Rect], qc: &[usize]) -> Vec<usize> {
                 break;
             }
             if la.gap2(b) == 0 {
-                let (x, y) = (find(&mut parent, pc[i]), find(&mut parent, ps.len() + qc[j]));
+                let (x, y) = (
+                    find(&mut parent, pc[i]),
+                    find(&mut parent, ps.len() + qc[j]),
+                );
                 parent[x] = y;
             }
         }
@@ -346,9 +398,22 @@ fn components(a: &[Rect], b: &[Rect]) -> Vec<usize> {
 
 /// Compare face groups p (left of the edge, x = -u) and q (right, x = +u).
 #[allow(clippy::too_many_arguments)]
-fn compare(rule: &Rule, ri: usize, p: usize, ps: &[Rect], pc: &[usize], q: usize, qs: &[Rect], qc: &[usize]) -> Option<Violation> {
+fn compare(
+    rule: &Rule,
+    ri: usize,
+    p: usize,
+    ps: &[Rect],
+    pc: &[usize],
+    q: usize,
+    qs: &[Rect],
+    qc: &[usize],
+) -> Option<Violation> {
     let val = crate::geom::to_dbu(rule.value);
-    let left = |ps: &[Rect]| -> Vec<Rect> { ps.iter().map(|r| Rect::new(-r.x1, r.y0, -r.x0, r.y1)).collect() };
+    let left = |ps: &[Rect]| -> Vec<Rect> {
+        ps.iter()
+            .map(|r| Rect::new(-r.x1, r.y0, -r.x0, r.y1))
+            .collect()
+    };
     match rule.kind {
         RuleKind::Spacing => {
             // Cheap rejections first: the gap across the edge is at least the
@@ -379,7 +444,13 @@ fn compare(rule: &Rule, ri: usize, p: usize, ps: &[Rect], pc: &[usize], q: usize
                         continue;
                     }
                     // Components only when a candidate exists: most pairs have none.
-                    let c = comp.get_or_insert_with(|| if same_layer { joined(ps, pc, qs, qc) } else { Vec::new() });
+                    let c = comp.get_or_insert_with(|| {
+                        if same_layer {
+                            joined(ps, pc, qs, qc)
+                        } else {
+                            Vec::new()
+                        }
+                    });
                     if !same_layer || c[pc[i]] != c[ps.len() + qc[j]] {
                         let gap = (g2 as f64).sqrt() / 1000.0;
                         return Some(Violation {
@@ -400,7 +471,13 @@ fn compare(rule: &Rule, ri: usize, p: usize, ps: &[Rect], pc: &[usize], q: usize
             let col = |rs: &[Rect], left_side: bool| {
                 let mut v: Vec<(i64, i64)> = rs
                     .iter()
-                    .filter(|r| if left_side { r.x1 >= 0 && r.x0 < 0 } else { r.x0 <= 0 && r.x1 > 0 })
+                    .filter(|r| {
+                        if left_side {
+                            r.x1 >= 0 && r.x0 < 0
+                        } else {
+                            r.x0 <= 0 && r.x1 > 0
+                        }
+                    })
                     .map(|r| (r.y0, r.y1))
                     .collect();
                 v.sort_unstable();
@@ -435,7 +512,11 @@ fn compare(rule: &Rule, ri: usize, p: usize, ps: &[Rect], pc: &[usize], q: usize
                             q,
                             u: 0,
                             v: lo,
-                            msg: format!("width {:.3} < {} um across the edge", (hi - lo) as f64 / 1000.0, rule.value),
+                            msg: format!(
+                                "width {:.3} < {} um across the edge",
+                                (hi - lo) as f64 / 1000.0,
+                                rule.value
+                            ),
                         });
                     }
                 }
@@ -450,13 +531,26 @@ mod tests {
     use super::*;
     use crate::profile::RuleKind;
 
-    fn compare(rule: &Rule, ri: usize, p: usize, ps: &[Rect], q: usize, qs: &[Rect]) -> Option<Violation> {
+    fn compare(
+        rule: &Rule,
+        ri: usize,
+        p: usize,
+        ps: &[Rect],
+        q: usize,
+        qs: &[Rect],
+    ) -> Option<Violation> {
         let (pc, qc) = (components(ps, &[]), components(qs, &[]));
         super::compare(rule, ri, p, ps, &pc, q, qs, &qc)
     }
 
     fn rule(kind: RuleKind, v: f64) -> Rule {
-        Rule { id: "t.1".into(), kind, layers: vec!["met1".into()], value: v, description: "t".into() }
+        Rule {
+            id: "t.1".into(),
+            kind,
+            layers: vec!["met1".into()],
+            value: v,
+            description: "t".into(),
+        }
     }
 
     #[test]

@@ -13,7 +13,11 @@ pub fn check(lib: &Library, cell: &Cell) -> CheckResult {
     if lib.kit {
         if let Some(g) = &lib.gds {
             if !g.layouts.contains_key(&cell.name) {
-                f.push(Finding::new(format!("no struct {} in {}", cell.name, g.path.display())));
+                f.push(Finding::new(format!(
+                    "no struct {} in {}",
+                    cell.name,
+                    g.path.display()
+                )));
             }
         }
         return CheckResult::from_findings(ID, f);
@@ -26,8 +30,13 @@ pub fn check(lib: &Library, cell: &Cell) -> CheckResult {
     if cell.has_devices() {
         if let Some(spec) = lib.spec_path(&cell.name) {
             if !spec.is_file() {
-                let rel = spec.strip_prefix(lib.root.as_deref().unwrap_or(std::path::Path::new(""))).unwrap_or(&spec);
-                f.push(Finding::new(format!("cell has transistors but no spec YAML {}", rel.display())));
+                let rel = spec
+                    .strip_prefix(lib.root.as_deref().unwrap_or(std::path::Path::new("")))
+                    .unwrap_or(&spec);
+                f.push(Finding::new(format!(
+                    "cell has transistors but no spec YAML {}",
+                    rel.display()
+                )));
             }
         }
     }
@@ -37,5 +46,11 @@ pub fn check(lib: &Library, cell: &Cell) -> CheckResult {
 /// Files with a base name that has no layout and no schematic (e.g. a lone .md).
 pub fn orphan(base: &str, exts: &std::collections::BTreeSet<String>) -> CheckResult {
     let have: Vec<String> = exts.iter().map(|e| format!("{base}.{e}")).collect();
-    CheckResult::from_findings(ID, vec![Finding::new(format!("orphan view(s) {} without a cell layout", have.join(", ")))])
+    CheckResult::from_findings(
+        ID,
+        vec![Finding::new(format!(
+            "orphan view(s) {} without a cell layout",
+            have.join(", ")
+        ))],
+    )
 }

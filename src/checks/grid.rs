@@ -11,12 +11,27 @@ pub const ID: &str = "grid";
 const MAX_REPORTED: usize = 10;
 
 fn scan(l: &Layout, what: &str, g: i64, f: &mut Vec<Finding>) {
-    let off: Vec<&(i64, i64)> = l.vertices.iter().filter(|(x, y)| x % g != 0 || y % g != 0).collect();
+    let off: Vec<&(i64, i64)> = l
+        .vertices
+        .iter()
+        .filter(|(x, y)| x % g != 0 || y % g != 0)
+        .collect();
     for (x, y) in off.iter().take(MAX_REPORTED) {
-        f.push(Finding::new(format!("{what} vertex ({:.4}, {:.4}) um is off the {} um grid", *x as f64 / 1e3, *y as f64 / 1e3, g as f64 / 1e3)).at(*x, *y));
+        f.push(
+            Finding::new(format!(
+                "{what} vertex ({:.4}, {:.4}) um is off the {} um grid",
+                *x as f64 / 1e3,
+                *y as f64 / 1e3,
+                g as f64 / 1e3
+            ))
+            .at(*x, *y),
+        );
     }
     if off.len() > MAX_REPORTED {
-        f.push(Finding::new(format!("{what}: {} more off-grid vertices", off.len() - MAX_REPORTED)));
+        f.push(Finding::new(format!(
+            "{what}: {} more off-grid vertices",
+            off.len() - MAX_REPORTED
+        )));
     }
 }
 

@@ -6,8 +6,8 @@ use crate::geom::{boolean, Op, Rect};
 use crate::lef::{LefLib, LefMacro};
 use crate::library::{Cell, Library};
 use crate::profile::Profile;
-use crate::router::{layer_index, Grid, Lattice, Shape, Tech, NL};
 use crate::report::CheckResult;
+use crate::router::{layer_index, Grid, Lattice, Shape, Tech, NL};
 use std::collections::{BTreeMap, HashMap};
 
 /// What every router-based check needs, built once per run.
@@ -21,7 +21,12 @@ pub struct RouteSetup {
 pub fn lef_of(lib: &Library) -> Result<&LefLib, String> {
     lib.lef.as_ref().ok_or_else(|| {
         let p = lib.default_lef();
-        let shown = lib.root.as_deref().and_then(|r| p.strip_prefix(r).ok()).unwrap_or(&p).to_path_buf();
+        let shown = lib
+            .root
+            .as_deref()
+            .and_then(|r| p.strip_prefix(r).ok())
+            .unwrap_or(&p)
+            .to_path_buf();
         format!("no LEF at {} (pass --lef)", shown.display())
     })
 }
@@ -35,7 +40,13 @@ where
 {
     let lef = match lef_of(lib) {
         Ok(l) => l,
-        Err(e) => return lib.cells.iter().map(|c| (c.name.clone(), CheckResult::skipped(id, e.clone()))).collect(),
+        Err(e) => {
+            return lib
+                .cells
+                .iter()
+                .map(|c| (c.name.clone(), CheckResult::skipped(id, e.clone())))
+                .collect()
+        }
     };
     lib.cells
         .iter()
@@ -51,9 +62,17 @@ where
 
 /// Profile tracks + tech LEF (or built-in sky130 values when it cannot be read).
 pub fn route_setup(profile: &Profile) -> Result<RouteSetup, String> {
-    let t = profile.tracks.as_ref().ok_or_else(|| format!("profile {} has no `tracks:`", profile.name))?;
+    let t = profile
+        .tracks
+        .as_ref()
+        .ok_or_else(|| format!("profile {} has no `tracks:`", profile.name))?;
     let nm = |v: f64| (v * 1000.0).round() as i64;
-    let lattice = Lattice { x0: nm(t.li1.x_offset), px: nm(t.li1.x_pitch), y0: nm(t.met1.y_offset), py: nm(t.met1.y_pitch) };
+    let lattice = Lattice {
+        x0: nm(t.li1.x_offset),
+        px: nm(t.li1.x_pitch),
+        y0: nm(t.met1.y_offset),
+        py: nm(t.met1.y_pitch),
+    };
     let mut source = String::new();
     if (t.met2.x_pitch, t.met2.x_offset) != (t.li1.x_pitch, t.li1.x_offset) {
         source += "met2 x tracks differ from li1's: the lattice uses li1's; ";
@@ -62,7 +81,10 @@ pub fn route_setup(profile: &Profile) -> Result<RouteSetup, String> {
         Some(p) if p.is_file() => match crate::lef::tech::read(&p) {
             Ok(tl) => {
                 let (tech, missing) = Tech::from_tlef(&tl);
-                source += &format!("tech LEF {}", p.file_name().and_then(|n| n.to_str()).unwrap_or(""));
+                source += &format!(
+                    "tech LEF {}",
+                    p.file_name().and_then(|n| n.to_str()).unwrap_or("")
+                );
                 if !missing.is_empty() {
                     source += &format!(" (built-in sky130 values for {})", missing.join(", "));
                 }
@@ -82,7 +104,11 @@ pub fn route_setup(profile: &Profile) -> Result<RouteSetup, String> {
             Tech::sky130()
         }
     };
-    Ok(RouteSetup { tech, lattice, source })
+    Ok(RouteSetup {
+        tech,
+        lattice,
+        source,
+    })
 }
 
 /// Placement orientation of a macro in an array.
@@ -113,8 +139,16 @@ impl Orient {
             Orient::FS => (false, true),
             Orient::S => (true, true),
         };
-        let (x0, x1) = if fx { (w - r.x1, w - r.x0) } else { (r.x0, r.x1) };
-        let (y0, y1) = if fy { (h - r.y1, h - r.y0) } else { (r.y0, r.y1) };
+        let (x0, x1) = if fx {
+            (w - r.x1, w - r.x0)
+        } else {
+            (r.x0, r.x1)
+        };
+        let (y0, y1) = if fy {
+            (h - r.y1, h - r.y0)
+        } else {
+            (r.y0, r.y1)
+        };
         Rect::new(x0 + dx, y0 + dy, x1 + dx, y1 + dy)
     }
 }
@@ -146,21 +180,40 @@ impl Nets {
 }
 
 /// Router shapes of one placed macro; returns the net id of each pin (by index).
-pub fn place_shapes(m: &LefMacro, o: Orient, dx: i64, dy: i64, nets: &mut Nets, out: &mut Vec<Shape>) -> Vec<u32> {
+pub fn place_shapes(
+    m: &LefMacro,
+    o: Orient,
+    dx: i64,
+    dy: i64,
+    nets: &mut Nets,
+    out: &mut Vec<Shape>,
+) -> Vec<u32> {
     let (w, h) = size(m);
     let mut ids = Vec::new();
     for p in &m.pins {
-        let id = if p.is_supply() { nets.supply(&p.name) } else { nets.fresh() };
+        let id = if p.is_supply() {
+            nets.supply(&p.name)
+        } else {
+            nets.fresh()
+        };
         ids.push(id);
         for s in &p.shapes {
             if let Some(l) = layer_index(&s.layer) {
-                out.push(Shape { layer: l, rect: o.place(&s.rect, w, h, dx, dy), net: Some(id) });
+                out.push(Shape {
+                    layer: l,
+                    rect: o.place(&s.rect, w, h, dx, dy),
+                    net: Some(id),
+                });
             }
         }
     }
     for s in &m.obs {
         if let Some(l) = layer_index(&s.layer) {
-            out.push(Shape { layer: l, rect: o.place(&s.rect, w, h, dx, dy), net: None });
+            out.push(Shape {
+                layer: l,
+                rect: o.place(&s.rect, w, h, dx, dy),
+                net: None,
+            });
         }
     }
     ids
@@ -181,7 +234,11 @@ pub struct Access {
 pub fn pin_nodes(g: &Grid, net: u32, rects: &[(usize, Rect)]) -> Vec<(Access, bool)> {
     let mut out = Vec::new();
     for l in 0..NL {
-        let on: Vec<Rect> = rects.iter().filter(|(k, _)| *k == l).map(|(_, r)| *r).collect();
+        let on: Vec<Rect> = rects
+            .iter()
+            .filter(|(k, _)| *k == l)
+            .map(|(_, r)| *r)
+            .collect();
         if on.is_empty() {
             continue;
         }
@@ -206,7 +263,15 @@ pub fn pin_nodes(g: &Grid, net: u32, rects: &[(usize, Rect)]) -> Vec<(Access, bo
                 }
                 let n = g.id(l, i, j);
                 let ok = g.node[n].ok_for(net) && (l + 1 == NL || g.up[n].ok_for(net));
-                out.push((Access { layer: l, node: n, x: g.xs[i], y: g.ys[j] }, ok));
+                out.push((
+                    Access {
+                        layer: l,
+                        node: n,
+                        x: g.xs[i],
+                        y: g.ys[j],
+                    },
+                    ok,
+                ));
             }
         }
     }

@@ -14,7 +14,13 @@ const MAX_REPORTED: usize = 10;
 pub fn grid_nm(profile: &Profile) -> (i64, String) {
     if let Some(p) = profile.tech_lef_path().filter(|p| p.is_file()) {
         if let Ok(Some(g)) = crate::lef::tech::read(&p).map(|t| t.manufacturing_grid) {
-            return (((g * 1000.0).round() as i64).max(1), format!("MANUFACTURINGGRID {g} from {}", p.file_name().and_then(|n| n.to_str()).unwrap_or("")));
+            return (
+                ((g * 1000.0).round() as i64).max(1),
+                format!(
+                    "MANUFACTURINGGRID {g} from {}",
+                    p.file_name().and_then(|n| n.to_str()).unwrap_or("")
+                ),
+            );
         }
     }
     (profile.grid_dbu(), format!("profile grid {}", profile.grid))
@@ -23,12 +29,29 @@ pub fn grid_nm(profile: &Profile) -> (i64, String) {
 pub fn run(lib: &Library, profile: &Profile) -> BTreeMap<String, CheckResult> {
     let (g, src) = grid_nm(profile);
     per_macro(lib, ID, |_c, m| {
-        let mut bad: Vec<String> = m.off_nm.iter().map(|(w, t)| format!("{w}: {t} um is not a whole nm")).collect();
-        bad.extend(m.coords.iter().filter(|(_, v)| v % g != 0).map(|(w, v)| format!("{w}: {:.4} um is off the {:.3} um grid", *v as f64 / 1e3, g as f64 / 1e3)));
+        let mut bad: Vec<String> = m
+            .off_nm
+            .iter()
+            .map(|(w, t)| format!("{w}: {t} um is not a whole nm"))
+            .collect();
+        bad.extend(m.coords.iter().filter(|(_, v)| v % g != 0).map(|(w, v)| {
+            format!(
+                "{w}: {:.4} um is off the {:.3} um grid",
+                *v as f64 / 1e3,
+                g as f64 / 1e3
+            )
+        }));
         let n = bad.len();
-        let mut f: Vec<Finding> = bad.into_iter().take(MAX_REPORTED).map(Finding::new).collect();
+        let mut f: Vec<Finding> = bad
+            .into_iter()
+            .take(MAX_REPORTED)
+            .map(Finding::new)
+            .collect();
         if n > MAX_REPORTED {
-            f.push(Finding::new(format!("{} more off-grid values", n - MAX_REPORTED)));
+            f.push(Finding::new(format!(
+                "{} more off-grid values",
+                n - MAX_REPORTED
+            )));
         }
         CheckResult::from_findings(ID, f).with_note(src.clone())
     })

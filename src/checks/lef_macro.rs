@@ -38,15 +38,29 @@ pub fn run(lib: &Library, profile: &Profile) -> BTreeMap<String, CheckResult> {
     let mut extra = views(lib, lef);
     let mut notes = lef.notes.clone();
     notes.extend(lib.views_note.clone());
-    let note = |r: CheckResult| if notes.is_empty() { r } else { r.with_note(notes.join("; ")) };
+    let note = |r: CheckResult| {
+        if notes.is_empty() {
+            r
+        } else {
+            r.with_note(notes.join("; "))
+        }
+    };
     let mut cells: BTreeSet<String> = lib.cells.iter().map(|c| c.name.clone()).collect();
     if let Some(g) = &lib.gds {
-        cells.extend(g.layouts.iter().filter(|(_, l)| l.boundary.is_some()).map(|(n, _)| n.clone()));
+        cells.extend(
+            g.layouts
+                .iter()
+                .filter(|(_, l)| l.boundary.is_some())
+                .map(|(n, _)| n.clone()),
+        );
     }
     for name in &cells {
         let mut f = Vec::new();
         let Some(m) = lef.get(name) else {
-            let mut f = vec![Finding::new(format!("cell {name} has no LEF macro in {}", lef.path.display()))];
+            let mut f = vec![Finding::new(format!(
+                "cell {name} has no LEF macro in {}",
+                lef.path.display()
+            ))];
             f.extend(extra.remove(name).unwrap_or_default());
             out.insert(name.clone(), note(CheckResult::from_findings(ID, f)));
             continue;
@@ -59,36 +73,74 @@ pub fn run(lib: &Library, profile: &Profile) -> BTreeMap<String, CheckResult> {
         match (layout.boundary, m.size) {
             (Some(b), Some((w, h))) => {
                 if (b.width(), b.height()) != (w, h) {
-                    f.push(Finding::new(format!("SIZE {:.3} BY {:.3} but the cell boundary is {:.3} x {:.3} um", w as f64 / 1e3, h as f64 / 1e3, b.width() as f64 / 1e3, b.height() as f64 / 1e3)));
+                    f.push(Finding::new(format!(
+                        "SIZE {:.3} BY {:.3} but the cell boundary is {:.3} x {:.3} um",
+                        w as f64 / 1e3,
+                        h as f64 / 1e3,
+                        b.width() as f64 / 1e3,
+                        b.height() as f64 / 1e3
+                    )));
                 }
                 let o = m.origin.unwrap_or((0, 0));
                 if (b.x0 + o.0, b.y0 + o.1) != (0, 0) {
-                    f.push(Finding::new(format!("ORIGIN {:.3} {:.3} does not put the boundary corner ({:.3}, {:.3}) at 0 0", o.0 as f64 / 1e3, o.1 as f64 / 1e3, b.x0 as f64 / 1e3, b.y0 as f64 / 1e3)));
+                    f.push(Finding::new(format!(
+                        "ORIGIN {:.3} {:.3} does not put the boundary corner ({:.3}, {:.3}) at 0 0",
+                        o.0 as f64 / 1e3,
+                        o.1 as f64 / 1e3,
+                        b.x0 as f64 / 1e3,
+                        b.y0 as f64 / 1e3
+                    )));
                 }
             }
-            (None, _) => f.push(Finding::new("the layout has no cell boundary to compare SIZE with")),
+            (None, _) => f.push(Finding::new(
+                "the layout has no cell boundary to compare SIZE with",
+            )),
             (_, None) => f.push(Finding::new("no SIZE")),
         }
         if m.site.as_deref() != Some(profile.site.name.as_str()) {
-            f.push(Finding::new(format!("SITE {} but the profile's site is {}", m.site.as_deref().unwrap_or("(none)"), profile.site.name)));
+            f.push(Finding::new(format!(
+                "SITE {} but the profile's site is {}",
+                m.site.as_deref().unwrap_or("(none)"),
+                profile.site.name
+            )));
         }
         if let Some(sym) = &profile.symmetry {
-            let norm = |s: &str| s.split_whitespace().map(String::from).collect::<BTreeSet<String>>();
+            let norm = |s: &str| {
+                s.split_whitespace()
+                    .map(String::from)
+                    .collect::<BTreeSet<String>>()
+            };
             if m.symmetry.as_deref().map(norm) != Some(norm(sym)) {
-                f.push(Finding::new(format!("SYMMETRY {} but the profile says {sym}", m.symmetry.as_deref().unwrap_or("(none)"))));
+                f.push(Finding::new(format!(
+                    "SYMMETRY {} but the profile says {sym}",
+                    m.symmetry.as_deref().unwrap_or("(none)")
+                )));
             }
         }
         if !m.class.as_deref().is_some_and(|c| c.starts_with("CORE")) {
-            f.push(Finding::new(format!("CLASS {}: a row cell is CORE", m.class.as_deref().unwrap_or("(none)"))));
+            f.push(Finding::new(format!(
+                "CLASS {}: a row cell is CORE",
+                m.class.as_deref().unwrap_or("(none)")
+            )));
         }
         if let Some(c) = cell {
-            let ports: BTreeSet<&str> = c.mag_layout.labels.iter().filter(|l| l.port.is_some()).map(|l| l.text.as_str()).collect();
+            let ports: BTreeSet<&str> = c
+                .mag_layout
+                .labels
+                .iter()
+                .filter(|l| l.port.is_some())
+                .map(|l| l.text.as_str())
+                .collect();
             let pins: BTreeSet<&str> = m.pins.iter().map(|p| p.name.as_str()).collect();
             for p in ports.difference(&pins) {
-                f.push(Finding::new(format!("port {p} of the layout is not a LEF pin")));
+                f.push(Finding::new(format!(
+                    "port {p} of the layout is not a LEF pin"
+                )));
             }
             for p in pins.difference(&ports) {
-                f.push(Finding::new(format!("LEF pin {p} is not a port of the layout")));
+                f.push(Finding::new(format!(
+                    "LEF pin {p} is not a port of the layout"
+                )));
             }
         }
         for s in &m.skipped {
@@ -99,7 +151,10 @@ pub fn run(lib: &Library, profile: &Profile) -> BTreeMap<String, CheckResult> {
     }
     for m in &lef.macros {
         if !cells.contains(&m.name) {
-            let mut f = vec![Finding::new(format!("LEF macro {} has no cell in the library", m.name))];
+            let mut f = vec![Finding::new(format!(
+                "LEF macro {} has no cell in the library",
+                m.name
+            ))];
             f.extend(extra.remove(&m.name).unwrap_or_default());
             out.insert(m.name.clone(), note(CheckResult::from_findings(ID, f)));
         }
@@ -135,12 +190,22 @@ fn dir_differs(view: &str, lef: Option<&str>) -> Option<String> {
 fn views(lib: &Library, lef: &LefLib) -> BTreeMap<String, Vec<Finding>> {
     // cell -> message -> locations ("file:line"), so corners collapse.
     let mut by: BTreeMap<String, BTreeMap<String, Vec<String>>> = BTreeMap::new();
-    let mut add = |cell: &str, msg: String, loc: String| by.entry(cell.to_string()).or_default().entry(msg).or_default().push(loc);
+    let mut add = |cell: &str, msg: String, loc: String| {
+        by.entry(cell.to_string())
+            .or_default()
+            .entry(msg)
+            .or_default()
+            .push(loc)
+    };
     for lf in &lib.liberty {
         let file = lib.shown(&lf.path);
         for c in &lf.cells {
             let Some(m) = lef.get(&c.name) else {
-                add(&c.name, format!("Liberty cell {} has no LEF macro", c.name), format!("{file}:{}", c.line));
+                add(
+                    &c.name,
+                    format!("Liberty cell {} has no LEF macro", c.name),
+                    format!("{file}:{}", c.line),
+                );
                 continue;
             };
             for p in &c.pins {
@@ -149,10 +214,26 @@ fn views(lib: &Library, lef: &LefLib) -> BTreeMap<String, Vec<Finding>> {
                 }
                 let kind = if p.pg { "pg_pin" } else { "pin" };
                 match m.pin(&p.name) {
-                    None => add(&c.name, format!("Liberty {kind} {} is not a LEF pin", p.name), format!("{file}:{}", p.line)),
+                    None => add(
+                        &c.name,
+                        format!("Liberty {kind} {} is not a LEF pin", p.name),
+                        format!("{file}:{}", p.line),
+                    ),
                     Some(lp) => {
-                        if let Some(have) = p.direction.as_deref().and_then(|d| dir_differs(d, lp.direction.as_deref())) {
-                            add(&c.name, format!("pin {}: Liberty direction {} but LEF DIRECTION {have}", p.name, p.direction.as_deref().unwrap_or("")), format!("{file}:{}", p.line));
+                        if let Some(have) = p
+                            .direction
+                            .as_deref()
+                            .and_then(|d| dir_differs(d, lp.direction.as_deref()))
+                        {
+                            add(
+                                &c.name,
+                                format!(
+                                    "pin {}: Liberty direction {} but LEF DIRECTION {have}",
+                                    p.name,
+                                    p.direction.as_deref().unwrap_or("")
+                                ),
+                                format!("{file}:{}", p.line),
+                            );
                         }
                     }
                 }
@@ -164,15 +245,35 @@ fn views(lib: &Library, lef: &LefLib) -> BTreeMap<String, Vec<Finding>> {
         for md in &vf.modules {
             let loc = format!("{file}:{}", md.line);
             let Some(m) = lef.get(&md.name) else {
-                add(&md.name, format!("Verilog module {} has no LEF macro", md.name), loc);
+                add(
+                    &md.name,
+                    format!("Verilog module {} has no LEF macro", md.name),
+                    loc,
+                );
                 continue;
             };
             for p in &md.ports {
                 match m.pin(&p.name) {
-                    None => add(&md.name, format!("Verilog port {} is not a LEF pin", p.name), loc.clone()),
+                    None => add(
+                        &md.name,
+                        format!("Verilog port {} is not a LEF pin", p.name),
+                        loc.clone(),
+                    ),
                     Some(lp) if !lp.is_supply() => {
-                        if let Some(have) = p.direction.as_deref().and_then(|d| dir_differs(d, lp.direction.as_deref())) {
-                            add(&md.name, format!("pin {}: Verilog direction {} but LEF DIRECTION {have}", p.name, p.direction.as_deref().unwrap_or("")), loc.clone());
+                        if let Some(have) = p
+                            .direction
+                            .as_deref()
+                            .and_then(|d| dir_differs(d, lp.direction.as_deref()))
+                        {
+                            add(
+                                &md.name,
+                                format!(
+                                    "pin {}: Verilog direction {} but LEF DIRECTION {have}",
+                                    p.name,
+                                    p.direction.as_deref().unwrap_or("")
+                                ),
+                                loc.clone(),
+                            );
                         }
                     }
                     Some(_) => {}
@@ -180,13 +281,21 @@ fn views(lib: &Library, lef: &LefLib) -> BTreeMap<String, Vec<Finding>> {
             }
             for lp in &m.pins {
                 if md.port(&lp.name).is_none() {
-                    add(&md.name, format!("LEF pin {} is not a port of the Verilog module", lp.name), loc.clone());
+                    add(
+                        &md.name,
+                        format!("LEF pin {} is not a port of the Verilog module", lp.name),
+                        loc.clone(),
+                    );
                 }
             }
         }
         for m in &lef.macros {
             if vf.get(&m.name).is_none() {
-                add(&m.name, format!("LEF macro {} has no Verilog module", m.name), file.clone());
+                add(
+                    &m.name,
+                    format!("LEF macro {} has no Verilog module", m.name),
+                    file.clone(),
+                );
             }
         }
     }
@@ -195,7 +304,11 @@ fn views(lib: &Library, lef: &LefLib) -> BTreeMap<String, Vec<Finding>> {
             let f = msgs
                 .into_iter()
                 .map(|(msg, locs)| {
-                    let more = if locs.len() > 1 { format!(" and {} more", locs.len() - 1) } else { String::new() };
+                    let more = if locs.len() > 1 {
+                        format!(" and {} more", locs.len() - 1)
+                    } else {
+                        String::new()
+                    };
                     Finding::new(format!("{msg} ({}{more})", locs[0]))
                 })
                 .collect();

@@ -65,7 +65,9 @@ pub fn connect(l: &Layout) -> Nets {
             }
             let linked = match (ka, kb) {
                 (x, y) if x < 3 && y < 3 => x == y && ra.gap2(&rb) == 0,
-                (x, c) | (c, x) if x < 3 && c >= 3 => (x == c - 3 || x == c - 2) && ra.intersect(&rb).is_some(),
+                (x, c) | (c, x) if x < 3 && c >= 3 => {
+                    (x == c - 3 || x == c - 2) && ra.intersect(&rb).is_some()
+                }
                 _ => false,
             };
             if linked {
@@ -73,11 +75,21 @@ pub fn connect(l: &Layout) -> Nets {
             }
         }
     }
-    let items: Vec<(usize, Rect, usize)> = items.iter().enumerate().filter(|(_, (k, _))| *k < 3).map(|(i, &(k, r))| (k, r, d.find(i))).collect();
+    let items: Vec<(usize, Rect, usize)> = items
+        .iter()
+        .enumerate()
+        .filter(|(_, (k, _))| *k < 3)
+        .map(|(i, &(k, r))| (k, r, d.find(i)))
+        .collect();
     let mut names: BTreeMap<usize, BTreeSet<String>> = BTreeMap::new();
     for lab in &l.labels {
-        let Some(k) = COND.iter().position(|c| *c == lab.layer) else { continue };
-        let (x, y) = ((lab.rect.x0 + lab.rect.x1) / 2, (lab.rect.y0 + lab.rect.y1) / 2);
+        let Some(k) = COND.iter().position(|c| *c == lab.layer) else {
+            continue;
+        };
+        let (x, y) = (
+            (lab.rect.x0 + lab.rect.x1) / 2,
+            (lab.rect.y0 + lab.rect.y1) / 2,
+        );
         for (kk, r, comp) in &items {
             if *kk == k && r.contains_pt(x, y) {
                 names.entry(*comp).or_default().insert(lab.text.clone());
@@ -101,27 +113,74 @@ pub fn run(lib: &Library) -> BTreeMap<String, CheckResult> {
                     continue;
                 }
                 let Some(k) = COND.iter().position(|c| *c == s.layer) else {
-                    if s.layer == "nwell" && !boolean(&[r], lay.layer("nwell"), Op::Sub).is_empty() {
-                        f.push(Finding::new(format!("pin {} nwell port is not on {src} nwell", p.name)).at(r.x0, r.y0));
+                    if s.layer == "nwell" && !boolean(&[r], lay.layer("nwell"), Op::Sub).is_empty()
+                    {
+                        f.push(
+                            Finding::new(format!(
+                                "pin {} nwell port is not on {src} nwell",
+                                p.name
+                            ))
+                            .at(r.x0, r.y0),
+                        );
                     }
                     continue;
                 };
                 let off = boolean(&[r], lay.layer(&s.layer), Op::Sub);
                 if let Some(o) = off.first() {
-                    f.push(Finding::new(format!("pin {} {} rect ({:.3} {:.3} {:.3} {:.3}) is not on {src} {} metal", p.name, s.layer, r.x0 as f64 / 1e3, r.y0 as f64 / 1e3, r.x1 as f64 / 1e3, r.y1 as f64 / 1e3, s.layer)).at(o.x0, o.y0));
+                    f.push(
+                        Finding::new(format!(
+                            "pin {} {} rect ({:.3} {:.3} {:.3} {:.3}) is not on {src} {} metal",
+                            p.name,
+                            s.layer,
+                            r.x0 as f64 / 1e3,
+                            r.y0 as f64 / 1e3,
+                            r.x1 as f64 / 1e3,
+                            r.y1 as f64 / 1e3,
+                            s.layer
+                        ))
+                        .at(o.x0, o.y0),
+                    );
                     continue;
                 }
-                let comps: BTreeSet<usize> = nets.items.iter().filter(|(kk, q, _)| *kk == k && q.intersect(&r).is_some()).map(|x| x.2).collect();
-                let names: BTreeSet<&String> = comps.iter().filter_map(|c| nets.names.get(c)).flatten().collect();
+                let comps: BTreeSet<usize> = nets
+                    .items
+                    .iter()
+                    .filter(|(kk, q, _)| *kk == k && q.intersect(&r).is_some())
+                    .map(|x| x.2)
+                    .collect();
+                let names: BTreeSet<&String> = comps
+                    .iter()
+                    .filter_map(|c| nets.names.get(c))
+                    .flatten()
+                    .collect();
                 if !names.iter().any(|n| **n == p.name) {
-                    let on = if names.is_empty() { "unlabelled metal".to_string() } else { format!("net {}", names.iter().map(|s| s.as_str()).collect::<Vec<_>>().join("/")) };
-                    f.push(Finding::new(format!("pin {} {} rect lies on {on}, not on net {}", p.name, s.layer, p.name)).at(r.x0, r.y0));
+                    let on = if names.is_empty() {
+                        "unlabelled metal".to_string()
+                    } else {
+                        format!(
+                            "net {}",
+                            names
+                                .iter()
+                                .map(|s| s.as_str())
+                                .collect::<Vec<_>>()
+                                .join("/")
+                        )
+                    };
+                    f.push(
+                        Finding::new(format!(
+                            "pin {} {} rect lies on {on}, not on net {}",
+                            p.name, s.layer, p.name
+                        ))
+                        .at(r.x0, r.y0),
+                    );
                 }
             }
         }
         let mut res = CheckResult::from_findings(ID, f);
         if pwell > 0 {
-            res = res.with_note(format!("{pwell} pwell port rect(s) not compared (pwell has no GDS layer)"));
+            res = res.with_note(format!(
+                "{pwell} pwell port rect(s) not compared (pwell has no GDS layer)"
+            ));
         }
         res
     })

@@ -30,7 +30,12 @@ pub struct Outcome {
 }
 
 /// Run the selected checks (IDs from `report::CHECKS`), reports sorted by cell.
-pub fn run(lib: &Library, profile: &Profile, only: &[&'static str], progress: &(dyn Fn(usize, usize) + Sync)) -> Outcome {
+pub fn run(
+    lib: &Library,
+    profile: &Profile,
+    only: &[&'static str],
+    progress: &(dyn Fn(usize, usize) + Sync),
+) -> Outcome {
     let want = |id: &str| only.contains(&id);
     let done = std::sync::atomic::AtomicUsize::new(0);
     let total = lib.cells.len();
@@ -56,7 +61,13 @@ pub fn run(lib: &Library, profile: &Profile, only: &[&'static str], progress: &(
             }
             let n = done.fetch_add(1, std::sync::atomic::Ordering::Relaxed) + 1;
             progress(n, total);
-            CellReport { arleq: env!("CARGO_PKG_VERSION"), library: lib.name.clone(), profile: profile.name.clone(), cell: c.name.clone(), checks }
+            CellReport {
+                arleq: env!("CARGO_PKG_VERSION"),
+                library: lib.name.clone(),
+                profile: profile.name.clone(),
+                cell: c.name.clone(),
+                checks,
+            }
         })
         .collect();
     let mut stats = None;
@@ -70,7 +81,10 @@ pub fn run(lib: &Library, profile: &Profile, only: &[&'static str], progress: &(
         }
     }
     // LEF checks: library-wide runs keyed by cell (or by LEF macro without a cell).
-    let lef_runs: [(&str, &dyn Fn() -> std::collections::BTreeMap<String, CheckResult>); 6] = [
+    let lef_runs: [(
+        &str,
+        &dyn Fn() -> std::collections::BTreeMap<String, CheckResult>,
+    ); 6] = [
         (lef_macro::ID, &|| lef_macro::run(lib, profile)),
         (lef_pin_shape::ID, &|| lef_pin_shape::run(lib)),
         (lef_obs::ID, &|| lef_obs::run(lib)),
@@ -83,19 +97,35 @@ pub fn run(lib: &Library, profile: &Profile, only: &[&'static str], progress: &(
             for (cell, c) in f() {
                 match reports.iter_mut().find(|r| r.cell == cell) {
                     Some(r) => r.checks.push(c),
-                    None => reports.push(CellReport { arleq: env!("CARGO_PKG_VERSION"), library: lib.name.clone(), profile: profile.name.clone(), cell, checks: vec![c] }),
+                    None => reports.push(CellReport {
+                        arleq: env!("CARGO_PKG_VERSION"),
+                        library: lib.name.clone(),
+                        profile: profile.name.clone(),
+                        cell,
+                        checks: vec![c],
+                    }),
                 }
             }
         }
     }
     if want(convention::ID) {
         for (base, exts) in &lib.orphans {
-            reports.push(CellReport { arleq: env!("CARGO_PKG_VERSION"), library: lib.name.clone(), profile: profile.name.clone(), cell: base.clone(), checks: vec![convention::orphan(base, exts)] });
+            reports.push(CellReport {
+                arleq: env!("CARGO_PKG_VERSION"),
+                library: lib.name.clone(),
+                profile: profile.name.clone(),
+                cell: base.clone(),
+                checks: vec![convention::orphan(base, exts)],
+            });
         }
     }
     for r in &mut reports {
-        r.checks.sort_by_key(|c| CHECKS.iter().position(|x| *x == c.id));
+        r.checks
+            .sort_by_key(|c| CHECKS.iter().position(|x| *x == c.id));
     }
     reports.sort_by(|a, b| a.cell.cmp(&b.cell));
-    Outcome { reports, abutment: stats }
+    Outcome {
+        reports,
+        abutment: stats,
+    }
 }

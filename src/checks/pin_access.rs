@@ -6,7 +6,9 @@
 //! rails and OBS (met2 pins: the node's wire). The access points are in the
 //! JSON (`results`), one entry per signal pin.
 
-use super::lef_common::{lef_of, pin_nodes, place_shapes, route_setup, um, write_svg, Nets, Orient, RouteSetup};
+use super::lef_common::{
+    lef_of, pin_nodes, place_shapes, route_setup, um, write_svg, Nets, Orient, RouteSetup,
+};
 use crate::geom::Rect;
 use crate::lef::LefMacro;
 use crate::library::Library;
@@ -34,18 +36,35 @@ pub fn analyse(m: &LefMacro, setup: &RouteSetup) -> (Grid, Vec<PinAccess>) {
     let mut shapes = Vec::new();
     let mut nets = Nets::default();
     let ids = place_shapes(m, Orient::N, 0, 0, &mut nets, &mut shapes);
-    let g = Grid::new(setup.tech.clone(), setup.lattice, Rect::new(0, 0, w, h), shapes);
+    let g = Grid::new(
+        setup.tech.clone(),
+        setup.lattice,
+        Rect::new(0, 0, w, h),
+        shapes,
+    );
     let mut out = Vec::new();
     for (p, &net) in m.pins.iter().zip(&ids) {
         if p.is_supply() {
             continue;
         }
-        let rects: Vec<(usize, Rect)> = p.shapes.iter().filter_map(|s| layer_index(&s.layer).map(|l| (l, s.rect))).collect();
+        let rects: Vec<(usize, Rect)> = p
+            .shapes
+            .iter()
+            .filter_map(|s| layer_index(&s.layer).map(|l| (l, s.rect)))
+            .collect();
         let nodes = pin_nodes(&g, net, &rects);
-        let mut points: Vec<(&'static str, i64, i64)> = nodes.iter().filter(|(_, ok)| *ok).map(|(a, _)| (LAYERS[a.layer], a.x, a.y)).collect();
+        let mut points: Vec<(&'static str, i64, i64)> = nodes
+            .iter()
+            .filter(|(_, ok)| *ok)
+            .map(|(a, _)| (LAYERS[a.layer], a.x, a.y))
+            .collect();
         points.sort_by_key(|p| (p.1, p.2, p.0));
         points.dedup_by_key(|p| (p.1, p.2));
-        out.push(PinAccess { pin: p.name.clone(), points, blocked: nodes.iter().filter(|(_, ok)| !*ok).count() });
+        out.push(PinAccess {
+            pin: p.name.clone(),
+            points,
+            blocked: nodes.iter().filter(|(_, ok)| !*ok).count(),
+        });
     }
     (g, out)
 }
@@ -60,11 +79,18 @@ pub fn check_macro(m: &LefMacro, setup: &RouteSetup) -> CheckResult {
             let why = if n == 0 && p.blocked == 0 {
                 "no track crossing on the pin holds a whole via cut".to_string()
             } else if p.blocked > 0 {
-                format!("{} crossing(s) on the pin are blocked by spacing to other pins, rails or OBS", p.blocked)
+                format!(
+                    "{} crossing(s) on the pin are blocked by spacing to other pins, rails or OBS",
+                    p.blocked
+                )
             } else {
                 "the pin covers only this one track crossing with room for a via cut".to_string()
             };
-            let mut fi = Finding::new(format!("pin {}: {n} access point(s), need {MIN_POINTS}: {why}", p.pin)).rule("pin-access.2");
+            let mut fi = Finding::new(format!(
+                "pin {}: {n} access point(s), need {MIN_POINTS}: {why}",
+                p.pin
+            ))
+            .rule("pin-access.2");
             if let Some(&(_, x, y)) = p.points.first() {
                 fi = fi.at(x, y);
             } else if let Some(r) = m.pin(&p.pin).and_then(|q| q.shapes.first()) {
@@ -79,10 +105,24 @@ pub fn check_macro(m: &LefMacro, setup: &RouteSetup) -> CheckResult {
         }));
     }
     if super::lef_common::SVG_DIR.get().is_some() {
-        let marks: Vec<(i64, i64)> = pins.iter().flat_map(|p| p.points.iter().map(|&(_, x, y)| (x, y))).collect();
-        let bad: Vec<(i64, i64)> = f.iter().filter_map(|x| x.at).map(|[x, y]| ((x * 1000.0).round() as i64, (y * 1000.0).round() as i64)).collect();
+        let marks: Vec<(i64, i64)> = pins
+            .iter()
+            .flat_map(|p| p.points.iter().map(|&(_, x, y)| (x, y)))
+            .collect();
+        let bad: Vec<(i64, i64)> = f
+            .iter()
+            .filter_map(|x| x.at)
+            .map(|[x, y]| ((x * 1000.0).round() as i64, (y * 1000.0).round() as i64))
+            .collect();
         let (w, h) = super::lef_common::size(m);
-        let text = svg::render(&g, &format!("{} pin-access", m.name), &[(m.name.clone(), Rect::new(0, 0, w, h))], &marks, &[], &bad);
+        let text = svg::render(
+            &g,
+            &format!("{} pin-access", m.name),
+            &[(m.name.clone(), Rect::new(0, 0, w, h))],
+            &marks,
+            &[],
+            &bad,
+        );
         write_svg(&format!("{}.pin-access.svg", m.name), &text);
     }
     let mut r = CheckResult::from_findings(ID, f);
@@ -97,11 +137,21 @@ pub fn run(lib: &Library, profile: &Profile) -> BTreeMap<String, CheckResult> {
     let names: Vec<&str> = lib.cells.iter().map(|c| c.name.as_str()).collect();
     let lef = match lef_of(lib) {
         Ok(l) => l,
-        Err(e) => return names.iter().map(|n| (n.to_string(), CheckResult::skipped(ID, e.clone()))).collect(),
+        Err(e) => {
+            return names
+                .iter()
+                .map(|n| (n.to_string(), CheckResult::skipped(ID, e.clone())))
+                .collect()
+        }
     };
     let setup = match route_setup(profile) {
         Ok(s) => s,
-        Err(e) => return names.iter().map(|n| (n.to_string(), CheckResult::skipped(ID, e.clone()))).collect(),
+        Err(e) => {
+            return names
+                .iter()
+                .map(|n| (n.to_string(), CheckResult::skipped(ID, e.clone())))
+                .collect()
+        }
     };
     names
         .par_iter()

@@ -16,21 +16,44 @@ pub const ID: &str = "spec";
 
 /// Output folder candidates for a cell under a repo root.
 pub fn output_candidates(root: &Path, cell: &str) -> Vec<PathBuf> {
-    vec![root.join("build/sim").join(cell), root.join("sim").join(cell)]
+    vec![
+        root.join("build/sim").join(cell),
+        root.join("sim").join(cell),
+    ]
 }
 
 /// Turn a checked cell into a check result: one finding per failing
 /// (quantity, src, corner), every result in `results`.
 pub fn to_result(spec_file: &SpecFile, cs: &CellSpec, out_shown: &str) -> CheckResult {
-    let mut f: Vec<Finding> = cs.problems.iter().map(|p| Finding::new(p.clone())).collect();
+    let mut f: Vec<Finding> = cs
+        .problems
+        .iter()
+        .map(|p| Finding::new(p.clone()))
+        .collect();
     for r in cs.results.iter().filter(|r| !r.pass) {
-        let digits = spec_file.quantities.iter().find(|q| q.key == r.quantity).map_or(3, |q| q.digits);
+        let digits = spec_file
+            .quantities
+            .iter()
+            .find(|q| q.key == r.quantity)
+            .map_or(3, |q| q.digits);
         let lo = r.min.map_or("-inf".into(), |x| spec::fmt_sig(x, digits));
         let hi = r.max.map_or("+inf".into(), |x| spec::fmt_sig(x, digits));
-        let from = if r.from.is_empty() { String::new() } else { format!(" (from {})", r.from) };
+        let from = if r.from.is_empty() {
+            String::new()
+        } else {
+            format!(" (from {})", r.from)
+        };
         f.push(
-            Finding::new(format!("{} [{}] at {}: {}; limits [{lo}, {hi}] {}: {}{from}", r.quantity, r.src, r.corner, r.shown, r.unit, r.problem.as_deref().unwrap_or("out of limits")))
-                .rule(&r.quantity),
+            Finding::new(format!(
+                "{} [{}] at {}: {}; limits [{lo}, {hi}] {}: {}{from}",
+                r.quantity,
+                r.src,
+                r.corner,
+                r.shown,
+                r.unit,
+                r.problem.as_deref().unwrap_or("out of limits")
+            ))
+            .rule(&r.quantity),
         );
     }
     let per: Vec<String> = cs
@@ -38,11 +61,23 @@ pub fn to_result(spec_file: &SpecFile, cs: &CellSpec, out_shown: &str) -> CheckR
         .iter()
         .map(|c| {
             let all: Vec<_> = cs.results.iter().filter(|r| &r.corner == c).collect();
-            format!("{c} {}/{} pass", all.iter().filter(|r| r.pass).count(), all.len())
+            format!(
+                "{c} {}/{} pass",
+                all.iter().filter(|r| r.pass).count(),
+                all.len()
+            )
         })
         .collect();
-    let mut res = CheckResult::from_findings(ID, f).with_note(format!("{} (output {out_shown}, spec {})", per.join(", "), spec_file.path.display()));
-    res.results = cs.results.iter().map(|r| serde_json::to_value(r).expect("serialisable")).collect();
+    let mut res = CheckResult::from_findings(ID, f).with_note(format!(
+        "{} (output {out_shown}, spec {})",
+        per.join(", "),
+        spec_file.path.display()
+    ));
+    res.results = cs
+        .results
+        .iter()
+        .map(|r| serde_json::to_value(r).expect("serialisable"))
+        .collect();
     res
 }
 
@@ -52,10 +87,23 @@ pub fn check(lib: &Library, cell: &Cell) -> CheckResult {
     };
     let rel = |p: &Path| p.strip_prefix(root).unwrap_or(p).to_path_buf();
     let Some(out) = spec::find_output(&output_candidates(root, &cell.name)) else {
-        return CheckResult::skipped(ID, format!("no measure output under build/sim/{}/<corner>/ (run make -C sim all)", cell.name));
+        return CheckResult::skipped(
+            ID,
+            format!(
+                "no measure output under build/sim/{}/<corner>/ (run make -C sim all)",
+                cell.name
+            ),
+        );
     };
     if !spec_path.is_file() {
-        return CheckResult::from_findings(ID, vec![Finding::new(format!("measure output in {} but no spec {}", rel(&out).display(), rel(&spec_path).display()))]);
+        return CheckResult::from_findings(
+            ID,
+            vec![Finding::new(format!(
+                "measure output in {} but no spec {}",
+                rel(&out).display(),
+                rel(&spec_path).display()
+            ))],
+        );
     }
     let fail = |e: crate::error::ArqError| {
         let msg = e.to_string().replace(&format!("{}/", root.display()), "");

@@ -14,31 +14,49 @@ use std::path::Path;
 /// on some corrupt records, so the parse runs under catch_unwind.
 pub fn read_library(path: &Path) -> ArqResult<GdsLibrary> {
     let bytes = std::fs::read(path).map_err(|e| ArqError::io(path, &e))?;
-    let res = std::panic::catch_unwind(|| GdsLibrary::from_bytes(&bytes).map_err(|e| format!("{e}")));
+    let res =
+        std::panic::catch_unwind(|| GdsLibrary::from_bytes(&bytes).map_err(|e| format!("{e}")));
     match res {
         Ok(Ok(lib)) => Ok(lib),
-        Ok(Err(msg)) => Err(ArqError::Gds { path: path.to_path_buf(), msg: first_line(&msg) }),
-        Err(_) => Err(ArqError::Gds { path: path.to_path_buf(), msg: "corrupt record (parser aborted)".into() }),
+        Ok(Err(msg)) => Err(ArqError::Gds {
+            path: path.to_path_buf(),
+            msg: first_line(&msg),
+        }),
+        Err(_) => Err(ArqError::Gds {
+            path: path.to_path_buf(),
+            msg: "corrupt record (parser aborted)".into(),
+        }),
     }
 }
 
 fn first_line(s: &str) -> String {
     let s = s.lines().next().unwrap_or("").to_string();
-    if s.len() > 300 { format!("{}...", &s[..300]) } else { s }
+    if s.len() > 300 {
+        format!("{}...", &s[..300])
+    } else {
+        s
+    }
 }
 
 /// Flatten every struct into a Layout, in parallel. DBU must be 1 nm.
 pub fn layouts_from_library(lib: &GdsLibrary, path: &Path) -> ArqResult<HashMap<String, Layout>> {
     let db = lib.units.db_unit();
     if (db - 1e-9).abs() > 1e-15 {
-        return Err(ArqError::Gds { path: path.to_path_buf(), msg: format!("database unit {db} m, expected 1e-9 (1 nm)") });
+        return Err(ArqError::Gds {
+            path: path.to_path_buf(),
+            msg: format!("database unit {db} m, expected 1e-9 (1 nm)"),
+        });
     }
-    let by_name: HashMap<&str, &GdsStruct> = lib.structs.iter().map(|s| (s.name.as_str(), s)).collect();
+    let by_name: HashMap<&str, &GdsStruct> =
+        lib.structs.iter().map(|s| (s.name.as_str(), s)).collect();
     Ok(lib
         .structs
         .par_iter()
         .map(|s| {
-            let mut l = Layout { name: s.name.clone(), ..Default::default() };
+            let mut l = Layout {
+                name: s.name.clone(),
+                ..Default::default()
+            };
             flatten(s, &by_name, &Transform::IDENTITY, 0, &mut l, true);
             (s.name.clone(), l)
         })
@@ -47,40 +65,73 @@ pub fn layouts_from_library(lib: &GdsLibrary, path: &Path) -> ArqResult<HashMap<
 
 fn strans_to(st: Option<&GdsStrans>, x: i32, y: i32, notes: &mut Vec<String>) -> Transform {
     let (x, y) = (x as i64, y as i64);
-    let Some(st) = st else { return Transform { c: x, f: y, ..Transform::IDENTITY } };
+    let Some(st) = st else {
+        return Transform {
+            c: x,
+            f: y,
+            ..Transform::IDENTITY
+        };
+    };
     if st.mag.is_some_and(|m| (m - 1.0).abs() > 1e-9) {
         notes.push("reference with magnification != 1 treated as 1".into());
     }
     let ang = st.angle.unwrap_or(0.0);
     let q = ((ang / 90.0).round() as i64).rem_euclid(4);
     if (ang / 90.0 - (ang / 90.0).round()).abs() > 1e-9 {
-        notes.push(format!("reference rotated {ang} deg treated as {} deg", q * 90));
+        notes.push(format!(
+            "reference rotated {ang} deg treated as {} deg",
+            q * 90
+        ));
     }
     let (ca, sa) = [(1, 0), (0, 1), (-1, 0), (0, -1)][q as usize];
     // Reflection about x first, then rotation (GDS STRANS order).
     let ry = if st.reflected { -1 } else { 1 };
-    Transform { a: ca, b: -sa * ry, c: x, d: sa, e: ca * ry, f: y }
+    Transform {
+        a: ca,
+        b: -sa * ry,
+        c: x,
+        d: sa,
+        e: ca * ry,
+        f: y,
+    }
 }
 
-fn flatten(s: &GdsStruct, lib: &HashMap<&str, &GdsStruct>, t: &Transform, depth: usize, out: &mut Layout, top: bool) {
+fn flatten(
+    s: &GdsStruct,
+    lib: &HashMap<&str, &GdsStruct>,
+    t: &Transform,
+    depth: usize,
+    out: &mut Layout,
+    top: bool,
+) {
     if depth > 32 {
-        out.notes.push(format!("reference depth > 32 below {}; cut", s.name));
+        out.notes
+            .push(format!("reference depth > 32 below {}; cut", s.name));
         return;
     }
     for e in &s.elems {
         match e {
             GdsElement::GdsBoundary(b) => {
-                let pts: Vec<(i64, i64)> = b.xy.iter().map(|p| t.apply(p.x as i64, p.y as i64)).collect();
+                let pts: Vec<(i64, i64)> =
+                    b.xy.iter()
+                        .map(|p| t.apply(p.x as i64, p.y as i64))
+                        .collect();
                 out.vertices.extend(pts.iter().copied());
                 add_poly(out, b.layer, b.datatype, &pts);
             }
             GdsElement::GdsBox(b) => {
-                let pts: Vec<(i64, i64)> = b.xy.iter().map(|p| t.apply(p.x as i64, p.y as i64)).collect();
+                let pts: Vec<(i64, i64)> =
+                    b.xy.iter()
+                        .map(|p| t.apply(p.x as i64, p.y as i64))
+                        .collect();
                 out.vertices.extend(pts.iter().copied());
                 add_poly(out, b.layer, b.boxtype, &pts);
             }
             GdsElement::GdsPath(p) => {
-                let pts: Vec<(i64, i64)> = p.xy.iter().map(|q| t.apply(q.x as i64, q.y as i64)).collect();
+                let pts: Vec<(i64, i64)> =
+                    p.xy.iter()
+                        .map(|q| t.apply(q.x as i64, q.y as i64))
+                        .collect();
                 out.vertices.extend(pts.iter().copied());
                 let hw = (p.width.unwrap_or(0).abs() / 2) as i64;
                 let ext = if p.path_type == Some(2) { hw } else { 0 };
@@ -91,7 +142,10 @@ fn flatten(s: &GdsStruct, lib: &HashMap<&str, &GdsStruct>, t: &Transform, depth:
                     } else if xa == xb {
                         Rect::new(xa - hw, ya.min(yb) - ext, xa + hw, ya.max(yb) + ext)
                     } else {
-                        out.notes.push(format!("non-Manhattan path on {}/{} approximated by its box", p.layer, p.datatype));
+                        out.notes.push(format!(
+                            "non-Manhattan path on {}/{} approximated by its box",
+                            p.layer, p.datatype
+                        ));
                         Rect::new(xa, ya, xb, yb).grow(hw)
                     };
                     add_rect(out, p.layer, p.datatype, r);
@@ -100,8 +154,15 @@ fn flatten(s: &GdsStruct, lib: &HashMap<&str, &GdsStruct>, t: &Transform, depth:
             GdsElement::GdsTextElem(x) => {
                 let (px, py) = t.apply(x.xy.x as i64, x.xy.y as i64);
                 if top {
-                    if let GdsRole::Label(l) | GdsRole::Pin(l) | GdsRole::Drawing(l) = gds_role(x.layer, x.texttype) {
-                        out.labels.push(Label { text: x.string.clone(), layer: l.into(), rect: Rect::new(px, py, px, py), port: None });
+                    if let GdsRole::Label(l) | GdsRole::Pin(l) | GdsRole::Drawing(l) =
+                        gds_role(x.layer, x.texttype)
+                    {
+                        out.labels.push(Label {
+                            text: x.string.clone(),
+                            layer: l.into(),
+                            rect: Rect::new(px, py, px, py),
+                            port: None,
+                        });
                     }
                 }
             }
@@ -109,12 +170,15 @@ fn flatten(s: &GdsStruct, lib: &HashMap<&str, &GdsStruct>, t: &Transform, depth:
                 let local = strans_to(r.strans.as_ref(), r.xy.x, r.xy.y, &mut out.notes);
                 match lib.get(r.name.as_str()) {
                     Some(c) => flatten(c, lib, &t.compose(&local), depth + 1, out, false),
-                    None => out.notes.push(format!("reference to missing struct {}", r.name)),
+                    None => out
+                        .notes
+                        .push(format!("reference to missing struct {}", r.name)),
                 }
             }
             GdsElement::GdsArrayRef(a) => {
                 let Some(c) = lib.get(a.name.as_str()) else {
-                    out.notes.push(format!("array of missing struct {}", a.name));
+                    out.notes
+                        .push(format!("array of missing struct {}", a.name));
                     continue;
                 };
                 let (o, pc, pr) = (&a.xy[0], &a.xy[1], &a.xy[2]);
@@ -149,9 +213,16 @@ fn add_poly(out: &mut Layout, layer: i16, dt: i16, pts: &[(i64, i64)]) {
     match polygon_to_rects(pts) {
         Some(rs) => rs.into_iter().for_each(|r| add_rect(out, layer, dt, r)),
         None => {
-            out.notes.push(format!("non-Manhattan polygon on {layer}/{dt} approximated by its box"));
+            out.notes.push(format!(
+                "non-Manhattan polygon on {layer}/{dt} approximated by its box"
+            ));
             let (xs, ys): (Vec<i64>, Vec<i64>) = pts.iter().copied().unzip();
-            let r = Rect::new(*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap());
+            let r = Rect::new(
+                *xs.iter().min().unwrap(),
+                *ys.iter().min().unwrap(),
+                *xs.iter().max().unwrap(),
+                *ys.iter().max().unwrap(),
+            );
             add_rect(out, layer, dt, r);
         }
     }

@@ -6,7 +6,13 @@ fn rect(layer: i16, dt: i16, x0: i32, y0: i32, x1: i32, y1: i32) -> GdsElement {
     GdsElement::GdsBoundary(GdsBoundary {
         layer,
         datatype: dt,
-        xy: vec![GdsPoint::new(x0, y0), GdsPoint::new(x1, y0), GdsPoint::new(x1, y1), GdsPoint::new(x0, y1), GdsPoint::new(x0, y0)],
+        xy: vec![
+            GdsPoint::new(x0, y0),
+            GdsPoint::new(x1, y0),
+            GdsPoint::new(x1, y1),
+            GdsPoint::new(x0, y1),
+            GdsPoint::new(x0, y0),
+        ],
         ..Default::default()
     })
 }
@@ -20,7 +26,11 @@ pub(crate) fn two_cell_lib() -> GdsLibrary {
     top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
         name: "A".into(),
         xy: GdsPoint::new(1000, 0),
-        strans: Some(GdsStrans { reflected: true, angle: Some(90.0), ..Default::default() }),
+        strans: Some(GdsStrans {
+            reflected: true,
+            angle: Some(90.0),
+            ..Default::default()
+        }),
         ..Default::default()
     }));
     lib.structs.push(a);
@@ -32,9 +42,15 @@ pub(crate) fn two_cell_lib() -> GdsLibrary {
 fn flattens_references_with_reflection_and_rotation() {
     let lib = two_cell_lib();
     let ls = layouts_from_library(&lib, std::path::Path::new("t.gds")).unwrap();
-    assert_eq!(ls["A"].boundary, Some(crate::geom::Rect::new(0, 0, 480, 3330)));
+    assert_eq!(
+        ls["A"].boundary,
+        Some(crate::geom::Rect::new(0, 0, 480, 3330))
+    );
     // reflect (x, y) -> (x, -y), then rotate 90: (x, -y) -> (y, x): box 0..100 x 0..50 -> 0..50 x 0..100
-    assert_eq!(ls["TOP"].layer("met1"), &[crate::geom::Rect::new(1000, 0, 1050, 100)]);
+    assert_eq!(
+        ls["TOP"].layer("met1"),
+        &[crate::geom::Rect::new(1000, 0, 1050, 100)]
+    );
 }
 
 #[test]

@@ -64,7 +64,11 @@ impl LefMacro {
         self.pins.iter().find(|p| p.name == name)
     }
     pub fn obs_on(&self, layer: &str) -> Vec<Rect> {
-        self.obs.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect()
+        self.obs
+            .iter()
+            .filter(|s| s.layer == layer)
+            .map(|s| s.rect)
+            .collect()
     }
 }
 
@@ -89,7 +93,11 @@ fn nm(d: &lef21::LefDecimal) -> Result<i64, String> {
         Ok((m * 10i128.pow(3 - s)) as i64)
     } else {
         let div = 10i128.pow(s - 3);
-        if m % div == 0 { Ok((m / div) as i64) } else { Err(d.to_string()) }
+        if m % div == 0 {
+            Ok((m / div) as i64)
+        } else {
+            Err(d.to_string())
+        }
     }
 }
 
@@ -99,7 +107,10 @@ pub fn prefilter(text: &str) -> (String, Vec<usize>) {
     let mut dropped = Vec::new();
     let mut out = String::with_capacity(text.len());
     for (i, l) in text.lines().enumerate() {
-        if l.trim_start().to_ascii_uppercase().starts_with("NAMESCASESENSITIVE") {
+        if l.trim_start()
+            .to_ascii_uppercase()
+            .starts_with("NAMESCASESENSITIVE")
+        {
             dropped.push(i + 1);
             out.push('\n'); // keep line numbers of lef21 errors right
             continue;
@@ -111,7 +122,10 @@ pub fn prefilter(text: &str) -> (String, Vec<usize>) {
 }
 
 fn parse_err(path: &Path, m: impl Into<String>) -> ArqError {
-    ArqError::Lef { path: path.to_path_buf(), msg: m.into() }
+    ArqError::Lef {
+        path: path.to_path_buf(),
+        msg: m.into(),
+    }
 }
 
 /// Read a cell LEF file into [`LefLib`].
@@ -127,7 +141,11 @@ pub fn read(path: &Path) -> ArqResult<LefLib> {
         notes.push(format!(
             "{}: NAMESCASESENSITIVE (obsolete since LEF 5.5) on line {} dropped before parsing",
             path.file_name().and_then(|n| n.to_str()).unwrap_or("LEF"),
-            dropped.iter().map(|d| d.to_string()).collect::<Vec<_>>().join(", ")
+            dropped
+                .iter()
+                .map(|d| d.to_string())
+                .collect::<Vec<_>>()
+                .join(", ")
         ));
         static N: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
         let t = std::env::temp_dir().join(format!(
@@ -135,21 +153,40 @@ pub fn read(path: &Path) -> ArqResult<LefLib> {
             std::process::id(),
             N.fetch_add(1, std::sync::atomic::Ordering::Relaxed)
         ));
-        std::fs::write(&t, filtered).map_err(|e| ArqError::Write { path: t.clone(), msg: e.to_string() })?;
+        std::fs::write(&t, filtered).map_err(|e| ArqError::Write {
+            path: t.clone(),
+            msg: e.to_string(),
+        })?;
         open_path = t.clone();
         tmp = Some(t);
     }
-    let res = std::panic::catch_unwind(|| lef21::LefLibrary::open(&open_path).map_err(|e| format!("{e}")));
+    let res = std::panic::catch_unwind(|| {
+        lef21::LefLibrary::open(&open_path).map_err(|e| format!("{e}"))
+    });
     if let Some(t) = tmp {
         let _ = std::fs::remove_file(t);
     }
     let lib = match res {
         Ok(Ok(l)) => l,
-        Ok(Err(m)) => return Err(parse_err(path, m.lines().next().unwrap_or("").chars().take(300).collect::<String>())),
+        Ok(Err(m)) => {
+            return Err(parse_err(
+                path,
+                m.lines()
+                    .next()
+                    .unwrap_or("")
+                    .chars()
+                    .take(300)
+                    .collect::<String>(),
+            ))
+        }
         Err(_) => return Err(parse_err(path, "parser aborted")),
     };
     let macros = lib.macros.iter().map(convert).collect();
-    Ok(LefLib { path: path.to_path_buf(), macros, notes })
+    Ok(LefLib {
+        path: path.to_path_buf(),
+        macros,
+        notes,
+    })
 }
 
 fn convert(m: &lef21::LefMacro) -> LefMacro {
@@ -157,7 +194,12 @@ fn convert(m: &lef21::LefMacro) -> LefMacro {
         name: m.name.clone(),
         class: m.class.as_ref().map(class_text),
         site: m.site.clone(),
-        symmetry: m.symmetry.as_ref().map(|v| v.iter().map(|s| s.to_string()).collect::<Vec<_>>().join(" ")),
+        symmetry: m.symmetry.as_ref().map(|v| {
+            v.iter()
+                .map(|s| s.to_string())
+                .collect::<Vec<_>>()
+                .join(" ")
+        }),
         origin: None,
         size: None,
         pins: Vec::new(),
@@ -189,41 +231,53 @@ fn convert(m: &lef21::LefMacro) -> LefMacro {
         let y = val("SIZE height".into(), h, &mut out);
         out.size = Some((x, y));
     }
-    let geoms = |owner: &str, lg: &[lef21::LefLayerGeometries], out: &mut LefMacro| -> Vec<LayerRect> {
-        let mut v = Vec::new();
-        for g in lg {
-            for s in &g.geometries {
-                let shape = match s {
-                    lef21::LefGeometry::Shape(s) => s,
-                    lef21::LefGeometry::Iterate { shape, .. } => shape,
-                };
-                match shape {
-                    lef21::LefShape::Rect(a, b) => {
-                        let what = format!("{owner} {} RECT", g.layer_name);
-                        let x0 = val(what.clone(), &a.x, out);
-                        let y0 = val(what.clone(), &a.y, out);
-                        let x1 = val(what.clone(), &b.x, out);
-                        let y1 = val(what, &b.y, out);
-                        v.push(LayerRect { layer: g.layer_name.clone(), rect: Rect::new(x0, y0, x1, y1) });
-                    }
-                    lef21::LefShape::Polygon(pts) => {
-                        let mut p = Vec::new();
-                        for q in pts {
-                            let x = val(format!("{owner} {} POLYGON", g.layer_name), &q.x, out);
-                            let y = val(format!("{owner} {} POLYGON", g.layer_name), &q.y, out);
-                            p.push((x, y));
+    let geoms =
+        |owner: &str, lg: &[lef21::LefLayerGeometries], out: &mut LefMacro| -> Vec<LayerRect> {
+            let mut v = Vec::new();
+            for g in lg {
+                for s in &g.geometries {
+                    let shape = match s {
+                        lef21::LefGeometry::Shape(s) => s,
+                        lef21::LefGeometry::Iterate { shape, .. } => shape,
+                    };
+                    match shape {
+                        lef21::LefShape::Rect(a, b) => {
+                            let what = format!("{owner} {} RECT", g.layer_name);
+                            let x0 = val(what.clone(), &a.x, out);
+                            let y0 = val(what.clone(), &a.y, out);
+                            let x1 = val(what.clone(), &b.x, out);
+                            let y1 = val(what, &b.y, out);
+                            v.push(LayerRect {
+                                layer: g.layer_name.clone(),
+                                rect: Rect::new(x0, y0, x1, y1),
+                            });
                         }
-                        match crate::geom::polygon_to_rects(&p) {
-                            Some(rs) => v.extend(rs.into_iter().map(|r| LayerRect { layer: g.layer_name.clone(), rect: r })),
-                            None => out.skipped.push(format!("{owner} {}: non-Manhattan polygon", g.layer_name)),
+                        lef21::LefShape::Polygon(pts) => {
+                            let mut p = Vec::new();
+                            for q in pts {
+                                let x = val(format!("{owner} {} POLYGON", g.layer_name), &q.x, out);
+                                let y = val(format!("{owner} {} POLYGON", g.layer_name), &q.y, out);
+                                p.push((x, y));
+                            }
+                            match crate::geom::polygon_to_rects(&p) {
+                                Some(rs) => v.extend(rs.into_iter().map(|r| LayerRect {
+                                    layer: g.layer_name.clone(),
+                                    rect: r,
+                                })),
+                                None => out.skipped.push(format!(
+                                    "{owner} {}: non-Manhattan polygon",
+                                    g.layer_name
+                                )),
+                            }
                         }
+                        lef21::LefShape::Path(_) => out
+                            .skipped
+                            .push(format!("{owner} {}: PATH not modelled", g.layer_name)),
                     }
-                    lef21::LefShape::Path(_) => out.skipped.push(format!("{owner} {}: PATH not modelled", g.layer_name)),
                 }
             }
-        }
-        v
-    };
+            v
+        };
     for p in &m.pins {
         let mut shapes = Vec::new();
         for port in &p.ports {
@@ -231,7 +285,11 @@ fn convert(m: &lef21::LefMacro) -> LefMacro {
         }
         out.pins.push(LefPin {
             name: p.name.clone(),
-            use_: p.use_.as_ref().map(|u| u.to_string()).unwrap_or_else(|| "SIGNAL".into()),
+            use_: p
+                .use_
+                .as_ref()
+                .map(|u| u.to_string())
+                .unwrap_or_else(|| "SIGNAL".into()),
             direction: p.direction.as_ref().map(|d| d.to_string()),
             shapes,
         });
@@ -252,7 +310,13 @@ fn class_text(c: &lef21::LefMacroClass) -> String {
         C::Pad { tp: None } => "PAD".into(),
         C::EndCap { tp } => format!("ENDCAP {tp}"),
         C::Ring => "RING".into(),
-        C::Cover { bump } => if *bump { "COVER BUMP".into() } else { "COVER".into() },
+        C::Cover { bump } => {
+            if *bump {
+                "COVER BUMP".into()
+            } else {
+                "COVER".into()
+            }
+        }
     }
 }
 

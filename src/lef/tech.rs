@@ -49,7 +49,10 @@ impl TechLef {
 
 fn num(path: &Path, line: usize, t: Option<&&str>) -> ArqResult<f64> {
     t.and_then(|s| s.parse::<f64>().ok())
-        .ok_or_else(|| ArqError::Lef { path: path.to_path_buf(), msg: format!("line {line}: number expected") })
+        .ok_or_else(|| ArqError::Lef {
+            path: path.to_path_buf(),
+            msg: format!("line {line}: number expected"),
+        })
 }
 
 pub fn read(path: &Path) -> ArqResult<TechLef> {
@@ -70,7 +73,18 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<TechLef> {
     let mut ctx = Ctx::Top;
     // Statements end at `;`; block headers (`LAYER li1`, `END li1`, `UNITS`)
     // have none and end with their line.
-    const HEADERS: &[&str] = &["LAYER", "SITE", "VIA", "VIARULE", "NONDEFAULTRULE", "MACRO", "END", "UNITS", "PROPERTYDEFINITIONS", "BEGINEXT"];
+    const HEADERS: &[&str] = &[
+        "LAYER",
+        "SITE",
+        "VIA",
+        "VIARULE",
+        "NONDEFAULTRULE",
+        "MACRO",
+        "END",
+        "UNITS",
+        "PROPERTYDEFINITIONS",
+        "BEGINEXT",
+    ];
     let mut stmts: Vec<(usize, Vec<&str>)> = Vec::new();
     let mut cur: Vec<&str> = Vec::new();
     let mut cur_line = 0;
@@ -97,14 +111,22 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<TechLef> {
         let key = s[0].to_ascii_uppercase();
         ctx = match ctx {
             Ctx::Top => match key.as_str() {
-                "LAYER" if s.len() >= 2 => Ctx::Layer(TechLayer { name: s[1].to_string(), ..Default::default() }),
-                "SITE" if s.len() >= 2 => Ctx::Site(TechSite { name: s[1].to_string(), ..Default::default() }),
+                "LAYER" if s.len() >= 2 => Ctx::Layer(TechLayer {
+                    name: s[1].to_string(),
+                    ..Default::default()
+                }),
+                "SITE" if s.len() >= 2 => Ctx::Site(TechSite {
+                    name: s[1].to_string(),
+                    ..Default::default()
+                }),
                 "UNITS" => Ctx::Units,
                 "MANUFACTURINGGRID" => {
                     t.manufacturing_grid = Some(num(path, line, s.get(1))?);
                     Ctx::Top
                 }
-                "VIA" | "VIARULE" | "NONDEFAULTRULE" | "MACRO" if s.len() >= 2 => Ctx::Skip(s[1].to_string()),
+                "VIA" | "VIARULE" | "NONDEFAULTRULE" | "MACRO" if s.len() >= 2 => {
+                    Ctx::Skip(s[1].to_string())
+                }
                 "PROPERTYDEFINITIONS" => Ctx::Skip("PROPERTYDEFINITIONS".into()),
                 _ => Ctx::Top,
             },
@@ -112,14 +134,20 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<TechLef> {
                 if key == "END" {
                     Ctx::Top
                 } else {
-                    if key == "DATABASE" && s.get(1).is_some_and(|m| m.eq_ignore_ascii_case("MICRONS")) {
+                    if key == "DATABASE"
+                        && s.get(1).is_some_and(|m| m.eq_ignore_ascii_case("MICRONS"))
+                    {
                         t.dbu_per_micron = Some(num(path, line, s.get(2))? as u32);
                     }
                     Ctx::Units
                 }
             }
             Ctx::Skip(name) => {
-                if key == "END" && s.get(1).is_some_and(|n| *n == name) { Ctx::Top } else { Ctx::Skip(name) }
+                if key == "END" && s.get(1).is_some_and(|n| *n == name) {
+                    Ctx::Top
+                } else {
+                    Ctx::Skip(name)
+                }
             }
             Ctx::Site(mut site) => {
                 if key == "END" {
@@ -129,7 +157,10 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<TechLef> {
                     match key.as_str() {
                         "CLASS" => site.class = s.get(1).map(|c| c.to_string()),
                         "SYMMETRY" => site.symmetry = Some(s[1..].join(" ")),
-                        "SIZE" => site.size = Some((num(path, line, s.get(1))?, num(path, line, s.get(3))?)),
+                        "SIZE" => {
+                            site.size =
+                                Some((num(path, line, s.get(1))?, num(path, line, s.get(3))?))
+                        }
                         _ => {}
                     }
                     Ctx::Site(site)
@@ -141,15 +172,23 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<TechLef> {
                     Ctx::Top
                 } else {
                     match key.as_str() {
-                        "TYPE" => l.type_ = s.get(1).map(|c| c.to_ascii_uppercase()).unwrap_or_default(),
+                        "TYPE" => {
+                            l.type_ = s.get(1).map(|c| c.to_ascii_uppercase()).unwrap_or_default()
+                        }
                         "DIRECTION" => l.direction = s.get(1).map(|c| c.to_ascii_uppercase()),
                         "PITCH" => l.pitch = Some(num(path, line, s.get(1))?),
                         "OFFSET" => l.offset = Some(num(path, line, s.get(1))?),
                         "WIDTH" => l.width = Some(num(path, line, s.get(1))?),
-                        "SPACING" if l.spacing.is_none() => l.spacing = Some(num(path, line, s.get(1))?),
-                        "SPACINGTABLE" if s.get(1).is_some_and(|x| x.eq_ignore_ascii_case("PARALLELRUNLENGTH")) => {
+                        "SPACING" if l.spacing.is_none() => {
+                            l.spacing = Some(num(path, line, s.get(1))?)
+                        }
+                        "SPACINGTABLE"
+                            if s.get(1)
+                                .is_some_and(|x| x.eq_ignore_ascii_case("PARALLELRUNLENGTH")) =>
+                        {
                             // `PARALLELRUNLENGTH 0 WIDTH 0 0.17 ...`: the value after the first WIDTH w.
-                            if let Some(i) = s.iter().position(|x| x.eq_ignore_ascii_case("WIDTH")) {
+                            if let Some(i) = s.iter().position(|x| x.eq_ignore_ascii_case("WIDTH"))
+                            {
                                 let n_prl = i - 2;
                                 if l.spacing.is_none() {
                                     l.spacing = Some(num(path, line, s.get(i + 1 + n_prl))?);
@@ -157,11 +196,12 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<TechLef> {
                             }
                         }
                         "ENCLOSURE" => {
-                            let (side, a) = match s.get(1).map(|x| x.to_ascii_uppercase()).as_deref() {
-                                Some("BELOW") => (1, 2),
-                                Some("ABOVE") => (2, 2),
-                                _ => (0, 1),
-                            };
+                            let (side, a) =
+                                match s.get(1).map(|x| x.to_ascii_uppercase()).as_deref() {
+                                    Some("BELOW") => (1, 2),
+                                    Some("ABOVE") => (2, 2),
+                                    _ => (0, 1),
+                                };
                             let v = (num(path, line, s.get(a))?, num(path, line, s.get(a + 1))?);
                             match side {
                                 1 => l.enclosure_below = Some(v),
@@ -180,7 +220,10 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<TechLef> {
         };
     }
     if t.layers.is_empty() {
-        return Err(ArqError::Lef { path: path.to_path_buf(), msg: "no LAYER definitions: not a technology LEF".into() });
+        return Err(ArqError::Lef {
+            path: path.to_path_buf(),
+            msg: "no LAYER definitions: not a technology LEF".into(),
+        });
     }
     Ok(t)
 }
@@ -200,19 +243,48 @@ VIA L1M1_PR DEFAULT\n  LAYER li1 ;\n    RECT -0.085 -0.085 0.085 0.085 ;\nEND L1
         let t = parse(T, Path::new("t.tlef")).unwrap();
         assert_eq!(t.dbu_per_micron, Some(1000));
         assert_eq!(t.manufacturing_grid, Some(0.005));
-        assert_eq!(t.sites, vec![TechSite { name: "unit".into(), class: Some("CORE".into()), size: Some((0.48, 3.33)), symmetry: Some("Y".into()) }]);
+        assert_eq!(
+            t.sites,
+            vec![TechSite {
+                name: "unit".into(),
+                class: Some("CORE".into()),
+                size: Some((0.48, 3.33)),
+                symmetry: Some("Y".into())
+            }]
+        );
         assert_eq!(t.layers.len(), 2);
         let li = t.layer("li1").unwrap();
-        assert_eq!((li.type_.as_str(), li.direction.as_deref(), li.pitch, li.width, li.spacing), ("ROUTING", Some("VERTICAL"), Some(0.48), Some(0.17), Some(0.17)));
+        assert_eq!(
+            (
+                li.type_.as_str(),
+                li.direction.as_deref(),
+                li.pitch,
+                li.width,
+                li.spacing
+            ),
+            (
+                "ROUTING",
+                Some("VERTICAL"),
+                Some(0.48),
+                Some(0.17),
+                Some(0.17)
+            )
+        );
         let m = t.layer("mcon").unwrap();
-        assert_eq!((m.spacing, m.enclosure_below, m.enclosure_above), (Some(0.19), Some((0.0, 0.0)), Some((0.03, 0.06))));
+        assert_eq!(
+            (m.spacing, m.enclosure_below, m.enclosure_above),
+            (Some(0.19), Some((0.0, 0.0)), Some((0.03, 0.06)))
+        );
     }
 
     #[test]
     fn kit_tech_lefs_scan_when_present() {
         for p in [
-            std::env::var("FLOW_HOME").map(|f| format!("{f}/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef")),
-            std::env::var("PDK_ROOT").map(|f| format!("{f}/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")),
+            std::env::var("FLOW_HOME")
+                .map(|f| format!("{f}/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef")),
+            std::env::var("PDK_ROOT").map(|f| {
+                format!("{f}/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
+            }),
         ]
         .into_iter()
         .flatten()
@@ -225,7 +297,10 @@ VIA L1M1_PR DEFAULT\n  LAYER li1 ;\n    RECT -0.085 -0.085 0.085 0.085 ;\nEND L1
             assert_eq!(t.manufacturing_grid, Some(0.005), "{}", p.display());
             for l in ["li1", "met1", "met2"] {
                 let l = t.layer(l).unwrap();
-                assert!(l.pitch.is_some() && l.width.is_some() && l.spacing.is_some(), "{l:?}");
+                assert!(
+                    l.pitch.is_some() && l.width.is_some() && l.spacing.is_some(),
+                    "{l:?}"
+                );
             }
             assert!(t.layer("via").unwrap().enclosure_above.is_some());
         }

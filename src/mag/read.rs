@@ -14,22 +14,36 @@ pub fn read_file(path: &Path) -> ArqResult<MagFile> {
 }
 
 fn int(tok: &str, path: &Path, line: usize, what: &str) -> ArqResult<i64> {
-    tok.parse::<i64>().ok().filter(|v| v.abs() < (1 << 31)).ok_or_else(|| ArqError::MagSyntax {
-        path: path.to_path_buf(),
-        line,
-        msg: format!("{what}: `{tok}` is not an integer"),
-    })
+    tok.parse::<i64>()
+        .ok()
+        .filter(|v| v.abs() < (1 << 31))
+        .ok_or_else(|| ArqError::MagSyntax {
+            path: path.to_path_buf(),
+            line,
+            msg: format!("{what}: `{tok}` is not an integer"),
+        })
 }
 
 fn syntax(path: &Path, line: usize, msg: impl Into<String>) -> ArqError {
-    ArqError::MagSyntax { path: path.to_path_buf(), line, msg: msg.into() }
+    ArqError::MagSyntax {
+        path: path.to_path_buf(),
+        line,
+        msg: msg.into(),
+    }
 }
 
 fn rect4(t: &[&str], path: &Path, line: usize, what: &str) -> ArqResult<Rect> {
     if t.len() < 4 {
-        return Err(syntax(path, line, format!("{what}: expected 4 coordinates")));
+        return Err(syntax(
+            path,
+            line,
+            format!("{what}: expected 4 coordinates"),
+        ));
     }
-    let v: Vec<i64> = t[..4].iter().map(|s| int(s, path, line, what)).collect::<ArqResult<_>>()?;
+    let v: Vec<i64> = t[..4]
+        .iter()
+        .map(|s| int(s, path, line, what))
+        .collect::<ArqResult<_>>()?;
     Ok(Rect::new(v[0], v[1], v[2], v[3]))
 }
 
@@ -43,7 +57,11 @@ enum Section {
 
 /// Parse .mag text. `path` is only used in error messages.
 pub fn parse(text: &str, path: &Path) -> ArqResult<MagFile> {
-    let mut f = MagFile { magscale: (1, 1), unit_nm: 10, ..Default::default() };
+    let mut f = MagFile {
+        magscale: (1, 1),
+        unit_nm: 10,
+        ..Default::default()
+    };
     let mut sec = Section::None;
     let mut seen_header = false;
     for (i, raw) in text.lines().enumerate() {
@@ -51,7 +69,10 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<MagFile> {
         let t: Vec<&str> = raw.split_whitespace().collect();
         if !seen_header {
             if t.first() != Some(&"magic") {
-                return Err(ArqError::MagHeader { path: path.to_path_buf(), line: ln });
+                return Err(ArqError::MagHeader {
+                    path: path.to_path_buf(),
+                    line: ln,
+                });
             }
             seen_header = true;
             continue;
@@ -72,7 +93,11 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<MagFile> {
                 "end" => Section::End,
                 name => {
                     if layers::magic_type_layers(name).is_none() {
-                        return Err(ArqError::MagUnknownLayer { path: path.to_path_buf(), line: ln, name: name.into() });
+                        return Err(ArqError::MagUnknownLayer {
+                            path: path.to_path_buf(),
+                            line: ln,
+                            name: name.into(),
+                        });
                     }
                     Section::Paint(name.to_string())
                 }
@@ -85,9 +110,16 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<MagFile> {
                 if t.len() != 3 {
                     return Err(syntax(path, ln, "magscale needs two integers"));
                 }
-                let (a, b) = (int(t[1], path, ln, "magscale")?, int(t[2], path, ln, "magscale")?);
+                let (a, b) = (
+                    int(t[1], path, ln, "magscale")?,
+                    int(t[2], path, ln, "magscale")?,
+                );
                 if a <= 0 || b <= 0 || (10 * a) % b != 0 || 10 * a / b > 1000 {
-                    return Err(syntax(path, ln, "magscale must give a whole number of nm per unit"));
+                    return Err(syntax(
+                        path,
+                        ln,
+                        "magscale must give a whole number of nm per unit",
+                    ));
                 }
                 f.magscale = (a, b);
                 f.unit_nm = 10 * a / b;
@@ -106,16 +138,33 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<MagFile> {
                 });
             }
             "transform" => {
-                let u = f.uses.last_mut().ok_or_else(|| syntax(path, ln, "transform without a preceding use"))?;
+                let u = f
+                    .uses
+                    .last_mut()
+                    .ok_or_else(|| syntax(path, ln, "transform without a preceding use"))?;
                 if t.len() != 7 {
                     return Err(syntax(path, ln, "transform needs 6 integers"));
                 }
-                let v: Vec<i64> = t[1..].iter().map(|s| int(s, path, ln, "transform")).collect::<ArqResult<_>>()?;
+                let v: Vec<i64> = t[1..]
+                    .iter()
+                    .map(|s| int(s, path, ln, "transform"))
+                    .collect::<ArqResult<_>>()?;
                 // Magic writes only Manhattan orientations: a, b, d, e in {-1, 0, 1}.
                 if [v[0], v[1], v[3], v[4]].iter().any(|x| x.abs() > 1) {
-                    return Err(syntax(path, ln, "transform must be a Manhattan orientation"));
+                    return Err(syntax(
+                        path,
+                        ln,
+                        "transform must be a Manhattan orientation",
+                    ));
                 }
-                u.transform = Transform { a: v[0], b: v[1], c: v[2], d: v[3], e: v[4], f: v[5] };
+                u.transform = Transform {
+                    a: v[0],
+                    b: v[1],
+                    c: v[2],
+                    d: v[3],
+                    e: v[4],
+                    f: v[5],
+                };
             }
             "rect" => match &sec {
                 Section::Paint(ty) => {
@@ -123,7 +172,11 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<MagFile> {
                         return Err(syntax(path, ln, "rect needs exactly 4 integers"));
                     }
                     let r = rect4(&t[1..], path, ln, "rect")?;
-                    f.rects.push(MagRect { ty: ty.clone(), rect: r, line: ln });
+                    f.rects.push(MagRect {
+                        ty: ty.clone(),
+                        rect: r,
+                        line: ln,
+                    });
                 }
                 _ => return Err(syntax(path, ln, "rect outside a layer section")),
             },
@@ -132,9 +185,15 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<MagFile> {
                     return Err(syntax(path, ln, "label outside << labels >>"));
                 }
                 let mut k = 1;
-                let ty = *t.get(k).ok_or_else(|| syntax(path, ln, "label without layer"))?;
+                let ty = *t
+                    .get(k)
+                    .ok_or_else(|| syntax(path, ln, "label without layer"))?;
                 if layers::magic_label_layer(ty).is_none() {
-                    return Err(ArqError::MagUnknownLayer { path: path.to_path_buf(), line: ln, name: ty.into() });
+                    return Err(ArqError::MagUnknownLayer {
+                        path: path.to_path_buf(),
+                        line: ln,
+                        name: ty.into(),
+                    });
                 }
                 k += 1;
                 if t.get(k) == Some(&"s") {
@@ -147,10 +206,19 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<MagFile> {
                 if t.len() <= k {
                     return Err(syntax(path, ln, "label without text"));
                 }
-                f.labels.push(MagLabel { ty: ty.to_string(), rect: r, text: t[k..].join(" "), port: None, line: ln });
+                f.labels.push(MagLabel {
+                    ty: ty.to_string(),
+                    rect: r,
+                    text: t[k..].join(" "),
+                    port: None,
+                    line: ln,
+                });
             }
             "port" => {
-                let l = f.labels.last_mut().ok_or_else(|| syntax(path, ln, "port without a preceding label"))?;
+                let l = f
+                    .labels
+                    .last_mut()
+                    .ok_or_else(|| syntax(path, ln, "port without a preceding label"))?;
                 if t.len() < 2 {
                     return Err(syntax(path, ln, "port needs an index"));
                 }
@@ -165,25 +233,44 @@ pub fn parse(text: &str, path: &Path) -> ArqResult<MagFile> {
                 if !matches!(sec, Section::Properties) || t.len() < 2 {
                     return Err(syntax(path, ln, "string property outside << properties >>"));
                 }
-                f.properties.push(MagProperty { key: t[1].to_string(), value: t[2..].join(" "), line: ln });
+                f.properties.push(MagProperty {
+                    key: t[1].to_string(),
+                    value: t[2..].join(" "),
+                    line: ln,
+                });
             }
             other => return Err(syntax(path, ln, format!("unknown keyword `{other}`"))),
         }
     }
     if !seen_header {
-        return Err(ArqError::MagHeader { path: path.to_path_buf(), line: 1 });
+        return Err(ArqError::MagHeader {
+            path: path.to_path_buf(),
+            line: 1,
+        });
     }
     Ok(f)
 }
 
 /// Integers of a property value, grouped by 4 into rectangles (FIXED_BBOX, MASKHINTS_*).
 fn prop_rects(f: &MagFile, key: &str, path: &Path) -> ArqResult<Vec<Rect>> {
-    let Some(p) = f.property(key) else { return Ok(Vec::new()) };
-    let v: Vec<i64> = p.value.split_whitespace().map(|s| int(s, path, p.line, key)).collect::<ArqResult<_>>()?;
+    let Some(p) = f.property(key) else {
+        return Ok(Vec::new());
+    };
+    let v: Vec<i64> = p
+        .value
+        .split_whitespace()
+        .map(|s| int(s, path, p.line, key))
+        .collect::<ArqResult<_>>()?;
     if v.is_empty() || v.len() % 4 != 0 {
-        return Err(syntax(path, p.line, format!("{key} needs groups of 4 integers")));
+        return Err(syntax(
+            path,
+            p.line,
+            format!("{key} needs groups of 4 integers"),
+        ));
     }
-    Ok(v.chunks(4).map(|c| Rect::new(c[0], c[1], c[2], c[3])).collect())
+    Ok(v.chunks(4)
+        .map(|c| Rect::new(c[0], c[1], c[2], c[3]))
+        .collect())
 }
 
 const MAX_DEPTH: usize = 16;
@@ -193,7 +280,10 @@ const MAX_DEPTH: usize = 16;
 /// which). Implants follow Magic's cifoutput: MASKHINTS_* rectangles plus
 /// diffusion grown 0.125 um (n/psdm) and hvt gates grown 0.18 um (hvtp).
 pub fn to_layout(f: &MagFile, name: &str, path: &Path) -> ArqResult<Layout> {
-    let mut out = Layout { name: name.to_string(), ..Default::default() };
+    let mut out = Layout {
+        name: name.to_string(),
+        ..Default::default()
+    };
     flatten_into(f, path, &Transform::IDENTITY, 0, &mut out, true)?;
     if let Some(b) = prop_rects(f, "FIXED_BBOX", path)?.first() {
         let s = f.unit_nm;
@@ -204,7 +294,14 @@ pub fn to_layout(f: &MagFile, name: &str, path: &Path) -> ArqResult<Layout> {
     Ok(out)
 }
 
-fn flatten_into(f: &MagFile, path: &Path, t: &Transform, depth: usize, out: &mut Layout, top: bool) -> ArqResult<()> {
+fn flatten_into(
+    f: &MagFile,
+    path: &Path,
+    t: &Transform,
+    depth: usize,
+    out: &mut Layout,
+    top: bool,
+) -> ArqResult<()> {
     // `t` maps nm of this file to nm of the top cell.
     let s = f.unit_nm;
     let to_nm = |r: &Rect| Rect::new(r.x0 * s, r.y0 * s, r.x1 * s, r.y1 * s).transform(t);
@@ -221,30 +318,54 @@ fn flatten_into(f: &MagFile, path: &Path, t: &Transform, depth: usize, out: &mut
             out.add("hvtp", r.grow(180));
         }
     }
-    for (key, layer) in [("MASKHINTS_NSDM", "nsdm"), ("MASKHINTS_PSDM", "psdm"), ("MASKHINTS_HVTP", "hvtp")] {
+    for (key, layer) in [
+        ("MASKHINTS_NSDM", "nsdm"),
+        ("MASKHINTS_PSDM", "psdm"),
+        ("MASKHINTS_HVTP", "hvtp"),
+    ] {
         for r in prop_rects(f, key, path)? {
             out.add(layer, to_nm(&r));
         }
     }
     if top {
         for l in &f.labels {
-            let layer = layers::magic_label_layer(&l.ty).unwrap_or("none").to_string();
-            out.labels.push(Label { text: l.text.clone(), layer, rect: to_nm(&l.rect), port: l.port.clone() });
+            let layer = layers::magic_label_layer(&l.ty)
+                .unwrap_or("none")
+                .to_string();
+            out.labels.push(Label {
+                text: l.text.clone(),
+                layer,
+                rect: to_nm(&l.rect),
+                port: l.port.clone(),
+            });
         }
     }
     for u in &f.uses {
         if depth >= MAX_DEPTH {
-            return Err(ArqError::MagDepth { path: path.to_path_buf(), line: u.line, depth: MAX_DEPTH });
+            return Err(ArqError::MagDepth {
+                path: path.to_path_buf(),
+                line: u.line,
+                depth: MAX_DEPTH,
+            });
         }
         match resolve_use(path, u) {
             Some(child) => {
                 let cf = read_file(&child)?;
                 let u_t = u.transform;
                 // The use transform's offsets are in this file's units.
-                let local = Transform { c: u_t.c * s, f: u_t.f * s, ..u_t };
+                let local = Transform {
+                    c: u_t.c * s,
+                    f: u_t.f * s,
+                    ..u_t
+                };
                 flatten_into(&cf, &child, &t.compose(&local), depth + 1, out, false)?;
             }
-            None => out.notes.push(format!("{}:{}: subcell {} not found; not flattened", path.display(), u.line, u.cell)),
+            None => out.notes.push(format!(
+                "{}:{}: subcell {} not found; not flattened",
+                path.display(),
+                u.line,
+                u.cell
+            )),
         }
     }
     Ok(())

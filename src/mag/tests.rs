@@ -23,7 +23,10 @@ fn layout_in_nm_with_contacts_implants_and_boundary() {
     assert_eq!(l.layer("licon1"), &[Rect::new(175, 340, 345, 960)]);
     assert_eq!(l.layer("li1").len(), 1);
     // Overlapping met1 rects are one region.
-    assert_eq!(crate::geom::merge(l.layer("met1")), vec![Rect::new(0, -240, 960, 240)]);
+    assert_eq!(
+        crate::geom::merge(l.layer("met1")),
+        vec![Rect::new(0, -240, 960, 240)]
+    );
     // two MASKHINTS rectangles + the bloated ndiffc
     assert_eq!(l.layer("nsdm").len(), 3);
     assert!(l.layer("nsdm").contains(&Rect::new(0, 2000, 50, 2050)));
@@ -38,10 +41,19 @@ fn errors_name_file_and_line() {
     }
     let unk = INV.replace("<< ndiffc >>", "<< unobtainium >>");
     let e = parse(&unk, Path::new("x.mag")).unwrap_err();
-    assert!(matches!(e, ArqError::MagUnknownLayer { line: 7, .. }), "{e:?}");
+    assert!(
+        matches!(e, ArqError::MagUnknownLayer { line: 7, .. }),
+        "{e:?}"
+    );
     assert!(e.to_string().contains("x.mag:7"));
-    assert!(matches!(parse("", Path::new("x.mag")), Err(ArqError::MagHeader { .. })));
-    assert!(matches!(parse("magic\nmagscale 1 3\n", Path::new("x.mag")), Err(ArqError::MagSyntax { line: 2, .. })));
+    assert!(matches!(
+        parse("", Path::new("x.mag")),
+        Err(ArqError::MagHeader { .. })
+    ));
+    assert!(matches!(
+        parse("magic\nmagscale 1 3\n", Path::new("x.mag")),
+        Err(ArqError::MagSyntax { line: 2, .. })
+    ));
 }
 
 #[test]

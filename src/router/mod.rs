@@ -82,9 +82,19 @@ impl Tech {
         for (i, n) in LAYERS.iter().enumerate() {
             match t.layer(n) {
                 Some(l) => {
-                    if let Some(w) = l.width { tech.width[i] = nm(w) } else { missing.push(format!("{n} WIDTH")) }
-                    if let Some(s) = l.spacing { tech.spacing[i] = nm(s) } else { missing.push(format!("{n} SPACING")) }
-                    if let Some(d) = &l.direction { tech.vertical[i] = d == "VERTICAL" }
+                    if let Some(w) = l.width {
+                        tech.width[i] = nm(w)
+                    } else {
+                        missing.push(format!("{n} WIDTH"))
+                    }
+                    if let Some(s) = l.spacing {
+                        tech.spacing[i] = nm(s)
+                    } else {
+                        missing.push(format!("{n} SPACING"))
+                    }
+                    if let Some(d) = &l.direction {
+                        tech.vertical[i] = d == "VERTICAL"
+                    }
                 }
                 None => missing.push(format!("LAYER {n}")),
             }
@@ -92,9 +102,15 @@ impl Tech {
         for (i, n) in CUTS.iter().enumerate() {
             match t.layer(n) {
                 Some(l) => {
-                    if let Some(w) = l.width { tech.cut[i] = nm(w) }
-                    if let Some((a, b)) = l.enclosure_below { tech.enc_below[i] = (nm(a.min(b)), nm(a.max(b))) }
-                    if let Some((a, b)) = l.enclosure_above { tech.enc_above[i] = (nm(a.min(b)), nm(a.max(b))) }
+                    if let Some(w) = l.width {
+                        tech.cut[i] = nm(w)
+                    }
+                    if let Some((a, b)) = l.enclosure_below {
+                        tech.enc_below[i] = (nm(a.min(b)), nm(a.max(b)))
+                    }
+                    if let Some((a, b)) = l.enclosure_above {
+                        tech.enc_above[i] = (nm(a.min(b)), nm(a.max(b)))
+                    }
                 }
                 None => missing.push(format!("LAYER {n}")),
             }
@@ -104,10 +120,18 @@ impl Tech {
 
     /// Landing pad of the cut `c` on layer `l` (l == c: below, l == c+1: above), centred at 0.
     pub fn pad(&self, c: usize, l: usize) -> (i64, i64) {
-        let (side, end) = if l == c { self.enc_below[c] } else { self.enc_above[c] };
+        let (side, end) = if l == c {
+            self.enc_below[c]
+        } else {
+            self.enc_above[c]
+        };
         let (a, b) = (self.cut[c] + 2 * side, self.cut[c] + 2 * end);
         // half sizes (hx, hy): the longer overhang along the layer's direction.
-        if self.vertical[l] { (a / 2, b / 2) } else { (b / 2, a / 2) }
+        if self.vertical[l] {
+            (a / 2, b / 2)
+        } else {
+            (b / 2, a / 2)
+        }
     }
 }
 
@@ -181,7 +205,11 @@ pub struct Costs {
 impl Default for Costs {
     /// A via costs two track steps; a wrong-way step four.
     fn default() -> Costs {
-        Costs { step: 1, wrong_way: 4, via: 2 }
+        Costs {
+            step: 1,
+            wrong_way: 4,
+            via: 2,
+        }
     }
 }
 
@@ -204,7 +232,10 @@ pub struct Grid {
 
 fn blk_of(shapes: &[&Shape], metal: Rect, spacing: i64) -> Blk {
     let halo = metal.grow(spacing);
-    shapes.iter().filter(|s| halo.intersect(&s.rect).is_some()).fold(Blk::Free, |b, s| b.add(s.net))
+    shapes
+        .iter()
+        .filter(|s| halo.intersect(&s.rect).is_some())
+        .fold(Blk::Free, |b, s| b.add(s.net))
 }
 
 impl Grid {
@@ -237,8 +268,20 @@ impl Grid {
         let xs = Lattice::coords(lat.x0, lat.px, area.x0, area.x1);
         let ys = Lattice::coords(lat.y0, lat.py, area.y0, area.y1);
         let n = NL * xs.len() * ys.len();
-        let mut g = Grid { tech, xs, ys, area, shapes, node: vec![Blk::All; n], east: vec![Blk::All; n], north: vec![Blk::All; n], up: vec![Blk::All; n] };
-        let per_layer: Vec<Vec<&Shape>> = (0..NL).map(|l| g.shapes.iter().filter(|s| s.layer == l).collect()).collect();
+        let mut g = Grid {
+            tech,
+            xs,
+            ys,
+            area,
+            shapes,
+            node: vec![Blk::All; n],
+            east: vec![Blk::All; n],
+            north: vec![Blk::All; n],
+            up: vec![Blk::All; n],
+        };
+        let per_layer: Vec<Vec<&Shape>> = (0..NL)
+            .map(|l| g.shapes.iter().filter(|s| s.layer == l).collect())
+            .collect();
         let (nx, ny) = (g.nx(), g.ny());
         let mut node = vec![Blk::All; n];
         let mut east = vec![Blk::All; n];
@@ -254,10 +297,12 @@ impl Grid {
                     let id = g.id(l, i, j);
                     node[id] = blk_of(sh, Rect::new(x - hw, y - hw, x + hw, y + hw), sp);
                     if i + 1 < nx {
-                        east[id] = blk_of(sh, Rect::new(x - hw, y - hw, g.xs[i + 1] + hw, y + hw), sp);
+                        east[id] =
+                            blk_of(sh, Rect::new(x - hw, y - hw, g.xs[i + 1] + hw, y + hw), sp);
                     }
                     if j + 1 < ny {
-                        north[id] = blk_of(sh, Rect::new(x - hw, y - hw, x + hw, g.ys[j + 1] + hw), sp);
+                        north[id] =
+                            blk_of(sh, Rect::new(x - hw, y - hw, x + hw, g.ys[j + 1] + hw), sp);
                     }
                     if l + 1 < NL {
                         up[id] = g.via_blk_at(&per_layer, l, x, y);
@@ -276,7 +321,11 @@ impl Grid {
         let mut b = Blk::Free;
         for l in [c, c + 1] {
             let (hx, hy) = self.tech.pad(c, l);
-            match blk_of(&per_layer[l], Rect::new(x - hx, y - hy, x + hx, y + hy), self.tech.spacing[l]) {
+            match blk_of(
+                &per_layer[l],
+                Rect::new(x - hx, y - hy, x + hx, y + hy),
+                self.tech.spacing[l],
+            ) {
                 Blk::Free => {}
                 Blk::Net(n) => b = b.add(Some(n)),
                 Blk::All => return Blk::All,
@@ -297,7 +346,11 @@ impl Grid {
         out.clear();
         let (l, i, j) = self.at(n);
         let (nx, ny) = (self.nx(), self.ny());
-        let (hc, vc) = if self.tech.vertical[l] { (c.wrong_way, c.step) } else { (c.step, c.wrong_way) };
+        let (hc, vc) = if self.tech.vertical[l] {
+            (c.wrong_way, c.step)
+        } else {
+            (c.step, c.wrong_way)
+        };
         if i + 1 < nx {
             out.push((self.id(l, i + 1, j), hc, self.east[n]));
         }
@@ -325,9 +378,15 @@ impl Grid {
     fn track_neighbours(&self, n: NodeId) -> [Option<NodeId>; 2] {
         let (l, i, j) = self.at(n);
         if self.tech.vertical[l] {
-            [(j > 0).then(|| self.id(l, i, j - 1)), (j + 1 < self.ny()).then(|| self.id(l, i, j + 1))]
+            [
+                (j > 0).then(|| self.id(l, i, j - 1)),
+                (j + 1 < self.ny()).then(|| self.id(l, i, j + 1)),
+            ]
         } else {
-            [(i > 0).then(|| self.id(l, i - 1, j)), (i + 1 < self.nx()).then(|| self.id(l, i + 1, j))]
+            [
+                (i > 0).then(|| self.id(l, i - 1, j)),
+                (i + 1 < self.nx()).then(|| self.id(l, i + 1, j)),
+            ]
         }
     }
 
@@ -336,7 +395,10 @@ impl Grid {
         if !self.node[n].ok_for(net) || used[n].is_some_and(|u| u != net) {
             return false;
         }
-        self.track_neighbours(n).iter().flatten().all(|m| used[*m].map_or(true, |u| u == net))
+        self.track_neighbours(n)
+            .iter()
+            .flatten()
+            .all(|m| used[*m].map_or(true, |u| u == net))
     }
 }
 
@@ -349,7 +411,14 @@ pub struct Route {
 }
 
 /// Lee wavefront (bucketed, see the module doc) from any source to any target.
-pub fn route(g: &Grid, net: u32, sources: &[NodeId], is_target: &dyn Fn(NodeId) -> bool, costs: &Costs, used: &[Option<u32>]) -> Option<Route> {
+pub fn route(
+    g: &Grid,
+    net: u32,
+    sources: &[NodeId],
+    is_target: &dyn Fn(NodeId) -> bool,
+    costs: &Costs,
+    used: &[Option<u32>],
+) -> Option<Route> {
     const UNSEEN: u32 = u32::MAX;
     let mut dist = vec![UNSEEN; g.len()];
     let mut prev = vec![usize::MAX; g.len()];
@@ -378,7 +447,11 @@ pub fn route(g: &Grid, net: u32, sources: &[NodeId], is_target: &dyn Fn(NodeId) 
                     path.push(p);
                 }
                 path.reverse();
-                return Some(Route { net, path, cost: c as u32 });
+                return Some(Route {
+                    net,
+                    path,
+                    cost: c as u32,
+                });
             }
             g.moves(n, costs, &mut mv);
             for &(m, w, b) in &mv {
@@ -444,7 +517,12 @@ fn try_order(g: &Grid, reqs: &[NetReq], order: &[usize], costs: &Costs) -> AllRo
             }
         }
     }
-    AllRouted { routes, order: order.to_vec(), failed, orders_tried: 1 }
+    AllRouted {
+        routes,
+        order: order.to_vec(),
+        failed,
+        orders_tried: 1,
+    }
 }
 
 fn permutations(n: usize) -> Vec<Vec<usize>> {
@@ -475,7 +553,13 @@ pub fn route_all(g: &Grid, reqs: &[NetReq], costs: &Costs) -> AllRouted {
     let orders: Vec<Vec<usize>> = if n <= 6 {
         permutations(n)
     } else {
-        (0..n).map(|k| std::iter::once(k).chain((0..n).filter(|&x| x != k)).collect()).collect()
+        (0..n)
+            .map(|k| {
+                std::iter::once(k)
+                    .chain((0..n).filter(|&x| x != k))
+                    .collect()
+            })
+            .collect()
     };
     let mut best = first;
     let mut tried = 1;
@@ -484,13 +568,19 @@ pub fn route_all(g: &Grid, reqs: &[NetReq], costs: &Costs) -> AllRouted {
         let r = try_order(g, reqs, o, costs);
         let done = |a: &AllRouted| a.routes.iter().filter(|r| r.is_some()).count();
         if r.failed.is_none() {
-            return AllRouted { orders_tried: tried, ..r };
+            return AllRouted {
+                orders_tried: tried,
+                ..r
+            };
         }
         if done(&r) > done(&best) {
             best = r;
         }
     }
-    AllRouted { orders_tried: tried, ..best }
+    AllRouted {
+        orders_tried: tried,
+        ..best
+    }
 }
 
 #[cfg(test)]

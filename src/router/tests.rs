@@ -2,14 +2,28 @@
 
 use super::*;
 
-const LAT: Lattice = Lattice { x0: 0, px: 480, y0: 0, py: 370 };
+const LAT: Lattice = Lattice {
+    x0: 0,
+    px: 480,
+    y0: 0,
+    py: 370,
+};
 
 fn grid(nx: i64, ny: i64, shapes: Vec<Shape>) -> Grid {
-    Grid::new(Tech::sky130(), LAT, Rect::new(0, 0, (nx - 1) * 480, (ny - 1) * 370), shapes)
+    Grid::new(
+        Tech::sky130(),
+        LAT,
+        Rect::new(0, 0, (nx - 1) * 480, (ny - 1) * 370),
+        shapes,
+    )
 }
 
 fn obs(layer: usize, r: Rect) -> Shape {
-    Shape { layer, rect: r, net: None }
+    Shape {
+        layer,
+        rect: r,
+        net: None,
+    }
 }
 
 /// Whole-area OBS on a layer (takes the layer out of the graph).
@@ -21,7 +35,15 @@ fn kill(layer: usize) -> Shape {
 fn straight_path_on_the_preferred_direction() {
     let g = grid(5, 5, vec![]);
     let (s, t) = (g.id(1, 0, 0), g.id(1, 4, 0));
-    let r = route(&g, 1, &[s], &|n| n == t, &Costs::default(), &vec![None; g.len()]).unwrap();
+    let r = route(
+        &g,
+        1,
+        &[s],
+        &|n| n == t,
+        &Costs::default(),
+        &vec![None; g.len()],
+    )
+    .unwrap();
     assert_eq!(r.cost, 4);
     assert_eq!(r.path.len(), 5);
 }
@@ -32,32 +54,114 @@ fn via_cost_decides_between_wrong_way_and_layer_change() {
     let (s, t) = (g.id(1, 0, 0), g.id(1, 0, 4));
     let used = vec![None; g.len()];
     // met1 is horizontal: 4 wrong-way steps cost 16; up to met2 and back costs 4 + 2 vias.
-    let cheap = route(&g, 1, &[s], &|n| n == t, &Costs { step: 1, wrong_way: 4, via: 2 }, &used).unwrap();
+    let cheap = route(
+        &g,
+        1,
+        &[s],
+        &|n| n == t,
+        &Costs {
+            step: 1,
+            wrong_way: 4,
+            via: 2,
+        },
+        &used,
+    )
+    .unwrap();
     assert_eq!(cheap.cost, 8);
-    assert!(cheap.path.iter().any(|&n| g.at(n).0 == 2), "should use met2");
-    let dear = route(&g, 1, &[s], &|n| n == t, &Costs { step: 1, wrong_way: 4, via: 10 }, &used).unwrap();
+    assert!(
+        cheap.path.iter().any(|&n| g.at(n).0 == 2),
+        "should use met2"
+    );
+    let dear = route(
+        &g,
+        1,
+        &[s],
+        &|n| n == t,
+        &Costs {
+            step: 1,
+            wrong_way: 4,
+            via: 10,
+        },
+        &used,
+    )
+    .unwrap();
     assert_eq!(dear.cost, 16);
-    assert!(dear.path.iter().all(|&n| g.at(n).0 == 1), "should stay on met1");
+    assert!(
+        dear.path.iter().all(|&n| g.at(n).0 == 1),
+        "should stay on met1"
+    );
     // Without any via cost the layer change is free.
-    let free = route(&g, 1, &[s], &|n| n == t, &Costs { step: 1, wrong_way: 4, via: 0 }, &used).unwrap();
+    let free = route(
+        &g,
+        1,
+        &[s],
+        &|n| n == t,
+        &Costs {
+            step: 1,
+            wrong_way: 4,
+            via: 0,
+        },
+        &used,
+    )
+    .unwrap();
     assert_eq!(free.cost, 4);
 }
 
 #[test]
 fn blocked_pin_does_not_route() {
     // An OBS of another owner over the source on every layer.
-    let g = grid(5, 5, vec![obs(0, Rect::new(-100, -100, 100, 100)), obs(1, Rect::new(-100, -100, 100, 100)), obs(2, Rect::new(-100, -100, 100, 100))]);
+    let g = grid(
+        5,
+        5,
+        vec![
+            obs(0, Rect::new(-100, -100, 100, 100)),
+            obs(1, Rect::new(-100, -100, 100, 100)),
+            obs(2, Rect::new(-100, -100, 100, 100)),
+        ],
+    );
     let t = g.id(1, 4, 4);
-    assert!(route(&g, 1, &[g.id(0, 0, 0)], &|n| n == t, &Costs::default(), &vec![None; g.len()]).is_none());
+    assert!(route(
+        &g,
+        1,
+        &[g.id(0, 0, 0)],
+        &|n| n == t,
+        &Costs::default(),
+        &vec![None; g.len()]
+    )
+    .is_none());
     // Its own shape does not block it.
-    let g = grid(5, 5, vec![Shape { layer: 0, rect: Rect::new(-100, -100, 100, 100), net: Some(1) }]);
-    assert!(route(&g, 1, &[g.id(0, 0, 0)], &|n| n == t, &Costs::default(), &vec![None; g.len()]).is_some());
+    let g = grid(
+        5,
+        5,
+        vec![Shape {
+            layer: 0,
+            rect: Rect::new(-100, -100, 100, 100),
+            net: Some(1),
+        }],
+    );
+    assert!(route(
+        &g,
+        1,
+        &[g.id(0, 0, 0)],
+        &|n| n == t,
+        &Costs::default(),
+        &vec![None; g.len()]
+    )
+    .is_some());
 }
 
 #[test]
 fn spacing_halo_blocks_the_neighbouring_node() {
     // A met1 shape 0.10 um below track y=0.37: a 0.14 wire there is 0.03 away (< 0.14).
-    let g = grid(3, 3, vec![Shape { layer: 1, rect: Rect::new(0, 200, 960, 230), net: Some(7) }]);
+    let g = grid(
+        3,
+        3,
+        vec![Shape {
+            layer: 1,
+            rect: Rect::new(0, 200, 960, 230),
+            net: Some(7),
+        }],
+    );
     assert_eq!(g.node[g.id(1, 1, 1)], Blk::Net(7));
     assert!(!g.node[g.id(1, 1, 1)].ok_for(1));
     assert_eq!(g.node[g.id(1, 1, 2)], Blk::Free);
@@ -71,8 +175,18 @@ fn two_nets_routable_only_in_one_order() {
     let ta = |n: NodeId| n == g.id(1, 4, 1);
     let tb = |n: NodeId| n == g.id(1, 2, 1);
     let reqs = [
-        NetReq { net: 1, name: "A".into(), sources: vec![g.id(1, 0, 1)], is_target: &ta },
-        NetReq { net: 2, name: "B".into(), sources: vec![g.id(1, 2, 0)], is_target: &tb },
+        NetReq {
+            net: 1,
+            name: "A".into(),
+            sources: vec![g.id(1, 0, 1)],
+            is_target: &ta,
+        },
+        NetReq {
+            net: 2,
+            name: "B".into(),
+            sources: vec![g.id(1, 2, 0)],
+            is_target: &tb,
+        },
     ];
     let natural = try_order(&g, &reqs, &[0, 1], &Costs::default());
     assert_eq!(natural.failed, Some(1), "A first must starve B");
@@ -82,7 +196,12 @@ fn two_nets_routable_only_in_one_order() {
     assert_eq!(all.routes[0].as_ref().unwrap().cost, 12);
     // No shared node.
     let a = &all.routes[0].as_ref().unwrap().path;
-    assert!(all.routes[1].as_ref().unwrap().path.iter().all(|n| !a.contains(n)));
+    assert!(all.routes[1]
+        .as_ref()
+        .unwrap()
+        .path
+        .iter()
+        .all(|n| !a.contains(n)));
 }
 
 #[test]
@@ -92,8 +211,18 @@ fn impossible_pair_is_reported_honestly() {
     let ta = |n: NodeId| n == g.id(1, 4, 1);
     let tb = |n: NodeId| n == g.id(1, 2, 1);
     let reqs = [
-        NetReq { net: 1, name: "A".into(), sources: vec![g.id(1, 0, 1)], is_target: &ta },
-        NetReq { net: 2, name: "B".into(), sources: vec![g.id(1, 2, 0)], is_target: &tb },
+        NetReq {
+            net: 1,
+            name: "A".into(),
+            sources: vec![g.id(1, 0, 1)],
+            is_target: &ta,
+        },
+        NetReq {
+            net: 2,
+            name: "B".into(),
+            sources: vec![g.id(1, 2, 0)],
+            is_target: &tb,
+        },
     ];
     let all = route_all(&g, &reqs, &Costs::default());
     assert!(all.failed.is_some());
@@ -103,7 +232,9 @@ fn impossible_pair_is_reported_honestly() {
 
 #[test]
 fn tech_from_the_hs_tech_lef() {
-    let Ok(f) = std::env::var("FLOW_HOME") else { return };
+    let Ok(f) = std::env::var("FLOW_HOME") else {
+        return;
+    };
     let p = std::path::PathBuf::from(f).join("platforms/sky130hs/lef/sky130_fd_sc_hs.tlef");
     if !p.is_file() {
         return;

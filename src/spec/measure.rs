@@ -68,14 +68,22 @@ pub fn parse_log(text: &str) -> HashMap<String, (MeasureValue, usize)> {
         // Error: measure  tpd_rise  trig(TRIG) : out of interval
         if let Some(rest) = t.strip_prefix("Error: measure") {
             if let Some(name) = rest.split_whitespace().next() {
-                m.insert(name.to_lowercase(), (MeasureValue::Failed(t.to_string()), n));
+                m.insert(
+                    name.to_lowercase(),
+                    (MeasureValue::Failed(t.to_string()), n),
+                );
             }
             continue;
         }
         // meas tran tpd_rise trig ... failed!   (or .meas / .measure)
         if t.ends_with("failed!") {
             let w: Vec<&str> = t.split_whitespace().collect();
-            if w.len() >= 3 && matches!(w[0].to_lowercase().as_str(), "meas" | ".meas" | "measure" | ".measure") {
+            if w.len() >= 3
+                && matches!(
+                    w[0].to_lowercase().as_str(),
+                    "meas" | ".meas" | "measure" | ".measure"
+                )
+            {
                 let name = w[2].to_lowercase();
                 // keep the more specific `Error: measure` text if it came just before
                 let msg = match m.get(&name) {
@@ -86,12 +94,16 @@ pub fn parse_log(text: &str) -> HashMap<String, (MeasureValue, usize)> {
             }
             continue;
         }
-        let Some((lhs, rhs)) = t.split_once('=') else { continue };
+        let Some((lhs, rhs)) = t.split_once('=') else {
+            continue;
+        };
         let lhs = lhs.trim();
         if lhs.is_empty() || !lhs.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
             continue;
         }
-        let Some(tok) = rhs.split_whitespace().next() else { continue };
+        let Some(tok) = rhs.split_whitespace().next() else {
+            continue;
+        };
         m.insert(lhs.to_lowercase(), (value_token(tok), n));
     }
     m
@@ -99,20 +111,33 @@ pub fn parse_log(text: &str) -> HashMap<String, (MeasureValue, usize)> {
 
 /// Line of `name:` in a YAML text (first match at any indent), 0 if not found.
 fn yaml_line(lines: &[&str], name: &str) -> usize {
-    lines.iter().position(|l| l.trim_start().starts_with(&format!("{name}:"))).map_or(0, |i| i + 1)
+    lines
+        .iter()
+        .position(|l| l.trim_start().starts_with(&format!("{name}:")))
+        .map_or(0, |i| i + 1)
 }
 
 /// `measures:` sub-mapping if there is one, else the top-level mapping.
 pub fn parse_results(path: &Path, text: &str) -> ArqResult<HashMap<String, (MeasureValue, usize)>> {
-    let err = |line: usize, msg: String| ArqError::Measure { path: path.to_path_buf(), line, msg };
-    let doc: Value = serde_norway::from_str(text).map_err(|e| err(e.location().map_or(0, |l| l.line()), e.to_string()))?;
+    let err = |line: usize, msg: String| ArqError::Measure {
+        path: path.to_path_buf(),
+        line,
+        msg,
+    };
+    let doc: Value = serde_norway::from_str(text)
+        .map_err(|e| err(e.location().map_or(0, |l| l.line()), e.to_string()))?;
     let Value::Mapping(top) = doc else {
         return Err(err(1, "not a mapping of measures".into()));
     };
     let lines: Vec<&str> = text.lines().collect();
     let (map, after) = match top.get(Value::String("measures".into())) {
         Some(Value::Mapping(m)) => (m.clone(), yaml_line(&lines, "measures")),
-        Some(_) => return Err(err(yaml_line(&lines, "measures"), "`measures` is not a mapping".into())),
+        Some(_) => {
+            return Err(err(
+                yaml_line(&lines, "measures"),
+                "`measures` is not a mapping".into(),
+            ))
+        }
         None => (top, 0),
     };
     let mut out = HashMap::new();
@@ -125,7 +150,12 @@ pub fn parse_results(path: &Path, text: &str) -> ArqResult<HashMap<String, (Meas
             Value::Bool(b) => MeasureValue::Text(b.to_string()),
             _ => continue, // nested data (e.g. spec/func lists) is not a measure
         };
-        let line = lines.iter().enumerate().skip(after).find(|(_, l)| l.trim_start().starts_with(&format!("{k}:"))).map_or(0, |(i, _)| i + 1);
+        let line = lines
+            .iter()
+            .enumerate()
+            .skip(after)
+            .find(|(_, l)| l.trim_start().starts_with(&format!("{k}:")))
+            .map_or(0, |(i, _)| i + 1);
         out.insert(k.to_lowercase(), (val, line));
     }
     Ok(out)
@@ -147,10 +177,17 @@ impl CornerOutput {
             let text = std::fs::read_to_string(&y_p).map_err(|e| ArqError::io(&y_p, &e))?;
             // the results file may state its corner: it must agree with the folder
             if let Ok(Value::Mapping(m)) = serde_norway::from_str::<Value>(&text) {
-                if let Some(c) = m.get(Value::String("corner".into())).and_then(|c| c.as_str()) {
+                if let Some(c) = m
+                    .get(Value::String("corner".into()))
+                    .and_then(|c| c.as_str())
+                {
                     if super::corner_name(c).is_some_and(|c| c != corner) {
                         let line = yaml_line(&text.lines().collect::<Vec<_>>(), "corner");
-                        return Err(ArqError::Measure { path: y_p, line, msg: format!("corner `{c}` but the folder is {}", dir.display()) });
+                        return Err(ArqError::Measure {
+                            path: y_p,
+                            line,
+                            msg: format!("corner `{c}` but the folder is {}", dir.display()),
+                        });
                     }
                 }
             }
@@ -160,21 +197,51 @@ impl CornerOutput {
         } else {
             None
         };
-        Ok(CornerOutput { corner, files, log, yaml })
+        Ok(CornerOutput {
+            corner,
+            files,
+            log,
+            yaml,
+        })
     }
 
     /// Build from already parsed maps (tests).
-    pub fn from_maps(corner: &'static str, log: Option<(PathBuf, HashMap<String, (MeasureValue, usize)>)>, yaml: Option<(PathBuf, HashMap<String, (MeasureValue, usize)>)>) -> CornerOutput {
-        let files = log.iter().chain(yaml.iter()).map(|(p, _)| p.clone()).collect();
-        CornerOutput { corner, files, log, yaml }
+    pub fn from_maps(
+        corner: &'static str,
+        log: Option<(PathBuf, HashMap<String, (MeasureValue, usize)>)>,
+        yaml: Option<(PathBuf, HashMap<String, (MeasureValue, usize)>)>,
+    ) -> CornerOutput {
+        let files = log
+            .iter()
+            .chain(yaml.iter())
+            .map(|(p, _)| p.clone())
+            .collect();
+        CornerOutput {
+            corner,
+            files,
+            log,
+            yaml,
+        }
     }
 
     pub fn get(&self, name: &str) -> Found<'_> {
-        let a = self.log.as_ref().and_then(|(p, m)| m.get(name).map(|(v, l)| (v, p.as_path(), *l)));
-        let b = self.yaml.as_ref().and_then(|(p, m)| m.get(name).map(|(v, l)| (v, p.as_path(), *l)));
+        let a = self
+            .log
+            .as_ref()
+            .and_then(|(p, m)| m.get(name).map(|(v, l)| (v, p.as_path(), *l)));
+        let b = self
+            .yaml
+            .as_ref()
+            .and_then(|(p, m)| m.get(name).map(|(v, l)| (v, p.as_path(), *l)));
         match (a, b) {
-            (Some(a), b) => Found { primary: Some(a), secondary: b },
-            (None, b) => Found { primary: b, secondary: None },
+            (Some(a), b) => Found {
+                primary: Some(a),
+                secondary: b,
+            },
+            (None, b) => Found {
+                primary: b,
+                secondary: None,
+            },
         }
     }
 }

@@ -68,11 +68,18 @@ use serde::Serialize;
 use std::path::{Path, PathBuf};
 
 /// Kit corner names and the short folder names of the bench flow.
-pub const CORNERS: &[(&str, &str)] = &[("tt", "tt_025C_1v80"), ("ss", "ss_100C_1v60"), ("ff", "ff_n40C_1v95")];
+pub const CORNERS: &[(&str, &str)] = &[
+    ("tt", "tt_025C_1v80"),
+    ("ss", "ss_100C_1v60"),
+    ("ff", "ff_n40C_1v95"),
+];
 
 /// Full kit corner name for a short or full name; None if unknown.
 pub fn corner_name(s: &str) -> Option<&'static str> {
-    CORNERS.iter().find(|(a, b)| *a == s || *b == s).map(|(_, b)| *b)
+    CORNERS
+        .iter()
+        .find(|(a, b)| *a == s || *b == s)
+        .map(|(_, b)| *b)
 }
 
 /// One checked (quantity, src, corner).
@@ -116,7 +123,10 @@ pub fn fmt_sig(v: f64, digits: usize) -> String {
 }
 
 fn shown_path(p: &Path, root: Option<&Path>) -> String {
-    root.and_then(|r| p.strip_prefix(r).ok()).unwrap_or(p).display().to_string()
+    root.and_then(|r| p.strip_prefix(r).ok())
+        .unwrap_or(p)
+        .display()
+        .to_string()
 }
 
 /// Check one quantity's measure at one corner.
@@ -138,7 +148,15 @@ pub fn eval_one(q: &Quantity, src: &str, corner: &CornerOutput, root: Option<&Pa
     };
     let found = corner.get(src);
     let Some((val, file, line)) = found.primary else {
-        r.problem = Some(format!("measure `{src}` not in the output ({})", corner.files.iter().map(|f| shown_path(f, root)).collect::<Vec<_>>().join(", ")));
+        r.problem = Some(format!(
+            "measure `{src}` not in the output ({})",
+            corner
+                .files
+                .iter()
+                .map(|f| shown_path(f, root))
+                .collect::<Vec<_>>()
+                .join(", ")
+        ));
         r.shown = "missing".into();
         return r;
     };
@@ -163,11 +181,17 @@ pub fn eval_one(q: &Quantity, src: &str, corner: &CornerOutput, root: Option<&Pa
     };
     let v = raw * q.scale;
     r.measured = Some(v);
-    r.shown = format!("{} {}", fmt_sig(v, q.digits), q.unit).trim_end().to_string();
+    r.shown = format!("{} {}", fmt_sig(v, q.digits), q.unit)
+        .trim_end()
+        .to_string();
     if let Some((MeasureValue::Num(o), ofile, oline)) = found.secondary {
         let tol = 1e-6 * raw.abs().max(o.abs());
         if (o - raw).abs() > tol {
-            r.problem = Some(format!("{} says {raw:e} but {}:{oline} says {o:e}", r.from, shown_path(ofile, root)));
+            r.problem = Some(format!(
+                "{} says {raw:e} but {}:{oline} says {o:e}",
+                r.from,
+                shown_path(ofile, root)
+            ));
             return r;
         }
     }
@@ -185,7 +209,10 @@ pub fn eval_one(q: &Quantity, src: &str, corner: &CornerOutput, root: Option<&Pa
 /// Where a cell's measure output is: the first of `candidates` that has at
 /// least one corner folder with output.
 pub fn find_output(candidates: &[PathBuf]) -> Option<PathBuf> {
-    candidates.iter().find(|d| !measure::corner_dirs(d).is_empty()).cloned()
+    candidates
+        .iter()
+        .find(|d| !measure::corner_dirs(d).is_empty())
+        .cloned()
 }
 
 /// Outcome of checking one cell.
@@ -206,7 +233,12 @@ impl CellSpec {
 
 /// Check `spec` against the output folder `out_dir` (corner sub-folders).
 /// `only`: full corner names to keep (empty: all found).
-pub fn check_cell(spec: &SpecFile, out_dir: &Path, only: &[&'static str], root: Option<&Path>) -> crate::error::ArqResult<CellSpec> {
+pub fn check_cell(
+    spec: &SpecFile,
+    out_dir: &Path,
+    only: &[&'static str],
+    root: Option<&Path>,
+) -> crate::error::ArqResult<CellSpec> {
     let mut cs = CellSpec::default();
     let mut outs = Vec::new();
     for (corner, dir) in measure::corner_dirs(out_dir) {
@@ -217,19 +249,40 @@ pub fn check_cell(spec: &SpecFile, out_dir: &Path, only: &[&'static str], root: 
     }
     // corners that some quantity is restricted to must have run
     // (and corners asked for explicitly)
-    let mut need: Vec<&'static str> = spec.quantities.iter().filter_map(|q| q.corner).chain(only.iter().copied()).collect();
+    let mut need: Vec<&'static str> = spec
+        .quantities
+        .iter()
+        .filter_map(|q| q.corner)
+        .chain(only.iter().copied())
+        .collect();
     need.sort();
     need.dedup();
     for c in need {
         if (only.is_empty() || only.contains(&c)) && !outs.iter().any(|o| o.corner == c) {
-            let qs: Vec<&str> = spec.quantities.iter().filter(|q| q.corner.map_or(true, |x| x == c)).map(|q| q.key.as_str()).collect();
-            let what = if qs.is_empty() { "no quantity of the spec applies there".to_string() } else { format!("{} quantities unchecked: {}", qs.len(), qs.join(", ")) };
-            cs.problems.push(format!("no measure output for corner {c} under {} ({what})", shown_path(out_dir, root)));
+            let qs: Vec<&str> = spec
+                .quantities
+                .iter()
+                .filter(|q| q.corner.map_or(true, |x| x == c))
+                .map(|q| q.key.as_str())
+                .collect();
+            let what = if qs.is_empty() {
+                "no quantity of the spec applies there".to_string()
+            } else {
+                format!("{} quantities unchecked: {}", qs.len(), qs.join(", "))
+            };
+            cs.problems.push(format!(
+                "no measure output for corner {c} under {} ({what})",
+                shown_path(out_dir, root)
+            ));
         }
     }
     for o in &outs {
         cs.corners.push(o.corner.to_string());
-        for q in spec.quantities.iter().filter(|q| q.corner.map_or(true, |c| c == o.corner)) {
+        for q in spec
+            .quantities
+            .iter()
+            .filter(|q| q.corner.map_or(true, |c| c == o.corner))
+        {
             for s in &q.src {
                 cs.results.push(eval_one(q, s, o, root));
             }

@@ -46,7 +46,9 @@ pub struct SpecFile {
     pub quantities: Vec<Quantity>,
 }
 
-const FIELDS: &[&str] = &["src", "name", "typ", "min", "max", "scale", "digits", "unit", "corner"];
+const FIELDS: &[&str] = &[
+    "src", "name", "typ", "min", "max", "scale", "digits", "unit", "corner",
+];
 
 /// Line numbers by text: the top-level key, then a field inside its block.
 struct Lines<'a> {
@@ -55,8 +57,15 @@ struct Lines<'a> {
 
 impl Lines<'_> {
     fn key(&self, key: &str) -> usize {
-        let pats = [format!("{key}:"), format!("\"{key}\":"), format!("'{key}':")];
-        self.lines.iter().position(|l| pats.iter().any(|p| l.starts_with(p.as_str()))).map_or(0, |i| i + 1)
+        let pats = [
+            format!("{key}:"),
+            format!("\"{key}\":"),
+            format!("'{key}':"),
+        ];
+        self.lines
+            .iter()
+            .position(|l| pats.iter().any(|p| l.starts_with(p.as_str())))
+            .map_or(0, |i| i + 1)
     }
     fn field(&self, key: &str, field: &str) -> usize {
         let k = self.key(key);
@@ -84,7 +93,9 @@ fn num(v: &Value) -> Option<f64> {
 }
 
 fn show(v: &Value) -> String {
-    serde_norway::to_string(v).map(|s| s.trim().to_string()).unwrap_or_else(|_| format!("{v:?}"))
+    serde_norway::to_string(v)
+        .map(|s| s.trim().to_string())
+        .unwrap_or_else(|_| format!("{v:?}"))
 }
 
 impl SpecFile {
@@ -94,9 +105,16 @@ impl SpecFile {
     }
 
     pub fn parse(path: &Path, text: &str) -> ArqResult<SpecFile> {
-        let err = |line: usize, msg: String| ArqError::Spec { path: path.to_path_buf(), line, msg };
-        let doc: Value = serde_norway::from_str(text).map_err(|e| err(e.location().map_or(0, |l| l.line()), e.to_string()))?;
-        let lines = Lines { lines: text.lines().collect() };
+        let err = |line: usize, msg: String| ArqError::Spec {
+            path: path.to_path_buf(),
+            line,
+            msg,
+        };
+        let doc: Value = serde_norway::from_str(text)
+            .map_err(|e| err(e.location().map_or(0, |l| l.line()), e.to_string()))?;
+        let lines = Lines {
+            lines: text.lines().collect(),
+        };
         let map = match doc {
             Value::Mapping(m) => m,
             Value::Null => return Err(err(1, "empty spec: no quantities".into())),
@@ -110,13 +128,25 @@ impl SpecFile {
             };
             let kl = lines.key(&key);
             let Value::Mapping(q) = v else {
-                return Err(err(kl, format!("quantity `{key}` must be a mapping with src/typ/min/max/..., found `{}`", show(v))));
+                return Err(err(
+                    kl,
+                    format!(
+                        "quantity `{key}` must be a mapping with src/typ/min/max/..., found `{}`",
+                        show(v)
+                    ),
+                ));
             };
             let fl = |f: &str| lines.field(&key, f);
             for (f, _) in q {
                 let f = f.as_str().unwrap_or("");
                 if !FIELDS.contains(&f) {
-                    return Err(err(fl(f), format!("quantity `{key}`: unknown field `{f}` (known: {})", FIELDS.join(", "))));
+                    return Err(err(
+                        fl(f),
+                        format!(
+                            "quantity `{key}`: unknown field `{f}` (known: {})",
+                            FIELDS.join(", ")
+                        ),
+                    ));
                 }
             }
             let get = |f: &str| q.get(Value::String(f.into())).filter(|v| !v.is_null());
@@ -124,9 +154,27 @@ impl SpecFile {
                 Some(Value::String(s)) => vec![s.to_lowercase()],
                 Some(Value::Sequence(seq)) => seq
                     .iter()
-                    .map(|s| s.as_str().map(|s| s.to_lowercase()).ok_or_else(|| err(fl("src"), format!("quantity `{key}`: src entry `{}` is not a measure name", show(s)))))
+                    .map(|s| {
+                        s.as_str().map(|s| s.to_lowercase()).ok_or_else(|| {
+                            err(
+                                fl("src"),
+                                format!(
+                                    "quantity `{key}`: src entry `{}` is not a measure name",
+                                    show(s)
+                                ),
+                            )
+                        })
+                    })
                     .collect::<ArqResult<_>>()?,
-                Some(o) => return Err(err(fl("src"), format!("quantity `{key}`: src must be a list of measure names, found `{}`", show(o)))),
+                Some(o) => {
+                    return Err(err(
+                        fl("src"),
+                        format!(
+                            "quantity `{key}`: src must be a list of measure names, found `{}`",
+                            show(o)
+                        ),
+                    ))
+                }
                 None => return Err(err(kl, format!("quantity `{key}`: no src (measure names)"))),
             };
             if src.is_empty() {
@@ -137,7 +185,10 @@ impl SpecFile {
                     None => Ok(None),
                     Some(v) => match num(v) {
                         Some(x) if x.is_finite() => Ok(Some(x)),
-                        _ => Err(err(fl(f), format!("quantity `{key}`: {f} `{}` is not a number", show(v)))),
+                        _ => Err(err(
+                            fl(f),
+                            format!("quantity `{key}`: {f} `{}` is not a number", show(v)),
+                        )),
                     },
                 }
             };
@@ -156,14 +207,23 @@ impl SpecFile {
                 };
                 match l.resolve(typ) {
                     Some(x) => Ok(Some(x)),
-                    None => Err(err(fl(f), format!("quantity `{key}`: {f} `{}` is a percent but there is no typ", show(v)))),
+                    None => Err(err(
+                        fl(f),
+                        format!(
+                            "quantity `{key}`: {f} `{}` is a percent but there is no typ",
+                            show(v)
+                        ),
+                    )),
                 }
             };
             let min = limit("min")?;
             let max = limit("max")?;
             if let (Some(a), Some(b)) = (min, max) {
                 if a > b {
-                    return Err(err(fl("min"), format!("quantity `{key}`: min {a} is above max {b}")));
+                    return Err(err(
+                        fl("min"),
+                        format!("quantity `{key}`: min {a} is above max {b}"),
+                    ));
                 }
             }
             let scale = number("scale")?.unwrap_or(1.0);
@@ -174,7 +234,15 @@ impl SpecFile {
                 None => 3,
                 Some(v) => match v.as_u64() {
                     Some(d) if (1..=17).contains(&d) => d as usize,
-                    _ => return Err(err(fl("digits"), format!("quantity `{key}`: digits `{}` is not an integer 1..17", show(v)))),
+                    _ => {
+                        return Err(err(
+                            fl("digits"),
+                            format!(
+                                "quantity `{key}`: digits `{}` is not an integer 1..17",
+                                show(v)
+                            ),
+                        ))
+                    }
                 },
             };
             let text_field = |f: &str| -> ArqResult<Option<String>> {
@@ -182,13 +250,26 @@ impl SpecFile {
                     None => Ok(None),
                     Some(Value::String(s)) => Ok(Some(s.clone())),
                     Some(Value::Number(n)) => Ok(Some(n.to_string())),
-                    Some(o) => Err(err(fl(f), format!("quantity `{key}`: {f} `{}` is not text", show(o)))),
+                    Some(o) => Err(err(
+                        fl(f),
+                        format!("quantity `{key}`: {f} `{}` is not text", show(o)),
+                    )),
                 }
             };
             let corner = match text_field("corner")? {
                 None => None,
                 Some(c) => Some(super::corner_name(c.trim()).ok_or_else(|| {
-                    err(fl("corner"), format!("quantity `{key}`: unknown corner `{c}` (known: {})", super::CORNERS.iter().map(|(a, b)| format!("{a}|{b}")).collect::<Vec<_>>().join(", ")))
+                    err(
+                        fl("corner"),
+                        format!(
+                            "quantity `{key}`: unknown corner `{c}` (known: {})",
+                            super::CORNERS
+                                .iter()
+                                .map(|(a, b)| format!("{a}|{b}"))
+                                .collect::<Vec<_>>()
+                                .join(", ")
+                        ),
+                    )
                 })?),
             };
             quantities.push(Quantity {
@@ -208,6 +289,9 @@ impl SpecFile {
         if quantities.is_empty() {
             return Err(err(1, "empty spec: no quantities".into()));
         }
-        Ok(SpecFile { path: path.to_path_buf(), quantities })
+        Ok(SpecFile {
+            path: path.to_path_buf(),
+            quantities,
+        })
     }
 }

@@ -10,7 +10,11 @@ fn spec_err(text: &str) -> crate::error::ArqError {
 }
 
 fn out(corner: &'static str, log: &str) -> CornerOutput {
-    CornerOutput::from_maps(corner, Some((PathBuf::from("b/tt/ngspice.log"), measure::parse_log(log))), None)
+    CornerOutput::from_maps(
+        corner,
+        Some((PathBuf::from("b/tt/ngspice.log"), measure::parse_log(log))),
+        None,
+    )
 }
 
 #[test]
@@ -20,7 +24,10 @@ fn percent_limits_apply_to_typ() {
     assert_eq!((q.min, q.max), (Some(80.0), Some(110.0)));
     // negative typ: percent of |typ|, sign as written
     let s = spec("t:\n  src: [e]\n  typ: -50\n  min: -20%\n  max: 20%\n");
-    assert_eq!((s.quantities[0].min, s.quantities[0].max), (Some(-60.0), Some(-40.0)));
+    assert_eq!(
+        (s.quantities[0].min, s.quantities[0].max),
+        (Some(-60.0), Some(-40.0))
+    );
     assert_eq!(Limit::Percent(-20.0).resolve(None), None);
 }
 
@@ -62,12 +69,30 @@ fn failed_measure_is_a_violation_not_zero() {
 #[test]
 fn missing_and_non_numeric_measures_fail() {
     let s = spec("t:\n  src: [tpd]\n");
-    let r = eval_one(&s.quantities[0], "tpd", &out("tt_025C_1v80", "other = 1\n"), None);
+    let r = eval_one(
+        &s.quantities[0],
+        "tpd",
+        &out("tt_025C_1v80", "other = 1\n"),
+        None,
+    );
     assert!(!r.pass && r.problem.unwrap().contains("not in the output"));
-    let r = eval_one(&s.quantities[0], "tpd", &out("tt_025C_1v80", "tpd = nan\n"), None);
+    let r = eval_one(
+        &s.quantities[0],
+        "tpd",
+        &out("tt_025C_1v80", "tpd = nan\n"),
+        None,
+    );
     assert!(!r.pass, "{r:?}");
     // no limits at all: any number passes (unbounded)
-    assert!(eval_one(&s.quantities[0], "tpd", &out("tt_025C_1v80", "tpd = -3e9\n"), None).pass);
+    assert!(
+        eval_one(
+            &s.quantities[0],
+            "tpd",
+            &out("tt_025C_1v80", "tpd = -3e9\n"),
+            None
+        )
+        .pass
+    );
 }
 
 #[test]
@@ -85,19 +110,38 @@ fn bounds_inclusive_and_one_sided() {
 #[test]
 fn bad_spec_inputs_name_file_and_line() {
     let cases = [
-        ("a:\n  src: [x]\n  min: 2\n  max: 1\n", "tran.yaml:3", "above max"),
-        ("a:\n  src: [x]\n  typ: fast\n", "tran.yaml:3", "not a number"),
-        ("a:\n  src: [x]\n  max: lots\n", "tran.yaml:3", "neither a number"),
+        (
+            "a:\n  src: [x]\n  min: 2\n  max: 1\n",
+            "tran.yaml:3",
+            "above max",
+        ),
+        (
+            "a:\n  src: [x]\n  typ: fast\n",
+            "tran.yaml:3",
+            "not a number",
+        ),
+        (
+            "a:\n  src: [x]\n  max: lots\n",
+            "tran.yaml:3",
+            "neither a number",
+        ),
         ("a:\n  src: []\n", "tran.yaml:2", "empty"),
         ("a:\n  name: q\n", "tran.yaml:1", "no src"),
         ("a:\n  src: [x]\n  mni: 1\n", "tran.yaml:3", "unknown field"),
-        ("a:\n  src: [x]\n  corner: hot\n", "tran.yaml:3", "unknown corner"),
+        (
+            "a:\n  src: [x]\n  corner: hot\n",
+            "tran.yaml:3",
+            "unknown corner",
+        ),
         ("cell: RH_INV_X1\n", "tran.yaml:1", "must be a mapping"),
         ("a: [\n", "tran.yaml:", "bad spec"),
     ];
     for (text, at, what) in cases {
         let e = spec_err(text).to_string();
-        assert!(e.starts_with("ARQ-0013") && e.contains(at) && e.contains(what), "{text:?}: {e}");
+        assert!(
+            e.starts_with("ARQ-0013") && e.contains(at) && e.contains(what),
+            "{text:?}: {e}"
+        );
     }
 }
 
@@ -117,12 +161,22 @@ fn corner_restriction_and_missing_corner() {
     assert!(cs.failed(), "ss quantities without ss output must fail");
     assert!(cs.problems[0].contains("ss_100C_1v60") && cs.problems[0].contains("a_ss"));
     // --corner tt: ss is not required
-    assert!(!check_cell(&s, &dir, &["tt_025C_1v80"], None).unwrap().failed());
+    assert!(!check_cell(&s, &dir, &["tt_025C_1v80"], None)
+        .unwrap()
+        .failed());
     std::fs::create_dir_all(dir.join("ss")).unwrap();
-    std::fs::write(dir.join("ss/results.yaml"), "corner: ss_100C_1v60\nmeasures:\n  x: 1.5\n").unwrap();
+    std::fs::write(
+        dir.join("ss/results.yaml"),
+        "corner: ss_100C_1v60\nmeasures:\n  x: 1.5\n",
+    )
+    .unwrap();
     let cs = check_cell(&s, &dir, &[], None).unwrap();
     assert!(!cs.failed(), "{cs:?}");
-    let ss: Vec<_> = cs.results.iter().filter(|r| r.corner == "ss_100C_1v60").collect();
+    let ss: Vec<_> = cs
+        .results
+        .iter()
+        .filter(|r| r.corner == "ss_100C_1v60")
+        .collect();
     assert_eq!(ss.len(), 2);
     assert!(ss[0].from.ends_with("ss/results.yaml:3"), "{}", ss[0].from);
     let _ = std::fs::remove_dir_all(&dir);
@@ -133,7 +187,11 @@ fn log_and_results_must_agree() {
     let s = spec("a:\n  src: [x]\n");
     let mut y = HashMap::new();
     y.insert("x".to_string(), (MeasureValue::Num(2.0), 4));
-    let o = CornerOutput::from_maps("tt_025C_1v80", Some((PathBuf::from("l"), measure::parse_log("x = 1.0\n"))), Some((PathBuf::from("r"), y)));
+    let o = CornerOutput::from_maps(
+        "tt_025C_1v80",
+        Some((PathBuf::from("l"), measure::parse_log("x = 1.0\n"))),
+        Some((PathBuf::from("r"), y)),
+    );
     let r = eval_one(&s.quantities[0], "x", &o, None);
     assert!(!r.pass && r.problem.unwrap().contains("r:4"));
 }
@@ -147,7 +205,10 @@ fn results_yaml_flat_and_nested() {
     assert!(matches!(m["none"].0, MeasureValue::Failed(_)));
     let m = measure::parse_results(p, "cell: X\ntpd: 3\nmeasures:\n  tpd: 1.0\n").unwrap();
     assert_eq!(m["tpd"], (MeasureValue::Num(1.0), 4));
-    assert_eq!(measure::parse_results(p, "- 1\n").unwrap_err().id(), "ARQ-0014");
+    assert_eq!(
+        measure::parse_results(p, "- 1\n").unwrap_err().id(),
+        "ARQ-0014"
+    );
 }
 
 #[test]
