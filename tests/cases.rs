@@ -3,6 +3,7 @@
 //!   lib <LIBNAME>        library folder under design/
 //!   fires <check-id>     a check that must fail (none listed: must exit 0)
 //!   fires <check-id> <CELL> [text]   ... for that cell, with a finding containing text
+//!   profile <FILE>       profile (row template) file, relative to the case folder
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -14,6 +15,7 @@ fn cases_dir() -> PathBuf {
 struct Expect {
     lib: String,
     fires: Vec<String>,
+    profile: Option<String>,
 }
 
 fn read_expect(p: &Path) -> Expect {
@@ -21,6 +23,7 @@ fn read_expect(p: &Path) -> Expect {
     let mut e = Expect {
         lib: String::new(),
         fires: Vec::new(),
+        profile: None,
     };
     for l in text
         .lines()
@@ -30,6 +33,7 @@ fn read_expect(p: &Path) -> Expect {
         match l.split_once(' ') {
             Some(("lib", v)) => e.lib = v.trim().to_string(),
             Some(("fires", v)) => e.fires.push(v.trim().to_string()),
+            Some(("profile", v)) => e.profile = Some(v.trim().to_string()),
             _ => panic!("{}: bad line `{l}`", p.display()),
         }
     }
@@ -49,9 +53,12 @@ fn every_case_fires_its_named_check() {
         let name = case.file_name().unwrap().to_string_lossy().to_string();
         let exp = read_expect(&case.join("expect"));
         let out = std::env::temp_dir().join(format!("arleq-case-{}-{name}", std::process::id()));
-        let res = Command::new(env!("CARGO_BIN_EXE_arleq"))
-            .args(["check", "-q", "--out"])
-            .arg(&out)
+        let mut cmd = Command::new(env!("CARGO_BIN_EXE_arleq"));
+        cmd.args(["check", "-q", "--out"]).arg(&out);
+        if let Some(p) = &exp.profile {
+            cmd.arg("--profile").arg(case.join(p));
+        }
+        let res = cmd
             .arg(case.join("design").join(&exp.lib))
             .output()
             .unwrap();

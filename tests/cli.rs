@@ -56,9 +56,13 @@ fn golden(case: &str, code: i32) -> PathBuf {
     let lib = Path::new(env!("CARGO_MANIFEST_DIR"))
         .join("tests/cases")
         .join(case);
+    // The cases were cut from cells drawn on the first row template.
+    let profile = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sky130-rh333-v1.yaml");
     let o = arleq(&[
         "check".as_ref(),
         "-q".as_ref(),
+        "--profile".as_ref(),
+        profile.as_os_str(),
         "--out".as_ref(),
         out_dir.as_os_str(),
         lib_of(&lib).as_os_str(),

@@ -92,6 +92,6 @@ string LEFclass CORE
 string LEFsite unit
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 289 576 666
-string MASKHINTS_NSDM 0 0 576 318
-string MASKHINTS_PSDM 0 318 576 666
+string MASKHINTS_NSDM 0 0 576 360
+string MASKHINTS_PSDM 0 360 576 666
 << end >>

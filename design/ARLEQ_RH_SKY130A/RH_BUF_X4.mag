@@ -10,7 +10,7 @@ rect 0 0 768 289
 rect 101 56 237 204
 rect 291 56 685 204
 << pdiff >>
-rect 101 346 237 610
+rect 101 386 237 610
 rect 291 386 685 610
 << nmos >>
 rect 154 56 184 204
@@ -19,7 +19,7 @@ rect 430 56 460 204
 rect 516 56 546 204
 rect 602 56 632 204
 << pmoshvt >>
-rect 154 346 184 610
+rect 154 386 184 610
 rect 344 386 374 610
 rect 430 386 460 610
 rect 516 386 546 610
@@ -41,8 +41,8 @@ rect 471 68 505 192
 rect 557 68 591 192
 rect 643 68 677 192
 << pdiffc >>
-rect 109 358 143 598
-rect 195 358 229 598
+rect 109 398 143 598
+rect 195 398 229 598
 rect 299 398 333 598
 rect 385 398 419 598
 rect 471 398 505 598
@@ -56,7 +56,7 @@ rect 0 -17 768 17
 rect 0 649 768 683
 rect 31 242 161 308
 rect 109 0 143 208
-rect 109 342 143 666
+rect 109 382 143 666
 rect 195 52 229 308
 rect 195 242 229 614
 rect 195 242 270 308
@@ -110,6 +110,6 @@ string LEFclass CORE
 string LEFsite unit
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 289 768 666
-string MASKHINTS_NSDM 0 0 768 318
-string MASKHINTS_PSDM 0 318 768 666
+string MASKHINTS_NSDM 0 0 768 360
+string MASKHINTS_PSDM 0 360 768 666
 << end >>

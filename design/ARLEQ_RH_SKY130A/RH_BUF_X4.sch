@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} 80 280 0 0 {name=l1 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 120 250 2 0 {name=l2 sig_type=std_logic lab=A_N}
 C {devices/lab_pin.sym} 120 310 2 0 {name=l3 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 120 280 2 0 {name=l4 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 120 0 0 {name=MP1 L=0.15 W=1.32 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 120 0 0 {name=MP1 L=0.15 W=1.12 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 120 0 0 {name=l5 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 120 150 2 0 {name=l6 sig_type=std_logic lab=A_N}
 C {devices/lab_pin.sym} 120 90 2 0 {name=l7 sig_type=std_logic lab=VPWR}

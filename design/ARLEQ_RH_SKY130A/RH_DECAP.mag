@@ -64,6 +64,6 @@ string LEFclass CORE
 string LEFsite unit
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 289 384 666
-string MASKHINTS_NSDM 0 0 384 318
-string MASKHINTS_PSDM 0 318 384 666
+string MASKHINTS_NSDM 0 0 384 360
+string MASKHINTS_PSDM 0 360 384 666
 << end >>

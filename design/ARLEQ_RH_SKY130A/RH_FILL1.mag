@@ -30,6 +30,6 @@ string LEFclass CORE SPACER
 string LEFsite unit
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 289 96 666
-string MASKHINTS_NSDM 0 0 96 318
-string MASKHINTS_PSDM 0 318 96 666
+string MASKHINTS_NSDM 0 0 96 360
+string MASKHINTS_PSDM 0 360 96 666
 << end >>

@@ -32,6 +32,6 @@ string LEFclass CORE SPACER
 string LEFsite unit
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 289 192 666
-string MASKHINTS_NSDM 0 0 192 318
-string MASKHINTS_PSDM 0 318 192 666
+string MASKHINTS_NSDM 0 0 192 360
+string MASKHINTS_PSDM 0 360 192 666
 << end >>

@@ -44,6 +44,6 @@ string LEFclass CORE SPACER
 string LEFsite unit
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 289 768 666
-string MASKHINTS_NSDM 0 0 768 318
-string MASKHINTS_PSDM 0 318 768 666
+string MASKHINTS_NSDM 0 0 768 360
+string MASKHINTS_PSDM 0 360 768 666
 << end >>

@@ -63,6 +63,6 @@ string LEFclass CORE
 string LEFsite unit
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 289 288 666
-string MASKHINTS_NSDM 0 0 288 318
-string MASKHINTS_PSDM 0 318 288 666
+string MASKHINTS_NSDM 0 0 288 360
+string MASKHINTS_PSDM 0 360 288 666
 << end >>

@@ -92,6 +92,6 @@ string LEFclass CORE
 string LEFsite unit
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 289 480 666
-string MASKHINTS_NSDM 0 0 480 318
-string MASKHINTS_PSDM 0 318 480 666
+string MASKHINTS_NSDM 0 0 480 360
+string MASKHINTS_PSDM 0 360 480 666
 << end >>

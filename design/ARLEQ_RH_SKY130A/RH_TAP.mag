@@ -9,16 +9,16 @@ rect 0 0 192 289
 << psubdiff >>
 rect 27 101 165 201
 << nsubdiff >>
-rect 36 419 156 565
+rect 36 461 156 565
 << psubdiffcont >>
 rect 35 125 157 177
 << nsubdiffcont >>
-rect 44 443 148 541
+rect 44 485 148 541
 << locali >>
 rect 0 -17 192 17
 rect 0 649 192 683
 rect 35 0 157 193
-rect 44 427 148 666
+rect 44 469 148 666
 << viali >>
 rect 31 -17 65 17
 rect 31 649 65 683
@@ -42,6 +42,6 @@ string LEFclass CORE WELLTAP
 string LEFsite unit
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 289 192 666
-string MASKHINTS_NSDM 0 0 192 76 0 394 192 590
-string MASKHINTS_PSDM 0 76 192 394 0 590 192 666
+string MASKHINTS_NSDM 0 0 192 76 0 436 192 590
+string MASKHINTS_PSDM 0 76 192 436 0 590 192 666
 << end >>

@@ -58,6 +58,6 @@ string LEFclass CORE
 string LEFsite unit
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 289 192 666
-string MASKHINTS_NSDM 0 0 192 318
-string MASKHINTS_PSDM 0 318 192 666
+string MASKHINTS_NSDM 0 0 192 360
+string MASKHINTS_PSDM 0 360 192 666
 << end >>

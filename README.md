@@ -38,7 +38,7 @@ GDS, extraction output, waveforms and reports of runs are built into `build/` (i
 ## The row template (tech/template.yaml)
 
 VGND met1 rail centred on y=0 and VPWR on y=3.33, 0.48 um wide, li1 rail 0.17 um beneath, mcon on every
-site centre. nwell from y=1.445 up to the top edge; nsdm below y=1.59 and psdm above; hvtp from 1.445 up:
+site centre. nwell from y=1.445 up to the top edge; nsdm below y=1.80 and psdm above (poly contacts stay below 1.69, licon.9); hvtp from 1.445 up:
 every cell carries these bands (Magic `MASKHINTS_*` properties), so any two cells abut with no notch.
 RH_TAP (class CORE WELLTAP, 2 sites) keeps a 0.38 um strip of the regular implant along each rail and swaps
 the implants around its taps. Tracks as sky130hs `make_tracks`: li1 x 0.48/0.24, met1 0.37/0.185, met2

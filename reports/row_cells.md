@@ -42,15 +42,15 @@ Run time of `make -C sim -j2 all` (26 ngspice sessions, clean build/sim, 2 cores
 | RH_INV_X4 | ss | 54.3 | 35.5 | 30.9 | 17.6 | 7.91 | | | | | | |
 | RH_BUF_X2 | tt | 94.8 | 111.7 | 37.6 | 25.7 | 16.64 | 75.0 | 88.0 | 16.75 | 1.27 | 1.27 | 0.99 |
 | RH_BUF_X2 | ss | 137.8 | 156.3 | 53.8 | 37.2 | 13.46 | | | | | | |
-| RH_BUF_X4 | tt | 94.0 | 125.1 | 28.0 | 25.6 | 29.73 | 81.8 | 85.3 | 30.55 | 1.15 | 1.47 | 0.97 |
-| RH_BUF_X4 | ss | 136.3 | 173.6 | 40.9 | 35.7 | 23.88 | | | | | | |
+| RH_BUF_X4 | tt | 93.3 | 138.7 | 27.9 | 28.6 | 29.44 | 81.8 | 85.3 | 30.55 | 1.14 | 1.63 | 0.96 |
+| RH_BUF_X4 | ss | 135.1 | 194.8 | 40.8 | 39.9 | 23.61 | | | | | | |
 
 ## Tie, tap, fill and decap
 
 | cell | check | tt | ss | limit |
 |---|---|---:|---:|---|
 | RH_TIEHI | \|HI - rail\| mV | 1.92e-11 | 1.35e-11 | <= 10 mV |
-| RH_TIELO | \|LO - rail\| mV | 3.89e-13 | 2.85e-10 | <= 10 mV |
+| RH_TIELO | \|LO - rail\| mV | 1.26e-13 | 2.85e-10 | <= 10 mV |
 | RH_TAP | R(VPWR-VPB) ohm, 1 mA | 1.11e-12 | 1.11e-12 | <= 1 ohm |
 | RH_TAP | R(VNB-VGND) ohm, 1 mA | 1e-12 | 1e-12 | <= 1 ohm |
 | RH_TAP | leakage \|I(VPWR)\| nA | 0 | 0 | <= 1 nA |

@@ -33,7 +33,7 @@ Non-inverting buffer, drive 4: input inverter (A -> A_N) then a 4-finger output 
 | name | type | D | G | S | B | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
 | MN1 | nfet_01v8 | A_N | A | VGND | VNB | 0.74 | 0.15 |
-| MP1 | pfet_01v8_hvt | A_N | A | VPWR | VPB | 1.32 | 0.15 |
+| MP1 | pfet_01v8_hvt | A_N | A | VPWR | VPB | 1.12 | 0.15 |
 | MN2 | nfet_01v8 | X | A_N | VGND | VNB | 0.74 | 0.15 |
 | MN3 | nfet_01v8 | X | A_N | VGND | VNB | 0.74 | 0.15 |
 | MN4 | nfet_01v8 | X | A_N | VGND | VNB | 0.74 | 0.15 |
@@ -55,11 +55,11 @@ Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
 | quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
 |---|---:|---:|---|
 | Input slew 20-80 % (condition) (ps) | 50 | 50 | tt [49, 51] pass; ss [49, 51] pass |
-| Delay A to output rising (50 %) (ps) | 94 | 136 | tt [74.6, 112] pass; ss [108, 162] pass |
-| Delay A to output falling (50 %) (ps) | 125 | 174 | tt [111, 167] pass; ss [156, 234] pass |
-| Output rise transition (20-80 %) (ps) | 28 | 40.9 | tt [22.3, 33.5] pass; ss [32.6, 49] pass |
-| Output fall transition (20-80 %) (ps) | 25.6 | 35.7 | tt [22.9, 34.3] pass; ss [31.9, 47.9] pass |
-| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 29.7 | 23.9 | tt [23.5, 35.3] pass; ss [18.9, 28.3] pass |
+| Delay A to output rising (50 %) (ps) | 93.3 | 135 | tt [74.6, 112] pass; ss [108, 162] pass |
+| Delay A to output falling (50 %) (ps) | 139 | 195 | tt [111, 167] pass; ss [156, 234] pass |
+| Output rise transition (20-80 %) (ps) | 27.9 | 40.8 | tt [22.3, 33.5] pass; ss [32.6, 49] pass |
+| Output fall transition (20-80 %) (ps) | 28.6 | 39.9 | tt [22.9, 34.3] pass; ss [31.9, 47.9] pass |
+| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 29.4 | 23.6 | tt [23.5, 35.3] pass; ss [18.9, 28.3] pass |
 
 Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
 
