@@ -22,6 +22,7 @@ internal units (magscale 1 2: 1 unit = 0.005 um).
 import argparse
 import math
 import os
+import random
 import sys
 
 import yaml
@@ -132,6 +133,12 @@ class Cell:
         self.contacts = []  # dict(x1, x2, n, p, wn, wp)
         self.gates = []     # dict(x1, x2, n, p, wn, wp, island)
         self.islands = []
+        # Complex cells: 0.08 um (not licon.11's 0.055) between contacts and
+        # gates makes the gate pitch 0.48 um, the li1 track pitch: poly contacts
+        # of neighbouring gates then fit side by side (0.21 apart, poly.2), each
+        # pin reaches two track crossings straight above its gate, and every
+        # contact and gate centre lies on the router's 0.02 um grid.
+        self._gate_con = u(0.08) if self.desc.get("style") == "complex" else GATE_CON
         x = self.margin + getattr(self, "_shift", 0)
         for k, isl in enumerate(self.desc["islands"]):
             wn, wp = u(isl["wn"]), u(isl["wp"])
@@ -140,6 +147,10 @@ class Cell:
             seq = isl["seq"]
             if isinstance(seq[0], dict) or isinstance(seq[-1], dict):
                 raise GenError(f"{self.name}: island {k} must start and end with a contact")
+            if self.desc.get("style") == "complex" and k > 0 and isl.get("align", True):
+                # keep this island's gates on the li1 tracks of the first one
+                first = self.contacts[0]["x1"] if self.contacts else x + DIFF_ENC
+                x += (-(x + DIFF_ENC - first)) % (2 * CON + 2 * self._gate_con + u(0.15) - CON)
             left = x
             x += DIFF_ENC
             prev = None
@@ -150,13 +161,13 @@ class Cell:
                     l = u(el.get("l", 0.15))
                     n = el.get("g", el.get("n"))
                     p = el.get("g", el.get("p"))
-                    x1 = x + GATE_CON if prev == "c" else x
+                    x1 = x + self._gate_con if prev == "c" else x
                     self.gates.append(dict(x1=x1, x2=x1 + l, n=n, p=p, wn=wn, wp=wp, island=k))
                     x = x1 + l
                     prev = "g"
                 else:
                     if prev == "g":
-                        x += GATE_CON
+                        x += self._gate_con
                     el = str(el)
                     if el == "R":
                         n, p = "VGND", "VPWR"
@@ -467,6 +478,8 @@ class Cell:
             if kind == "tap":
                 self.draw_tap()
             return self
+        if self.desc.get("style") == "complex":
+            return self.build_complex()
         # Smallest width first, then the leftmost placement of the devices
         # for which the lane holds every net and every pin has two access
         # points.
@@ -491,6 +504,185 @@ class Cell:
                 except GenError as e:
                     last = e
         raise last
+
+    # ------------------------------------------------------------ complex
+    def build_complex(self):
+        """Hardened/complex cells: devices placed as described, every net
+        (and two access points per signal pin) routed by layout/route.py on
+        poly, li1 and, where needed, met1. Extra sites (description `extra`)
+        give the router room; the first width that routes wins."""
+        import route
+        self.desc = dict(self.desc)
+        base = self.place_columns()
+        extra = self.desc.get("extra", [0, 1, 2])
+        last = None
+        for k in extra:
+            width = base + k * self.site
+            # 0.22 um puts contact centres on site edges, gate centres on li1 tracks
+            for shift in self.desc.get("shifts", [0.22]):
+                self.rects, self.labels = {}, []
+                self._shift = u(shift)
+                self.place_columns()
+                self.frame(width)
+                try:
+                    self.draw_complex(route)
+                    return self
+                except (GenError, route.RouteError) as e:
+                    last = e
+        raise GenError(f"{self.name}: {last}")
+
+    def draw_complex(self, route):
+        nd0, pd1, H, W = self.nd_y0, self.pd_y1, self.height, self.width
+        ports = self.desc["ports"]
+        pins = [n for n in ports if n not in ("VGND", "VPWR", "VPB", "VNB")]
+        diff = []
+        for isl in self.islands:
+            diff.append((isl["x1"], nd0, isl["x2"], nd0 + isl["wn"]))
+            diff.append((isl["x1"], pd1 - isl["wp"], isl["x2"], pd1))
+            self.add("ndiff", *diff[-2])
+            self.add("pdiff", *diff[-1])
+        bound = u(self.tpl["implants"]["boundary_y"])
+        pc_ymax = bound - u(0.11)
+        lo = max(nd0 + isl["wn"] for isl in self.islands) + u(0.19) + CON // 2
+        R = route.Router(W, H, diff, {"pc_ymax": pc_ymax, "pc_xmin": PC_EDGE, "pc_xmax": W - PC_EDGE})
+        for rail in self.tpl["rails"]:
+            y = u(rail["y"])
+            hm, hl = u(rail["met1_width"]) // 2, u(rail["li1_width"]) // 2
+            R.add(rail["net"], "met1", (0, y - hm, W, y + hm))
+            R.add(rail["net"], "li1", (0, y - hl, W, y + hl))
+        terms = {}  # net -> [ {layer: [rect]} ]
+        for g in self.gates:
+            x1, x2 = g["x1"], g["x2"]
+            ntop, pbot = nd0 + g["wn"], pd1 - g["wp"]
+            self.add("nmos", x1, nd0, x2, ntop)
+            self.add("pmoshvt", x1, pbot, x2, pd1)
+            if g["n"] == g["p"]:
+                parts = [(g["n"], (x1, nd0 - ENDCAP, x2, pd1 + ENDCAP))]
+            else:
+                # split gate: each half reaches 0.2 um past its diffusion,
+                # where the router may leave it sideways (poly.4 0.075)
+                parts = [(g["n"], (x1, nd0 - ENDCAP, x2, ntop + u(0.2))),
+                         (g["p"], (x1, pbot - u(0.2), x2, pd1 + ENDCAP))]
+            for net, r in parts:
+                R.add(net, "poly", r)
+                terms.setdefault(net, []).append({"poly": [r]})
+        for c in self.contacts:
+            ny1, ny2 = nd0 + DIFF_ENC_Y, nd0 + c["wn"] - DIFF_ENC_Y
+            py1, py2 = pd1 - c["wp"] + DIFF_ENC_Y, pd1 - DIFF_ENC_Y
+            for side, typ, (y1, y2) in (("n", "ndiffc", (ny1, ny2)), ("p", "pdiffc", (py1, py2))):
+                net = c[side]
+                if net == "-":
+                    continue
+                self.add(typ, c["x1"], y1, c["x2"], y2)
+                if net == "VGND":
+                    r = (c["x1"], 0, c["x2"], y2 + LI_ENC)
+                elif net == "VPWR":
+                    r = (c["x1"], y1 - LI_ENC, c["x2"], H)
+                else:
+                    r = (c["x1"], y1 - LI_ENC, c["x2"], y2 + LI_ENC)
+                R.add(net, "li1", r)
+                if net not in ("VGND", "VPWR"):
+                    terms.setdefault(net, []).append({"li1": [r]})
+        nets = [n for n in terms if len(terms[n]) > 1 or n in pins]
+        order = self.desc.get("route_order", [])
+        nets.sort(key=lambda n: (order.index(n) if n in order else len(order), -len(terms[n]), n))
+        saved = {n: {l: list(v) for l, v in lays.items()} for n, lays in R.shapes.items()}
+        # Net order decides what a maze router finds. Try the described order,
+        # then seeded shuffles (the same every run, so the output is too).
+        rng = random.Random(self.name)
+        orders = [list(nets)] + [rng.sample(nets, len(nets)) for _ in range(self.desc.get("tries", 60))]
+        err = None
+        for order in orders:
+            R.shapes = {n: {l: list(v) for l, v in lays.items()} for n, lays in saved.items()}
+            R.reserved, R.vias = {}, []
+            try:
+                for net in order:
+                    R.route(net, terms[net])
+                    if net in pins:
+                        self.add_access(R, route, net)
+                break
+            except route.RouteError as e:
+                err = e
+        else:
+            raise err
+        route.fill_notches(R)
+        layer_of = {"poly": "poly", "li1": "locali", "met1": "metal1"}
+        for net, lays in R.shapes.items():
+            for l, rs in lays.items():
+                for r in rs:
+                    if net in ("VGND", "VPWR") and (r[1] < 0 or r[3] > H):
+                        continue  # rails: drawn by frame()
+                    self.add(layer_of[l], *r)
+        for net, kind, r in R.vias:
+            self.add(kind, *r)
+        self.access_points = {}
+        for net in pins:
+            pts = self.access_of(R, route, net)
+            if len(pts) < 2:
+                raise GenError(f"pin {net} has {len(pts)} access point(s)")
+            self.access_points[net] = pts
+            x, y = pts[0]
+            self.labels.append(("locali", x, y, x, y, net, True))
+
+    def crossings(self):
+        tx0, tp = self.li_x
+        return [(x, y) for x in range(tx0, self.width, tp) for y in self.met1_tracks()]
+
+    def access_of(self, R, route, net):
+        H = CON // 2
+        li = R.shapes.get(net, {}).get("li1", [])
+        pts = []
+        for x, y in self.crossings():
+            sq = (x - H, y - H, x + H, y + H)
+            if self.covered(sq, li) and R.mcon_ok(net, x, y):
+                pts.append((x, y))
+        return pts
+
+    @staticmethod
+    def covered(sq, rects):
+        """True if the union of rects covers square sq (checked on the 0.005 grid
+        at the corners and midpoints, enough for rectangles this small)."""
+        pts = [(x, y) for x in (sq[0], (sq[0] + sq[2]) // 2, sq[2]) for y in (sq[1], (sq[1] + sq[3]) // 2, sq[3])]
+        return all(any(r[0] <= x <= r[2] and r[1] <= y <= r[3] for r in rects) for x, y in pts) and \
+            any(r[0] <= sq[0] and sq[2] <= r[2] and r[1] <= sq[1] and sq[3] <= r[3] for r in rects)
+
+    def add_access(self, R, route, net):
+        """Grow li1 from the net to track crossings until it has two."""
+        H = CON // 2
+        have = self.access_of(R, route, net)
+        # distance from the pin's li1 (its poly contact landing, its strips)
+        # when it has some: a crossing beside a tall gate column is not near
+        mine = R.shapes.get(net, {}).get("li1") or [r for rs in R.shapes.get(net, {}).values() for r in rs]
+        cands = []
+        for x, y in self.crossings():
+            if (x, y) in have:
+                continue
+            sq = (x - H, y - H, x + H, y + H)
+            if not R.rect_open(net, "li1", sq) or not R.mcon_ok(net, x, y):
+                continue
+            # horizontal li1 walls off the middle of the cell: prefer going up or down
+            d = min(2 * max(r[0] - x, x - r[2], 0) + max(r[1] - y, y - r[3], 0) for r in mine) if mine else 0
+            if not R.shapes.get(net, {}).get("li1"):
+                # a bare gate column: its contact goes in the pc window
+                d += abs(y - self.lane_track_y())
+            cands.append((d, x, y, sq))
+        cands.sort()
+        for d, x, y, sq in cands:
+            if len(have) >= 2:
+                break
+            if any(abs(x - hx) < 1 and abs(y - hy) < 1 for hx, hy in have):
+                continue
+            snap = dict(R.shapes.get(net, {}))
+            try:
+                R.route(net, [{l: list(v) for l, v in R.shapes[net].items()}, {"li1": [sq]}], allow_met1=False)
+            except route.RouteError:
+                continue
+            R.add(net, "li1", sq)
+            have = self.access_of(R, route, net)
+        if len(have) < 2:
+            raise route.RouteError(f"net {net}: fewer than two access points")
+        for x, y in have[:2]:
+            R.reserve(net, "met1", R.mcon_ok(net, x, y))
 
     def mag_text(self):
         order = ["nwell", "pwell", "ndiff", "pdiff", "psubdiff", "nsubdiff", "nmos", "pmoshvt",

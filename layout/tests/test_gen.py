@@ -62,3 +62,52 @@ class GeneratorTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RouterTest(unittest.TestCase):
+    """layout/route.py on small hand-made problems."""
+
+    def setUp(self):
+        import route
+        self.route = route
+
+    def router(self):
+        R = self.route.Router(400, 400, [], {"pc_ymax": 400, "pc_xmin": 0, "pc_xmax": 400})
+        return R
+
+    def test_two_terminals_join_on_li1(self):
+        R = self.router()
+        a, b = (40, 40, 74, 100), (300, 300, 334, 360)
+        R.add("N", "li1", a)
+        R.add("N", "li1", b)
+        R.route("N", [{"li1": [a]}, {"li1": [b]}], allow_met1=False)
+        self.assertGreater(len(R.shapes["N"]["li1"]), 2)
+
+    def test_other_net_keeps_its_spacing(self):
+        R = self.router()
+        wall = (180, 0, 214, 400)          # another net across the whole cell
+        R.add("W", "li1", wall)
+        a, b = (40, 180, 74, 240), (320, 180, 354, 240)
+        R.add("N", "li1", a)
+        R.add("N", "li1", b)
+        # li1 alone cannot cross the wall: the route hops under it on poly
+        # (two poly contacts) or over it on met1, and every li1 piece keeps li.3
+        R.route("N", [{"li1": [a]}, {"li1": [b]}])
+        self.assertGreaterEqual(len(R.vias), 2)
+        for r in R.shapes["N"]["li1"]:
+            gap = max(wall[0] - r[2], r[0] - wall[2])
+            self.assertGreaterEqual(gap, 34, r)
+
+    def test_no_layer_left_is_reported(self):
+        R = self.router()
+        R.add("W", "li1", (180, 0, 214, 400))
+        R.add("W", "poly", (150, 0, 250, 400))
+        a, b = (40, 180, 74, 240), (320, 180, 354, 240)
+        with self.assertRaisesRegex(self.route.RouteError, "net N: no path"):
+            R.route("N", [{"li1": [a]}, {"li1": [b]}], allow_met1=False)
+
+    def test_cut_spacing_is_kept(self):
+        R = self.router()
+        R.vias.append(("M", "viali", (100, 100, 134, 134)))
+        self.assertIsNone(R.mcon_ok("N", 150, 117))   # 0.08 um from the cut
+        self.assertIsNotNone(R.mcon_ok("N", 250, 117))
