@@ -271,7 +271,7 @@ class Router:
             pq = []
             best = {}
             prev = {}
-            for n in tree:
+            for n in sorted(tree):  # sorted: set order follows str hashing (PYTHONHASHSEED)
                 best[n] = 0
                 heapq.heappush(pq, (h(n), next(cnt), 0, n))
             hit = None

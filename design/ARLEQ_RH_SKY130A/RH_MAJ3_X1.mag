@@ -27,23 +27,25 @@ rect 417 482 447 610
 rect 513 482 543 610
 rect 713 442 743 610
 << poly >>
-rect 77 226 131 292
-rect 89 244 159 274
+rect 117 226 171 292
 rect 129 30 159 636
-rect 129 274 159 280
-rect 129 280 255 310
+rect 129 156 255 186
+rect 129 186 159 226
+rect 129 186 171 226
+rect 129 226 159 244
+rect 129 244 159 274
 rect 225 30 255 636
-rect 309 276 363 342
+rect 309 178 363 244
 rect 321 30 351 636
-rect 321 294 351 324
-rect 405 192 459 258
+rect 321 196 351 226
+rect 405 226 459 292
 rect 417 30 447 636
-rect 417 210 447 240
-rect 501 276 555 342
+rect 417 244 447 274
+rect 501 178 555 244
 rect 513 30 543 636
-rect 513 294 543 324
-rect 681 288 735 354
-rect 693 306 743 336
+rect 513 196 543 226
+rect 681 198 735 264
+rect 693 216 743 246
 rect 713 30 743 636
 << ndiffc >>
 rect 79 68 113 128
@@ -64,75 +66,71 @@ rect 559 494 593 598
 rect 663 454 697 598
 rect 759 454 793 598
 << polycont >>
-rect 87 242 121 276
-rect 319 292 353 326
-rect 415 208 449 242
-rect 511 292 545 326
-rect 691 304 725 338
+rect 127 242 161 276
+rect 319 194 353 228
+rect 415 242 449 276
+rect 511 194 545 228
+rect 691 214 725 248
 << locali >>
 rect 0 -17 864 17
 rect 0 649 864 683
-rect 31 242 65 276
-rect 31 242 65 350
-rect 31 242 121 276
-rect 31 316 65 350
-rect 65 242 87 276
-rect 65 242 87 292
-rect 65 276 87 292
-rect 65 292 87 316
+rect 47 178 89 212
+rect 59 178 93 358
+rect 59 326 205 360
 rect 79 52 113 144
-rect 79 90 121 124
+rect 79 82 141 116
 rect 79 478 113 614
 rect 79 478 141 512
-rect 87 226 121 292
 rect 107 410 141 510
 rect 111 410 497 444
-rect 155 140 189 342
-rect 155 310 205 344
-rect 159 140 209 174
+rect 127 226 161 292
+rect 127 242 161 276
+rect 127 242 257 276
+rect 147 158 209 192
 rect 175 52 209 144
-rect 175 110 209 172
-rect 175 310 209 376
-rect 175 478 209 512
+rect 175 110 209 190
+rect 175 144 209 158
+rect 175 326 209 374
+rect 175 342 237 376
 rect 175 478 209 614
-rect 175 550 237 584
-rect 223 208 449 242
-rect 223 210 257 276
+rect 175 478 237 512
 rect 223 242 257 276
 rect 271 52 305 144
 rect 271 478 305 614
-rect 319 276 353 342
-rect 319 292 545 326
-rect 319 308 353 350
+rect 319 178 353 244
+rect 319 194 369 228
+rect 319 210 353 350
 rect 319 316 353 350
+rect 335 178 369 226
 rect 367 0 401 144
 rect 367 478 401 666
-rect 415 192 449 258
-rect 415 208 641 242
-rect 435 90 497 124
+rect 415 226 449 292
+rect 415 242 449 276
+rect 415 258 449 350
+rect 415 276 449 292
+rect 415 292 449 316
+rect 415 316 449 350
+rect 435 82 497 116
 rect 463 52 497 144
 rect 463 412 497 512
 rect 463 478 497 614
-rect 511 276 545 342
-rect 511 308 545 350
+rect 495 178 545 212
+rect 511 178 545 244
+rect 511 180 545 228
+rect 511 210 545 350
 rect 511 316 545 350
-rect 531 550 593 584
+rect 531 478 593 512
 rect 559 52 593 144
-rect 559 110 593 172
-rect 559 140 629 174
+rect 559 110 609 144
 rect 559 384 609 418
 rect 559 386 593 512
 rect 559 478 593 614
-rect 579 310 705 344
-rect 579 312 613 418
-rect 607 210 641 276
-rect 607 242 641 276
+rect 579 110 613 246
+rect 579 214 613 418
+rect 579 214 725 248
 rect 663 0 697 164
 rect 663 438 697 666
-rect 675 304 725 338
-rect 675 306 709 344
-rect 687 198 721 338
-rect 691 288 725 354
+rect 691 198 725 264
 rect 759 52 793 164
 rect 759 94 833 128
 rect 759 128 793 130
@@ -149,26 +147,27 @@ rect 799 168 833 202
 << viali >>
 rect 31 -17 65 17
 rect 31 649 65 683
-rect 87 90 121 124
+rect 47 178 81 212
+rect 107 82 141 116
 rect 127 -17 161 17
 rect 127 649 161 683
-rect 175 342 209 376
-rect 175 478 209 512
-rect 203 550 237 584
+rect 147 158 181 192
+rect 203 342 237 376
+rect 203 478 237 512
 rect 223 -17 257 17
 rect 223 649 257 683
 rect 319 -17 353 17
 rect 319 649 353 683
+rect 335 178 369 212
 rect 415 -17 449 17
 rect 415 649 449 683
-rect 435 90 469 124
+rect 435 82 469 116
+rect 495 178 529 212
 rect 511 -17 545 17
 rect 511 649 545 683
-rect 531 550 565 584
-rect 595 140 629 174
+rect 531 478 565 512
 rect 607 -17 641 17
 rect 607 649 641 683
-rect 687 198 721 232
 rect 703 -17 737 17
 rect 703 649 737 683
 rect 799 -17 833 17
@@ -176,31 +175,29 @@ rect 799 649 833 683
 << metal1 >>
 rect 0 -48 864 48
 rect 0 618 864 714
-rect 75 84 133 130
-rect 90 93 466 121
-rect 163 336 221 382
-rect 163 472 221 518
-rect 178 345 206 509
-rect 191 509 206 518
-rect 191 518 206 544
-rect 191 518 221 544
-rect 191 544 249 590
-rect 206 518 221 544
-rect 206 544 221 553
-rect 206 553 562 581
-rect 423 84 481 130
-rect 519 544 577 590
-rect 583 134 641 180
-rect 598 143 714 171
-rect 681 171 714 186
-rect 681 186 727 244
-rect 690 143 718 229
+rect 41 166 87 224
+rect 50 161 78 209
+rect 54 161 178 189
+rect 95 76 153 122
+rect 110 85 466 113
+rect 135 152 193 198
+rect 191 336 249 382
+rect 191 472 249 518
+rect 206 345 234 509
+rect 206 481 562 509
+rect 329 166 375 224
+rect 338 179 366 209
+rect 342 179 518 207
+rect 423 76 481 122
+rect 489 166 535 224
+rect 490 181 526 209
+rect 519 472 577 518
 << labels >>
 flabel locali s 336 333 336 333 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 48 259 48 259 0 FreeSans 200 0 0 0 B
+flabel locali s 144 259 144 259 0 FreeSans 200 0 0 0 B
 port 2 nsew signal input
-flabel locali s 240 259 240 259 0 FreeSans 200 0 0 0 C
+flabel locali s 432 259 432 259 0 FreeSans 200 0 0 0 C
 port 3 nsew signal input
 flabel metal1 s 0 -48 864 48 0 FreeSans 200 0 0 0 VGND
 port 4 nsew ground bidirectional abutment

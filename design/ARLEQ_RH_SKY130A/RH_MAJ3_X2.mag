@@ -31,7 +31,7 @@ rect 809 442 839 610
 << poly >>
 rect 117 288 171 354
 rect 129 30 159 636
-rect 129 280 255 310
+rect 129 156 255 186
 rect 129 306 159 336
 rect 225 30 255 636
 rect 309 246 363 312
@@ -46,7 +46,7 @@ rect 513 264 543 294
 rect 681 288 735 354
 rect 693 306 743 336
 rect 713 30 743 636
-rect 713 192 839 222
+rect 713 176 839 206
 rect 809 30 839 636
 << ndiffc >>
 rect 79 68 113 128
@@ -90,9 +90,9 @@ rect 127 304 161 350
 rect 127 316 161 350
 rect 127 316 257 350
 rect 175 52 209 144
-rect 175 94 237 128
+rect 175 82 237 116
 rect 175 478 209 614
-rect 175 550 237 584
+rect 175 530 237 564
 rect 223 316 257 350
 rect 271 52 305 144
 rect 271 478 305 614
@@ -117,18 +117,22 @@ rect 511 246 641 280
 rect 511 252 545 296
 rect 511 278 545 424
 rect 511 390 545 424
-rect 531 94 593 128
-rect 531 550 593 584
+rect 531 82 593 116
+rect 531 530 593 564
 rect 559 52 593 144
 rect 559 110 593 200
-rect 559 128 593 144
+rect 559 116 593 144
 rect 559 144 593 168
 rect 559 168 629 202
 rect 559 458 609 492
 rect 559 460 593 512
 rect 559 478 593 614
+rect 559 492 593 512
+rect 559 512 593 530
 rect 579 314 705 348
 rect 579 316 613 492
+rect 579 492 593 512
+rect 579 512 593 530
 rect 607 242 641 276
 rect 607 242 641 278
 rect 663 0 697 164
@@ -153,8 +157,8 @@ rect 31 -17 65 17
 rect 31 649 65 683
 rect 127 -17 161 17
 rect 127 649 161 683
-rect 203 94 237 128
-rect 203 550 237 584
+rect 203 82 237 116
+rect 203 530 237 564
 rect 223 -17 257 17
 rect 223 649 257 683
 rect 319 -17 353 17
@@ -167,8 +171,8 @@ rect 435 464 469 498
 rect 495 250 529 284
 rect 511 -17 545 17
 rect 511 649 545 683
-rect 531 94 565 128
-rect 531 550 565 584
+rect 531 82 565 116
+rect 531 530 565 564
 rect 595 168 629 202
 rect 607 -17 641 17
 rect 607 649 641 683
@@ -182,10 +186,10 @@ rect 895 649 929 683
 << metal1 >>
 rect 0 -48 960 48
 rect 0 618 960 714
-rect 191 88 249 134
-rect 191 544 249 590
-rect 206 97 562 125
-rect 206 553 562 581
+rect 191 76 249 122
+rect 191 524 249 570
+rect 206 85 562 113
+rect 206 533 562 561
 rect 329 238 375 296
 rect 329 398 375 456
 rect 338 253 526 281
@@ -194,8 +198,8 @@ rect 342 456 375 467
 rect 342 467 466 495
 rect 423 458 481 504
 rect 489 238 535 296
-rect 519 88 577 134
-rect 519 544 577 590
+rect 519 76 577 122
+rect 519 524 577 570
 rect 583 162 641 208
 rect 598 171 714 199
 rect 681 186 727 244
