@@ -16,25 +16,30 @@
   leftmost placement that satisfies all of it, wins.
 - met1 carries only the rails.
 
-## What it cannot draw yet: the hardened cells (issue 6)
+## Complex-cell architecture (style: complex; RH_MAJ3_X1, RH_MAJ3_X2)
 
-Measured while trying MAJ3 and the DICE latch on paper against the rules above:
+The single lane cannot hold complex gates: two poly pads on neighbouring gates at the row cells'
+0.43 um pitch are 0.16 apart (poly.2 wants 0.21), and crossing nets block it. Complex cells therefore:
 
-1. **One pad lane.** Poly pads are 0.27 x 0.33 (licon.8/8a); two pads on neighbouring gates (0.43 pitch
-   with a contact between) are 0.16 apart, below poly.2 (0.21). Complex gates (MAJ3's mirror network,
-   the DICE ring with split n/p gates) need pads on neighbouring gates, so they need a second pad row.
-2. **The implant boundary caps pad rows.** licon.9 keeps poly contacts 0.11 from psdm. With psdm fixed
-   above y = 1.59, every pad must sit below 1.48, which leaves room for one row only. A second row needs the
-   boundary near y = 1.80 (then row cells keep Wp <= 1.125, which they already do except BUF_X4's first
-   stage) and complex cells Wn = 0.42, Wp <= 1.10, with pad rows at pc y 0.97–1.14 and 1.51–1.68.
-   Only the upper row then holds a met1 track (1.665), so input pins must reach it.
-3. **Nets that cross.** MAJ3's internal nodes (z, z', MN) and the DICE nodes cross each other; with li1
-   lanes alone they block every pad row. They need an intra-cell met1 router (a small Lee router over
-   the met1 tracks, mcon on strips and pad islands), with its met1 written as OBS.
-4. Series stacks (0.36 gate pitch) leave no room for a pad on either gate; descriptions need a local
-   dummy contact (0.43 pitch) where a pad must go.
+- place devices from the same `islands`/`seq` description, but with 0.08 um between contacts and
+  gates: the gate pitch is then 0.48 um, the li1 track pitch, so neighbouring gates' poly contacts fit
+  side by side and each input pin reaches two track crossings right above its gate; the first island
+  starts 0.22 um in so gate centres sit on li1 tracks (`align: false` lets a later island break the grid);
+- route every net with `route.py`: an A* maze router on a 0.02 x 0.01 um grid over poly (outside
+  diffusion), li1 and met1, with poly contacts and mcon as vias. Footprints carry the rule widths and
+  are kept their spacing from other nets' shapes (inflated rectangles, conservative at corners);
+  landings carry licon.8/8a, li.5, met1.4/5 enclosures; cuts keep licon.2 / ct.2 to every cut; pcs
+  stay 0.19 from diffusion and 0.11 below psdm (licon.9, implant boundary 1.80 um); same-net notches
+  are filled. Nets are routed in the described `route_order`, then in seeded shuffles (deterministic
+  output) until all nets and two access points per signal pin fit.
 
-Plan: template v2 (implant boundary 1.80, two pad rows for complex cells as a second zone set), a
-pad-row assignment per gate in `cells.yaml` ("track assignments"), the lane search generalised to two
-rows plus li1 links between them, and a met1 maze router for what remains. The row cells keep the
-single-lane style.
+Measured: RH_MAJ3_X1 9 sites (hs maj3_1: 8), RH_MAJ3_X2 10 sites (hs maj3_2: 10); both Magic
+`drc(full)` and KLayout clean between taps and in the abutment array, LVS "match uniquely".
+`python3 layout/gen.py` writes all cells in about 20 s.
+
+## Still open (issue 6)
+
+- RH_MAJ3D_X1 (MAJ3 + NOR3 + AOI31 for DIS) does not route yet with the islands tried (input B must
+  cross three islands); the DICE, Quatro and guard-gate latches and the DICE flip-flops are not drawn.
+- The router is greedy per net with order shuffles; a negotiated-congestion loop (rip-up and reroute)
+  would route denser cells. Series stacks need a local dummy contact (0.43/0.48 pitch) where a pad goes.
