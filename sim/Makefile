@@ -8,7 +8,7 @@
 B       := $(abspath ../build)
 S       := $(B)/sim
 PY      ?= python3
-ALL_CELLS := RH_INV_X1 RH_INV_X2 RH_INV_X4 RH_BUF_X2 RH_BUF_X4 RH_TIEHI RH_TIELO \
+ALL_CELLS := RH_INV_X1 RH_INV_X2 RH_INV_X4 RH_BUF_X2 RH_BUF_X4 RH_MAJ3_X1 RH_MAJ3_X2 RH_TIEHI RH_TIELO \
              RH_TAP RH_FILL1 RH_FILL2 RH_FILL4 RH_FILL8 RH_DECAP
 CELLS   ?= $(ALL_CELLS)
 CORNERS := tt ss

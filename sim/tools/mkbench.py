@@ -74,7 +74,102 @@ def pwl(values, period, tr):
     return " ".join(f"{fmt(t)} {{{v}*vdd}}" for t, v in pts)
 
 
+def evaluate(func, values):
+    """Liberty-syntax function (! & * | + ^ ( ) 0 1) of {pin: 0/1}, as char/arleqchar/logic.py."""
+    s = func.replace("!", " not ").replace("&", " and ").replace("*", " and ")
+    s = s.replace("|", " or ").replace("+", " or ").replace("^", " != ")
+    return int(bool(eval(s, {"__builtins__": {}}, {p: bool(v) for p, v in values.items()})))
+
+
+def arc_edges(c, per):
+    """Multi-input cells: for each input, the first vector step that changes only that
+    input and toggles the output (from `function`), per output sense:
+    [(pin, out_sense, in_sense, t_edge)] in input order, rise before fall."""
+    ins, vecs = c["inputs"], c["vectors"]
+    outv = [evaluate(c["function"], dict(zip(ins, v))) for v in vecs]
+    edges = []
+    for p in ins:
+        i = ins.index(p)
+        for osense in ("rise", "fall"):
+            for k in range(1, len(vecs)):
+                diff = [j for j in range(len(ins)) if vecs[k][j] != vecs[k - 1][j]]
+                want = (0, 1) if osense == "rise" else (1, 0)
+                if diff == [i] and (outv[k - 1], outv[k]) == want:
+                    edges.append((p, osense, "rise" if vecs[k][i] else "fall", k * per))
+                    break
+    return edges
+
+
+def logic_multi(cell, c, cond):
+    """Logic cell with several inputs: one PWL per input from the vectors; delays and
+    transitions on each input's first output-toggling edge (`function` in cells.yaml);
+    the first input's arcs carry the plain names (tpd_rise, tpd_fall, tr_out, tf_out,
+    energy), the others tpd_<pin>_rise|fall."""
+    ports = pex_ports(cell)
+    per, load = cond["period"], cond["load"]
+    tr = cond["slew_2080"] / 0.6          # 0-100 % ramp
+    n = len(c["vectors"])
+    ins, (out,) = c["inputs"], c["outputs"]
+    spi = header(cell, "logic")
+    spi += [
+        f".param tr={fmt(tr)}  $ 0-100 % ramp = {fmt(cond['slew_2080'])} s 20-80 %",
+        "VDD VPWR 0 {vdd}",
+        "VSS VGND 0 0",
+    ]
+    for i, p in enumerate(ins):
+        spi.append(f"V{p} {p} 0 PWL({pwl([v[i] for v in c['vectors']], per, tr)})")
+    spi += dut(cell, ports, {"VPB": "VPWR", "VNB": "VGND"})
+    spi += [f"CL {out} 0 {fmt(load)}", "",
+            ".control",
+            f"tran 1p {fmt(n * per)}",
+            "*#MEAS",
+            ".endc", ".end", ""]
+    o = out.lower()
+    first = ins[0]
+    edges = arc_edges(c, per)
+    m = [
+        f"* {cell}: measures (inserted at *#MEAS). Thresholds on signals normalised to v(vpwr).",
+        f"* function {out} = {c['function']}; each arc on the first vector step that changes",
+        "* only that input and toggles the output (td = 0.1 ns before the input edge).",
+        "let vdd_v = v(vpwr)",
+    ]
+    m += [f"let {p.lower()}n = v({p.lower()})/v(vpwr)" for p in ins]
+    m += [
+        f"let yn = v({o})/v(vpwr)",
+        "let pvdd = -v(vpwr)*i(vdd)",
+        "meas tran vdd_run find vdd_v at=1n",
+        "* input slew check (20-80 %)",
+        f"meas tran slew_in trig {first.lower()}n val=0.2 rise=1 targ {first.lower()}n val=0.8 rise=1",
+        "* delay (50 %) and output transition (20-80 %)",
+    ]
+    eng = {}
+    for p, osense, isense, t in edges:
+        td = fmt(t - 1e-10)
+        name = f"tpd_{osense}" if p == first else f"tpd_{p.lower()}_{osense}"
+        m.append(f"meas tran {name} trig {p.lower()}n val=0.5 {isense}=1 td={td} "
+                 f"targ yn val=0.5 {osense}=1 td={td}")
+        if p == first:
+            lo, hi = ("0.2", "0.8") if osense == "rise" else ("0.8", "0.2")
+            m.append(f"meas tran {'tr_out' if osense == 'rise' else 'tf_out'} trig yn val={lo} {osense}=1 "
+                     f"td={td} targ yn val={hi} {osense}=1 td={td}")
+            eng[osense] = t
+    m += [
+        f"* supply energy per output transition ({first} arcs): window from 0.1 ns before the edge, one period",
+        f"meas tran e_vdd_rise integ pvdd from={fmt(eng['rise'] - 1e-10)} to={fmt(eng['rise'] + per - 1e-10)}",
+        f"meas tran e_vdd_fall integ pvdd from={fmt(eng['fall'] - 1e-10)} to={fmt(eng['fall'] + per - 1e-10)}",
+        "* internal energy as the kit's Liberty: mean(E_rise, E_fall) - 1/2 C V^2",
+        f"let e_int = (e_vdd_rise + e_vdd_fall)/2 - 0.5*{fmt(load)}*vdd_run*vdd_run",
+        "print e_int",
+        "* functional samples, 0.1 ns before the end of each vector",
+    ]
+    for k in range(n):
+        m.append(f"meas tran {o}_s{k} find v({o}) at={fmt((k + 1) * per - 1e-10)}")
+    return spi, m
+
+
 def logic(cell, c, cond):
+    if len(c["inputs"]) > 1:
+        return logic_multi(cell, c, cond)
     ports = pex_ports(cell)
     per, load = cond["period"], cond["load"]
     tr = cond["slew_2080"] / 0.6          # 0-100 % ramp

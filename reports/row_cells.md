@@ -21,6 +21,8 @@ Run time of `make -C sim -j2 all` (26 ngspice sessions, clean build/sim, 2 cores
 | RH_INV_X4 | 5 | 7.992 | inv_4 | 5 | 7.992 | 1.00 | 0 errors | 0 items | match | pass/pass |
 | RH_BUF_X2 | 6 | 9.590 | buf_2 | 5 | 7.992 | 1.20 | 0 errors | 0 items | match | pass/pass |
 | RH_BUF_X4 | 8 | 12.787 | buf_4 | 7 | 11.189 | 1.14 | 0 errors | 0 items | match | pass/pass |
+| RH_MAJ3_X1 | 9 | 14.386 | maj3_1 | 8 | 12.787 | 1.13 | 0 errors | 0 items | match | pass/pass |
+| RH_MAJ3_X2 | 10 | 15.984 | maj3_2 | 10 | 15.984 | 1.00 | 0 errors | 0 items | match | pass/pass |
 | RH_TIEHI | 2 | 3.197 | conb_1 | 3 | 4.795 | 0.67 | 0 errors | 0 items | match | pass/pass |
 | RH_TIELO | 2 | 3.197 | conb_1 | 3 | 4.795 | 0.67 | 0 errors | 0 items | match | pass/pass |
 | RH_TAP | 2 | 3.197 | tapvpwrvgnd_1 | 1 | 1.598 | 2.00 | 0 errors | 0 items | match | pass/pass |
@@ -44,6 +46,10 @@ Run time of `make -C sim -j2 all` (26 ngspice sessions, clean build/sim, 2 cores
 | RH_BUF_X2 | ss | 137.8 | 156.3 | 53.8 | 37.2 | 13.46 | | | | | | |
 | RH_BUF_X4 | tt | 93.3 | 138.7 | 27.9 | 28.6 | 29.44 | 81.8 | 85.3 | 30.55 | 1.14 | 1.63 | 0.96 |
 | RH_BUF_X4 | ss | 135.1 | 194.8 | 40.8 | 39.9 | 23.61 | | | | | | |
+| RH_MAJ3_X1 | tt | 202.7 | 328.7 | 86.7 | 71.6 | 17.44 | 121.2 | 180.7 | 23.58 | 1.67 | 1.82 | 0.74 |
+| RH_MAJ3_X1 | ss | 337.9 | 511.1 | 127.4 | 107.8 | 14.11 | | | | | | |
+| RH_MAJ3_X2 | tt | 202.0 | 359.8 | 59.0 | 66.6 | 22.08 | 119.4 | 211.3 | 31.25 | 1.69 | 1.70 | 0.71 |
+| RH_MAJ3_X2 | ss | 345.1 | 561.1 | 91.0 | 97.8 | 17.69 | | | | | | |
 
 ## Tie, tap, fill and decap
 

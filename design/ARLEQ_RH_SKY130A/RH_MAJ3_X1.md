@@ -1,0 +1,80 @@
+# RH_MAJ3_X1
+
+Library ARLEQ_RH_SKY130A. Schematic `RH_MAJ3_X1.sch`, symbol `RH_MAJ3_X1.sym`, layout `RH_MAJ3_X1.mag`, model in `verilog/ARLEQ_RH_SKY130A.v`.
+
+## Function
+
+3-input majority, drive 1: X = (A & B) | (A & C) | (B & C). A mirror gate MN = !(A.B + C.(A + B)) (nfet and pfet networks of the same topology, at most two devices in series) followed by a single output inverter (MN -> X).
+
+## Truth table
+
+| A | B | C | X |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 0 | 0 | 1 | 0 |
+| 0 | 1 | 0 | 0 |
+| 0 | 1 | 1 | 1 |
+| 1 | 0 | 0 | 0 |
+| 1 | 0 | 1 | 1 |
+| 1 | 1 | 0 | 1 |
+| 1 | 1 | 1 | 1 |
+
+## Pins
+
+| pin | direction | layer |
+|---|---|---|
+| A | input | li1, met1 (the router joins its two gates on met1) |
+| B | input | li1 |
+| C | input | li1 |
+| VGND | inout (supply) | met1 (rail) |
+| VNB | inout (supply) | pwell (body) |
+| VPB | inout (supply) | nwell (body) |
+| VPWR | inout (supply) | met1 (rail) |
+| X | output | li1 |
+
+## Size
+
+9 sites x 0.48 um = 4.32 um wide, 3.33 um high; area 14.3856 um^2.
+
+## Devices
+
+| name | type | D | G | S | B | W (um) | L (um) |
+|---|---|---|---|---|---|---|---|
+| MN1 | nfet_01v8 | XN | A | VGND | VNB | 0.42 | 0.15 |
+| MN2 | nfet_01v8 | MN | B | XN | VNB | 0.42 | 0.15 |
+| MN3 | nfet_01v8 | Z | C | VGND | VNB | 0.42 | 0.15 |
+| MN4 | nfet_01v8 | MN | A | Z | VNB | 0.42 | 0.15 |
+| MN5 | nfet_01v8 | MN | B | Z | VNB | 0.42 | 0.15 |
+| MP1 | pfet_01v8_hvt | XP | A | VPWR | VPB | 0.64 | 0.15 |
+| MP2 | pfet_01v8_hvt | MN | B | XP | VPB | 0.64 | 0.15 |
+| MP3 | pfet_01v8_hvt | ZP | C | VPWR | VPB | 0.64 | 0.15 |
+| MP4 | pfet_01v8_hvt | MN | A | ZP | VPB | 0.64 | 0.15 |
+| MP5 | pfet_01v8_hvt | MN | B | ZP | VPB | 0.64 | 0.15 |
+| MN6 | nfet_01v8 | X | MN | VGND | VNB | 0.52 | 0.15 |
+| MP6 | pfet_01v8_hvt | X | MN | VPWR | VPB | 0.84 | 0.15 |
+
+One finger per device (nf=1, mult=1); 12 devices. Internal nets: MN (mirror-gate output), XN/XP (A-B series
+node), Z/ZP (common node of the C device and the parallel A, B devices).
+
+## Measured
+
+<!-- figures: filled by make -C work datasheets -->
+
+Extracted netlist (Magic, parasitics) in ngspice with the combined sky130 models; bench `sim/RH_MAJ3_X1/tran.spi`, measures `sim/RH_MAJ3_X1/tran.meas`, spec `sim/RH_MAJ3_X1/tran.yaml`.
+Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
+
+| quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
+|---|---:|---:|---|
+| Input slew 20-80 % (condition) (ps) | 50 | 50 | tt [49, 51] pass; ss [49, 51] pass |
+| Delay A to output rising (50 %) (ps) | 203 | 338 | tt [163, 245] pass; ss [271, 407] pass |
+| Delay A to output falling (50 %) (ps) | 329 | 511 | tt [261, 391] pass; ss [406, 608] pass |
+| Output rise transition (20-80 %) (ps) | 86.7 | 127 | tt [69.9, 105] pass; ss [102, 154] pass |
+| Output fall transition (20-80 %) (ps) | 71.6 | 108 | tt [58.1, 87.1] pass; ss [87.2, 131] pass |
+| Delay B to output rising (50 %) (ps) | 194 | 319 | tt [156, 234] pass; ss [256, 384] pass |
+| Delay B to output falling (50 %) (ps) | 272 | 433 | tt [218, 326] pass; ss [348, 522] pass |
+| Delay C to output rising (50 %) (ps) | 194 | 323 | tt [159, 239] pass; ss [266, 398] pass |
+| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 17.4 | 14.1 | tt [14, 21] pass; ss [11.4, 17] pass |
+
+Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
+
+Nearest kit cell sky130_fd_sc_hs__maj3_1 (tt, 50 ps / 5 fF): t_rise 121.2 ps, t_fall 180.7 ps, E 23.58 fJ, 8 sites.

@@ -1,0 +1,82 @@
+# RH_MAJ3_X2
+
+Library ARLEQ_RH_SKY130A. Schematic `RH_MAJ3_X2.sch`, symbol `RH_MAJ3_X2.sym`, layout `RH_MAJ3_X2.mag`, model in `verilog/ARLEQ_RH_SKY130A.v`.
+
+## Function
+
+3-input majority, drive 2: X = (A & B) | (A & C) | (B & C). A mirror gate MN = !(A.B + C.(A + B)) (nfet and pfet networks of the same topology, at most two devices in series) followed by an output inverter of two parallel fingers (MN -> X).
+
+## Truth table
+
+| A | B | C | X |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 0 | 0 | 1 | 0 |
+| 0 | 1 | 0 | 0 |
+| 0 | 1 | 1 | 1 |
+| 1 | 0 | 0 | 0 |
+| 1 | 0 | 1 | 1 |
+| 1 | 1 | 0 | 1 |
+| 1 | 1 | 1 | 1 |
+
+## Pins
+
+| pin | direction | layer |
+|---|---|---|
+| A | input | li1, met1 (the router joins its two gates on met1) |
+| B | input | li1 |
+| C | input | li1 |
+| VGND | inout (supply) | met1 (rail) |
+| VNB | inout (supply) | pwell (body) |
+| VPB | inout (supply) | nwell (body) |
+| VPWR | inout (supply) | met1 (rail) |
+| X | output | li1 |
+
+## Size
+
+10 sites x 0.48 um = 4.80 um wide, 3.33 um high; area 15.9840 um^2.
+
+## Devices
+
+| name | type | D | G | S | B | W (um) | L (um) |
+|---|---|---|---|---|---|---|---|
+| MN1 | nfet_01v8 | XN | A | VGND | VNB | 0.42 | 0.15 |
+| MN2 | nfet_01v8 | MN | B | XN | VNB | 0.42 | 0.15 |
+| MN3 | nfet_01v8 | Z | C | VGND | VNB | 0.42 | 0.15 |
+| MN4 | nfet_01v8 | MN | A | Z | VNB | 0.42 | 0.15 |
+| MN5 | nfet_01v8 | MN | B | Z | VNB | 0.42 | 0.15 |
+| MP1 | pfet_01v8_hvt | XP | A | VPWR | VPB | 0.64 | 0.15 |
+| MP2 | pfet_01v8_hvt | MN | B | XP | VPB | 0.64 | 0.15 |
+| MP3 | pfet_01v8_hvt | ZP | C | VPWR | VPB | 0.64 | 0.15 |
+| MP4 | pfet_01v8_hvt | MN | A | ZP | VPB | 0.64 | 0.15 |
+| MP5 | pfet_01v8_hvt | MN | B | ZP | VPB | 0.64 | 0.15 |
+| MN6 | nfet_01v8 | X | MN | VGND | VNB | 0.52 | 0.15 |
+| MN7 | nfet_01v8 | X | MN | VGND | VNB | 0.52 | 0.15 |
+| MP6 | pfet_01v8_hvt | X | MN | VPWR | VPB | 0.84 | 0.15 |
+| MP7 | pfet_01v8_hvt | X | MN | VPWR | VPB | 0.84 | 0.15 |
+
+One finger per device (nf=1, mult=1); 14 devices. Internal nets: MN (mirror-gate output), XN/XP (A-B series
+node), Z/ZP (common node of the C device and the parallel A, B devices).
+
+## Measured
+
+<!-- figures: filled by make -C work datasheets -->
+
+Extracted netlist (Magic, parasitics) in ngspice with the combined sky130 models; bench `sim/RH_MAJ3_X2/tran.spi`, measures `sim/RH_MAJ3_X2/tran.meas`, spec `sim/RH_MAJ3_X2/tran.yaml`.
+Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
+
+| quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
+|---|---:|---:|---|
+| Input slew 20-80 % (condition) (ps) | 50 | 50 | tt [49, 51] pass; ss [49, 51] pass |
+| Delay A to output rising (50 %) (ps) | 202 | 345 | tt [162, 242] pass; ss [276, 414] pass |
+| Delay A to output falling (50 %) (ps) | 360 | 561 | tt [288, 432] pass; ss [449, 673] pass |
+| Output rise transition (20-80 %) (ps) | 59 | 91 | tt [47.2, 70.8] pass; ss [72.9, 109] pass |
+| Output fall transition (20-80 %) (ps) | 66.6 | 97.8 | tt [53.4, 80] pass; ss [78.3, 117] pass |
+| Delay B to output rising (50 %) (ps) | 186 | 313 | tt [149, 223] pass; ss [250, 374] pass |
+| Delay B to output falling (50 %) (ps) | 295 | 468 | tt [236, 354] pass; ss [374, 562] pass |
+| Delay C to output rising (50 %) (ps) | 190 | 323 | tt [152, 228] pass; ss [258, 388] pass |
+| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 22.1 | 17.7 | tt [17.7, 26.5] pass; ss [14.2, 21.2] pass |
+
+Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
+
+Nearest kit cell sky130_fd_sc_hs__maj3_2 (tt, 50 ps / 5 fF): t_rise 119.4 ps, t_fall 211.3 ps, E 31.25 fJ, 10 sites.
