@@ -66,14 +66,14 @@ Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
 | quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
 |---|---:|---:|---|
 | Input slew 20-80 % (condition) (ps) | 50 | 50 | tt [49, 51] pass; ss [49, 51] pass |
-| Delay A to output rising (50 %) (ps) | 203 | 338 | tt [163, 245] pass; ss [271, 407] pass |
-| Delay A to output falling (50 %) (ps) | 329 | 511 | tt [261, 391] pass; ss [406, 608] pass |
-| Output rise transition (20-80 %) (ps) | 86.7 | 127 | tt [69.9, 105] pass; ss [102, 154] pass |
-| Output fall transition (20-80 %) (ps) | 71.6 | 108 | tt [58.1, 87.1] pass; ss [87.2, 131] pass |
-| Delay B to output rising (50 %) (ps) | 194 | 319 | tt [156, 234] pass; ss [256, 384] pass |
-| Delay B to output falling (50 %) (ps) | 272 | 433 | tt [218, 326] pass; ss [348, 522] pass |
-| Delay C to output rising (50 %) (ps) | 194 | 323 | tt [159, 239] pass; ss [266, 398] pass |
-| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 17.4 | 14.1 | tt [14, 21] pass; ss [11.4, 17] pass |
+| Delay A to output rising (50 %) (ps) | 203 | 338 | tt [162, 244] pass; ss [270, 406] pass |
+| Delay A to output falling (50 %) (ps) | 329 | 511 | tt [263, 395] pass; ss [409, 613] pass |
+| Output rise transition (20-80 %) (ps) | 86.7 | 127 | tt [69.4, 104] pass; ss [102, 152] pass |
+| Output fall transition (20-80 %) (ps) | 71.6 | 108 | tt [57.3, 85.9] pass; ss [86.4, 130] pass |
+| Delay B to output rising (50 %) (ps) | 194 | 319 | tt [155, 233] pass; ss [255, 383] pass |
+| Delay B to output falling (50 %) (ps) | 272 | 433 | tt [218, 326] pass; ss [346, 520] pass |
+| Delay C to output rising (50 %) (ps) | 194 | 323 | tt [155, 233] pass; ss [258, 388] pass |
+| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 17.4 | 14.1 | tt [13.9, 20.9] pass; ss [11.3, 16.9] pass |
 
 Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
 

@@ -70,9 +70,9 @@ Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
 | Input slew 20-80 % (condition) (ps) | 50 | 50 | tt [49, 51] pass; ss [49, 51] pass |
 | Delay A to output rising (50 %) (ps) | 202 | 345 | tt [162, 242] pass; ss [276, 414] pass |
 | Delay A to output falling (50 %) (ps) | 360 | 561 | tt [288, 432] pass; ss [449, 673] pass |
-| Output rise transition (20-80 %) (ps) | 59 | 91 | tt [47.2, 70.8] pass; ss [72.9, 109] pass |
-| Output fall transition (20-80 %) (ps) | 66.6 | 97.8 | tt [53.4, 80] pass; ss [78.3, 117] pass |
-| Delay B to output rising (50 %) (ps) | 186 | 313 | tt [149, 223] pass; ss [250, 374] pass |
+| Output rise transition (20-80 %) (ps) | 59 | 91 | tt [47.2, 70.8] pass; ss [72.8, 109] pass |
+| Output fall transition (20-80 %) (ps) | 66.6 | 97.8 | tt [53.3, 79.9] pass; ss [78.2, 117] pass |
+| Delay B to output rising (50 %) (ps) | 186 | 313 | tt [149, 223] pass; ss [250, 376] pass |
 | Delay B to output falling (50 %) (ps) | 295 | 468 | tt [236, 354] pass; ss [374, 562] pass |
 | Delay C to output rising (50 %) (ps) | 190 | 323 | tt [152, 228] pass; ss [258, 388] pass |
 | Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 22.1 | 17.7 | tt [17.7, 26.5] pass; ss [14.2, 21.2] pass |
