@@ -13,7 +13,7 @@ C        := $(B)/char
 PY       ?= python3
 LIBNAME  := ARLEQ_RH_SKY130A
 CORNERS  := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
-CELLS    := RH_INV_X1 RH_INV_X2 RH_INV_X4 RH_BUF_X2 RH_BUF_X4 RH_TIEHI RH_TIELO RH_DECAP
+CELLS    := RH_INV_X1 RH_INV_X2 RH_INV_X4 RH_BUF_X2 RH_BUF_X4 RH_MAJ3_X1 RH_MAJ3_X2 RH_TIEHI RH_TIELO RH_DECAP
 LEF      := ../lef/$(LIBNAME).lef
 SIM_SRC  := cells.yaml arleqchar/__init__.py arleqchar/run.py arleqchar/spice.py arleqchar/logic.py
 LIB_SRC  := cells.yaml arleqchar/writelib.py arleqchar/liberty.py arleqchar/lef.py

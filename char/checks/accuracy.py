@@ -4,7 +4,8 @@
 For every cell with a timing arc, at tt and ss: read the table point (slew index 3,
 load index 3 -- interior) from lib/, build a separate single-DUT ngspice bench (PWL
 ramp, one fixed load, fine 0.2 ps step, rise and fall edges in separate windows; not
-the characteriser's multi-copy deck), and require cell_rise, cell_fall,
+the characteriser's multi-copy deck; side inputs of a state-dependent arc tied as its
+`when`), and require cell_rise, cell_fall,
 rise_transition and fall_transition within TOL of the table. Corner voltage and
 temperature come from the Liberty file itself (nom_voltage, nom_temperature).
 
@@ -38,7 +39,17 @@ def arcs_of(lib):
     return out
 
 
-def bench(cell, inpin, outpin, sense, slew, load, vdd, temp, section, tend):
+def side_inputs(when):
+    """Liberty `when` of a state-dependent arc ("B&!C") -> {pin: node} for the other inputs."""
+    conn = {}
+    for term in (when or "").split("&"):
+        term = term.strip()
+        if term:
+            conn[term.lstrip("!")] = "0" if term.startswith("!") else "vdd"
+    return conn
+
+
+def bench(cell, inpin, outpin, sense, slew, load, vdd, temp, section, tend, when=None):
     tr = slew / 0.6 * 1e-9
     t1 = 0.2e-9
     t2 = t1 + tr + tend
@@ -49,7 +60,8 @@ def bench(cell, inpin, outpin, sense, slew, load, vdd, temp, section, tend):
         w = line.split()
         if len(w) > 2 and w[0].lower() == ".subckt" and w[1] == cell:
             ports = w[2:]
-    conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", inpin: "a", outpin: "z"}
+    conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", **side_inputs(when),
+            inpin: "a", outpin: "z"}
     rise_first = sense == "positive_unate"
     o1, o2 = ("rise", "fall") if rise_first else ("fall", "rise")
     lines = [f"* accuracy bench {cell} {inpin}->{outpin}",
@@ -86,7 +98,7 @@ def one(libfile, corner, cell, outpin, t, outdir):
     ref = {k: v[2][i][j] for k, v in tabs.items()}
     tend = 0.3e-9 + 4 * max(ref.values()) * 1e-9
     deck, rise_first = bench(cell, t.get("related_pin"), outpin, t.get("timing_sense"),
-                             slew, load, vdd, temp, section, tend)
+                             slew, load, vdd, temp, section, tend, t.get("when"))
     d = os.path.join(outdir, corner, cell)
     os.makedirs(d, exist_ok=True)
     shutil.copy(os.path.join(COMBINED, "spinit"), os.path.join(d, ".spiceinit"))

@@ -16,7 +16,7 @@ HS = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", "s
 HD = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd",
                   "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
 KIT = {"RH_INV_X1": "inv_1", "RH_INV_X2": "inv_2", "RH_INV_X4": "inv_4", "RH_BUF_X2": "buf_2",
-       "RH_BUF_X4": "buf_4", "RH_TIEHI": "conb_1", "RH_TIELO": "conb_1",
+       "RH_BUF_X4": "buf_4", "RH_MAJ3_X1": "maj3_1", "RH_MAJ3_X2": "maj3_2", "RH_TIEHI": "conb_1", "RH_TIELO": "conb_1",
        "RH_DECAP": {"hs": "decap_4", "hd": "decap_3"}}
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
 

@@ -3,6 +3,7 @@
 file of tt_025C_1v80 at the kit reference point (input slew 50 ps, load 5 fF),
 (rise, fall) of the output, ns rounded to 1 ps. (min:typ:max triples from ff:tt:ss
 made Icarus -Wall warn "Choosing typ expression" on every path, so only tt is used.)
+State-dependent arcs (several timing groups with `when`): the largest delay over the states.
 
   checks/specify.py LIBDIR            print the specify lines per cell
   checks/specify.py LIBDIR --check V  fail unless V has exactly these lines
@@ -31,8 +32,10 @@ def paths(libdir):
                     vals.setdefault(key, []).append((r, f))
     out = {}
     for (cell, a, y), v in sorted(vals.items()):
-        rise = ":".join(f"{x[0]:.3f}" for x in v)
-        fall = ":".join(f"{x[1]:.3f}" for x in v)
+        # An arc with several sensitising states (`when`, e.g. A->X of RH_MAJ3_*) has one
+        # timing group per state: the path delay is the slowest of them (rise and fall apart).
+        rise = f"{max(x[0] for x in v):.3f}"
+        fall = f"{max(x[1] for x in v):.3f}"
         out.setdefault(cell, []).append(f"({a} => {y}) = ({rise}, {fall});")
     return out
 

@@ -16,6 +16,12 @@ class TestLogic(unittest.TestCase):
         self.assertEqual(logic.arc_sense(x["A"]), "non_unate")
         self.assertEqual(logic.when({"B": 1, "C": 0}), "B&!C")
 
+    def test_majority(self):
+        arcs = dict(logic.arcs("(A&B)|(A&C)|(B&C)", ["A", "B", "C"]))
+        self.assertEqual(arcs["A"], [({"B": 0, "C": 1}, "positive_unate"),
+                                     ({"B": 1, "C": 0}, "positive_unate")])
+        self.assertEqual([logic.when(st) for st, _ in arcs["C"]], ["!A&B", "A&!B"])
+
     def test_constants(self):
         self.assertEqual(logic.evaluate("1", {}), 1)
         self.assertEqual(logic.pins("(A&B)|!C"), ["A", "B", "C"])
