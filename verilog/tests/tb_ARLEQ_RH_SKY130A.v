@@ -3,8 +3,8 @@
 `timescale 1ns / 1ps
 `default_nettype none
 module tb_ARLEQ_RH_SKY130A;
-  reg A;
-  wire y_inv1, y_inv2, y_inv4, x_buf2, x_buf4, hi, lo;
+  reg A, B, C;
+  wire y_inv1, y_inv2, y_inv4, x_buf2, x_buf4, x_maj1, x_maj2, hi, lo;
   wire VPWR = 1'b1, VGND = 1'b0, VPB = 1'b1, VNB = 1'b0;
   integer errors = 0;
 
@@ -21,6 +21,8 @@ module tb_ARLEQ_RH_SKY130A;
   RH_INV_X4 u_inv4 (.A(A), .Y(y_inv4) `PWR);
   RH_BUF_X2 u_buf2 (.A(A), .X(x_buf2) `PWR);
   RH_BUF_X4 u_buf4 (.A(A), .X(x_buf4) `PWR);
+  RH_MAJ3_X1 u_maj1 (.A(A), .B(B), .C(C), .X(x_maj1) `PWR);
+  RH_MAJ3_X2 u_maj2 (.A(A), .B(B), .C(C), .X(x_maj2) `PWR);
   RH_TIEHI  u_tiehi (.HI(hi) `PWR);
   RH_TIELO  u_tielo (.LO(lo) `PWR);
   RH_DECAP  u_decap (`PWRONLY);
@@ -32,12 +34,14 @@ module tb_ARLEQ_RH_SKY130A;
 
   task automatic check(input string name, input logic got, input logic exp);
     if (got !== exp) begin
-      $display("FAIL %-10s A=%b got %b expected %b", name, A, got, exp);
+      $display("FAIL %-10s A=%b B=%b C=%b got %b expected %b", name, A, B, C, got, exp);
       errors++;
     end
   endtask
 
   initial begin
+    B = 1'b0;
+    C = 1'b0;
     for (int i = 0; i < 2; i++) begin
       A = i[0];
       #1;
@@ -48,6 +52,15 @@ module tb_ARLEQ_RH_SKY130A;
       check("RH_BUF_X4", x_buf4, A);
       check("RH_TIEHI", hi, 1'b1);
       check("RH_TIELO", lo, 1'b0);
+    end
+    // RH_MAJ3_*: all 8 input combinations, X = majority(A, B, C)
+    for (int i = 0; i < 8; i++) begin
+      {A, B, C} = i[2:0];
+      #1;
+      check("RH_MAJ3_X1", x_maj1, (A & B) | (A & C) | (B & C));
+      check("RH_MAJ3_X2", x_maj2, (A & B) | (A & C) | (B & C));
+      check("RH_MAJ3_X1", x_maj1, (i == 3 || i >= 5) ? 1'b1 : 1'b0);
+      check("RH_MAJ3_X2", x_maj2, (i == 3 || i >= 5) ? 1'b1 : 1'b0);
     end
     if (errors != 0) $fatal(1, "FAILED: %0d mismatches", errors);
     $display("PASS: all RH cell truth tables");
