@@ -101,7 +101,16 @@ Crates: gds21 and lef21 pinned `=3.0.0-pre.2` (Cargo.lock committed; GDS is read
 `GdsLibrary::from_bytes`), clap, serde, serde_json, rayon, thiserror, and **serde_norway** for YAML (a
 maintained fork of the deprecated serde_yaml, same serde API). No native-CPU code generation.
 
+## Cells
+
+Row cells (single-lane style): RH_INV_X1/X2/X4, RH_BUF_X2/X4, RH_TIEHI, RH_TIELO, RH_TAP, RH_FILL1/2/4/8,
+RH_DECAP. Hardened cells drawn so far (complex style, `layout/route.py`): RH_MAJ3_X1 (9 sites, hs maj3_1
+8) and RH_MAJ3_X2 (10 sites, hs maj3_2 10); at tt, 50 ps / 5 fF, A->X 203/329 ps and 202/360 ps
+rise/fall (hs 121/181 and 119/211 ps): the mirror gate pulls MN up through two 0.64 um hvt pfets in
+series. Figures per cell: `reports/row_cells.md`, `reports/liberty.md`, the datasheets.
+
 ## Known limits
 
-See the issues for what is still open; the hardened cells (majority voters, DICE, Quatro, guard-gate latches)
-are not drawn yet.
+Open: the rest of the hardened cells (RH_MAJ3D_X1, DICE latches and flip-flops, Quatro and guard-gate
+latches; see layout/README.md), single-event sweeps, sequential Liberty. Liberty regeneration in CI takes
+about 17 min on 2 cores since the MAJ3 cells joined (one 7-slew session of 42 copies per cell and corner).
