@@ -5,6 +5,9 @@
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
+mod common;
+use common::copy_dir;
+
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR"))
         .join("tests/cases")
@@ -23,19 +26,6 @@ fn scratch(src: &str, tag: &str) -> PathBuf {
     let _ = std::fs::remove_dir_all(&dst);
     copy_dir(&case(src), &dst);
     dst
-}
-
-fn copy_dir(src: &Path, dst: &Path) {
-    std::fs::create_dir_all(dst).unwrap();
-    for e in std::fs::read_dir(src).unwrap() {
-        let p = e.unwrap().path();
-        let d = dst.join(p.file_name().unwrap());
-        if p.is_dir() {
-            copy_dir(&p, &d)
-        } else {
-            std::fs::copy(&p, &d).unwrap();
-        }
-    }
 }
 
 fn code(o: &Output) -> i32 {
