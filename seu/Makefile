@@ -1,0 +1,27 @@
+# Single-event critical-charge sweeps (issue 7). Run from seu/ or with make -C seu.
+#   make check    CI: every DICE cell, tt and ss: no flip from a single-node strike at the
+#                 charge stated in stated.yaml (every node, state, phase); a strike on each
+#                 sensitive pair flips it within the sweep range
+#   make sweep    full bisection (DICE nodes and pairs, MAJ3 outputs, the kit's dlxtp_1)
+#                 -> ../reports/seu.md, plots and decks in ../build/seu/
+# Netlists: the Magic extraction with parasitics (../build/pex, make -C ../work lpe) for
+# every cell whose layout exists, otherwise the xschem netlist (../build/xschem).
+PY    ?= python3
+JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
+B     := $(abspath ../build)
+D     := ../design/ARLEQ_RH_SKY130A
+DICE  := RH_DICE_DLATCH_P_X1 RH_DICE_DLATCH_N_X1 RH_DICE_DFF_X1 RH_DICE_DFFR_X1
+VOTER := RH_MAJ3_X1 RH_MAJ3_X2
+net = $(if $(wildcard $(D)/$(1).mag),$(B)/pex/$(1).spice,$(B)/xschem/$(1).spice)
+
+.PHONY: check sweep netlists-dice netlists-all
+netlists-dice:
+	$(MAKE) -C ../work $(foreach c,$(DICE),$(call net,$(c)))
+netlists-all: netlists-dice
+	$(MAKE) -C ../work $(foreach c,$(VOTER),$(call net,$(c)))
+
+check: netlists-dice
+	$(PY) seu.py check -j $(JOBS)
+
+sweep: netlists-all
+	$(PY) seu.py sweep -j $(JOBS)

@@ -1,0 +1,651 @@
+#!/usr/bin/env python3
+"""Single-event critical-charge sweep (issue 7).
+
+One ngspice session per cell and corner. The driver writes a deck whose .control
+block walks every case (struck node or node pair, stored state, clock phase) and
+bisects the charge inside ngspice (alter of the EXP strike sources), so the
+models load once. Each run echoes one RUN line: requested charge, the charge the
+sources really delivered (meas INTEG of the ammeter in series with each strike
+source), the struck nodes' levels just before the strike, and the output level
+after settling; the driver checks all of them (see check_run).
+
+  python3 seu/seu.py sweep  [--cells ..] [--corners ..] [-j N]   full bisection -> build/seu/, reports/seu.md
+  python3 seu/seu.py check  [--cells ..] [-j N]                  CI: stated charge (seu/stated.yaml)
+
+Netlist per cell, first found: build/pex/<CELL>.spice (Magic, parasitics),
+build/xschem/<CELL>.spice (schematic). The kit's dlxtp_1 is read where it lies
+under $PDK_ROOT.
+"""
+import argparse
+import itertools
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import yaml
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(ROOT, "build")
+OUT = os.path.join(BUILD, "seu")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = os.path.join(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice")
+SPINIT = os.path.join(PDK_ROOT, "sky130A/libs.tech/combined/spinit")
+KIT_SPICE = os.path.join(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+CORNERS = {"tt": dict(lib="tt", temp=25, vdd=1.8), "ss": dict(lib="ss", temp=100, vdd=1.6)}
+
+# strike: I(t) = I0 (exp(-t/TF) - exp(-t/TR)) from TD on, integral I0 (TF - TR)
+TR, TF = 10e-12, 150e-12
+TD = 1.2e-9           # strike time
+TPRE = TD - 10e-12    # stored state read here (before the strike)
+SETTLE = 2.0e-9       # output read at TD + SETTLE (13 fall time constants)
+TCHK = TD + SETTLE
+TSTOP = TCHK + 20e-12
+TWIN = 0.3e-9         # preset window
+QMAX = 500.0          # fC, top of the sweep range
+QRES = 0.1            # fC, bisection resolution
+SLEW = 50e-12
+CLOAD = "5f"
+INTEG_TOL = 0.01      # delivered charge within 1 % (or 0.05 fC) of the request
+
+DICE = ["RH_DICE_DLATCH_P_X1", "RH_DICE_DLATCH_N_X1", "RH_DICE_DFF_X1", "RH_DICE_DFFR_X1"]
+VOTERS = ["RH_MAJ3_X1", "RH_MAJ3_X2"]
+KIT = ["sky130_fd_sc_hd__dlxtp_1"]
+
+# kind, ports in subckt order, storage rings (prefix), output
+CELLS = {
+    "RH_DICE_DLATCH_P_X1": dict(kind="latch", gate="GATE", open=1, rings=["X"], out="Q"),
+    "RH_DICE_DLATCH_N_X1": dict(kind="latch", gate="GATE_N", open=0, rings=["X"], out="Q"),
+    "RH_DICE_DFF_X1": dict(kind="dff", rings=["M", "S"], out="Q"),
+    "RH_DICE_DFFR_X1": dict(kind="dff", reset="RESET_B", rings=["M", "S"], out="Q"),
+    "RH_MAJ3_X1": dict(kind="voter", out="X"),
+    "RH_MAJ3_X2": dict(kind="voter", out="X"),
+    # kit latch: a_560_47# is the stored node (= D), a_713_21# its complement (drives Q's inverter)
+    "sky130_fd_sc_hd__dlxtp_1": dict(kind="latch", gate="GATE", open=1, out="Q",
+                                     kitnodes={"a_560_47#": 1, "a_713_21#": 0}),
+}
+PHASES = {"latch": ["opaque"], "dff": ["master", "slave"], "voter": ["static"]}
+
+
+def log(*a):
+    print(*a, file=sys.stderr, flush=True)
+
+
+# ---------------------------------------------------------------- netlists
+def read_subckt(path, name):
+    """Ports and element lines (continuations joined) of .subckt name."""
+    lines, cur = [], None
+    with open(path) as f:
+        for raw in f:
+            s = raw.rstrip("\n")
+            if s.startswith("+") and lines:
+                lines[-1] += " " + s[1:]
+            else:
+                lines.append(s)
+    ports, body, inside = None, [], False
+    for s in lines:
+        t = s.split()
+        if not t:
+            continue
+        if t[0].lower() == ".subckt" and t[1] == name:
+            inside, ports = True, t[2:]
+            continue
+        if inside:
+            if t[0].lower() == ".ends":
+                return ports, body
+            if t[0][0] in "*.":
+                continue
+            body.append(t)
+    raise SystemExit(f"seu: no .subckt {name} in {path}")
+
+
+def netlist_for(cell):
+    if cell in KIT:
+        return KIT_SPICE, "kit"
+    for d, src in (("pex", "pex"), ("xschem", "xschem")):
+        p = os.path.join(BUILD, d, cell + ".spice")
+        if os.path.exists(p):
+            return p, src
+    raise SystemExit(f"seu: no netlist for {cell} (make -C work lpe CELL={cell})")
+
+
+def safe(net):
+    return re.sub(r"[^A-Za-z0-9_]", "_", net)
+
+
+def devices(body):
+    """(d, g, s, b, model) of each MOS instance."""
+    out = []
+    for t in body:
+        if t[0][0] in "Xx" and len(t) >= 6 and "fet" in t[5]:
+            out.append((t[1], t[2], t[3], t[4], t[5]))
+    return out
+
+
+def find_rings(devs, ports, out):
+    """DICE rings by connectivity: node n has a pfet to VPWR gated by prev(n) and an
+    nfet to VGND gated by next(n). Returns rings as {1: net, 2: net, 3: net, 4: net}."""
+    pu, pd = {}, {}
+    for d, g, s, b, m in devs:
+        for a, c in ((d, s), (s, d)):
+            if "pfet" in m and c == "VPWR":
+                pu.setdefault(a, set()).add(g)
+            if "nfet" in m and c == "VGND":
+                pd.setdefault(a, set()).add(g)
+    nxt = {}
+    for n in pd:
+        for g in pd[n]:
+            if n in pu.get(g, ()):      # gn(n) = g and gp(g) = n
+                nxt.setdefault(n, set()).add(g)
+    rings = set()
+    for a in nxt:
+        for b in nxt.get(a, ()):
+            for c in nxt.get(b, ()):
+                for d in nxt.get(c, ()):
+                    if a in nxt.get(d, ()) and len({a, b, c, d}) == 4:
+                        # full DICE: also pfet of b gated by a etc. (checked by nxt) and the
+                        # cross: pfet of a gated by d
+                        k = min(range(4), key=lambda i: [a, b, c, d][i])
+                        rings.add(tuple([a, b, c, d][k:] + [a, b, c, d][:k]))
+    # orient: node 1 of a ring is the one that drives an inverter to the output
+    # (latch X1, slave S1) or, for the master, node 2 drives MB (M2)
+    gates_of = {}
+    for d, g, s, b, m in devs:
+        gates_of.setdefault(g, set()).add(d if s in ("VPWR", "VGND") else s)
+    res = []
+    for r in rings:
+        ringset = set(r)
+        named = None
+        for i, n in enumerate(r):
+            drv = gates_of.get(n, set()) - ringset - {"VPWR", "VGND"}
+            if out in drv:
+                named = ("out", i)
+            elif drv and named is None:
+                named = ("mb", i)
+        if named is None:
+            raise SystemExit(f"seu: DICE ring {r} drives nothing")
+        i1 = named[1] if named[0] == "out" else (named[1] - 1) % 4
+        res.append((named[0], {k + 1: r[(i1 + k) % 4] for k in range(4)}))
+    return res
+
+
+def storage_nodes(cell, devs, ports):
+    """[(label, net, stored value relative to state v: True = v, False = !v)]."""
+    c = CELLS[cell]
+    if c["kind"] == "voter":
+        return [(c["out"], c["out"], True)], "port"
+    if "kitnodes" in c:
+        return [(n, n, bool(v)) for n, v in c["kitnodes"].items()], "kit names"
+    rings = find_rings(devs, ports, c["out"])
+    want = c["rings"]
+    if len(rings) != len(want):
+        raise SystemExit(f"seu: {cell}: found {len(rings)} DICE rings, want {len(want)}")
+    nodes, how = [], []
+    for role, r in sorted(rings, key=lambda x: 0 if x[0] == "mb" else 1):
+        prefix = want[0] if len(want) == 1 else ("M" if role == "mb" else "S")
+        for k in range(1, 5):
+            label = f"{prefix}{k}"
+            net = r[k]
+            how.append("label" if net.upper() == label else "connectivity")
+            nodes.append((label, net, k % 2 == 0))   # X1 = X3 = !D, X2 = X4 = D
+    kind = "net names = labels" if all(h == "label" for h in how) else "found by connectivity"
+    return nodes, kind
+
+
+# ---------------------------------------------------------------- stimulus
+def pwl(points, vdd):
+    s = []
+    for t, v in points:
+        s += [f"{t:.4g}", f"{v * vdd:.4g}"]
+    return s
+
+
+def stimulus(cell, v, phase, vdd):
+    """{source: pwl list} for stored state v in phase; expected output value."""
+    c = CELLS[cell]
+    nv = 1 - v
+    st = {}
+    if c["kind"] == "latch":
+        op, g = c["open"], c["gate"]
+        st[g] = [(0, op), (0.5e-9, op), (0.5e-9 + SLEW, 1 - op)]
+        st["D"] = [(0, v), (0.8e-9, v), (0.8e-9 + SLEW, nv)]      # D moves away once opaque
+    elif c["kind"] == "dff":
+        if phase == "master":   # CLK = 1: master holds, slave follows it
+            st["CLK"] = [(0, 0), (0.5e-9, 0), (0.5e-9 + SLEW, 1)]
+            st["D"] = [(0, v), (0.8e-9, v), (0.8e-9 + SLEW, nv)]
+        else:                   # CLK = 0 after the edge: slave holds, master follows D
+            st["CLK"] = [(0, 0), (0.4e-9, 0), (0.4e-9 + SLEW, 1), (0.9e-9, 1), (0.9e-9 + SLEW, 0)]
+            st["D"] = [(0, v), (1e-9, v)]
+        if "reset" in c:
+            st[c["reset"]] = [(0, 1), (1e-9, 1)]
+    else:
+        for p in ("A", "B", "C"):
+            st[p] = [(0, v), (1e-9, v)]
+    return {k: pwl(p, vdd) for k, p in st.items()}
+
+
+# ---------------------------------------------------------------- deck
+def cases_for(cell, nodes, mode, stated=None):
+    """List of dicts: id, nodes [(label, net, stored)], v, phase, q (fixed) or None (bisect)."""
+    c = CELLS[cell]
+    out = []
+    dice = cell in DICE
+    for phase in PHASES[c["kind"]]:
+        for v in (0, 1):
+            groups = [[n] for n in nodes]
+            if dice and mode == "sweep":
+                groups += [list(p) for p in itertools.combinations(nodes, 2)]
+            if dice and mode == "check":
+                # sensitive pairs (1,3) and (2,4) of the ring that holds in this phase
+                for pre in c["rings"]:
+                    holds = c["kind"] == "latch" or (pre == "M") == (phase == "master")
+                    if not holds:
+                        continue
+                    lab = {n[0]: n for n in nodes}
+                    groups_pair = [[lab[f"{pre}1"], lab[f"{pre}3"]], [lab[f"{pre}2"], lab[f"{pre}4"]]]
+                    for gp in groups_pair:
+                        out.append(dict(nodes=gp, v=v, phase=phase, q=QMAX, expect_flip=True))
+            for g in groups:
+                if mode == "check":
+                    if not dice:
+                        continue
+                    out.append(dict(nodes=g, v=v, phase=phase, q=stated, expect_flip=False))
+                else:
+                    out.append(dict(nodes=g, v=v, phase=phase, q=None))
+    if mode == "sweep" or dice:
+        # write check: preset to the opposite state, then drive the state in
+        for phase in PHASES[c["kind"]][:1]:
+            for v in (0, 1):
+                out.append(dict(nodes=[], v=v, phase=phase, q=0.0, write=True))
+    for i, k in enumerate(out):
+        k["id"] = i
+    return out
+
+
+def write_deck(cell, corner, mode, stated, path):
+    nl, src = netlist_for(cell)
+    ports, body = read_subckt(nl, cell)
+    devs = devices(body)
+    nodes, how = storage_nodes(cell, devs, ports)
+    cfg = CORNERS[corner]
+    vdd = cfg["vdd"]
+    c = CELLS[cell]
+    out = c["out"]
+    cases = cases_for(cell, nodes, mode, stated)
+
+    L = [f"* SEU sweep {cell} {corner} ({src}: {nl})",
+         f'.lib "{MODELS}" {cfg["lib"]}', f".temp {cfg['temp']}",
+         ".option reltol=1e-4",
+         f"Vvpwr VPWR 0 {vdd}", "Vvgnd VGND 0 0", "Vvpb VPB VPWR 0", "Vvnb VNB VGND 0",
+         f"Cload {safe(out)} 0 {CLOAD}"]
+    # the cell, flattened (port names are the top nets)
+    for t in body:
+        nn = 4 if t[0][0] in "XxMm" else 2    # node fields of MOS instances / capacitors
+        L.append(" ".join(safe(x) if 1 <= i <= nn else x for i, x in enumerate(t)))
+    # inputs
+    st0 = stimulus(cell, 0, PHASES[c["kind"]][0], vdd)
+    for p in st0:
+        L.append(f"V{p} {p} 0 PWL({' '.join(st0[p])})")
+    # strike sources: from VPB into the node (node stored at 0, p+ drain collects),
+    # out of the node to VNB (node stored at 1, n+ drain collects); ammeters in series
+    for lab, net, _ in nodes:
+        n = safe(net)
+        L += [f"Ip{lab} VPB jp{lab} EXP(0 0 {TD} {TR} {TD} {TF})", f"Vmp{lab} jp{lab} {n} 0",
+              f"In{lab} jn{lab} VNB EXP(0 0 {TD} {TR} {TD} {TF})", f"Vmn{lab} {n} jn{lab} 0"]
+    # preset: during 0..0.3 ns a 10 mS conductance pulls every storage node to the
+    # level of its state (v(tg..)), then it is exactly zero (v(win) = 0): the state
+    # does not depend on the write path (its strength is checked by the "write" cases)
+    L.append(f"Vwin win 0 PWL(0 1 {TWIN} 1 {TWIN + SLEW} 0)")
+    for lab, net, _ in nodes:
+        L += [f"Vtg{lab} tg{lab} 0 0",
+              f"Bpre{lab} 0 {safe(net)} I = 10m*(v(tg{lab}) - v({safe(net)}))*v(win)"]
+    L.append(".control")
+    L.append("set noaskquit")
+    save = [f"v({safe(out)})"] + [f"v({safe(n)})" for _, n, _ in nodes] + \
+           [f"i(vm{p}{lab})" for lab, _, _ in nodes for p in "pn"]
+    L.append("save " + " ".join(save))
+    alln = [lab for lab, _, _ in nodes]
+    voter = c["kind"] == "voter"
+    for k in cases:
+        v, phase = k["v"], k["phase"]
+        st = stimulus(cell, v, phase, vdd)
+        L.append(f"echo CASE {k['id']} {v} {phase} {'+'.join(n[0] for n in k['nodes'])}")
+        for p, w in st.items():
+            L.append(f"alter @v{p.lower()}[pwl] = [ {' '.join(w)} ]")
+        for lab, net, stored in nodes:
+            val = v if stored else 1 - v
+            if k.get("write"):
+                val = 1 - val
+            L.append(f"alter vtg{lab} dc = {val * vdd}")
+        for lab in alln:
+            for p in "pn":
+                L.append(f"alter @i{p}{lab.lower()}[exp] = [ 0 0 {TD} {TR} {TD} {TF} ]")
+        exp_out = v * vdd
+
+        def run():
+            R = ["let samp = sq*1e-15/" + f"{TF - TR}"]
+            for lab, net, stored in k["nodes"]:
+                val = v if stored else 1 - v
+                p = "n" if val == 1 else "p"
+                R.append(f"alter @i{p}{lab.lower()}[exp] = [ 0 $&samp {TD} {TR} {TD} {TF} ]")
+            R.append(f"tran 1p {TSTOP} 0 5p")
+            vals = []
+            for lab, net, stored in k["nodes"]:
+                val = v if stored else 1 - v
+                p = "n" if val == 1 else "p"
+                R += [f"let spre{lab} = -99", f"let sqi{lab} = -99",
+                      f"meas tran spre{lab} FIND v({safe(net)}) AT={TPRE}",
+                      f"meas tran sqi{lab} INTEG i(vm{p}{lab}) from=0 to={TCHK}"]
+                vals += [f"$&spre{lab}", f"$&sqi{lab}"]
+            R += ["let svo = -99", "let svx = -99",
+                  f"meas tran svo FIND v({safe(out)}) AT={TPRE}"]
+            if voter:   # a glitch through mid-rail at the output between strike and check
+                R.append(f"meas tran svx {'MIN' if v else 'MAX'} v({safe(out)}) from={TD} to={TCHK}")
+            else:
+                R.append(f"meas tran svx FIND v({safe(out)}) AT={TCHK}")
+            R.append(f"let sflip = abs(svx - {exp_out}) gt {vdd / 2}")
+            R.append(f"echo RUN {k['id']} $&sq $&svo $&svx $&sflip " + " ".join(vals))
+            R.append("destroy all")
+            return R
+
+        if k["q"] is not None:
+            L.append(f"let sq = {k['q']}")
+            L += run()
+            L.append(f"echo RES {k['id']} fixed $&sq $&sflip")
+        else:
+            L += ["let slo = 0", f"let shi = {QMAX}", "let sq = shi"] + run()
+            L += ["if sflip", f"  while shi - slo gt {QRES}", "    let sq = (slo + shi) / 2"]
+            L += ["    " + x for x in run()]
+            L += ["    if sflip", "      let shi = sq", "    else", "      let slo = sq", "    end",
+                  "  end", f"  echo RES {k['id']} crit $&shi $&slo", "else",
+                  f"  echo RES {k['id']} none {QMAX} {QMAX}", "end"]
+    L += ["quit", ".endc", ".end"]
+    with open(path, "w") as f:
+        f.write("\n".join(L) + "\n")
+    return dict(cell=cell, corner=corner, src=src, netlist=nl, nodes=nodes, how=how,
+                cases=cases, vdd=vdd)
+
+
+def check_run(meta, k, t, errs):
+    """Every run: delivered charge equals the request; stored state right before the strike."""
+    vdd = meta["vdd"]
+    q, vo, vx, flip = float(t[2]), float(t[3]), float(t[4]), float(t[5])
+    if k.get("write"):
+        k["write_ok"] = abs(vo - k["v"] * vdd) < 0.1 * vdd and abs(vx - k["v"] * vdd) < 0.1 * vdd
+        k["write_vo"] = vo
+        return q, flip > 0.5
+    if abs(vo - k["v"] * vdd) > 0.1 * vdd:
+        errs.append(f"case {k['id']}: output {vo:.3f} V before the strike, want {k['v'] * vdd}")
+    if vx == -99:
+        errs.append(f"case {k['id']}: output measure failed at q={q}")
+    for i, (lab, net, stored) in enumerate(k["nodes"]):
+        pre, qi = float(t[6 + 2 * i]), float(t[7 + 2 * i]) * 1e15
+        val = k["v"] if stored else 1 - k["v"]
+        if abs(pre - val * vdd) > 0.25 * vdd:
+            errs.append(f"case {k['id']}: node {lab} at {pre:.3f} V before the strike, want {val * vdd}")
+        if abs(qi - q) > max(INTEG_TOL * q, 0.05):
+            errs.append(f"case {k['id']}: node {lab} delivered {qi:.3f} fC, asked {q} fC")
+    return q, flip > 0.5
+
+
+def run_session(cell, corner, mode, stated):
+    os.makedirs(os.path.join(OUT, "decks"), exist_ok=True)
+    deck = os.path.join(OUT, "decks", f"{cell}.{corner}.{mode}.spice")
+    meta = write_deck(cell, corner, mode, stated, deck)
+    t0 = time.time()
+    p = subprocess.run(["ngspice", "-b", deck], cwd=os.path.join(OUT, "decks"),
+                       capture_output=True, text=True)
+    dt = time.time() - t0
+    with open(deck + ".log", "w") as f:
+        f.write(p.stdout + p.stderr)
+    cases = {k["id"]: k for k in meta["cases"]}
+    errs, runs, res = [], {i: [] for i in cases}, {}
+    for line in p.stdout.splitlines():
+        t = line.split()
+        if not t:
+            continue
+        if t[0] == "RUN":
+            k = cases[int(t[1])]
+            runs[k["id"]].append(check_run(meta, k, t, errs))
+        elif t[0] == "RES":
+            res[int(t[1])] = (t[2], float(t[3]))
+    nruns = sum(len(r) for r in runs.values())
+    for i, k in cases.items():
+        if i not in res or not runs[i]:
+            errs.append(f"case {i}: no result (see {deck}.log)")
+            continue
+        kind, q = res[i]
+        k["runs"] = [(q_, f) for q_, f in runs[i]]
+        if kind == "fixed":
+            k["flip"] = runs[i][-1][1]
+        elif kind == "crit":
+            k["qcrit"] = round(q, 1)
+            # bisection sanity: a flip at qcrit, none below it
+            flips = [q_ for q_, f in runs[i] if f]
+            holds = [q_ for q_, f in runs[i] if not f]
+            if holds and max(holds) >= min(flips):
+                errs.append(f"case {i}: not monotonic (holds at {max(holds)}, flips at {min(flips)})")
+        else:
+            k["qcrit"] = None
+    meta.update(errors=errs, seconds=round(dt, 1), nruns=nruns)
+    log(f"seu: {cell} {corner} {mode}: {len(cases)} cases, {nruns} runs, {dt:.1f} s, "
+        f"{len(errs)} errors ({meta['src']}, nodes {meta['how']})")
+    return meta
+
+
+def sessions(cells, corners, mode, stated, jobs):
+    todo = [(c, k) for c in cells for k in corners]
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return list(ex.map(lambda a: run_session(a[0], a[1], mode, stated), todo))
+
+
+# ---------------------------------------------------------------- outputs
+def fmt(q):
+    return f">{QMAX:g}" if q is None else f"{q:.1f}"
+
+
+def report(metas, stated, path):
+    by = {(m["cell"], m["corner"]): m for m in metas}
+    cells = [c for c in DICE + VOTERS + KIT if any(m["cell"] == c for m in metas)]
+    L = ["# Single-event critical charge (issue 7)", "",
+         "Regenerated by `make -C seu sweep` (`python3 seu/seu.py sweep`). Do not edit.", "",
+         f"Strike: double-exponential current, tau rise {TR * 1e12:g} ps, tau fall {TF * 1e12:g} ps, "
+         f"at t = {TD * 1e9:g} ns into the struck node's drain (node at 1: out to VNB; node at 0: from VPB). "
+         f"Amplitude set so that the integral is Q; every run checks the delivered charge with "
+         f"`meas tran INTEG` of an ammeter in series (within {INTEG_TOL:.0%} or 0.05 fC) and the stored "
+         f"levels 10 ps before the strike. Flip: output wrong (beyond VDD/2) at {SETTLE * 1e9:g} ns after "
+         f"the strike; for the voters, any output excursion through VDD/2 (reported only). "
+         f"Critical charge = smallest flipping Q, bisection to {QRES} fC over 0..{QMAX:g} fC "
+         f"(`>{QMAX:g}` = no flip in range). Load {CLOAD}F on the output. Models "
+         "`combined/sky130.lib.spice`; tt = 25 C 1.8 V, ss = 100 C 1.6 V.", "",
+         "Phases: latches opaque; flops `master` = CLK high (master holds, slave follows), "
+         "`slave` = CLK low after the edge (slave holds, master follows D). "
+         "Min over both stored states (state of the min in brackets).", ""]
+    L.append(f"Stated single-node charge (`seu/stated.yaml`): **{stated} fC** for every DICE cell.")
+    L.append("")
+    L.append("| cell | netlist | node(s) | phase | tt fC | ss fC |")
+    L.append("|---|---|---|---|---:|---:|")
+
+    def minq(ks):
+        vals = [(k["qcrit"] if k.get("qcrit") is not None else None, k["v"]) for k in ks]
+        fl = [x for x in vals if x[0] is not None]
+        if not fl:
+            return None, None
+        return min(fl)
+
+    for cell in cells:
+        ms = [by.get((cell, c)) for c in ("tt", "ss")]
+        m0 = next(m for m in ms if m)
+        src = f"{m0['src']} ({m0['how']})"
+        groups = {}
+        for m in ms:
+            if not m:
+                continue
+            for k in m["cases"]:
+                if k.get("write"):
+                    continue
+                key = ("+".join(n[0] for n in k["nodes"]), k["phase"])
+                groups.setdefault(key, {}).setdefault(m["corner"], []).append(k)
+        # DICE: every single node, the sensitive pairs and the weakest other pair per phase
+        keys = sorted(groups, key=lambda x: (x[0].count("+"), x[1], x[0]))
+        rows = []
+        for key in keys:
+            nodes = key[0].split("+")
+            if len(nodes) == 2:
+                a, b = nodes
+                sens = a[0] == b[0] and {int(a[1]), int(b[1])} in ({1, 3}, {2, 4})
+                if not sens:
+                    continue
+            rows.append(key)
+        for key in rows:
+            cells_q = []
+            for corner in ("tt", "ss"):
+                ks = groups[key].get(corner)
+                if not ks:
+                    cells_q.append("-")
+                    continue
+                q, v = minq(ks)
+                cells_q.append(fmt(q) + ("" if q is None else f" ({v})"))
+            L.append(f"| {cell} | {src} | {key[0]} | {key[1]} | {cells_q[0]} | {cells_q[1]} |")
+            src = ""
+        # all other pairs: the weakest one
+        other = [k for key in keys if key not in rows for corner in groups[key]
+                 for k in groups[key][corner]]
+        if other:
+            for corner in ("tt", "ss"):
+                ko = [k for k in other if any(m and m["corner"] == corner and k in m["cases"] for m in ms)]
+                fl = [k for k in ko if k.get("qcrit") is not None]
+                if fl:
+                    w = min(fl, key=lambda k: k["qcrit"])
+                    L.append(f"| {cell} | | weakest non-sensitive pair ({corner}): "
+                             f"{'+'.join(n[0] for n in w['nodes'])} | {w['phase']} | "
+                             f"{fmt(w['qcrit']) if corner == 'tt' else ''} | "
+                             f"{fmt(w['qcrit']) if corner == 'ss' else ''} |")
+                else:
+                    L.append(f"| {cell} | | every non-sensitive pair ({corner}) | all | "
+                             f"{'>' + format(QMAX, 'g') if corner == 'tt' else ''} | "
+                             f"{'>' + format(QMAX, 'g') if corner == 'ss' else ''} |")
+    L.append("")
+    L.append("Runs: " + ", ".join(f"{m['cell']} {m['corner']} {m['nruns']} runs {m['seconds']} s"
+                                  for m in metas) + ".")
+    L.append("")
+    with open(path, "w") as f:
+        f.write("\n".join(L))
+
+
+def plots(metas):
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        log("seu: matplotlib not importable, no plots")
+        return
+    for cell in sorted({m["cell"] for m in metas}):
+        ms = [m for m in metas if m["cell"] == cell]
+        fig, axes = plt.subplots(1, len(ms), figsize=(7 * len(ms), 5), squeeze=False)
+        for ax, m in zip(axes[0], ms):
+            labels, vals, cols = [], [], []
+            for k in m["cases"]:
+                if k.get("write"):
+                    continue
+                if len(k["nodes"]) > 1 and k.get("qcrit") is None:
+                    continue
+                labels.append(f"{'+'.join(n[0] for n in k['nodes'])} {k['phase'][0]}{k['v']}")
+                vals.append(QMAX if k.get("qcrit") is None else k["qcrit"])
+                cols.append("tab:gray" if k.get("qcrit") is None else
+                            ("tab:red" if len(k["nodes"]) > 1 else "tab:blue"))
+            ax.barh(range(len(vals)), vals, color=cols)
+            ax.set_yticks(range(len(vals)))
+            ax.set_yticklabels(labels, fontsize=6)
+            ax.set_xlabel("critical charge (fC); gray = no flip up to %g fC" % QMAX)
+            ax.set_title(f"{cell} {m['corner']} ({m['src']})")
+            ax.set_xscale("log")
+        fig.tight_layout()
+        fig.savefig(os.path.join(OUT, f"{cell}.png"), dpi=90)
+        plt.close(fig)
+
+
+def load_stated():
+    with open(os.path.join(ROOT, "seu", "stated.yaml")) as f:
+        return yaml.safe_load(f)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("mode", choices=["sweep", "check"])
+    ap.add_argument("--cells", nargs="*")
+    ap.add_argument("--corners", nargs="*", default=["tt", "ss"])
+    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--report", default=os.path.join(ROOT, "reports", "seu.md"))
+    a = ap.parse_args()
+    st = load_stated()
+    stated = float(st["single_node_fc"])
+    if stated < 100:
+        raise SystemExit("seu: stated single-node charge must be at least 100 fC")
+    os.makedirs(OUT, exist_ok=True)
+    if os.path.exists(".spiceinit") is False:
+        pass
+    # ngspice reads .spiceinit from the cwd (the decks folder)
+    os.makedirs(os.path.join(OUT, "decks"), exist_ok=True)
+    with open(SPINIT) as f, open(os.path.join(OUT, "decks", ".spiceinit"), "w") as g:
+        g.write(f.read())
+    if a.mode == "check":
+        cells = a.cells or DICE
+        metas = sessions(cells, a.corners, "check", stated, a.jobs)
+        bad = []
+        for m in metas:
+            bad += [f"{m['cell']} {m['corner']}: {e}" for e in m["errors"]]
+            for k in m["cases"]:
+                if k.get("write"):
+                    if not k.get("write_ok"):
+                        log(f"seu check: WARNING {m['cell']} {m['corner']}: state {k['v']} is not written "
+                            f"from the opposite state (Q = {k.get('write_vo', float('nan')):.3f} V); "
+                            "the strikes start from a preset state")
+                    continue
+                what = f"{m['cell']} {m['corner']} {'+'.join(n[0] for n in k['nodes'])} " \
+                       f"state {k['v']} {k['phase']} at {k['q']:g} fC"
+                if "flip" not in k:
+                    continue
+                if k["expect_flip"] and not k["flip"]:
+                    bad.append(f"{what}: pair strike does not flip it")
+                if not k["expect_flip"] and k["flip"]:
+                    bad.append(f"{what}: single-node strike flips it")
+            n1 = sum(1 for k in m["cases"] if k.get("expect_flip") is False)
+            n2 = sum(1 for k in m["cases"] if k.get("expect_flip"))
+            log(f"seu check: {m['cell']} {m['corner']} ({m['src']}, {m['how']}): "
+                f"{n1} single-node strikes at {stated:g} fC, {n2} sensitive-pair strikes at {QMAX:g} fC")
+        with open(os.path.join(OUT, "check.json"), "w") as f:
+            json.dump(metas, f, indent=1, default=str)
+        if bad:
+            print("\n".join(bad))
+            print(f"seu check: FAIL ({len(bad)})")
+            sys.exit(1)
+        print("seu check: pass")
+        return
+    cells = a.cells or (DICE + VOTERS + KIT)
+    metas = sessions(cells, a.corners, "sweep", stated, a.jobs)
+    with open(os.path.join(OUT, "sweep.json"), "w") as f:
+        json.dump(metas, f, indent=1, default=str)
+    errs = [f"{m['cell']} {m['corner']}: {e}" for m in metas for e in m["errors"]]
+    if errs:
+        print("\n".join(errs[:50]))
+        raise SystemExit(f"seu sweep: {len(errs)} errors")
+    report(metas, stated, a.report)
+    plots(metas)
+    # the sweep also proves the stated figure
+    low = [(m["cell"], m["corner"], k) for m in metas if m["cell"] in DICE for k in m["cases"]
+           if len(k["nodes"]) == 1 and k.get("qcrit") is not None and k["qcrit"] <= stated]
+    for c, co, k in low:
+        print(f"{c} {co}: node {k['nodes'][0][0]} flips at {k['qcrit']} fC <= stated {stated}")
+    print(f"seu sweep: report {a.report}, plots {OUT}")
+    if low:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
