@@ -146,6 +146,223 @@ module RH_MAJ3_X2 (
   endspecify
 endmodule
 
+// ---------------------------------------------------------------------------------------------
+// DICE sequential cells (RH_DICE_*). Functional models with a `notifier`: any change of the
+// notifier (a timing-check violation) makes Q unknown (X) until the next regular write.
+// Timing-check limits are specparams (ns). They are PLACEHOLDERS until the sequential Liberty
+// exists: replace the values from lib/ (setup/hold/width/recovery/removal at 50 ps, 5 fF).
+// Path delays are left out: char/checks/specify.py adds `(CLK => Q) = (rise, fall);` lines
+// (and GATE/GATE_N/D/RESET_B => Q) from lib/ in the `// path delays` slot of each specify block.
+// The timing checks sit in `ifndef YOSYS` (Yosys' specify parser takes no notifier argument).
+// Icarus parses timing checks but does not execute them: define ARLEQ_BEHAVIOURAL_CHECKS to
+// check the same limits procedurally (verilog/tests/tb_sequential.v does).
+// ---------------------------------------------------------------------------------------------
+
+module RH_DICE_DLATCH_P_X1 (
+    output reg  Q,
+    input  wire D,
+    input  wire GATE
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+  // timing-check limits (ns), placeholders (see above)
+  specparam tsetup_D = 0.200, thold_D = 0.100, twidth_GATE = 0.300;
+  reg notifier;
+
+  // transparent while GATE = 1; holds while GATE = 0; GATE unknown: X unless D == Q
+  always @(D or GATE) begin
+    if (GATE === 1'b1) Q <= D;
+    else if (GATE !== 1'b0 && Q !== D) Q <= 1'bx;
+  end
+  always @(notifier) Q <= 1'bx;
+
+  specify
+    // path delays
+`ifndef YOSYS
+    $setuphold(negedge GATE, D, tsetup_D, thold_D, notifier);
+    $width(posedge GATE, twidth_GATE, 0, notifier);
+`endif
+  endspecify
+
+`ifdef ARLEQ_BEHAVIOURAL_CHECKS
+  realtime t_d = -1.0e9, t_close = -1.0e9, t_open = -1.0e9;
+  always @(D) begin
+    if ($realtime - t_close < thold_D) notifier <= (notifier === 1'b0);
+    t_d = $realtime;
+  end
+  always @(negedge GATE) begin
+    if ($realtime - t_d < tsetup_D || $realtime - t_open < twidth_GATE) notifier <= (notifier === 1'b0);
+    t_close = $realtime;
+  end
+  always @(posedge GATE) t_open = $realtime;
+`endif
+endmodule
+
+module RH_DICE_DLATCH_N_X1 (
+    output reg  Q,
+    input  wire D,
+    input  wire GATE_N
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+  // timing-check limits (ns), placeholders (see above)
+  specparam tsetup_D = 0.200, thold_D = 0.100, twidth_GATE_N = 0.300;
+  reg notifier;
+
+  // transparent while GATE_N = 0; holds while GATE_N = 1; GATE_N unknown: X unless D == Q
+  always @(D or GATE_N) begin
+    if (GATE_N === 1'b0) Q <= D;
+    else if (GATE_N !== 1'b1 && Q !== D) Q <= 1'bx;
+  end
+  always @(notifier) Q <= 1'bx;
+
+  specify
+    // path delays
+`ifndef YOSYS
+    $setuphold(posedge GATE_N, D, tsetup_D, thold_D, notifier);
+    $width(negedge GATE_N, twidth_GATE_N, 0, notifier);
+`endif
+  endspecify
+
+`ifdef ARLEQ_BEHAVIOURAL_CHECKS
+  realtime t_d = -1.0e9, t_close = -1.0e9, t_open = -1.0e9;
+  always @(D) begin
+    if ($realtime - t_close < thold_D) notifier <= (notifier === 1'b0);
+    t_d = $realtime;
+  end
+  always @(posedge GATE_N) begin
+    if ($realtime - t_d < tsetup_D || $realtime - t_open < twidth_GATE_N) notifier <= (notifier === 1'b0);
+    t_close = $realtime;
+  end
+  always @(negedge GATE_N) t_open = $realtime;
+`endif
+endmodule
+
+module RH_DICE_DFF_X1 (
+    output reg  Q,
+    input  wire CLK,
+    input  wire D
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+  // timing-check limits (ns), placeholders (see above)
+  specparam tsetup_D = 0.200, thold_D = 0.100, twidth_CLK_hi = 0.300, twidth_CLK_lo = 0.300;
+  reg notifier;
+
+  // rising edge (0->1, x->1); an edge into X (0->x): X unless D == Q
+  always @(posedge CLK) begin
+    if (CLK === 1'b1) Q <= D;
+    else if (Q !== D) Q <= 1'bx;
+  end
+  always @(notifier) Q <= 1'bx;
+
+  specify
+    // path delays
+`ifndef YOSYS
+    $setuphold(posedge CLK, D, tsetup_D, thold_D, notifier);
+    $width(posedge CLK, twidth_CLK_hi, 0, notifier);
+    $width(negedge CLK, twidth_CLK_lo, 0, notifier);
+`endif
+  endspecify
+
+`ifdef ARLEQ_BEHAVIOURAL_CHECKS
+  realtime t_d = -1.0e9, t_r = -1.0e9, t_f = -1.0e9;
+  always @(D) begin
+    if ($realtime - t_r < thold_D) notifier <= (notifier === 1'b0);
+    t_d = $realtime;
+  end
+  always @(posedge CLK) begin
+    if ($realtime - t_d < tsetup_D || $realtime - t_f < twidth_CLK_lo) notifier <= (notifier === 1'b0);
+    t_r = $realtime;
+  end
+  always @(negedge CLK) begin
+    if ($realtime - t_r < twidth_CLK_hi) notifier <= (notifier === 1'b0);
+    t_f = $realtime;
+  end
+`endif
+endmodule
+
+module RH_DICE_DFFR_X1 (
+    output reg  Q,
+    input  wire CLK,
+    input  wire D,
+    input  wire RESET_B
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+  // timing-check limits (ns), placeholders (see above)
+  specparam tsetup_D = 0.200, thold_D = 0.100, twidth_CLK_hi = 0.300, twidth_CLK_lo = 0.300,
+            trec_RESET_B = 0.200, trem_RESET_B = 0.100, twidth_RESET_B = 0.300;
+  reg notifier;
+
+  // asynchronous active-low reset, dominant over CLK and D (Q = 0 while RESET_B = 0);
+  // rising CLK edge otherwise (0->1, x->1; 0->x gives X unless D == Q);
+  // RESET_B unknown: X unless Q is already 0. Releasing RESET_B does not clock.
+  always @(posedge CLK or negedge RESET_B) begin
+    if (RESET_B === 1'b0) Q <= 1'b0;
+    else if (RESET_B !== 1'b1) begin
+      if (Q !== 1'b0) Q <= 1'bx;
+    end else if (CLK === 1'b1) Q <= D;
+    else if (Q !== D) Q <= 1'bx;
+  end
+  always @(RESET_B) if (RESET_B !== 1'b0 && RESET_B !== 1'b1 && Q !== 1'b0) Q <= 1'bx;
+  always @(notifier) Q <= 1'bx;
+
+  specify
+    // path delays
+`ifndef YOSYS
+    $setuphold(posedge CLK &&& RESET_B, D, tsetup_D, thold_D, notifier);
+    $width(posedge CLK &&& RESET_B, twidth_CLK_hi, 0, notifier);
+    $width(negedge CLK &&& RESET_B, twidth_CLK_lo, 0, notifier);
+    $recrem(posedge RESET_B, posedge CLK, trec_RESET_B, trem_RESET_B, notifier);
+    $width(negedge RESET_B, twidth_RESET_B, 0, notifier);
+`endif
+  endspecify
+
+`ifdef ARLEQ_BEHAVIOURAL_CHECKS
+  realtime t_d = -1.0e9, t_r = -1.0e9, t_f = -1.0e9, t_rb = -1.0e9, t_rf = -1.0e9;
+  always @(D) begin
+    if (RESET_B === 1'b1 && $realtime - t_r < thold_D) notifier <= (notifier === 1'b0);
+    t_d = $realtime;
+  end
+  always @(posedge CLK) begin
+    if (RESET_B === 1'b1 && ($realtime - t_d < tsetup_D || $realtime - t_f < twidth_CLK_lo
+                             || $realtime - t_rb < trec_RESET_B))
+      notifier <= (notifier === 1'b0);
+    t_r = $realtime;
+  end
+  always @(negedge CLK) begin
+    if (RESET_B === 1'b1 && $realtime - t_r < twidth_CLK_hi) notifier <= (notifier === 1'b0);
+    t_f = $realtime;
+  end
+  always @(posedge RESET_B) begin
+    if ($realtime - t_r < trem_RESET_B || $realtime - t_rf < twidth_RESET_B) notifier <= (notifier === 1'b0);
+    t_rb = $realtime;
+  end
+  always @(negedge RESET_B) t_rf = $realtime;
+`endif
+endmodule
+
 module RH_TIEHI (
     output wire HI
 `ifdef USE_POWER_PINS
