@@ -4,19 +4,28 @@
 #   make -C sim report        reports/row_cells.md and the datasheets' Measured sections
 #   make -C sim benches       regenerate sim/<CELL>/tran.spi|tran.meas from cells.yaml
 #   make -C sim CELLS=RH_INV_X1 all    one cell only
+#   make -C sim standin-all    the DICE cells on the xschem netlists (stand-in before their layouts
+#                              exist): build/standin/pex/<CELL>.spice, results in build/sim-standin/
 # Output: ../build/sim/<CELL>/<corner>/{tran.cir,ngspice.log,results.yaml}
 B       := $(abspath ../build)
 S       := $(B)/sim
 PY      ?= python3
 ALL_CELLS := RH_INV_X1 RH_INV_X2 RH_INV_X4 RH_BUF_X2 RH_BUF_X4 RH_MAJ3_X1 RH_MAJ3_X2 RH_TIEHI RH_TIELO \
              RH_TAP RH_FILL1 RH_FILL2 RH_FILL4 RH_FILL8 RH_DECAP
+# DICE sequential cells (kind seq) join `all` once their layout (.mag) exists
+DICE_CELLS := RH_DICE_DLATCH_P_X1 RH_DICE_DLATCH_N_X1 RH_DICE_DFF_X1 RH_DICE_DFFR_X1
+ALL_CELLS += $(foreach c,$(DICE_CELLS),$(if $(wildcard ../design/ARLEQ_RH_SKY130A/$(c).mag),$(c)))
 CELLS   ?= $(ALL_CELLS)
+# netlists simulated: extracted (default) or a stand-in folder (standin-all)
+PEX     ?= $(B)/pex
+export ARLEQ_PEX_DIR := $(PEX)
+LPE_DEP ?= lpe
 CORNERS := tt ss
 TOOLS   := tools/run.py cells.yaml
 RUNS    := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(S)/$(c)/$(k)/results.yaml))
 
 .SECONDARY:
-.PHONY: all sim check lpe report benches benches-check clean
+.PHONY: all sim check lpe report benches benches-check clean standin-all
 all: check
 
 sim: $(RUNS)
@@ -30,15 +39,15 @@ lpe:
 $(B)/pex/%.spice: | lpe ;
 
 benches:
-	$(PY) tools/mkbench.py
-benches-check: | lpe
-	$(PY) tools/mkbench.py --check
+	$(PY) tools/mkbench.py $(CELLS)
+benches-check: | $(LPE_DEP)
+	$(PY) tools/mkbench.py --check $(CELLS)
 
 $(S)/%/expected.yaml: ../verilog/ARLEQ_RH_SKY130A.v cells.yaml tools/expect.py
 	$(PY) tools/expect.py $* $@
 
 define corner_rule
-$(S)/%/$(1)/results.yaml: $(B)/pex/%.spice %/tran.spi %/tran.meas %/tran.yaml $(S)/%/expected.yaml $(TOOLS)
+$(S)/%/$(1)/results.yaml: $(PEX)/%.spice %/tran.spi %/tran.meas %/tran.yaml $(S)/%/expected.yaml $(TOOLS)
 	$(PY) tools/run.py $$* $(1) $$(@D)
 endef
 $(foreach k,$(CORNERS),$(eval $(call corner_rule,$(k))))
@@ -46,6 +55,15 @@ $(foreach k,$(CORNERS),$(eval $(call corner_rule,$(k))))
 # the report shows FAIL where a check fails; it does not stop at the first failure
 report: $(RUNS)
 	$(PY) tools/report.py $(S)
+
+# stand-in: the xschem netlist (no parasitics) in place of build/pex, for the DICE cells
+$(B)/standin/pex/%.spice: ../design/ARLEQ_RH_SKY130A/%.sch ../design/ARLEQ_RH_SKY130A/%.sym
+	$(MAKE) -C ../work $(B)/xschem/$*.spice
+	@mkdir -p $(@D)
+	{ echo "* STAND-IN for build/pex/$*.spice: xschem netlist, no parasitics"; cat $(B)/xschem/$*.spice; } > $@
+standin-all:
+	$(MAKE) PEX=$(B)/standin/pex S=$(B)/sim-standin LPE_DEP= CELLS="$(DICE_CELLS)" \
+	  $(addprefix $(B)/standin/pex/,$(addsuffix .spice,$(DICE_CELLS))) check
 
 clean:
 	rm -rf $(S)

@@ -6,6 +6,9 @@
 Writes a small Verilog bench into the folder of OUT.yaml, which instantiates the
 model from verilog/ARLEQ_RH_SKY130A.v by name, applies sim/cells.yaml's vectors
 (one per 1 ns) and prints the outputs; OUT.yaml gets {vectors, expected}.
+Sequential cells (kind seq): data inputs at the start of each 1 ns vector, the clock
+input at 0.5 ns (from clock_init), outputs printed at 0.95 ns, as the ngspice bench.
+An X or Z from the model fails the run (the vectors must define every state).
 """
 import os
 import subprocess
@@ -33,12 +36,24 @@ def main(cell, out):
     v += [f"  reg {p};" for p in ins] + [f"  wire {p};" for p in outs]
     conn = ", ".join(f".{p}({p})" for p in ins + outs)
     v += [f"  {cell} dut ({conn});", "  initial begin"]
-    for k, vec in enumerate(vecs):
-        for p, b in zip(ins, vec):
-            v.append(f"    {p} = 1'b{b};")
-        fmt = " ".join(f"{p}=%b" for p in outs)
-        args = ", ".join(outs)
-        v.append(f'    #1 $display("V {k} {fmt}", {args});')
+    fmt = " ".join(f"{p}=%b" for p in outs)
+    args = ", ".join(outs)
+    if c["kind"] == "seq":
+        # as mkbench.seq_times: data inputs at the start of a vector, the clock at mid-vector
+        ck = c["clock"]
+        v.append(f"    {ck} = 1'b{c['clock_init']};")
+        for k, vec in enumerate(vecs):
+            for p, b in zip(ins, vec):
+                if p != ck:
+                    v.append(f"    {p} = 1'b{b};")
+            v.append(f"    #0.5 {ck} = 1'b{vec[ins.index(ck)]};")
+            v.append(f'    #0.45 $display("V {k} {fmt}", {args});')
+            v.append("    #0.05;")
+    else:
+        for k, vec in enumerate(vecs):
+            for p, b in zip(ins, vec):
+                v.append(f"    {p} = 1'b{b};")
+            v.append(f'    #1 $display("V {k} {fmt}", {args});')
     v += ["    $finish;", "  end", "endmodule", ""]
     tb = os.path.join(d, "tb_expect.v")
     with open(tb, "w") as f:
@@ -51,6 +66,9 @@ def main(cell, out):
         t = line.split()
         if t and t[0] == "V":
             exp.append({kv.split("=")[0]: kv.split("=")[1] for kv in t[2:]})
+    bad = [e for e in exp if any(x not in "01" for x in e.values())]
+    if bad:
+        raise SystemExit(f"{cell}: the model gives X/Z for some vectors: {bad}\n{r.stdout}")
     if len(exp) != len(vecs):
         raise SystemExit(f"{cell}: Icarus printed {len(exp)} vectors, expected {len(vecs)}\n{r.stdout}")
     with open(out, "w") as f:

@@ -32,9 +32,14 @@ def load_cfg():
         return yaml.safe_load(f)
 
 
+def pex_dir():
+    """build/pex, or $ARLEQ_PEX_DIR (a stand-in netlist folder, see sim/README.md)."""
+    return os.environ.get("ARLEQ_PEX_DIR") or os.path.join(ROOT, "build", "pex")
+
+
 def pex_ports(cell):
     """Port order from the extracted netlist's .subckt line."""
-    path = os.path.join(ROOT, "build", "pex", cell + ".spice")
+    path = os.path.join(pex_dir(), cell + ".spice")
     with open(path) as f:
         for line in f:
             t = line.split()
@@ -310,7 +315,99 @@ def decap(cell, c, cond):
     return spi, m
 
 
-KINDS = {"logic": logic, "tie": tie, "tap": tap, "fill": fill, "decap": decap}
+def seq_times(c, per):
+    """Sequential cells: per input, its value and change time in each vector. Data inputs
+    change at the start of vector k (k*per), the clock input (`clock`) at mid-vector
+    (k*per + per/2), starting from `clock_init`; outputs are sampled at the end."""
+    ins, vecs, ck = c["inputs"], c["vectors"], c["clock"]
+    out = {}
+    for i, p in enumerate(ins):
+        off = per / 2 if p == ck else 0.0
+        prev = c["clock_init"] if p == ck else vecs[0][i]
+        pts = [(0.0, prev)]
+        for k, v in enumerate(vecs):
+            if v[i] != prev:
+                pts += [(k * per + off, prev), (None, v[i])]
+                prev = v[i]
+        out[p] = (off, pts)
+    return out
+
+
+def seq_pwl(pts, tr):
+    r, last_t = [], None
+    for t, v in pts:
+        t = last_t + tr if t is None else t
+        r.append(f"{fmt(t)} {{{v}*vdd}}")
+        last_t = t
+    return " ".join(r)
+
+
+def seq(cell, c, cond):
+    """Sequential cell (latch, flip-flop): inputs from the vectors, the clock input half a
+    period after the data inputs (seq_times). Measures: each `arcs` entry
+    [name, pin, vector, out_sense] is the 50 % delay from that pin's edge in that vector to
+    the output's edge (names tpd_<pin>_<rise|fall>); the first arc of each output sense also
+    gives the output transition (tr_out, tf_out); outputs sampled 0.1 ns before each vector
+    ends, compared with Icarus (expect.py applies the same timing)."""
+    ports = pex_ports(cell)
+    per, load = cond["period"], cond["load"]
+    tr = cond["slew_2080"] / 0.6
+    n = len(c["vectors"])
+    ins, (out,) = c["inputs"], c["outputs"]
+    tim = seq_times(c, per)
+    spi = header(cell, "sequential")
+    spi += [
+        f".param tr={fmt(tr)}  $ 0-100 % ramp = {fmt(cond['slew_2080'])} s 20-80 %",
+        "VDD VPWR 0 {vdd}",
+        "VSS VGND 0 0",
+        f"* clock input {c['clock']} changes at mid-vector (k*{fmt(per)} + {fmt(per / 2)}), from {c['clock_init']};",
+        "* the other inputs at the start of each vector",
+    ]
+    for p in ins:
+        spi.append(f"V{p} {p} 0 PWL({seq_pwl(tim[p][1], tr)})")
+    spi += dut(cell, ports, {"VPB": "VPWR", "VNB": "VGND"})
+    spi += [f"CL {out} 0 {fmt(load)}", "",
+            ".control",
+            f"tran 1p {fmt(n * per)}",
+            "*#MEAS",
+            ".endc", ".end", ""]
+    o = out.lower()
+    m = [
+        f"* {cell}: measures (inserted at *#MEAS). Thresholds on signals normalised to v(vpwr).",
+        "let vdd_v = v(vpwr)",
+    ]
+    m += [f"let {p.lower()}_n = v({p.lower()})/v(vpwr)" for p in ins]
+    m += [
+        f"let yn = v({o})/v(vpwr)",
+        "meas tran vdd_run find vdd_v at=1n",
+        "* input slew check (20-80 %), first rising edge of the clock input",
+        f"meas tran slew_in trig {c['clock'].lower()}_n val=0.2 rise=1 targ {c['clock'].lower()}_n val=0.8 rise=1",
+        "* delays (50 %) from the input edge of the named vector; td = 0.1 ns before that edge",
+    ]
+    done = set()
+    for name, pin, k, osense in c["arcs"]:
+        i = ins.index(pin)
+        before = (c["clock_init"] if pin == c["clock"] else c["vectors"][0][i]) if k == 0 else c["vectors"][k - 1][i]
+        now = c["vectors"][k][i]
+        if before == now:
+            raise SystemExit(f"{cell}: arc {name}: {pin} does not change in vector {k}")
+        isense = "rise" if now else "fall"
+        t = k * per + tim[pin][0]
+        td = fmt(t - 1e-10)
+        m.append(f"meas tran {name} trig {pin.lower()}_n val=0.5 {isense}=1 td={td} "
+                 f"targ yn val=0.5 {osense}=1 td={td}")
+        if osense not in done:
+            done.add(osense)
+            lo, hi = ("0.2", "0.8") if osense == "rise" else ("0.8", "0.2")
+            m.append(f"meas tran {'tr_out' if osense == 'rise' else 'tf_out'} trig yn val={lo} {osense}=1 "
+                     f"td={td} targ yn val={hi} {osense}=1 td={td}")
+    m.append("* functional samples, 0.1 ns before the end of each vector")
+    for k in range(n):
+        m.append(f"meas tran {o}_s{k} find v({o}) at={fmt((k + 1) * per - 1e-10)}")
+    return spi, m
+
+
+KINDS = {"logic": logic, "tie": tie, "tap": tap, "fill": fill, "decap": decap, "seq": seq}
 
 
 def main(argv):

@@ -85,7 +85,8 @@ def main(cell, corner, rundir):
     cfg = yaml.safe_load(open(os.path.join(SIM, "cells.yaml")))
     c, k = cfg["cells"][cell], cfg["corners"][corner]
     os.makedirs(RUNDIR, exist_ok=True)
-    pex = os.path.join(ROOT, "build", "pex", cell + ".spice")
+    # build/pex (extracted); $ARLEQ_PEX_DIR points at a stand-in folder (sim/README.md)
+    pex = os.path.join(os.environ.get("ARLEQ_PEX_DIR") or os.path.join(ROOT, "build", "pex"), cell + ".spice")
     spi = open(os.path.join(SIM, cell, "tran.spi")).read()
     meas_txt = open(os.path.join(SIM, cell, "tran.meas")).read()
     # port order guard

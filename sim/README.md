@@ -18,3 +18,21 @@ make -C sim report            # reports/row_cells.md + Measured section of desig
 - Functional gate: `tools/expect.py` runs Icarus on verilog/ARLEQ_RH_SKY130A.v with the same vectors;
   `tools/run.py` thresholds ngspice's sampled outputs at VDD/2 and compares.
 - Output: `build/sim/<CELL>/<corner>/{tran.cir,ngspice.log,results.yaml}`; `tools/check.py` sets the exit status.
+
+## Sequential cells (kind `seq`: RH_DICE_DLATCH_P/N_X1, RH_DICE_DFF_X1, RH_DICE_DFFR_X1)
+
+- `cells.yaml` gives `clock` and `clock_init`: in vector k the other inputs change at k*period, the
+  clock at k*period + period/2; outputs are sampled 0.1 ns before the vector ends. `expect.py` drives
+  Icarus with the same order (fails on an X/Z from the model, so the vectors must define every state).
+  `arcs: [name, input, vector, out sense]` name the timed edges (tpd_d_*, tpd_gate[_n]_*, tpd_clk_*,
+  tpd_reset_b_fall); the first arc of each output sense also gives tr_out / tf_out.
+- They join `make -C sim all` when their `.mag` exists. Before that, `make -C sim standin-all` runs them
+  on the xschem netlists (build/standin/pex/, no parasitics; results in build/sim-standin/);
+  `ARLEQ_PEX_DIR` tells mkbench.py/run.py which netlist folder to read.
+- Finding (2026-12, stand-in, tt and ss): with the hardened_netlists.md topology and widths the DICE
+  core is not overwritten: the write path (inv-in driver + one 0.42/0.42 TG per node, into X1 and X3
+  only) loses against the 0.42 core devices that hold X1/X3 (latch: DN reaches 0.21 V instead of VDD
+  when writing 1; DFFR: DN 0.57 V writing 0 through the NAND2). Widening driver and TGs 4x does not
+  help. A scratch variant that also writes X2/X4 (D buffered by two inv-in inverters, TGs into X2, X4)
+  passes all 13 latch vectors at tt and ss. The tran.yaml delay entries therefore hold no typ yet
+  (1..1000 ps placeholders) and the benches fail on the functional check, as they should.
