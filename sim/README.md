@@ -29,10 +29,21 @@ make -C sim report            # reports/row_cells.md + Measured section of desig
 - They join `make -C sim all` when their `.mag` exists. Before that, `make -C sim standin-all` runs them
   on the xschem netlists (build/standin/pex/, no parasitics; results in build/sim-standin/);
   `ARLEQ_PEX_DIR` tells mkbench.py/run.py which netlist folder to read.
-- Finding (2026-12, stand-in, tt and ss): with the hardened_netlists.md topology and widths the DICE
-  core is not overwritten: the write path (inv-in driver + one 0.42/0.42 TG per node, into X1 and X3
-  only) loses against the 0.42 core devices that hold X1/X3 (latch: DN reaches 0.21 V instead of VDD
-  when writing 1; DFFR: DN 0.57 V writing 0 through the NAND2). Widening driver and TGs 4x does not
-  help. A scratch variant that also writes X2/X4 (D buffered by two inv-in inverters, TGs into X2, X4)
-  passes all 13 latch vectors at tt and ss. The tran.yaml delay entries therefore hold no typ yet
-  (1..1000 ps placeholders) and the benches fail on the functional check, as they should.
+- Revision 1 of hardened_netlists.md (TG write into X1/X3 only) was not overwritten in the stand-in
+  runs; the team lead replaced it by revision 2 (nfet access devices W 0.52 on all four nodes, DN into
+  X1/X3, DB = buffered D into X2/X4; 20/22/40/54 devices). The schematics are drawn to revision 2.
+- Stand-in results, revision 2 (xschem netlists, no parasitics, 50 ps slew, 5 fF; every functional
+  vector and every 1..1000 ps delay window passes, no sizing change needed), ps, tt_025C_1v80 / ss_100C_1v60:
+
+  | cell | arc | tt | ss |
+  |---|---|---|---|
+  | RH_DICE_DLATCH_P_X1 | D->Q rise / fall | 172.3 / 222.3 | 266.9 / 348.4 |
+  | | GATE->Q rise / fall | 154.9 / 162.6 | 235.1 / 258.6 |
+  | RH_DICE_DLATCH_N_X1 | D->Q rise / fall | 172.1 / 221.9 | 265.9 / 348.4 |
+  | | GATE_N->Q rise / fall | 217.6 / 224.4 | 322.1 / 346.0 |
+  | RH_DICE_DFF_X1 | CLK->Q rise / fall | 250.7 / 257.7 | 382.0 / 406.0 |
+  | RH_DICE_DFFR_X1 | CLK->Q rise / fall | 254.5 / 263.5 | 388.9 / 416.5 |
+  | | RESET_B->Q fall | 173.9 | 264.9 |
+
+  Output tr / tf (20-80 %): 70-71 / 44-45 ps tt, 100-101 / 68-69 ps ss. tran.yaml typ stays empty until
+  the first run on the extracted layouts.
