@@ -21,6 +21,7 @@ netlists-all: netlists-dice
 	$(MAKE) -C ../work $(foreach c,$(VOTER),$(call net,$(c)))
 
 check: netlists-dice
+	$(PY) -m unittest discover -s . -q
 	$(PY) seu.py check -j $(JOBS)
 
 sweep: netlists-all

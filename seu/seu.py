@@ -45,7 +45,7 @@ TPRE = TD - 10e-12    # stored state read here (before the strike)
 SETTLE = 2.0e-9       # output read at TD + SETTLE (13 fall time constants)
 TCHK = TD + SETTLE
 TSTOP = TCHK + 20e-12
-TWIN = 0.3e-9         # preset window
+TWIN = 0.1e-9         # preset window
 QMAX = 500.0          # fC, top of the sweep range
 QRES = 0.1            # fC, bisection resolution
 SLEW = 50e-12
@@ -106,6 +106,9 @@ def read_subckt(path, name):
 def netlist_for(cell):
     if cell in KIT:
         return KIT_SPICE, "kit"
+    alt = os.environ.get("SEU_NETDIR")    # experiments: netlists from another folder first
+    if alt and os.path.exists(os.path.join(alt, cell + ".spice")):
+        return os.path.join(alt, cell + ".spice"), "SEU_NETDIR"
     for d, src in (("pex", "pex"), ("xschem", "xschem")):
         p = os.path.join(BUILD, d, cell + ".spice")
         if os.path.exists(p):
@@ -308,6 +311,9 @@ def write_deck(cell, corner, mode, stated, path):
     save = [f"v({safe(out)})"] + [f"v({safe(n)})" for _, n, _ in nodes] + \
            [f"i(vm{p}{lab})" for lab, _, _ in nodes for p in "pn"]
     L.append("save " + " ".join(save))
+    # control variables made before the first tran live in the const plot and survive
+    # the "destroy all" after each run
+    L.append("let sq = 0\nlet slo = 0\nlet shi = 0\nlet samp = 0\nlet sflip = 0")
     alln = [lab for lab, _, _ in nodes]
     voter = c["kind"] == "voter"
     for k in cases:
@@ -397,8 +403,9 @@ def run_session(cell, corner, mode, stated):
     deck = os.path.join(OUT, "decks", f"{cell}.{corner}.{mode}.spice")
     meta = write_deck(cell, corner, mode, stated, deck)
     t0 = time.time()
+    env = dict(os.environ, OMP_NUM_THREADS="1")   # one core per session; -j sets the parallelism
     p = subprocess.run(["ngspice", "-b", deck], cwd=os.path.join(OUT, "decks"),
-                       capture_output=True, text=True)
+                       capture_output=True, text=True, env=env)
     dt = time.time() - t0
     with open(deck + ".log", "w") as f:
         f.write(p.stdout + p.stderr)
@@ -465,7 +472,45 @@ def report(metas, stated, path):
          "Phases: latches opaque; flops `master` = CLK high (master holds, slave follows), "
          "`slave` = CLK low after the edge (slave holds, master follows D). "
          "Min over both stored states (state of the min in brackets).", ""]
-    L.append(f"Stated single-node charge (`seu/stated.yaml`): **{stated} fC** for every DICE cell.")
+    L.append(f"Stated single-node charge (`seu/stated.yaml`): **{stated:g} fC** for every DICE cell.")
+    L.append("")
+    L.append("## Summary (minimum over nodes, states and phases)")
+    L.append("")
+    L.append("| cell | corner | netlist | written from the opposite state | single node fC | "
+             "sensitive pair fC | other pair fC |")
+    L.append("|---|---|---|---|---:|---:|---:|")
+
+    def sens(k):
+        a, b = [n[0] for n in k["nodes"]]
+        return a[0] == b[0] and {int(a[1]), int(b[1])} in ({1, 3}, {2, 4})
+
+    def worst(ks):
+        fl = [k for k in ks if k.get("qcrit") is not None]
+        if not ks:
+            return "-"
+        if not fl:
+            return f">{QMAX:g}"
+        w = min(fl, key=lambda k: k["qcrit"])
+        return f"{w['qcrit']:.1f} ({'+'.join(n[0] for n in w['nodes'])}, {w['v']}, {w['phase']})"
+
+    for cell in cells:
+        for corner in ("tt", "ss"):
+            m = by.get((cell, corner))
+            if not m:
+                continue
+            ks = [k for k in m["cases"] if not k.get("write")]
+            wr = [k for k in m["cases"] if k.get("write")]
+            wtxt = ", ".join(f"{k['v']}: {'yes' if k.get('write_ok') else 'NO'}" for k in wr) or "-"
+            one = [k for k in ks if len(k["nodes"]) == 1]
+            two = [k for k in ks if len(k["nodes"]) == 2]
+            L.append(f"| {cell} | {corner} | {m['src']} | {wtxt} | {worst(one)} | "
+                     f"{worst([k for k in two if sens(k)])} | {worst([k for k in two if not sens(k)])} |")
+    L.append("")
+    L.append("(node(s), stored state, phase) of the minimum in brackets. The strikes start from a state "
+             "preset by a 10 mS pull during the first 0.1 ns; the \"written\" column says whether the "
+             "cell's own write path takes it there from the opposite state.")
+    L.append("")
+    L.append("## Per node")
     L.append("")
     L.append("| cell | netlist | node(s) | phase | tt fC | ss fC |")
     L.append("|---|---|---|---|---:|---:|")
