@@ -7,21 +7,32 @@
 #   make -C char report         ../reports/liberty.md (ours vs sky130_fd_sc_hs/hd at 50 ps, 5 fF)
 #   make -C char unit           python3 -m unittest (parser/writer)
 #   make -C char test           unit check accuracy tools verilog (everything CI needs)
+#   make -C char -j2 seqdev     sequential cells from SEQ_NETDIR (xschem/stand-in) -> build/char/dev/lib
+#   make -C char seqdev-tools   OpenSTA/Yosys checks on those development libs
 # One ngspice session per cell and corner: build/char/<corner>/<CELL>.json (+ run dir).
 B        := $(abspath ../build)
 C        := $(B)/char
 PY       ?= python3
 LIBNAME  := ARLEQ_RH_SKY130A
 CORNERS  := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
-CELLS    := RH_INV_X1 RH_INV_X2 RH_INV_X4 RH_BUF_X2 RH_BUF_X4 RH_MAJ3_X1 RH_MAJ3_X2 RH_TIEHI RH_TIELO RH_DECAP
+COMB     := RH_INV_X1 RH_INV_X2 RH_INV_X4 RH_BUF_X2 RH_BUF_X4 RH_MAJ3_X1 RH_MAJ3_X2 RH_TIEHI RH_TIELO RH_DECAP
+# Sequential cells join the libs once their layouts exist (characterised from build/pex, the
+# extracted netlist, like every cell); until then `make seqdev` characterises them from
+# SEQ_NETDIR (default: the xschem netlists) into build/char/dev (never committed).
+SEQ      := RH_DICE_DLATCH_P_X1 RH_DICE_DLATCH_N_X1 RH_DICE_DFF_X1 RH_DICE_DFFR_X1
+SEQ_DRAWN := $(foreach c,$(SEQ),$(if $(wildcard ../design/$(LIBNAME)/$(c).mag),$(c)))
+CELLS    := $(COMB) $(SEQ_DRAWN)
+SEQ_SRC  := arleqchar/seq.py arleqchar/seqmodel.py
+SEQ_NETDIR ?= $(B)/xschem
 LEF      := ../lef/$(LIBNAME).lef
 SIM_SRC  := cells.yaml arleqchar/__init__.py arleqchar/run.py arleqchar/spice.py arleqchar/logic.py
 LIB_SRC  := cells.yaml arleqchar/writelib.py arleqchar/liberty.py arleqchar/lef.py
 GEN      := $(foreach k,$(CORNERS),$(C)/lib/$(LIBNAME)__$(k).lib)
+DEV      := $(foreach k,$(CORNERS),$(C)/dev/lib/$(LIBNAME)__$(k).lib)
 
 .SECONDARY:
 .DELETE_ON_ERROR:
-.PHONY: all check accuracy tools verilog report unit test lpe clean
+.PHONY: all check accuracy tools verilog report unit test lpe clean seqdev seqdev-tools
 all: $(GEN)
 	mkdir -p ../lib
 	cp $(GEN) ../lib/
@@ -39,10 +50,20 @@ define corner_rules
 $(C)/$(1)/%.json: $(B)/pex/%.spice $(SIM_SRC)
 	@mkdir -p $$(@D)
 	$(PY) -m arleqchar.run cells.yaml $$* $(1) $$< $$@
+$(foreach c,$(SEQ),$(C)/$(1)/$(c).json): $(SEQ_SRC)
 $(C)/lib/$(LIBNAME)__$(1).lib: $(foreach c,$(CELLS),$(C)/$(1)/$(c).json) $(LEF) $(LIB_SRC)
+	$(PY) -m arleqchar.writelib cells.yaml $(LEF) $(1) $$@ $$(filter %.json,$$^)
+$(C)/dev/$(1)/%.json: $(SEQ_NETDIR)/%.spice $(SIM_SRC) $(SEQ_SRC)
+	@mkdir -p $$(@D)
+	$(PY) -m arleqchar.run cells.yaml $$* $(1) $$< $$@
+$(C)/dev/lib/$(LIBNAME)__$(1).lib: $(foreach c,$(COMB),$(C)/$(1)/$(c).json) $(foreach c,$(SEQ),$(C)/dev/$(1)/$(c).json) $(LEF) $(LIB_SRC)
 	$(PY) -m arleqchar.writelib cells.yaml $(LEF) $(1) $$@ $$(filter %.json,$$^)
 endef
 $(foreach k,$(CORNERS),$(eval $(call corner_rules,$(k))))
+
+seqdev: $(DEV)
+seqdev-tools: $(DEV)
+	bash checks/tools.sh $(C)/dev/lib $(C)/dev/tools
 
 accuracy: | lpe
 	$(PY) checks/accuracy.py -j 2 --out $(C)/accuracy ../lib

@@ -40,6 +40,13 @@ def cell_io(spec):
 
 def characterise(cfg, cell, corner_name, netlist, rundir):
     spec = cfg["cells"][cell]
+    if spec["kind"] in ("ff", "latch"):
+        from . import seq
+        text = open(netlist).read()
+        return seq.characterise(cfg, cell, corner_name, netlist, rundir,
+                                os.path.join(combined_models(), "sky130.lib.spice"),
+                                os.path.join(combined_models(), "spinit"),
+                                hashlib.sha256(canonical_netlist(text).encode()).hexdigest()[:16])
     corner = dict(cfg["corners"][corner_name], name=corner_name)
     vdd = float(corner["vdd"])
     kind = spec["kind"]

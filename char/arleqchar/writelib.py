@@ -37,9 +37,25 @@ def header(cfg, corner, cells, models):
               " * Pin capacitance: input charge / VDD, slew 50 ps, smallest load. Leakage: DC `op`, per input",
               " *   state, outputs open, gmin 1e-15, nW (negative solver noise written as 0).",
               " * Not characterised: tap and fill cells (physical only, as the kit Liberty).",
+              ] + (seq_header(cfg) if any(c["kind"] in SEQ for c in cells) else []) + [
               " * Netlist sha256 (first 16 hex): " + ", ".join(f"{c['cell']} {c['netlist_sha256']}" for c in cells),
               " */"]
     return "\n".join(lines) + "\n"
+
+
+def seq_header(cfg):
+    cs = ", ".join(str(x) for x in cfg["constraint_slews"])
+    return [" * Sequential cells (ff/latch): clock->Q with data set up early (data slew 50 ps); latch D->Q",
+            " *   with the latch open; clear->Q. Clock pin internal_power: clock edges that do not move Q",
+            " *   (rise/fall supply energy, smallest load), pJ.",
+            f" * Constraints: index_1 related (clock) pin / index_2 constrained pin transition (ns): {cs};",
+            f" *   Q load {cfg['constraint_load']} pF. Setup/hold/recovery/min_pulse_width: the smallest offset with the",
+            " *   output transition within 10 % of its unconstrained delay (clock->Q push-out; latch setup:",
+            " *   D->Q) and the right final level; latch hold and removal: the output does not move.",
+            " *   Search: regula falsi on the push-out margin, <= 5 ps bracket. min_pulse_width is 50 %-50 %",
+            " *   and at least the input ramp (0-100 %): a narrower pulse does not reach the rails.",
+            " * Leakage of ff/latch cells per (inputs, Q) state: the state is set by a transient (gmin 1e-15)",
+            " *   and the supply current averaged over the last 1 ns of 2 ns in the state."]
 
 
 def build(cfg, corner, cells, areas):
@@ -80,9 +96,104 @@ def build(cfg, corner, cells, areas):
             t.s("variable_2", "total_output_net_capacitance")
             t.c("index_1", fvec(cfg["slews"]))
             t.c("index_2", fvec(loads))
+    if any(c["kind"] in SEQ for c in cells):
+        cs = cfg["constraint_slews"]
+        t = lib.add(Group("lu_table_template", [q(f"constraint_{len(cs)}x{len(cs)}")]))
+        t.s("variable_1", "related_pin_transition").s("variable_2", "constrained_pin_transition")
+        t.c("index_1", fvec(cs)).c("index_2", fvec(cs))
+        t = lib.add(Group("lu_table_template", [q(f"width_{len(cs)}")]))
+        t.s("variable_1", "related_pin_transition")
+        t.c("index_1", fvec(cs))
+        t = lib.add(Group("power_lut_template", [q(f"power_pin_{n}")]))
+        t.s("variable_1", "input_transition_time")
+        t.c("index_1", fvec(cfg["slews"]))
     for c in cells:
         lib.add(cell_group(cfg, c, areas[c["cell"]]))
     return lib
+
+
+SEQ = ("ff", "latch")
+
+
+def table1(name, template, idx, values):
+    g = Group(name, [q(template)])
+    g.c("index_1", fvec(idx))
+    g.c("values", fvec(values))
+    return g
+
+
+def seq_cell(cfg, c, g, spec):
+    """ff/latch: state group, clock/data/clear pins with constraints, Q with its arcs."""
+    sq = c["seq"]
+    clk, d, out, act = sq["clock"], sq["data"], sq["output"], int(sq["active"])
+    clr = sq.get("clear")
+    if c["kind"] == "ff":
+        st = g.add(Group("ff", [q("IQ"), q("IQ_N")]))
+        st.s("clocked_on", q(clk if act else f"!{clk}"))
+        st.s("next_state", q(d))
+    else:
+        st = g.add(Group("latch", [q("IQ"), q("IQ_N")]))
+        st.s("enable", q(clk if act else f"!{clk}"))
+        st.s("data_in", q(d))
+    if clr:
+        st.s("clear", q(f"!{clr}"))
+    cs = c["cslews"]
+    ctpl, wtpl = f"constraint_{len(cs)}x{len(cs)}", f"width_{len(cs)}"
+    loads = c["loads"]
+    n = len(c["slews"])
+    for pin in c["inputs"]:
+        p = g.add(Group("pin", [q(pin)]))
+        cap = c["pincap"][pin]
+        if pin == clk:
+            p.s("clock", "true")
+        p.s("direction", q("input"))
+        p.s("capacitance", fnum((cap["rise"] + cap["fall"]) / 2))
+        p.s("rise_capacitance", fnum(cap["rise"]))
+        p.s("fall_capacitance", fnum(cap["fall"]))
+        p.s("max_transition", fnum(max(cfg["slews"])))
+        p.s("related_ground_pin", q("VGND")).s("related_power_pin", q("VPWR"))
+        if pin in c.get("clock_power", {}):
+            ip = p.add(Group("internal_power", []))
+            for k in ("rise_power", "fall_power"):
+                ip.add(table1(k, f"power_pin_{n}", c["slews"], c["clock_power"][pin][k]))
+        for k in c["constraints"]:
+            if k["pin"] != pin:
+                continue
+            t = p.add(Group("timing", []))
+            t.s("related_pin", q(k["related"])).s("timing_type", q(k["type"]))
+            for e in ("rise_constraint", "fall_constraint"):
+                if e in k:
+                    t.add(table(e, ctpl, cs, cs, k[e]))
+        for k in c["mpw"]:
+            if k["pin"] != pin:
+                continue
+            t = p.add(Group("timing", []))
+            t.s("related_pin", q(pin)).s("timing_type", q("min_pulse_width"))
+            for e in ("rise_constraint", "fall_constraint"):
+                if e in k:
+                    t.add(table1(e, wtpl, cs, k[e]))
+    p = g.add(Group("pin", [q(out)]))
+    p.s("direction", q("output"))
+    p.s("function", q("IQ"))
+    p.s("max_capacitance", fnum(max(loads)))
+    p.s("power_down_function", q("(!VPWR + VGND)"))
+    p.s("related_ground_pin", q("VGND")).s("related_power_pin", q("VPWR"))
+    ptpl = f"power_{spec['loads']}_{n}x{len(loads)}"
+    dtpl = f"delay_{spec['loads']}_{n}x{len(loads)}"
+    for a in c["arcs"]:
+        ip = p.add(Group("internal_power", []))
+        ip.s("related_pin", q(a["pin"]))
+        for k in ("rise_power", "fall_power"):
+            if k in a["tables"]:
+                ip.add(table(k, ptpl, c["slews"], loads, a["tables"][k]))
+    for a in c["arcs"]:
+        t = p.add(Group("timing", []))
+        t.s("related_pin", q(a["pin"]))
+        t.s("timing_sense", q(a["sense"])).s("timing_type", q(a["type"]))
+        for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            if k in a["tables"]:
+                t.add(table(k, dtpl, c["slews"], loads, a["tables"][k]))
+    return g
 
 
 def cell_group(cfg, c, area):
@@ -108,6 +219,8 @@ def cell_group(cfg, c, area):
         else:
             p.s("physical_connection", q("device_layer"))
         p.s("voltage_name", q(name))
+    if spec["kind"] in SEQ:
+        return seq_cell(cfg, c, g, spec)
     loads = cfg["loads"].get(spec.get("loads"), [])
     for pin in c["inputs"]:
         p = g.add(Group("pin", [q(pin)]))
@@ -160,11 +273,20 @@ def main(argv):
         if d["corner"] != corner:
             raise SystemExit(f"{j}: corner {d['corner']} != {corner}")
         got[d["cell"]] = d
-    missing = [n for n in order if n not in got]
+    missing = [n for n in order if n not in got and cfg["cells"][n]["kind"] not in SEQ]
     if missing:
         raise SystemExit(f"writelib: no results for {missing}")
+    order = [n for n in order if n in got]
     cells = [got[n] for n in order]
-    areas = {n: sizes[n][0] * sizes[n][1] for n in order}
+    areas = {}
+    for n in order:
+        if n in sizes:
+            areas[n] = sizes[n][0] * sizes[n][1]
+        elif cfg["cells"][n]["kind"] in SEQ:   # development libs before the layout exists
+            print(f"writelib: {n} not in {leffile}: area 0", file=sys.stderr)
+            areas[n] = 0.0
+        else:
+            raise SystemExit(f"writelib: {n} not in {leffile}")
     text = build(cfg, corner, cells, areas).text(header(cfg, corner, cells, None))
     tmp = outlib + ".tmp"
     os.makedirs(os.path.dirname(os.path.abspath(outlib)), exist_ok=True)
