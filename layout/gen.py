@@ -141,12 +141,15 @@ class Cell:
         self._gate_con = u(0.08) if self.desc.get("style") == "complex" else GATE_CON
         x = self.margin + getattr(self, "_shift", 0)
         for k, isl in enumerate(self.desc["islands"]):
-            wn, wp = u(isl["wn"]), u(isl["wp"])
+            only = isl.get("only")  # "n" / "p": a one-sided island (pass devices, pull-ups)
+            wn = 0 if only == "p" else u(isl["wn"])
+            wp = 0 if only == "n" else u(isl["wp"])
             if wn > self.max_wn or wp > self.max_wp:
                 raise GenError(f"{self.name}: island {k} wider than the template zones")
             seq = isl["seq"]
             if isinstance(seq[0], dict) or isinstance(seq[-1], dict):
                 raise GenError(f"{self.name}: island {k} must start and end with a contact")
+            x += u(isl.get("gap", 0))  # routing room before this island
             if self.desc.get("style") == "complex" and k > 0 and isl.get("align", True):
                 # keep this island's gates on the li1 tracks of the first one
                 first = self.contacts[0]["x1"] if self.contacts else x + DIFF_ENC
@@ -161,6 +164,8 @@ class Cell:
                     l = u(el.get("l", 0.15))
                     n = el.get("g", el.get("n"))
                     p = el.get("g", el.get("p"))
+                    if only:
+                        n, p = (n, "-") if only == "n" else ("-", p)
                     x1 = x + self._gate_con if prev == "c" else x
                     self.gates.append(dict(x1=x1, x2=x1 + l, n=n, p=p, wn=wn, wp=wp, island=k))
                     x = x1 + l
@@ -175,6 +180,8 @@ class Cell:
                         n, p = el.split("|")
                     else:
                         n = p = el
+                    if only:
+                        n, p = (n, "-") if only == "n" else ("-", p)
                     self.contacts.append(dict(x1=x, x2=x + CON, n=n, p=p, wn=wn, wp=wp))
                     x += CON
                     prev = "c"
@@ -537,10 +544,12 @@ class Cell:
         pins = [n for n in ports if n not in ("VGND", "VPWR", "VPB", "VNB")]
         diff = []
         for isl in self.islands:
-            diff.append((isl["x1"], nd0, isl["x2"], nd0 + isl["wn"]))
-            diff.append((isl["x1"], pd1 - isl["wp"], isl["x2"], pd1))
-            self.add("ndiff", *diff[-2])
-            self.add("pdiff", *diff[-1])
+            if isl["wn"]:
+                diff.append((isl["x1"], nd0, isl["x2"], nd0 + isl["wn"]))
+                self.add("ndiff", *diff[-1])
+            if isl["wp"]:
+                diff.append((isl["x1"], pd1 - isl["wp"], isl["x2"], pd1))
+                self.add("pdiff", *diff[-1])
         bound = u(self.tpl["implants"]["boundary_y"])
         pc_ymax = bound - u(0.11)
         lo = max(nd0 + isl["wn"] for isl in self.islands) + u(0.19) + CON // 2
@@ -554,9 +563,15 @@ class Cell:
         for g in self.gates:
             x1, x2 = g["x1"], g["x2"]
             ntop, pbot = nd0 + g["wn"], pd1 - g["wp"]
-            self.add("nmos", x1, nd0, x2, ntop)
-            self.add("pmoshvt", x1, pbot, x2, pd1)
-            if g["n"] == g["p"]:
+            if g["wn"]:
+                self.add("nmos", x1, nd0, x2, ntop)
+            if g["wp"]:
+                self.add("pmoshvt", x1, pbot, x2, pd1)
+            if g["p"] == "-":
+                parts = [(g["n"], (x1, nd0 - ENDCAP, x2, ntop + u(0.2)))]
+            elif g["n"] == "-":
+                parts = [(g["p"], (x1, pbot - u(0.2), x2, pd1 + ENDCAP))]
+            elif g["n"] == g["p"]:
                 parts = [(g["n"], (x1, nd0 - ENDCAP, x2, pd1 + ENDCAP))]
             else:
                 # split gate: each half reaches 0.2 um past its diffusion,
@@ -596,13 +611,12 @@ class Cell:
             R.shapes = {n: {l: list(v) for l, v in lays.items()} for n, lays in saved.items()}
             R.reserved, R.vias = {}, []
             try:
-                for net in order:
-                    R.route(net, terms[net])
-                    if net in pins:
-                        self.add_access(R, route, net)
+                self.route_ripup(R, route, order, terms, pins, saved)
                 break
             except route.RouteError as e:
                 err = e
+                if os.environ.get("GEN_DEBUG"):
+                    print(f"{self.name} w={W} try: {e} (order {order})", file=sys.stderr, flush=True)
         else:
             raise err
         route.fill_notches(R)
@@ -623,6 +637,80 @@ class Cell:
             self.access_points[net] = pts
             x, y = pts[0]
             self.labels.append(("locali", x, y, x, y, net, True))
+
+    def route_ripup(self, R, route, order, terms, pins, saved):
+        """Route nets in order; when one finds no path, find the routed nets
+        whose wires stand on the path it would take alone, rip them up and
+        queue them again (rip-up and reroute, bounded by `rips`)."""
+        queue = list(order)
+        rips = self.desc.get("rips", 12)
+        while queue:
+            net = queue.pop(0)
+            try:
+                R.route(net, terms[net])
+                if net in pins:
+                    self.add_access(R, route, net)
+                continue
+            except route.RouteError as e:
+                err = e
+            self._rip(R, net, saved)
+            blockers = self._blockers(R, route, net, terms, saved) if rips > 0 else []
+            if os.environ.get("GEN_DEBUG"):
+                print(f"  rip for {net} ({err}): {blockers}, {rips} left", file=sys.stderr, flush=True)
+            if not blockers:
+                raise err
+            rips -= 1
+            for b in blockers:
+                self._rip(R, b, saved)
+            queue = [net] + blockers + [n for n in queue if n not in blockers]
+
+    @staticmethod
+    def _rip(R, net, saved):
+        R.shapes[net] = {l: list(v) for l, v in saved.get(net, {}).items()}
+        R.vias = [v for v in R.vias if v[0] != net]
+        R.reserved.pop(net, None)
+
+    @staticmethod
+    def _routed(R, net, saved):
+        """The wires a net's routing added (shapes beyond its terminals)."""
+        out = []
+        for l, rs in R.shapes.get(net, {}).items():
+            out += [(l, r) for r in rs[len(saved.get(net, {}).get(l, [])):]]
+        out += [(l, r) for l, rs in R.reserved.get(net, {}).items() for r in rs]
+        return out
+
+    def _blockers(self, R, route, net, terms, saved):
+        """Nets whose routed wires come within spacing of the path `net`
+        takes when only terminals stand in the way."""
+        keep = (R.shapes, R.reserved, R.vias)
+        R.shapes = {n: {l: list(v) for l, v in lays.items()} for n, lays in saved.items()}
+        R.reserved, R.vias = {}, []
+        try:
+            R.route(net, terms[net])
+            path = self._routed(R, net, saved)
+            cuts = list(R.vias)
+        except route.RouteError:
+            path, cuts = None, []
+        finally:
+            R.shapes, R.reserved, R.vias = keep
+        if not path:
+            return []
+        out = []
+        for other in sorted(R.shapes):
+            if other == net:
+                continue
+            mine = self._routed(R, other, saved)
+            hit = any(l == pl and r[0] < p[2] + route.SPACE[l] and p[0] < r[2] + route.SPACE[l]
+                      and r[1] < p[3] + route.SPACE[l] and p[1] < r[3] + route.SPACE[l]
+                      for l, r in mine for pl, p in path)
+            if not hit:
+                sp = max(route.CUT_SPACE.values())
+                hit = any(v[0] == other and v[1] == c[1] and v[2][0] < c[2][2] + sp and c[2][0] < v[2][2] + sp
+                          and v[2][1] < c[2][3] + sp and c[2][1] < v[2][3] + sp
+                          for v in R.vias for c in cuts)
+            if hit:
+                out.append(other)
+        return out
 
     def crossings(self):
         tx0, tp = self.li_x
@@ -733,6 +821,14 @@ class Cell:
         return any(net in (c["n"], c["p"]) for c in getattr(self, "contacts", []))
 
 
+def _build(job):
+    name, desc, tpl = job
+    try:
+        return Cell(name, desc, tpl).build().mag_text(), None
+    except (GenError, ValueError, KeyError) as e:
+        return None, e
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--template", default=os.path.join(ROOT, "tech", "template.yaml"))
@@ -740,21 +836,31 @@ def main():
     ap.add_argument("--out", default=None, help="output folder (default design/<LIB>)")
     ap.add_argument("--check", action="store_true",
                     help="do not write; exit 1 if a committed .mag differs from what would be written")
+    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
+                    help="cells built in parallel (default: all cores)")
     ap.add_argument("names", nargs="*", help="cells (default all)")
     a = ap.parse_args()
     tpl = load(a.template)
     cells = load(a.cells)
     out = a.out or os.path.join(ROOT, "design", tpl["library"])
     os.makedirs(out, exist_ok=True)
-    bad = 0
-    for name in a.names or list(cells):
+    names = a.names or list(cells)
+    for name in names:
         if name not in cells:
             print(f"gen.py: {a.cells}: no cell {name}", file=sys.stderr)
             return 2
-        try:
-            text = Cell(name, cells[name], tpl).build().mag_text()
-        except (GenError, ValueError, KeyError) as e:
-            print(f"gen.py: {a.cells}: {name}: {e}", file=sys.stderr)
+    # Cells are independent: build them in parallel (-j), write in order.
+    jobs = [(name, cells[name], tpl) for name in names]
+    if a.jobs > 1 and len(jobs) > 1:
+        import multiprocessing
+        with multiprocessing.Pool(a.jobs) as pool:
+            results = pool.map(_build, jobs, chunksize=1)
+    else:
+        results = [_build(j) for j in jobs]
+    bad = 0
+    for name, (text, err) in zip(names, results):
+        if err:
+            print(f"gen.py: {a.cells}: {name}: {err}", file=sys.stderr)
             return 2
         path = os.path.join(out, name + ".mag")
         if a.check:

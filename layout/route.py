@@ -162,7 +162,11 @@ class Router:
             for j in range(j0, j1 + 1):
                 for i in range(i0, i1 + 1):
                     x, y = i * SX, j * SY + OY
-                    if not any(p[0] <= x <= p[2] and p[1] <= y <= p[3] for p in own_poly):
+                    # inside the net's own gate poly only where the footprint
+                    # stays within its width (leaving sideways keeps poly.4)
+                    h = HALF["poly"]
+                    if not any(p[0] <= x - h and x + h <= p[2] and p[1] <= y <= p[3]
+                               for p in own_poly):
                         mk["poly"][j][i] = 0
         return mk
 
@@ -254,6 +258,8 @@ class Router:
         tree = set(groups[0])
         left = [set(gp) for gp in groups[1:]]
         vias_cache = {}
+        retries = 0
+        forbidden = set()
         while left:
             targets = set().union(*left)
             tx = [n for n in targets]
@@ -309,7 +315,19 @@ class Router:
             while path[-1] in prev and path[-1] not in tree:
                 path.append(prev[path[-1]])
             path.reverse()
+            bad = self.path_cut_conflict(path)
+            if bad is not None:
+                # two vias of this path too close (the search checks each via
+                # against committed cuts only): forbid the later one, search again
+                vias_cache[bad] = None
+                forbidden.add(bad)
+                retries += 1
+                if retries > 60:
+                    raise RouteError(f"net {net}: cuts of one path too close")
+                continue
             self.commit_path(net, path, vias_cache)
+            # cached via checks predate this path's cuts and pads
+            vias_cache = {k: None for k in forbidden}
             tree |= set(path)
             for gp in left:
                 if hit in gp:
@@ -341,6 +359,23 @@ class Router:
                 if cache[key] is not None:
                     out.append((other, MCON_COST))
         return out
+
+    def path_cut_conflict(self, path):
+        """Cache key of the first via of `path` that comes within cut spacing
+        of an earlier via of the same path, or None."""
+        seen = []
+        for a, b in zip(path, path[1:]):
+            if a[0] == b[0]:
+                continue
+            kinds = {a[0], b[0]}
+            kind = "polycont" if kinds == {"poly", "li1"} else "viali"
+            x, y = b[1] * SX, b[2] * SY + OY
+            sp = CUT_SPACE[kind] + 2 * PC_HALF
+            for k, px, py in seen:
+                if k == kind and abs(px - x) < sp and abs(py - y) < sp:
+                    return ("pc" if kind == "polycont" else "mc", b[1], b[2])
+            seen.append((kind, x, y))
+        return None
 
     def commit_path(self, net, path, cache):
         # wires: runs of one layer, straight pieces
@@ -411,6 +446,10 @@ def fill_notches(router, layers=("li1", "met1", "poly")):
                         continue
                     if f in rs or not router.rect_open(net, layer, f):
                         continue
+                    if layer == "poly" and any(
+                            f[0] < d[2] + POLY_DIFF and d[0] < f[2] + POLY_DIFF
+                            and f[1] < d[3] + POLY_DIFF and d[1] < f[3] + POLY_DIFF for d in router.diff):
+                        continue  # poly.4: a filler beside diffusion would break it (or make a device)
                     rs.append(f)
                     changed = True
                     break

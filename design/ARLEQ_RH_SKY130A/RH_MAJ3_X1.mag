@@ -35,15 +35,15 @@ rect 129 186 171 226
 rect 129 226 159 244
 rect 129 244 159 274
 rect 225 30 255 636
-rect 309 178 363 244
+rect 309 288 363 354
 rect 321 30 351 636
-rect 321 196 351 226
+rect 321 306 351 336
 rect 405 226 459 292
 rect 417 30 447 636
 rect 417 244 447 274
-rect 501 178 555 244
+rect 501 288 555 354
 rect 513 30 543 636
-rect 513 196 543 226
+rect 513 306 543 336
 rect 681 198 735 264
 rect 693 216 743 246
 rect 713 30 743 636
@@ -67,41 +67,43 @@ rect 663 454 697 598
 rect 759 454 793 598
 << polycont >>
 rect 127 242 161 276
-rect 319 194 353 228
+rect 319 304 353 338
 rect 415 242 449 276
-rect 511 194 545 228
+rect 511 304 545 338
 rect 691 214 725 248
 << locali >>
 rect 0 -17 864 17
 rect 0 649 864 683
-rect 47 178 89 212
-rect 59 178 93 358
-rect 59 326 205 360
+rect 47 178 93 212
+rect 59 180 93 360
+rect 63 326 209 360
 rect 79 52 113 144
 rect 79 82 141 116
 rect 79 478 113 614
 rect 79 478 141 512
-rect 107 410 141 510
-rect 111 410 497 444
 rect 127 226 161 292
 rect 127 242 161 276
 rect 127 242 257 276
-rect 147 158 209 192
 rect 175 52 209 144
 rect 175 110 209 190
 rect 175 144 209 158
-rect 175 326 209 374
-rect 175 342 237 376
+rect 175 158 225 192
+rect 175 328 209 512
 rect 175 478 209 614
-rect 175 478 237 512
+rect 195 144 209 158
+rect 195 144 209 168
+rect 195 158 209 168
+rect 195 158 229 200
+rect 195 168 237 202
 rect 223 242 257 276
 rect 271 52 305 144
 rect 271 478 305 614
-rect 319 178 353 244
-rect 319 194 369 228
-rect 319 210 353 350
-rect 319 316 353 350
-rect 335 178 369 226
+rect 319 288 353 354
+rect 319 304 381 338
+rect 347 306 381 418
+rect 351 338 353 354
+rect 351 354 353 384
+rect 351 384 545 418
 rect 367 0 401 144
 rect 367 478 401 666
 rect 415 226 449 292
@@ -111,23 +113,22 @@ rect 415 276 449 292
 rect 415 292 449 316
 rect 415 316 449 350
 rect 435 82 497 116
+rect 435 478 497 512
 rect 463 52 497 144
-rect 463 412 497 512
 rect 463 478 497 614
-rect 495 178 545 212
-rect 511 178 545 244
-rect 511 180 545 228
-rect 511 210 545 350
-rect 511 316 545 350
-rect 531 478 593 512
+rect 495 178 593 212
+rect 511 288 545 354
+rect 511 304 545 416
+rect 511 354 545 384
 rect 559 52 593 144
-rect 559 110 609 144
-rect 559 384 609 418
-rect 559 386 593 512
+rect 559 110 593 246
+rect 559 212 593 214
+rect 559 214 725 248
+rect 559 452 609 486
+rect 559 454 593 512
 rect 559 478 593 614
-rect 579 110 613 246
-rect 579 214 613 418
-rect 579 214 725 248
+rect 579 212 593 214
+rect 579 214 613 486
 rect 663 0 697 164
 rect 663 438 697 666
 rect 691 198 725 264
@@ -149,23 +150,21 @@ rect 31 -17 65 17
 rect 31 649 65 683
 rect 47 178 81 212
 rect 107 82 141 116
+rect 107 478 141 512
 rect 127 -17 161 17
 rect 127 649 161 683
-rect 147 158 181 192
-rect 203 342 237 376
-rect 203 478 237 512
+rect 203 168 237 202
 rect 223 -17 257 17
 rect 223 649 257 683
 rect 319 -17 353 17
 rect 319 649 353 683
-rect 335 178 369 212
 rect 415 -17 449 17
 rect 415 649 449 683
 rect 435 82 469 116
+rect 435 478 469 512
 rect 495 178 529 212
 rect 511 -17 545 17
 rect 511 649 545 683
-rect 531 478 565 512
 rect 607 -17 641 17
 rect 607 649 641 683
 rect 703 -17 737 17
@@ -176,22 +175,19 @@ rect 799 649 833 683
 rect 0 -48 864 48
 rect 0 618 864 714
 rect 41 166 87 224
-rect 50 161 78 209
-rect 54 161 178 189
+rect 50 181 86 209
+rect 58 179 230 207
 rect 95 76 153 122
+rect 95 472 153 518
 rect 110 85 466 113
-rect 135 152 193 198
-rect 191 336 249 382
-rect 191 472 249 518
-rect 206 345 234 509
-rect 206 481 562 509
-rect 329 166 375 224
-rect 338 179 366 209
-rect 342 179 518 207
+rect 110 481 466 509
+rect 191 162 249 208
+rect 206 171 234 207
+rect 206 171 522 199
 rect 423 76 481 122
+rect 423 472 481 518
 rect 489 166 535 224
-rect 490 181 526 209
-rect 519 472 577 518
+rect 498 171 526 209
 << labels >>
 flabel locali s 336 333 336 333 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input

@@ -29,24 +29,28 @@ rect 513 482 543 610
 rect 713 442 743 610
 rect 809 442 839 610
 << poly >>
-rect 117 288 171 354
+rect 117 226 171 292
 rect 129 30 159 636
 rect 129 156 255 186
-rect 129 306 159 336
+rect 129 186 159 226
+rect 129 186 171 226
+rect 129 226 159 244
+rect 129 244 159 274
 rect 225 30 255 636
-rect 309 246 363 312
+rect 309 288 363 354
 rect 321 30 351 636
-rect 321 264 351 294
-rect 405 288 459 354
+rect 321 306 351 336
+rect 405 226 459 292
 rect 417 30 447 636
-rect 417 306 447 336
-rect 501 246 555 312
+rect 417 244 447 274
+rect 501 288 555 354
 rect 513 30 543 636
-rect 513 264 543 294
-rect 681 288 735 354
-rect 693 306 743 336
+rect 513 306 543 336
+rect 681 198 735 264
+rect 693 216 743 246
 rect 713 30 743 636
 rect 713 176 839 206
+rect 713 206 743 216
 rect 809 30 839 636
 << ndiffc >>
 rect 79 68 113 128
@@ -69,78 +73,72 @@ rect 663 454 697 598
 rect 759 454 793 598
 rect 855 454 889 598
 << polycont >>
-rect 127 304 161 338
-rect 319 262 353 296
-rect 415 304 449 338
-rect 511 262 545 296
-rect 691 304 725 338
+rect 127 242 161 276
+rect 319 304 353 338
+rect 415 242 449 276
+rect 511 304 545 338
+rect 691 214 725 248
 << locali >>
 rect 0 -17 960 17
 rect 0 649 960 683
+rect 47 178 93 212
+rect 59 180 93 360
+rect 63 326 209 360
 rect 79 52 113 144
-rect 79 110 141 144
+rect 79 82 141 116
 rect 79 478 113 614
 rect 79 478 141 512
-rect 107 112 141 212
-rect 107 410 141 510
-rect 111 178 497 212
-rect 111 410 369 444
-rect 127 288 161 354
-rect 127 304 161 350
-rect 127 316 161 350
-rect 127 316 257 350
+rect 127 226 161 292
+rect 127 242 161 276
+rect 127 242 257 276
 rect 175 52 209 144
-rect 175 82 237 116
+rect 175 110 209 190
+rect 175 144 209 158
+rect 175 158 225 192
+rect 175 328 209 512
 rect 175 478 209 614
-rect 175 530 237 564
-rect 223 316 257 350
+rect 195 144 209 158
+rect 195 144 209 168
+rect 195 158 209 168
+rect 195 158 229 200
+rect 195 168 237 202
+rect 223 242 257 276
 rect 271 52 305 144
 rect 271 478 305 614
-rect 319 246 353 312
-rect 319 262 369 296
-rect 335 250 369 294
+rect 319 288 353 354
+rect 319 304 381 338
+rect 347 306 381 418
+rect 351 338 353 354
+rect 351 354 353 384
+rect 351 384 545 418
 rect 367 0 401 144
 rect 367 478 401 666
-rect 415 288 449 354
-rect 415 304 449 350
+rect 415 226 449 292
+rect 415 242 449 276
+rect 415 258 449 350
+rect 415 276 449 292
+rect 415 292 449 316
 rect 415 316 449 350
-rect 415 320 449 424
-rect 415 390 449 424
-rect 435 464 497 498
+rect 435 82 497 116
+rect 435 478 497 512
 rect 463 52 497 144
-rect 463 110 497 210
-rect 463 466 497 512
 rect 463 478 497 614
-rect 495 250 545 284
-rect 511 246 545 312
-rect 511 246 641 280
-rect 511 252 545 296
-rect 511 278 545 424
-rect 511 390 545 424
-rect 531 82 593 116
-rect 531 530 593 564
+rect 495 178 593 212
+rect 511 288 545 354
+rect 511 304 545 416
+rect 511 354 545 384
 rect 559 52 593 144
-rect 559 110 593 200
-rect 559 116 593 144
-rect 559 144 593 168
-rect 559 168 629 202
-rect 559 458 609 492
-rect 559 460 593 512
+rect 559 110 593 246
+rect 559 212 593 214
+rect 559 214 725 248
+rect 559 452 609 486
+rect 559 454 593 512
 rect 559 478 593 614
-rect 559 492 593 512
-rect 559 512 593 530
-rect 579 314 705 348
-rect 579 316 613 492
-rect 579 492 593 512
-rect 579 512 593 530
-rect 607 242 641 276
-rect 607 242 641 278
+rect 579 212 593 214
+rect 579 214 613 486
 rect 663 0 697 164
 rect 663 438 697 666
-rect 675 304 725 338
-rect 675 306 709 348
-rect 687 198 721 338
-rect 691 288 725 354
+rect 691 198 725 264
 rect 759 52 793 164
 rect 759 130 793 472
 rect 759 242 833 276
@@ -155,28 +153,25 @@ rect 855 438 889 666
 << viali >>
 rect 31 -17 65 17
 rect 31 649 65 683
+rect 47 178 81 212
+rect 107 82 141 116
+rect 107 478 141 512
 rect 127 -17 161 17
 rect 127 649 161 683
-rect 203 82 237 116
-rect 203 530 237 564
+rect 203 168 237 202
 rect 223 -17 257 17
 rect 223 649 257 683
 rect 319 -17 353 17
 rect 319 649 353 683
-rect 335 250 369 284
-rect 335 410 369 444
 rect 415 -17 449 17
 rect 415 649 449 683
-rect 435 464 469 498
-rect 495 250 529 284
+rect 435 82 469 116
+rect 435 478 469 512
+rect 495 178 529 212
 rect 511 -17 545 17
 rect 511 649 545 683
-rect 531 82 565 116
-rect 531 530 565 564
-rect 595 168 629 202
 rect 607 -17 641 17
 rect 607 649 641 683
-rect 687 198 721 232
 rect 703 -17 737 17
 rect 703 649 737 683
 rect 799 -17 833 17
@@ -186,30 +181,26 @@ rect 895 649 929 683
 << metal1 >>
 rect 0 -48 960 48
 rect 0 618 960 714
-rect 191 76 249 122
-rect 191 524 249 570
-rect 206 85 562 113
-rect 206 533 562 561
-rect 329 238 375 296
-rect 329 398 375 456
-rect 338 253 526 281
-rect 338 413 366 495
-rect 342 456 375 467
-rect 342 467 466 495
-rect 423 458 481 504
-rect 489 238 535 296
-rect 519 76 577 122
-rect 519 524 577 570
-rect 583 162 641 208
-rect 598 171 714 199
-rect 681 186 727 244
-rect 690 171 718 229
+rect 41 166 87 224
+rect 50 181 86 209
+rect 58 179 230 207
+rect 95 76 153 122
+rect 95 472 153 518
+rect 110 85 466 113
+rect 110 481 466 509
+rect 191 162 249 208
+rect 206 171 234 207
+rect 206 171 522 199
+rect 423 76 481 122
+rect 423 472 481 518
+rect 489 166 535 224
+rect 498 171 526 209
 << labels >>
-flabel locali s 528 407 528 407 0 FreeSans 200 0 0 0 A
+flabel locali s 336 333 336 333 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 144 333 144 333 0 FreeSans 200 0 0 0 B
+flabel locali s 144 259 144 259 0 FreeSans 200 0 0 0 B
 port 2 nsew signal input
-flabel locali s 432 333 432 333 0 FreeSans 200 0 0 0 C
+flabel locali s 432 259 432 259 0 FreeSans 200 0 0 0 C
 port 3 nsew signal input
 flabel metal1 s 0 -48 960 48 0 FreeSans 200 0 0 0 VGND
 port 4 nsew ground bidirectional abutment
