@@ -45,13 +45,13 @@ C {devices/lab_pin.sym} 480 320 0 0 {name=l21 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 520 290 2 0 {name=l22 sig_type=std_logic lab=DI}
 C {devices/lab_pin.sym} 520 350 2 0 {name=l23 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 520 320 2 0 {name=l24 sig_type=std_logic lab=VNB}
-T {INV DI -> DB} 660 60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 160 0 0 {name=MPDB L=0.15 W=0.64 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {INV DI -> DB (W as the Q driver: shares its island)} 660 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 160 0 0 {name=MPDB L=0.15 W=0.84 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 680 160 0 0 {name=l25 sig_type=std_logic lab=DI}
 C {devices/lab_pin.sym} 720 190 2 0 {name=l26 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 720 130 2 0 {name=l27 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 720 160 2 0 {name=l28 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=MNDB L=0.15 W=0.42 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=MNDB L=0.15 W=0.52 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 320 0 0 {name=l29 sig_type=std_logic lab=DI}
 C {devices/lab_pin.sym} 720 290 2 0 {name=l30 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 720 350 2 0 {name=l31 sig_type=std_logic lab=VGND}
