@@ -26,17 +26,72 @@ TOL = 0.10
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
 POINT = (3, 3)
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+PEX_DIR = os.environ.get("ARLEQ_PEX_DIR", os.path.join(ROOT, "build", "pex"))
 COMBINED = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 
 
 def arcs_of(lib):
+    """First timing group of each output pin (for sequential cells: the clock->Q arc)."""
     out = []
     for cell in lib.find("cell"):
         for pin in cell.find("pin"):
             for t in pin.find("timing"):
-                out.append((cell.args[0], pin.args[0], t))
-                break
+                if t.find("cell_rise") and t.find("cell_fall"):
+                    out.append((cell.args[0], pin.args[0], t))
+                    break
     return out
+
+
+def seq_bench(cell, st, clkpin, active, outpin, slew, load, vdd, temp, section, tend):
+    """Clock->Q of a flop/latch, independently of the characteriser: data pin set up
+    early with a slow-ish 100 ps edge, a fast clock pulse to load Q = 0, then clock edges
+    at the table slew (Q rises, then falls), clear pins inactive. PWL sources, one DUT."""
+    tr = slew / 0.6 * 1e-9
+    data = st.get("next_state") or st.get("data_in")
+    clear = (st.get("clear") or "").lstrip("!")
+    pex = os.path.join(PEX_DIR, f"{cell}.spice")
+    ports = None
+    for line in open(pex):
+        w = line.split()
+        if len(w) > 2 and w[0].lower() == ".subckt" and w[1] == cell:
+            ports = w[2:]
+    a, i = (vdd, 0.0) if active else (0.0, vdd)
+    tf, td = 20e-12, 100e-12 / 0.6
+    t_on1 = 0.2e-9                          # load Q = 0 (data 0)
+    t_off1 = t_on1 + 0.6e-9
+    t_d1 = t_off1 + 0.3e-9                  # data -> 1
+    t_c1 = t_d1 + 0.6e-9                    # clock active edge (starts): Q rises
+    t_off2 = t_c1 + tr + tend
+    t_d2 = t_off2 + tr + 0.3e-9             # data -> 0
+    t_c2 = t_d2 + 0.6e-9                    # Q falls
+    t_end = t_c2 + tr + tend
+    clk = (f"PWL(0 {i} {t_on1:.6e} {i} {t_on1 + tf:.6e} {a} {t_off1:.6e} {a} {t_off1 + tf:.6e} {i} "
+           f"{t_c1:.6e} {i} {t_c1 + tr:.6e} {a} {t_off2:.6e} {a} {t_off2 + tr:.6e} {i} "
+           f"{t_c2:.6e} {i} {t_c2 + tr:.6e} {a})")
+    dat = f"PWL(0 0 {t_d1:.6e} 0 {t_d1 + td:.6e} {vdd} {t_d2:.6e} {vdd} {t_d2 + td:.6e} 0)"
+    conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", clkpin: "c", data: "dd", outpin: "z"}
+    if clear:
+        conn[clear] = "vdd"
+    h = vdd / 2
+    lines = [f"* accuracy bench {cell} {clkpin}->{outpin} (sequential)",
+             f".lib {COMBINED}/sky130.lib.spice {section}",
+             f".temp {temp}", ".option tnom=25", f".include {pex}",
+             f"Vdd vdd 0 {vdd}", f"Vc c 0 {clk}", f"Vd dd 0 {dat}",
+             "Xdut " + " ".join(conn[p] for p in ports) + f" {cell}",
+             f"Cload z 0 {load * 1e-12:.6e}",
+             ".control",
+             f"tran 0.2p {t_end:.6e} 0 0.2p",
+             f"meas tran ain1 when v(c)={h} cross=3",
+             f"meas tran ain2 when v(c)={h} cross=5",
+             f"meas tran zo1 when v(z)={h} rise=1 from={t_c1:.6e}",
+             f"meas tran zo2 when v(z)={h} fall=1 from={t_c2:.6e}",
+             f"meas tran r20 when v(z)={0.2 * vdd} rise=1 from={t_c1:.6e}",
+             f"meas tran r80 when v(z)={0.8 * vdd} rise=1 from={t_c1:.6e}",
+             f"meas tran f80 when v(z)={0.8 * vdd} fall=1 from={t_c2:.6e}",
+             f"meas tran f20 when v(z)={0.2 * vdd} fall=1 from={t_c2:.6e}",
+             "echo ACC $&ain1 $&ain2 $&zo1 $&zo2 $&r20 $&r80 $&f80 $&f20",
+             "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", True
 
 
 def side_inputs(when):
@@ -54,7 +109,7 @@ def bench(cell, inpin, outpin, sense, slew, load, vdd, temp, section, tend, when
     t1 = 0.2e-9
     t2 = t1 + tr + tend
     t3 = t2 + tr + tend
-    pex = os.path.join(ROOT, "build", "pex", f"{cell}.spice")
+    pex = os.path.join(PEX_DIR, f"{cell}.spice")
     ports = None
     for line in open(pex):
         w = line.split()
@@ -97,8 +152,15 @@ def one(libfile, corner, cell, outpin, t, outdir):
     slew, load = tabs["cell_rise"][0][i], tabs["cell_rise"][1][j]
     ref = {k: v[2][i][j] for k, v in tabs.items()}
     tend = 0.3e-9 + 4 * max(ref.values()) * 1e-9
-    deck, rise_first = bench(cell, t.get("related_pin"), outpin, t.get("timing_sense"),
-                             slew, load, vdd, temp, section, tend, t.get("when"))
+    cg = lib.find("cell", cell)[0]
+    st = (cg.find("ff") or cg.find("latch") or [None])[0]
+    if st is not None:
+        ttype = t.get("timing_type")
+        deck, rise_first = seq_bench(cell, dict((k, v) for k, v, _ in st.attrs), t.get("related_pin"),
+                                     ttype == "rising_edge", outpin, slew, load, vdd, temp, section, tend)
+    else:
+        deck, rise_first = bench(cell, t.get("related_pin"), outpin, t.get("timing_sense"),
+                                 slew, load, vdd, temp, section, tend, t.get("when"))
     d = os.path.join(outdir, corner, cell)
     os.makedirs(d, exist_ok=True)
     shutil.copy(os.path.join(COMBINED, "spinit"), os.path.join(d, ".spiceinit"))
