@@ -39,15 +39,67 @@ Needs: python3 + PyYAML, ngspice, the PDK (`$PDK_ROOT`), build/pex/<CELL>.spice 
 **120 s wall, 223 s CPU** (130 s at load 4-7). Accuracy 13 s, tools < 1 s, unit < 1 s.
 The whole `rm -rf build/char && make -C char -j2 test` (load 1-2): **120 s wall, 239 s CPU**.
 
-## Sequential cells (issue 6) — designed for, not implemented
-Not done yet: `ff`/`latch` groups, CLK->Q / GATE->Q / D->Q (transparent) arcs, RESET_B->Q clear,
-setup/hold, recovery/removal, min_pulse_width, clock-pin (hidden) power, `$setuphold`/`$recrem`/
-`$width` + notifier in the Verilog. Where they go:
-- `cells.yaml`: kinds `ff` / `latch` with `clock`, `next_state`, `clear`, outputs.
-- `spice.py`: the same one-session pattern. CLK->Q 7x7 is a copy-per-load deck with a clock ramp
-  (D set up early); constraints are in-deck bisections (`.control` `while` loops with shell
-  variables, since `destroy all` drops vectors), with one copy per data offset so one transient
-  tests several offsets; criterion: CLK->Q push-out 10 %; an aborted transient counts as a fail.
-- `writelib.py`: the `Group` tree writes any group; add the `ff`/`latch` group, a 3x3
-  `constraint` template and timing groups with `timing_type` rising_edge / setup_rising /
-  hold_rising / recovery_rising / removal_rising / clear / min_pulse_width.
+## Sequential cells (ff / latch) — `arleqchar/seq.py`, `arleqchar/seqmodel.py`
+Cells: RH_DICE_DLATCH_P_X1 (GATE high transparent), RH_DICE_DLATCH_N_X1, RH_DICE_DFF_X1 (rising
+edge), RH_DICE_DFFR_X1 (async active-low clear). `cells.yaml` kinds `ff`/`latch` with `clock`,
+`active`, `data`, `output`, optional `clear`; `constraint_slews` (0.01/0.25/1.5 ns) and
+`constraint_load` (5 fF) are stated there and in the lib header.
+- **One ngspice session per cell and corner**, driven through a pipe (`ngspice -p`): models and
+  netlist load once; Python sends `alter @v<pin>0[pwl] = [...]`, `tran`, `meas`, `destroy all`
+  and decides the next transient (the searches adapt, which a `.control` loop could only do with
+  shell-variable arithmetic). The whole command/answer transcript is `<rundir>/ngspice.log`.
+- **One DUT copy.** Measured here: ngspice's cost per copy grows with the circuit (1 copy 0.30 s,
+  4 copies 1.7 s, 10 copies 8.1 s for the same 652-point DFF transient), and a search is cheapest
+  as a sequential regula falsi, so every transient simulates one copy (K in seq.py).
+- Tables (7x7, 20 ps max step or ramp/100; checked against a 0.1 ps step: CLK->Q within 0.3 %,
+  transition 2 % at 5 fF): per (slew, load) one transient: fast clock pulse to load Q = 0, data
+  edge, clock edge (Q rises), inactive clock edge, data edge, clock edge (Q falls), inactive edge,
+  active edge with D = Q. Gives clock->Q, internal power (E - CV²/2), clock-pin (hidden) power from
+  the edges that do not move Q (smallest load), clock and data pin capacitance (50 ps). Latch
+  D->Q (open latch, data slew swept) and clear->Q (cell_fall only) the same way. Windows: 0.8 ns +
+  settle_ns_per_pf x load; the run fails when Q is not within 3 % of its rail.
+- Constraints (setup/hold rise/fall, recovery/removal, 3x3; min_pulse_width 3 values): one offset
+  per transient; pass = Q reaches the expected level with its delay (from the clock, or from D for
+  a latch setup) within **10 % of the unconstrained delay**, which is taken from the tables just
+  measured at the constraint load (no reference runs); latch hold and removal: Q must not move.
+  Search: bracket from the neighbouring table point (additive prediction), then regula falsi
+  (Illinois) on the push-out margin, bisection where the cell failed outright (an aborted
+  transient is a fail), stop at a 5 ps bracket or a margin within 1 % of the delay. 4-9 trials per
+  point. A min pulse width is 50 %-50 % and at least the 0-100 % ramp (narrower pulses do not
+  reach the rails): at 0.25/1.5 ns slews the table holds that bound.
+- Leakage per (inputs, Q) state: `seqmodel.leakage_walk` visits every valid state from a loaded Q
+  without disturbing Q (checked by the functional model in the unit tests); one quiet transient
+  per Q value at gmin 1e-15 with **gear** integration (trapezoidal rings at the 0.1-1 nW level:
+  it gave -1.7..+0.3 nW, gear 0.037-0.046 nW, stable against a 6 ns hold / 2 ns average).
+- Liberty: `ff`/`latch` group (IQ, IQ_N; clocked_on/next_state/clear, enable/data_in), clock pin
+  `clock : true` with 1-D internal_power and `min_pulse_width` timing groups, data/clear pins with
+  setup_/hold_/recovery_/removal_ groups (constraint_3x3: related x constrained pin transition),
+  Q with rising_edge / falling_edge (non_unate), latch D->Q (combinational), clear (positive_unate,
+  cell_fall/fall_transition). Templates and header lines for them only appear when a sequential
+  cell is in the lib (the committed combinational libs are unchanged).
+- Makefile: a sequential cell joins `CELLS` (and so `all`/`check`) when its layout
+  `design/ARLEQ_RH_SKY130A/<CELL>.mag` exists; it is then characterised from `build/pex` like every
+  cell. Until then: `make -C char -j2 seqdev [SEQ_NETDIR=../build/xschem]` -> `build/char/dev/lib`
+  (never committed; area 0 when the LEF has no macro yet), `make -C char seqdev-tools`.
+- Checks: `tools.sh` (when the lib has the DICE cells) runs `checks/sta_seq.tcl` on `checks/seq.v`
+  (reg-to-reg r1/CLK -> INV -> r2/D with setup and hold, recovery, pulse widths; no warnings) and
+  Yosys `dfflibmap` on `checks/map.v` ($_DFF_P_ -> RH_DICE_DFF_X1, $_DFF_PN0_ -> RH_DICE_DFFR_X1).
+  `accuracy.py`: clock->Q of each flop/latch re-simulated by its own PWL bench (0.2 ps step);
+  `ARLEQ_PEX_DIR` points it at other netlists. `specify.py` writes edge paths
+  (`(posedge CLK => (Q +: D))`, `(negedge RESET_B => (Q +: RESET_B))`, latch `(D => Q)`);
+  `checks/specify.py ../lib --write ../verilog/ARLEQ_RH_SKY130A.v` fills them under `// path delays`.
+
+### Measured (sequential, 2026-12-16, shared 8-core box at load 12-15)
+Per session, from the JSON `times` (CPU ~ wall, one core; plus ~5 s model load each):
+
+| cell | tt | ss | trials (tt) |
+|---|---|---|---|
+| RH_DICE_DLATCH_P_X1 | 24 s | 23 s | 273 |
+| RH_DICE_DLATCH_N_X1 | 24 s | 27 s | 252 |
+| RH_DICE_DFF_X1 | 33 s | 42 s | 259 |
+| RH_DICE_DFFR_X1 | 73 s | 90 s | 399 |
+
+About 175-200 CPU-s per corner, so the four cells x three corners ≈ 560 CPU-s ≈ **4.7 min on 2
+cores** (the longest job, DFFR at ss, is 95 s). Netlists: the xschem netlists of revision 2
+(all four; the extracted RH_DICE_DLATCH_P_X1 took 28 s at tt). CI figures will follow when all
+four are extracted (wall-clock of `make -C char -j2 seqdev`: to be re-measured on an idle box).
