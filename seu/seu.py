@@ -154,25 +154,27 @@ def find_rings(devs, ports, out):
                         # cross: pfet of a gated by d
                         k = min(range(4), key=lambda i: [a, b, c, d][i])
                         rings.add(tuple([a, b, c, d][k:] + [a, b, c, d][:k]))
-    # orient: node 1 of a ring is the one that drives an inverter to the output
-    # (latch X1, slave S1) or, for the master, node 2 drives MB (M2)
+    # orient: node 1 of a ring is the one that drives the inverter to the output (latch X1,
+    # slave S1). A master ring drives the slave's data inverters: revision 2, M1 -> SB and
+    # M2 -> SN (two consecutive nodes, the first is M1); revision 1, only M2 -> MB.
     gates_of = {}
     for d, g, s, b, m in devs:
         gates_of.setdefault(g, set()).add(d if s in ("VPWR", "VGND") else s)
     res = []
     for r in rings:
         ringset = set(r)
-        named = None
-        for i, n in enumerate(r):
-            drv = gates_of.get(n, set()) - ringset - {"VPWR", "VGND"}
-            if out in drv:
-                named = ("out", i)
-            elif drv and named is None:
-                named = ("mb", i)
-        if named is None:
-            raise SystemExit(f"seu: DICE ring {r} drives nothing")
-        i1 = named[1] if named[0] == "out" else (named[1] - 1) % 4
-        res.append((named[0], {k + 1: r[(i1 + k) % 4] for k in range(4)}))
+        drives = [i for i, n in enumerate(r) if gates_of.get(n, set()) - ringset - {"VPWR", "VGND"}]
+        outs = [i for i, n in enumerate(r) if out in gates_of.get(n, set())]
+        if len(outs) == 1:
+            role, i1 = "out", outs[0]
+        elif len(drives) == 1:
+            role, i1 = "mb", (drives[0] - 1) % 4
+        elif len(drives) == 2 and (drives[1] - drives[0]) % 4 in (1, 3):
+            role = "mb"
+            i1 = drives[0] if (drives[1] - drives[0]) % 4 == 1 else drives[1]
+        else:
+            raise SystemExit(f"seu: cannot orient DICE ring {r} (drives {drives}, output {outs})")
+        res.append((role, {k + 1: r[(i1 + k) % 4] for k in range(4)}))
     return res
 
 
@@ -399,19 +401,21 @@ def check_run(meta, k, t, errs):
 
 
 def run_session(cell, corner, mode, stated):
+    stated = stated.get(cell)
     os.makedirs(os.path.join(OUT, "decks"), exist_ok=True)
     deck = os.path.join(OUT, "decks", f"{cell}.{corner}.{mode}.spice")
     meta = write_deck(cell, corner, mode, stated, deck)
     t0 = time.time()
     env = dict(os.environ, OMP_NUM_THREADS="1")   # one core per session; -j sets the parallelism
-    p = subprocess.run(["ngspice", "-b", deck], cwd=os.path.join(OUT, "decks"),
-                       capture_output=True, text=True, env=env)
+    with open(deck + ".log", "w") as f:   # written as it runs: grep -c ^RUN shows progress
+        subprocess.run(["ngspice", "-b", deck], cwd=os.path.join(OUT, "decks"),
+                       stdout=f, stderr=subprocess.STDOUT, env=env)
     dt = time.time() - t0
-    with open(deck + ".log", "w") as f:
-        f.write(p.stdout + p.stderr)
+    with open(deck + ".log") as f:
+        stdout = f.read()
     cases = {k["id"]: k for k in meta["cases"]}
     errs, runs, res = [], {i: [] for i in cases}, {}
-    for line in p.stdout.splitlines():
+    for line in stdout.splitlines():
         t = line.split()
         if not t:
             continue
@@ -472,7 +476,8 @@ def report(metas, stated, path):
          "Phases: latches opaque; flops `master` = CLK high (master holds, slave follows), "
          "`slave` = CLK low after the edge (slave holds, master follows D). "
          "Min over both stored states (state of the min in brackets).", ""]
-    L.append(f"Stated single-node charge (`seu/stated.yaml`): **{stated:g} fC** for every DICE cell.")
+    L.append("Stated single-node charge (`seu/stated.yaml`, proved by `make -C seu check`): " +
+             ", ".join(f"{c} **{q:g} fC**" for c, q in stated.items()) + ".")
     L.append("")
     L.append("## Summary (minimum over nodes, states and phases)")
     L.append("")
@@ -629,9 +634,10 @@ def main():
     ap.add_argument("--report", default=os.path.join(ROOT, "reports", "seu.md"))
     a = ap.parse_args()
     st = load_stated()
-    stated = float(st["single_node_fc"])
-    if stated < 100:
-        raise SystemExit("seu: stated single-node charge must be at least 100 fC")
+    stated = {c: float(q) for c, q in st["single_node_fc"].items()}
+    for c in DICE:
+        if stated.get(c, 0) < 100:
+            raise SystemExit(f"seu: stated.yaml: {c} single-node charge must be at least 100 fC")
     os.makedirs(OUT, exist_ok=True)
     if os.path.exists(".spiceinit") is False:
         pass
@@ -663,7 +669,7 @@ def main():
             n1 = sum(1 for k in m["cases"] if k.get("expect_flip") is False)
             n2 = sum(1 for k in m["cases"] if k.get("expect_flip"))
             log(f"seu check: {m['cell']} {m['corner']} ({m['src']}, {m['how']}): "
-                f"{n1} single-node strikes at {stated:g} fC, {n2} sensitive-pair strikes at {QMAX:g} fC")
+                f"{n1} single-node strikes at {stated[m['cell']]:g} fC, {n2} sensitive-pair strikes at {QMAX:g} fC")
         with open(os.path.join(OUT, "check.json"), "w") as f:
             json.dump(metas, f, indent=1, default=str)
         if bad:
@@ -684,9 +690,10 @@ def main():
     plots(metas)
     # the sweep also proves the stated figure
     low = [(m["cell"], m["corner"], k) for m in metas if m["cell"] in DICE for k in m["cases"]
-           if len(k["nodes"]) == 1 and k.get("qcrit") is not None and k["qcrit"] <= stated]
+           if len(k["nodes"]) == 1 and k.get("qcrit") is not None and k["qcrit"] <= stated[m["cell"]]]
     for c, co, k in low:
-        print(f"{c} {co}: node {k['nodes'][0][0]} flips at {k['qcrit']} fC <= stated {stated}")
+        print(f"{c} {co}: node {k['nodes'][0][0]} state {k['v']} {k['phase']} flips at {k['qcrit']} fC "
+              f"<= stated {stated[c]:g}")
     print(f"seu sweep: report {a.report}, plots {OUT}")
     if low:
         sys.exit(1)
