@@ -29,8 +29,10 @@ for lib in "$libdir"/ARLEQ_RH_SKY130A__*.lib; do
     slack=$(awk '/slack/{print $1; exit}' "$out/$k.sta_seq.log")
     yosys -q -l "$out/$k.map.log" -p "read_verilog $here/map.v; synth -top maptest; dfflibmap -liberty $(realpath "$lib"); stat" >/dev/null 2>&1 \
       || { echo "tools: yosys dfflibmap failed on $k (see $out/$k.map.log)"; rc=1; }
-    for c in RH_DICE_DFF_X1 RH_DICE_DFFR_X1; do
-      grep -Eq "^ +1 +.*$c\$|^ +$c +1\$|$c +1" "$out/$k.map.log" || { echo "tools: dfflibmap did not use $c on $k"; rc=1; }
+    for m in '_DFF_P_ RH_DICE_DFF_X1' '_DFF_PN0_ RH_DICE_DFFR_X1'; do
+      set -- $m
+      grep -Eq "mapped [0-9]+ \\\$$1 cells to \\\\$2 cells" "$out/$k.map.log" \
+        || { echo "tools: dfflibmap did not map \$$1 to $2 on $k (see $out/$k.map.log)"; rc=1; }
     done
     echo "tools: $k r1->r2 setup slack ${slack:-?} ns; dfflibmap -> RH_DICE_DFF_X1, RH_DICE_DFFR_X1"
   fi
