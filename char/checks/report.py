@@ -17,7 +17,11 @@ HD = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
                   "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
 KIT = {"RH_INV_X1": "inv_1", "RH_INV_X2": "inv_2", "RH_INV_X4": "inv_4", "RH_BUF_X2": "buf_2",
        "RH_BUF_X4": "buf_4", "RH_MAJ3_X1": "maj3_1", "RH_MAJ3_X2": "maj3_2", "RH_TIEHI": "conb_1", "RH_TIELO": "conb_1",
-       "RH_DECAP": {"hs": "decap_4", "hd": "decap_3"}}
+       "RH_DECAP": {"hs": "decap_4", "hd": "decap_3"},
+       "RH_DICE_DLATCH_P_X1": "dlxtp_1", "RH_DICE_DLATCH_N_X1": "dlxtn_1", "RH_DICE_DFF_X1": "dfxtp_1",
+       "RH_DICE_DFFR_X1": "dfrtp_1"}
+ARCS = (None, "combinational", "rising_edge", "falling_edge")   # main arc candidates
+CHECKS = ("setup", "hold", "recovery", "removal", "min_pulse_width")
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
 
 
@@ -49,7 +53,7 @@ def figures(cell):
     best = None
     for pin in cell.find("pin"):
         for t in pin.find("timing"):
-            if t.get("timing_type") not in (None, "combinational"):
+            if t.get("timing_type") not in ARCS or not t.find("cell_rise"):
                 continue
             v = {k: liberty.interp(liberty.read_table(t.find(k)[0]), SLEW, LOAD) * 1e3
                  for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
@@ -63,6 +67,24 @@ def figures(cell):
             if best is None or max(v["cell_rise"], v["cell_fall"]) > max(best["cell_rise"], best["cell_fall"]):
                 best = v
     r["arc"] = best
+    # sequential checks at (50 ps, 50 ps): the larger of rise/fall constraint, ps
+    chk = {}
+    for pin in cell.find("pin"):
+        for t in pin.find("timing"):
+            ty = t.get("timing_type") or ""
+            kind = next((c for c in CHECKS if ty.startswith(c)), None)
+            if not kind:
+                continue
+            for g in t.find("rise_constraint") + t.find("fall_constraint"):
+                i1 = liberty.nums(g.get("index_1")[0])
+                vals = [liberty.nums(v) for v in g.get("values")]
+                if g.get("index_2"):
+                    v = liberty.interp((i1, liberty.nums(g.get("index_2")[0]), vals), SLEW, SLEW)
+                else:
+                    v = liberty.interp((i1, [0.0, 1.0], [[x, x] for x in vals[0]]), SLEW, 0.0)
+                key = f"{kind} {pin.args[0]}" if kind != "min_pulse_width" else f"width {pin.args[0]}"
+                chk[key] = max(chk.get(key, -1e9), v * 1e3)
+    r["checks"] = chk
     return r
 
 
@@ -108,6 +130,19 @@ def main(argv):
             kc = cell_block(text, f"sky130_fd_sc_{src}__{kn}") if kn else None
             if kc is not None:
                 L.append(row(src, kn, figures(kc)))
+    seq = [c for c in ours["tt_025C_1v80"].find("cell") if c.find("ff") or c.find("latch")]
+    if seq:
+        L += ["", "## Sequential checks, tt_025C_1v80 (related and constrained pin slew 50 ps; larger of", "rise/fall; ps)", "",
+              "| lib | cell | checks |", "|---|---|---|"]
+        for cell in seq:
+            name = cell.args[0]
+            for src, text, cn in [("ARLEQ", None, name)] + [(s_, t_, f"sky130_fd_sc_{s_}__{KIT.get(name)}")
+                                                             for s_, t_ in (("hs", hs), ("hd", hd))]:
+                c = cell if text is None else cell_block(text, cn)
+                if c is None:
+                    continue
+                ch = figures(c)["checks"]
+                L.append(f"| {src} | {cn if text else name} | " + ", ".join(f"{k} {v:.1f}" for k, v in sorted(ch.items())) + " |")
     L += ["", "## ARLEQ across corners (same point)", "",
           "| cell | corner | arc | t_rise ps | t_fall ps | slew_r ps | slew_f ps | E_int fJ | leakage nW | input caps |",
           "|---|---|---|---:|---:|---:|---:|---:|---:|---|"]
