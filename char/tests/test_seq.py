@@ -175,3 +175,31 @@ class TestWriteSeq(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TestSpecify(unittest.TestCase):
+    def test_edge_paths(self):
+        import importlib.util
+        import os
+        import tempfile
+        here = os.path.dirname(os.path.abspath(__file__))
+        sp = importlib.util.spec_from_file_location("specify", os.path.join(here, "..", "checks", "specify.py"))
+        specify = importlib.util.module_from_spec(sp)
+        sp.loader.exec_module(specify)
+        text = TestWriteSeq().lib()
+        with tempfile.TemporaryDirectory() as d:
+            open(os.path.join(d, "ARLEQ_RH_SKY130A__tt_025C_1v80.lib"), "w").write(text)
+            p = specify.paths(d)
+            # T7 interpolated at (50 ps, 5 fF): 0.2 + (0.05 - 0.01) / 0.09 * 0.2 = 0.289
+            self.assertEqual(p["DFFR"], ["(posedge CLK => (Q +: D)) = (0.289, 0.289);",
+                                         "(negedge RESET_B => (Q +: RESET_B)) = (0.289, 0.289);"])
+            self.assertEqual(p["LATN"], ["(negedge GATE_N => (Q +: D)) = (0.289, 0.289);"])
+            v = os.path.join(d, "m.v")
+            open(v, "w").write("module DFFR (\n);\n  specify\n    // path delays\n"
+                               "    $setuphold(posedge CLK, D, 1, 1, n);\n  endspecify\nendmodule\n")
+            specify.main([d, "--write", v])
+            body = open(v).read()
+            self.assertIn("    // path delays\n    (posedge CLK => (Q +: D)) = (0.289, 0.289);\n", body)
+            self.assertIn("$setuphold(posedge CLK, D, 1, 1, n);", body)
+            specify.main([d, "--write", v])                       # idempotent
+            self.assertEqual(open(v).read(), body)
