@@ -49,6 +49,7 @@ check: arleq library sim
 	$(ARLEQ) check design/$(LIB)
 
 test: cargo-test layout-test verilog check liberty
+	$(MAKE) -C seu check JOBS=$(JOBS)
 	@echo "make test: all gates passed"
 
 bench: arleq
