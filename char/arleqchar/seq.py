@@ -348,12 +348,15 @@ def trial_one(cell, run, trial, x, sr, sc, ref):
     return (1 + PUSHOUT) * ref - (o - t50)
 
 
-def search(cell, run, trial, sr, sc, guess, where, tol=5e-12, max_trials=14):
+def search(cell, run, trial, sr, sc, guess, where, tol=8e-12, max_trials=14):
     """Smallest passing offset (pass is monotone in x): bracket from `guess`, then
     regula falsi (Illinois) on the push-out margin, bisection where a margin is -inf.
     One DUT copy per trial. Returns (x in ns, trials)."""
     ref = trial.ref(sr, sc)
     xmin = trial.lo(sr, sc)
+    # window after the timing edge: a passing output has crossed by 1.1 x ref and settles
+    # soon after; a later one is a fail anyway. Without a delay criterion (Q must not move): 1 ns.
+    _win[0] = max(0.6e-9, 1.6 * ref + 0.25e-9) if ref is not None else 1.0e-9
     f = lambda x: trial_one(cell, run, trial, x, sr, sc, ref)
     lo = max(guess[0], xmin)
     hi = max(guess[1], lo + 10e-12)
@@ -397,7 +400,7 @@ def search(cell, run, trial, sr, sc, guess, where, tol=5e-12, max_trials=14):
             if side == -1:
                 fhi *= 0.5
             side = -1
-        if ref is not None and abs(fx) < 0.01 * ref:
+        if ref is not None and abs(fx) < 0.02 * ref:
             return x * 1e9, n
     if flo != float("-inf") and fhi != float("-inf") and fhi > 0 >= flo and fhi != flo:
         x = hi - fhi * (hi - lo) / (fhi - flo)
@@ -452,7 +455,12 @@ def _put(s, pin, t50, v, r):
     s.t = max(s.t, t50 + r / 2)
 
 
-WIN = 1.5e-9   # time allowed after the reference edge for the output to move and settle
+WIN_OPEN = 1.5e-9   # latch hold: time the latch stays open before the closing edge
+_win = [1.5e-9]     # time after the timing edge for the output to move and settle (per search)
+
+
+def win():
+    return _win[0]
 
 
 def table_ref(cell, tabs, kind, key):
@@ -481,7 +489,7 @@ def builders(cell, tabs):
             _put(s, d, T - x, v, rc)
             _put(s, clk, T, rel_edge, rr)
             ref_t = T if ff else T - x
-            s.t = max(s.t, T + rr / 2) + WIN
+            s.t = max(s.t, T + rr / 2) + win()
             return s, (min(T - rr / 2, T - x - rc / 2), ref_t, s.t), v
         return b
 
@@ -493,10 +501,10 @@ def builders(cell, tabs):
                 s.edge(clk, act, ramp(D_SLEW), 0.2e-9)
             t_a = s.t
             _put(s, d, t_a + rc / 2, 1 - v, rc)             # the value to keep
-            T = t_a + max(1.5 * rc - x, rc + rr / 2) + 0.3e-9 + (WIN if not ff else 0)
+            T = t_a + max(1.5 * rc - x, rc + rr / 2) + 0.3e-9 + (WIN_OPEN if not ff else 0)
             _put(s, clk, T, rel_edge, rr)
             _put(s, d, T + x, v, rc)
-            s.t = max(T + rr / 2, T + x + rc / 2) + WIN
+            s.t = max(T + rr / 2, T + x + rc / 2) + win()
             return s, (T - rr / 2, T, s.t), 1 - v
         return b
 
@@ -524,7 +532,7 @@ def builders(cell, tabs):
             T = t_a + max(x, 0.0) + rc / 2 + rr / 2 + 0.05e-9
             _put(s, clr, T - x, 1, rc)
             _put(s, clk, T, act, rr)
-            s.t = max(s.t, T + rr / 2) + WIN
+            s.t = max(s.t, T + rr / 2) + win()
             return s, (T - rr / 2, T, s.t), 1
 
         def removal(x, sr, sc):
@@ -535,7 +543,7 @@ def builders(cell, tabs):
             T = 0.3e-9 + rr / 2 + max(0.0, -x) + rc / 2 + 0.05e-9
             _put(s, clk, T, act, rr)
             _put(s, clr, T + x, 1, rc)
-            s.t = max(T + rr / 2, T + x + rc / 2) + WIN
+            s.t = max(T + rr / 2, T + x + rc / 2) + win()
             return s, (T - rr / 2, T, s.t), 0
         T_[("recovery_rising" if act else "recovery_falling", clr, "rise")] = Trial(recovery, ck("cell_rise"), slope=0.25)
         T_[("removal_rising" if act else "removal_falling", clr, "rise")] = Trial(
@@ -569,7 +577,7 @@ def pulse_builders(cell, tabs):
                 _put(s, clk, T, 1 - act, rr)
                 _put(s, clk, T + w, act, rr)
                 ref = T + w
-            s.t = max(s.t, ref + rr / 2) + WIN
+            s.t = max(s.t, ref + rr / 2) + win()
             return s, (ref - rr / 2 - w, ref, s.t), 1
         return b
 
@@ -579,7 +587,7 @@ def pulse_builders(cell, tabs):
         T = s.t + rr / 2 + 0.05e-9
         _put(s, clr, T, 0, rr)
         _put(s, clr, T + w, 1, rr)
-        s.t = max(s.t, T + rr / 2) + WIN
+        s.t = max(s.t, T + rr / 2) + win()
         return s, (T - rr / 2, T, s.t), 0
 
     hi = "rise" if act else "fall"
