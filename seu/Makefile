@@ -10,7 +10,9 @@ PY    ?= python3
 JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
 B     := $(abspath ../build)
 D     := ../design/ARLEQ_RH_SKY130A
-DICE  := RH_DICE_DLATCH_P_X1 RH_DICE_DLATCH_N_X1 RH_DICE_DFF_X1 RH_DICE_DFFR_X1
+DICE_ALL := RH_DICE_DLATCH_P_X1 RH_DICE_DLATCH_N_X1 RH_DICE_DFF_X1 RH_DICE_DFFR_X1
+# cells of the library (a layout or a schematic in it); the flip-flops wait in design/pending/
+DICE  := $(foreach c,$(DICE_ALL),$(if $(wildcard $(D)/$(c).mag $(D)/$(c).sch),$(c)))
 VOTER := RH_MAJ3_X1 RH_MAJ3_X2
 net = $(if $(wildcard $(D)/$(1).mag),$(B)/pex/$(1).spice,$(B)/xschem/$(1).spice)
 
@@ -22,7 +24,7 @@ netlists-all: netlists-dice
 
 check: netlists-dice
 	$(PY) -m unittest discover -s . -q
-	$(PY) seu.py check -j $(JOBS)
+	$(PY) seu.py check -j $(JOBS) --cells $(DICE)
 
 sweep: netlists-all
 	$(PY) seu.py sweep -j $(JOBS)
