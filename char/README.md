@@ -89,17 +89,19 @@ edge), RH_DICE_DFFR_X1 (async active-low clear). `cells.yaml` kinds `ff`/`latch`
   (`(posedge CLK => (Q +: D))`, `(negedge RESET_B => (Q +: RESET_B))`, latch `(D => Q)`);
   `checks/specify.py ../lib --write ../verilog/ARLEQ_RH_SKY130A.v` fills them under `// path delays`.
 
-### Measured (sequential, 2026-12-16, shared 8-core box at load 12-15)
-Per session, from the JSON `times` (CPU ~ wall, one core; plus ~5 s model load each):
+### Measured (sequential, 2026-12-16, shared 8-core box at load 14-30: others' SEU sweeps)
+Per session (the JSON `times`, wall, without the ~5-8 s model load), search trials in brackets:
 
-| cell | tt | ss | trials (tt) |
+| cell | tt | ss | ff |
 |---|---|---|---|
-| RH_DICE_DLATCH_P_X1 | 24 s | 23 s | 273 |
-| RH_DICE_DLATCH_N_X1 | 24 s | 27 s | 252 |
-| RH_DICE_DFF_X1 | 33 s | 42 s | 259 |
-| RH_DICE_DFFR_X1 | 73 s | 90 s | 399 |
+| RH_DICE_DLATCH_P_X1 | 37 s (234) | 34 s (240) | 40 s (234) |
+| RH_DICE_DLATCH_N_X1 | 33 s (222) | 31 s (219) | 29 s (218) |
+| RH_DICE_DFF_X1 | 38 s (226) | 50 s (247) | 57 s (238) |
+| RH_DICE_DFFR_X1 | 142 s (342) | 126 s (388) | 130 s (349) |
 
-About 175-200 CPU-s per corner, so the four cells x three corners ≈ 560 CPU-s ≈ **4.7 min on 2
-cores** (the longest job, DFFR at ss, is 95 s). Netlists: the xschem netlists of revision 2
-(all four; the extracted RH_DICE_DLATCH_P_X1 took 28 s at tt). CI figures will follow when all
-four are extracted (wall-clock of `make -C char -j2 seqdev`: to be re-measured on an idle box).
+All 12 sessions, two at a time (`xargs -P2`, the same commands `make -j2 seqdev` runs), xschem
+revision-2 netlists: **8 min 19 s wall, 9 min 20 s user** at load 28 (an earlier run at load 14:
+~560 CPU-s). On two otherwise idle cores that is about **4.5-5 min**; the extracted netlists add
+parasitic capacitors only (the extracted latch P: 28 s at tt, load 12). Re-measure in CI.
+The combinational cells' RH_MAJ3_* sessions (42 copies in one transient) took ~17 CPU-min each at
+ff under the same load: the per-copy cost growth above applies to them too.
