@@ -37,7 +37,7 @@ TMAX_C = 25e-12          # max step for constraint trials (copies compared withi
 D_SLEW = 0.05            # ns: data slew in the clock-arc transients (and pin capacitance)
 QUIET = 0.4e-9
 SETTLE0 = 0.8e-9         # ss clock->Q of the DICE cells is ~0.5 ns           # window after an edge that does not move Q
-LEAK_HOLD, LEAK_AVG = 2.0e-9, 1.0e-9
+LEAK_HOLD, LEAK_AVG, LEAK_TMAX = 5e-6, 1e-6, 0.5e-6   # see README (slow internal nodes)
 RAMP = 1 / 0.6
 
 
@@ -617,7 +617,7 @@ def leakage(cell, run, where):
             marks[n] = s.t
         meas = [f"meas tran m_0_l{i} avg i(vs0) from={g(marks[n] - LEAK_AVG)} to={g(marks[n])}"
                 for i, (n, st) in enumerate(visit)]
-        m = run.run([s.copy(0.001)], s.t + 0.01e-9, 50e-12, meas, gmin=1e-15)
+        m = run.run([s.copy(0.001)], s.t + 0.01e-9, LEAK_TMAX, meas, gmin=1e-15)
         if m is None:
             raise SystemExit(f"{where}: leakage transient aborted")
         for i, (n, st) in enumerate(visit):

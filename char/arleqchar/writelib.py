@@ -55,7 +55,7 @@ def seq_header(cfg):
             " *   Search: regula falsi on the push-out margin, <= 5 ps bracket. min_pulse_width is 50 %-50 %",
             " *   and at least the input ramp (0-100 %): a narrower pulse does not reach the rails.",
             " * Leakage of ff/latch cells per (inputs, Q) state: the state is set by a transient (gmin 1e-15)",
-            " *   and the supply current averaged over the last 1 ns of 2 ns in the state."]
+            " *   (gear integration) and the supply current averaged over the last 1 us of 5 us in the state."]
 
 
 def build(cfg, corner, cells, areas):

@@ -70,7 +70,10 @@ edge), RH_DICE_DFFR_X1 (async active-low clear). `cells.yaml` kinds `ff`/`latch`
 - Leakage per (inputs, Q) state: `seqmodel.leakage_walk` visits every valid state from a loaded Q
   without disturbing Q (checked by the functional model in the unit tests); one quiet transient
   per Q value at gmin 1e-15 with **gear** integration (trapezoidal rings at the 0.1-1 nW level:
-  it gave -1.7..+0.3 nW, gear 0.037-0.046 nW, stable against a 6 ns hold / 2 ns average).
+  it gave -1.7..+0.3 nW, gear 0.037-0.046 nW). Each state is held **5 us** (max step 0.5 us; the
+  quiet circuit costs ~0.1 s) and averaged over the last 1 us: in RH_DICE_DFFR_X1 with D = 1 and
+  RESET_B = 0 the node inside the NAND2 stack settles by subthreshold current over microseconds
+  (2 ns hold: 10.7 nW, 60 ns: 0.5 nW, 5 us: 0.033 nW, 20 us: 0.029 nW, other states unchanged).
 - Liberty: `ff`/`latch` group (IQ, IQ_N; clocked_on/next_state/clear, enable/data_in), clock pin
   `clock : true` with 1-D internal_power and `min_pulse_width` timing groups, data/clear pins with
   setup_/hold_/recovery_/removal_ groups (constraint_3x3: related x constrained pin transition),
