@@ -42,7 +42,7 @@ CORNERS = {"tt": dict(lib="tt", temp=25, vdd=1.8), "ss": dict(lib="ss", temp=100
 TR, TF = 10e-12, 150e-12
 TD = 1.2e-9           # strike time
 TPRE = TD - 10e-12    # stored state read here (before the strike)
-SETTLE = 2.0e-9       # output read at TD + SETTLE (13 fall time constants)
+SETTLE = 1.0e-9       # output read at TD + SETTLE (6.7 fall time constants)
 TCHK = TD + SETTLE
 TSTOP = TCHK + 20e-12
 TWIN = 0.1e-9         # preset window
@@ -234,6 +234,9 @@ def stimulus(cell, v, phase, vdd):
 
 
 # ---------------------------------------------------------------- deck
+FLOP_PAIRS = "sensitive"   # flops: "sensitive" = pairs (1,3), (2,4) of the ring that holds; "all"
+
+
 def cases_for(cell, nodes, mode, stated=None):
     """List of dicts: id, nodes [(label, net, stored)], v, phase, q (fixed) or None (bisect)."""
     c = CELLS[cell]
@@ -243,7 +246,12 @@ def cases_for(cell, nodes, mode, stated=None):
         for v in (0, 1):
             groups = [[n] for n in nodes]
             if dice and mode == "sweep":
-                groups += [list(p) for p in itertools.combinations(nodes, 2)]
+                pairs = [list(p) for p in itertools.combinations(nodes, 2)]
+                if c["kind"] == "dff" and FLOP_PAIRS == "sensitive":
+                    ring = "M" if phase == "master" else "S"
+                    pairs = [p for p in pairs if p[0][0][0] == p[1][0][0] == ring and
+                             {int(p[0][0][1]), int(p[1][0][1])} in ({1, 3}, {2, 4})]
+                groups += pairs
             if dice and mode == "check":
                 # sensitive pairs (1,3) and (2,4) of the ring that holds in this phase
                 for pre in c["rings"]:
@@ -375,7 +383,7 @@ def write_deck(cell, corner, mode, stated, path):
     with open(path, "w") as f:
         f.write("\n".join(L) + "\n")
     return dict(cell=cell, corner=corner, src=src, netlist=nl, nodes=nodes, how=how,
-                cases=cases, vdd=vdd)
+                cases=cases, vdd=vdd, settle_ns=SETTLE * 1e9)
 
 
 def check_run(meta, k, t, errs):
@@ -411,8 +419,13 @@ def run_session(cell, corner, mode, stated):
         subprocess.run(["ngspice", "-b", deck], cwd=os.path.join(OUT, "decks"),
                        stdout=f, stderr=subprocess.STDOUT, env=env)
     dt = time.time() - t0
+    return parse_log(meta, deck, dt, mode)
+
+
+def parse_log(meta, deck, dt, mode, partial=False):
     with open(deck + ".log") as f:
         stdout = f.read()
+    cell, corner = meta["cell"], meta["corner"]
     cases = {k["id"]: k for k in meta["cases"]}
     errs, runs, res = [], {i: [] for i in cases}, {}
     for line in stdout.splitlines():
@@ -425,6 +438,10 @@ def run_session(cell, corner, mode, stated):
         elif t[0] == "RES":
             res[int(t[1])] = (t[2], float(t[3]))
     nruns = sum(len(r) for r in runs.values())
+    if partial:   # a session still running or stopped: keep the finished cases
+        meta["cases"] = [k for k in meta["cases"] if k["id"] in res]
+        cases = {k["id"]: k for k in meta["cases"]}
+        meta["partial"] = f"{len(cases)} of {len(runs)} cases finished"
     for i, k in cases.items():
         if i not in res or not runs[i]:
             errs.append(f"case {i}: no result (see {deck}.log)")
@@ -442,7 +459,13 @@ def run_session(cell, corner, mode, stated):
                 errs.append(f"case {i}: not monotonic (holds at {max(holds)}, flips at {min(flips)})")
         else:
             k["qcrit"] = None
-    meta.update(errors=errs, seconds=round(dt, 1), nruns=nruns)
+    meta.update(errors=errs, seconds=round(dt, 1), nruns=nruns, mode=mode,
+                flop_pairs=FLOP_PAIRS, finished=time.time())
+    if partial:
+        return meta
+    os.makedirs(os.path.join(OUT, "sessions"), exist_ok=True)
+    with open(os.path.join(OUT, "sessions", f"{cell}.{corner}.{mode}.json"), "w") as f:
+        json.dump(meta, f, indent=1, default=str)
     log(f"seu: {cell} {corner} {mode}: {len(cases)} cases, {nruns} runs, {dt:.1f} s, "
         f"{len(errs)} errors ({meta['src']}, nodes {meta['how']})")
     return meta
@@ -468,8 +491,8 @@ def report(metas, stated, path):
          f"at t = {TD * 1e9:g} ns into the struck node's drain (node at 1: out to VNB; node at 0: from VPB). "
          f"Amplitude set so that the integral is Q; every run checks the delivered charge with "
          f"`meas tran INTEG` of an ammeter in series (within {INTEG_TOL:.0%} or 0.05 fC) and the stored "
-         f"levels 10 ps before the strike. Flip: output wrong (beyond VDD/2) at {SETTLE * 1e9:g} ns after "
-         f"the strike; for the voters, any output excursion through VDD/2 (reported only). "
+         f"levels 10 ps before the strike. Flip: output wrong (beyond VDD/2) at the settle time after "
+         f"the strike (listed per session at the end; 6.7 or more fall time constants); for the voters, any output excursion through VDD/2 (reported only). "
          f"Critical charge = smallest flipping Q, bisection to {QRES} fC over 0..{QMAX:g} fC "
          f"(`>{QMAX:g}` = no flip in range). Load {CLOAD}F on the output. Models "
          "`combined/sky130.lib.spice`; tt = 25 C 1.8 V, ss = 100 C 1.6 V.", "",
@@ -580,8 +603,9 @@ def report(metas, stated, path):
                              f"{'>' + format(QMAX, 'g') if corner == 'tt' else ''} | "
                              f"{'>' + format(QMAX, 'g') if corner == 'ss' else ''} |")
     L.append("")
-    L.append("Runs: " + ", ".join(f"{m['cell']} {m['corner']} {m['nruns']} runs {m['seconds']} s"
-                                  for m in metas) + ".")
+    L.append("Sessions: " + ", ".join(
+        f"{m['cell']} {m['corner']} {m['nruns']} runs {m['seconds']} s settle {m.get('settle_ns', 2.0):g} ns"
+        + (f" (partial: {m['partial']})" if m.get("partial") else "") for m in metas) + ".")
     L.append("")
     with open(path, "w") as f:
         f.write("\n".join(L))
@@ -627,7 +651,9 @@ def load_stated():
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("mode", choices=["sweep", "check"])
+    ap.add_argument("mode", choices=["sweep", "check", "report"])
+    ap.add_argument("--flop-pairs", choices=["sensitive", "all"], default="sensitive",
+                    help="flops: sweep only the holding ring's sensitive pairs (default) or every pair")
     ap.add_argument("--cells", nargs="*")
     ap.add_argument("--corners", nargs="*", default=["tt", "ss"])
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
@@ -677,6 +703,42 @@ def main():
             print(f"seu check: FAIL ({len(bad)})")
             sys.exit(1)
         print("seu check: pass")
+        return
+    global FLOP_PAIRS
+    FLOP_PAIRS = a.flop_pairs
+    if a.mode == "report":   # from the session files of earlier (partial) sweeps
+        metas = []
+        for fn in sorted(os.listdir(os.path.join(OUT, "sessions"))):
+            if fn.endswith(".sweep.json"):
+                with open(os.path.join(OUT, "sessions", fn)) as f:
+                    m = json.load(f)
+                m.setdefault("settle_ns", 1.0)   # session files began with the 1 ns settle
+                if not m["errors"]:
+                    metas.append(m)
+        have = {(m["cell"], m["corner"]) for m in metas}
+        for cell in DICE:       # sessions without a result file: the finished cases of their log
+            for corner in CORNERS:
+                deck = os.path.join(OUT, "decks", f"{cell}.{corner}.sweep.spice")
+                if (cell, corner) in have or not os.path.exists(deck + ".log"):
+                    continue
+                meta = write_deck(cell, corner, "sweep", stated.get(cell),
+                                  os.path.join(OUT, "decks", "partial.spice"))
+                m = parse_log(meta, deck, 0, "sweep", partial=True)
+                if not m["errors"] and m["cases"]:
+                    metas.append(m)
+        have = {(m["cell"], m["corner"]) for m in metas}
+        old = os.path.join(OUT, "sweep.json")     # a whole earlier sweep, for what is missing
+        if os.path.exists(old):
+            with open(old) as f:
+                for m in json.load(f):
+                    m.setdefault("settle_ns", 2.0)   # the whole-sweep file before it: 2 ns
+                    if (m["cell"], m["corner"]) not in have and not m["errors"]:
+                        metas.append(m)
+        order = {c: i for i, c in enumerate(DICE + VOTERS + KIT)}
+        metas.sort(key=lambda m: (order.get(m["cell"], 99), m["corner"] != "tt"))
+        report(metas, stated, a.report)
+        plots(metas)
+        print(f"seu report: {len(metas)} sessions -> {a.report}")
         return
     cells = a.cells or (DICE + VOTERS + KIT)
     metas = sessions(cells, a.corners, "sweep", stated, a.jobs)
