@@ -183,6 +183,8 @@ module RH_DICE_DLATCH_P_X1 (
 
   specify
     // path delays
+    (D => Q) = (0.310, 0.487);
+    (posedge GATE => (Q +: D)) = (0.261, 0.300);
 `ifndef YOSYS
     $setuphold(negedge GATE, D, tsetup_D, thold_D, notifier);
     $width(posedge GATE, twidth_GATE, 0, notifier);
@@ -228,6 +230,8 @@ module RH_DICE_DLATCH_N_X1 (
 
   specify
     // path delays
+    (D => Q) = (0.317, 0.499);
+    (negedge GATE_N => (Q +: D)) = (0.385, 0.433);
 `ifndef YOSYS
     $setuphold(posedge GATE_N, D, tsetup_D, thold_D, notifier);
     $width(negedge GATE_N, twidth_GATE_N, 0, notifier);
