@@ -80,6 +80,11 @@ edge), RH_DICE_DFFR_X1 (async active-low clear). `cells.yaml` kinds `ff`/`latch`
   Q with rising_edge / falling_edge (non_unate), latch D->Q (combinational), clear (positive_unate,
   cell_fall/fall_transition). Templates and header lines for them only appear when a sequential
   cell is in the lib (the committed combinational libs are unchanged).
+- Status (2026-12-16 07:10): the latch layouts are committed, so RH_DICE_DLATCH_P/N_X1 are in `CELLS`
+  and the committed libs must be regenerated with them (`make -C char -j2 all`, then commit lib/;
+  the MAJ3 layouts changed in 884f448 too). Extracted latches, all three corners, three sessions at
+  a time: 1 min 10 s wall (19-25 s each); accuracy at tt/ss within 1.6 %. The flops wait in
+  design/pending (no layout): `make seqdev SEQ_NETDIR=<dir with RH_DICE_DFF*_X1.spice>`.
 - Makefile: a sequential cell joins `CELLS` (and so `all`/`check`) when its layout
   `design/ARLEQ_RH_SKY130A/<CELL>.mag` exists; it is then characterised from `build/pex` like every
   cell. Until then: `make -C char -j2 seqdev [SEQ_NETDIR=../build/xschem]` -> `build/char/dev/lib`
