@@ -87,9 +87,19 @@ def hs_cells(names):
 
 
 def our_sites():
+    """Sites per cell from the LEF; a cell not yet in the LEF (drawn, LEF not regenerated) from
+    its .mag FIXED_BBOX (magscale 1 2: 0.005 um units)."""
     text = open(OUR_LEF).read()
-    return {m.group(1): round(float(m.group(2)) / SITE_W)
-            for m in re.finditer(r"MACRO (\w+)\s.*?SIZE\s+([\d.]+)\s+BY", text, re.S)}
+    out = {m.group(1): round(float(m.group(2)) / SITE_W)
+           for m in re.finditer(r"MACRO (\w+)\s.*?SIZE\s+([\d.]+)\s+BY", text, re.S)}
+    ddir = os.path.join(ROOT, "design", "ARLEQ_RH_SKY130A")
+    for fn in sorted(os.listdir(ddir)):
+        c = fn[:-4]
+        if fn.endswith(".mag") and c not in out:
+            m = re.search(r"FIXED_BBOX (-?\d+) -?\d+ (-?\d+) -?\d+", open(os.path.join(ddir, fn)).read())
+            if m:
+                out[c] = round((int(m.group(2)) - int(m.group(1))) * 0.005 / SITE_W)
+    return out
 
 
 def stamp(path):
@@ -262,6 +272,11 @@ def datasheets(cfg, res, kit):
             name = re.sub(r", (tt|ss)_\w+$", "", s.get("name", src)).replace("|", "\\|")
             rows_txt = f"| {name} ({s.get('unit', '')}) | " + " | ".join(vals) + " | " + "; ".join(lims) + " |"
             L.append(rows_txt)
+        if d["kind"] == "seq":
+            L += ["", "Functional: Q sampled 0.1 ns before the end of every vector (clock at mid-vector; "
+                  "transparency and hold) equals the Verilog model (Icarus): "
+                  + ", ".join(f"{k} {'pass' if res.get((c, k)) and all(x['pass'] for x in res[(c, k)]['func']) else 'FAIL'}"
+                              for k in CORNERS) + "."]
         if d["kind"] in ("logic", "tie"):
             L += ["", "Functional: outputs for every input vector equal the Verilog model (Icarus): "
                   + ", ".join(f"{k} {'pass' if res.get((c, k)) and all(x['pass'] for x in res[(c, k)]['func']) else 'FAIL'}"
