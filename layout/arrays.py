@@ -67,14 +67,29 @@ def main():
                   [("RH_TAP", 0, 0, tw, h, False, False),
                    (n, tw, 0, w, h, False, False),
                    ("RH_TAP", tw + w, 0, tw, h, False, False)])
+    # Every pair abuts in every orientation, except where the two cells together are
+    # wider than the stated tap distance: no legal placement puts them side by side
+    # (latch-up, LU.2/LU.3), so a tap goes between them, as it would in a block.
+    tpl = yaml.safe_load(open(os.path.join(ROOT, "tech", "template.yaml")))
+    max_run = round(tpl["tap"]["max_distance"] / 0.005)
     uses = []
     for k, A in enumerate(names):
         y = k * h
         fy = k % 2 == 1
         x = 0
         row = [("RH_TAP", False)]
+        run = 0
         for B in names:
-            row += [(A, False), (B, False), (A, True), (B, True), ("RH_TAP", False)]
+            for n, fx in ((A, False), (B, False), (A, True), (B, True)):
+                if n == "RH_TAP":
+                    run = 0
+                elif run + size[n][0] > max_run:
+                    row.append(("RH_TAP", False))
+                    run = 0
+                row.append((n, fx))
+                run += 0 if n == "RH_TAP" else size[n][0]
+            row.append(("RH_TAP", False))
+            run = 0
         for n, fx in row:
             w = size[n][0]
             uses.append((n, x, y, w, h, fx, fy))
@@ -83,7 +98,6 @@ def main():
 
     # Taps at the largest pitch the library states: fill the gap with
     # diffusion-bearing cells only (the worst case for latch-up).
-    tpl = yaml.safe_load(open(os.path.join(ROOT, "tech", "template.yaml")))
     pitch = round(tpl["tap"]["max_distance"] / 0.005)
     gap = pitch - tw
     fillers = []
