@@ -441,7 +441,8 @@ def parse_log(meta, deck, dt, mode, partial=False):
     if partial:   # a session still running or stopped: keep the finished cases
         meta["cases"] = [k for k in meta["cases"] if k["id"] in res]
         cases = {k["id"]: k for k in meta["cases"]}
-        meta["partial"] = f"{len(cases)} of {len(runs)} cases finished"
+        if len(cases) < len(runs):
+            meta["partial"] = f"{len(cases)} of {len(runs)} cases finished"
     for i, k in cases.items():
         if i not in res or not runs[i]:
             errs.append(f"case {i}: no result (see {deck}.log)")
@@ -480,6 +481,10 @@ def sessions(cells, corners, mode, stated, jobs):
 # ---------------------------------------------------------------- outputs
 def fmt(q):
     return f">{QMAX:g}" if q is None else f"{q:.1f}"
+
+
+def secs(m):
+    return f" {m['seconds']} s" if m.get("seconds") else ""
 
 
 def report(metas, stated, path):
@@ -537,6 +542,14 @@ def report(metas, stated, path):
     L.append("(node(s), stored state, phase) of the minimum in brackets. The strikes start from a state "
              "preset by a 10 mS pull during the first 0.1 ns; the \"written\" column says whether the "
              "cell's own write path takes it there from the opposite state.")
+    L.append("")
+    L.append("Notes. Flops: every node alone in both phases; pairs only within the ring that holds "
+             "in that phase, its sensitive pairs (1,3) and (2,4) (`--flop-pairs all` sweeps every pair, "
+             "about 10x the runs). Netlist `xschem` = schematic, no layout yet (no junction areas, no "
+             "wiring capacitance): rerun when `build/pex/<CELL>.spice` exists. The kit's dlxtp_1 spice "
+             "netlist has no junction areas either. `other pair` = the weakest pair outside (1,3)/(2,4): "
+             "in the latches a neighbour pair struck in opposite directions (X2 at 1 to VNB, X3 at 0 from "
+             "VPB) flips at less charge than the sensitive pairs.")
     L.append("")
     L.append("## Per node")
     L.append("")
@@ -604,7 +617,7 @@ def report(metas, stated, path):
                              f"{'>' + format(QMAX, 'g') if corner == 'ss' else ''} |")
     L.append("")
     L.append("Sessions: " + ", ".join(
-        f"{m['cell']} {m['corner']} {m['nruns']} runs {m['seconds']} s settle {m.get('settle_ns', 2.0):g} ns"
+        f"{m['cell']} {m['corner']} {m['nruns']} runs{secs(m)} settle {m.get('settle_ns', 2.0):g} ns"
         + (f" (partial: {m['partial']})" if m.get("partial") else "") for m in metas) + ".")
     L.append("")
     with open(path, "w") as f:
@@ -716,17 +729,6 @@ def main():
                 if not m["errors"]:
                     metas.append(m)
         have = {(m["cell"], m["corner"]) for m in metas}
-        for cell in DICE:       # sessions without a result file: the finished cases of their log
-            for corner in CORNERS:
-                deck = os.path.join(OUT, "decks", f"{cell}.{corner}.sweep.spice")
-                if (cell, corner) in have or not os.path.exists(deck + ".log"):
-                    continue
-                meta = write_deck(cell, corner, "sweep", stated.get(cell),
-                                  os.path.join(OUT, "decks", "partial.spice"))
-                m = parse_log(meta, deck, 0, "sweep", partial=True)
-                if not m["errors"] and m["cases"]:
-                    metas.append(m)
-        have = {(m["cell"], m["corner"]) for m in metas}
         old = os.path.join(OUT, "sweep.json")     # a whole earlier sweep, for what is missing
         if os.path.exists(old):
             with open(old) as f:
@@ -734,6 +736,21 @@ def main():
                     m.setdefault("settle_ns", 2.0)   # the whole-sweep file before it: 2 ns
                     if (m["cell"], m["corner"]) not in have and not m["errors"]:
                         metas.append(m)
+        have = {(m['cell'], m['corner']) for m in metas}
+        for cell in DICE + VOTERS + KIT:   # no result file: the finished cases of the session log
+            for corner in CORNERS:
+                deck = os.path.join(OUT, "decks", f"{cell}.{corner}.sweep.spice")
+                if (cell, corner) in have or not os.path.exists(deck + ".log"):
+                    continue
+                meta = write_deck(cell, corner, "sweep", stated.get(cell),
+                                  os.path.join(OUT, "decks", "partial.spice"))
+                m = parse_log(meta, deck, 0, "sweep", partial=True)
+                with open(deck) as f:    # the settle time the log was made with
+                    tstop = float(re.search(r"^tran 1p (\S+)", f.read(), re.M).group(1))
+                m["settle_ns"] = round((tstop - 20e-12 - TD) * 1e9, 2)
+                if not m["errors"] and m["cases"]:
+                    metas.append(m)
+        have = {(m["cell"], m["corner"]) for m in metas}
         order = {c: i for i, c in enumerate(DICE + VOTERS + KIT)}
         metas.sort(key=lambda m: (order.get(m["cell"], 99), m["corner"] != "tt"))
         report(metas, stated, a.report)
