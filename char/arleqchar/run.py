@@ -38,6 +38,33 @@ def cell_io(spec):
     return ins, outputs
 
 
+def load_groups(cfg, copies, loads):
+    """Copies split into sessions by load (cells.yaml `load_groups`): a transient lasts as
+    long as its largest load takes to settle, at the step the fastest slew needs, so the
+    small loads of a many-arc cell should not wait out the 150 fF settle. One session when
+    the cell has fewer arcs than `load_groups.min_arcs` (the model load, ~6 s, would cost
+    more than it saves)."""
+    lg = cfg.get("load_groups") or {}
+    if not copies or len(copies) < lg.get("min_arcs", 0) * len(loads) or not lg.get("first"):
+        return [copies]
+    bounds = [0] + list(lg["first"]) + [len(loads)]
+    return [g for g in ([c for c in copies if lo <= c.load_idx < hi] for lo, hi in zip(bounds, bounds[1:])) if g]
+
+
+def run_deck(text, rundir, tag, what):
+    """One ngspice session: char<tag>.cir -> ngspice<tag>.log -> (res, leak)."""
+    cir, logname = f"char{tag}.cir", f"ngspice{tag}.log"
+    with open(os.path.join(rundir, cir), "w") as f:
+        f.write(text)
+    with open(os.path.join(rundir, logname), "w") as log:
+        r = subprocess.run(["ngspice", "-b", cir], cwd=rundir, stdout=log,
+                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    res, leak, done = spice.parse_log(open(os.path.join(rundir, logname)).read())
+    if not done or r.returncode != 0:
+        raise SystemExit(f"{what}: see {rundir}/{logname} (ngspice rc {r.returncode}, finished={done})")
+    return res, leak
+
+
 def characterise(cfg, cell, corner_name, netlist, rundir):
     spec = cfg["cells"][cell]
     if spec["kind"] in ("ff", "latch"):
@@ -67,18 +94,16 @@ def characterise(cfg, cell, corner_name, netlist, rundir):
     with open(os.path.join(rundir, ".spiceinit"), "a") as f:
         f.write("set num_threads=1\n")
     settle = float(cfg["settle_ns_per_pf"][spec["loads"]]) if kind == "comb" else 0.0
-    d = spice.deck(cell, ports, ins, outs, copies, leak_states, corner, slews, models,
-                   os.path.abspath(netlist), settle)
-    with open(os.path.join(rundir, "char.cir"), "w") as f:
-        f.write(d)
-    with open(os.path.join(rundir, "ngspice.log"), "w") as log:
-        r = subprocess.run(["ngspice", "-b", "char.cir"], cwd=rundir, stdout=log,
-                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    logtext = open(os.path.join(rundir, "ngspice.log")).read()
-    res, leak, done = spice.parse_log(logtext)
-    where = f"{cell} {corner_name}: see {rundir}/ngspice.log"
-    if not done or r.returncode != 0:
-        raise SystemExit(f"{where} (ngspice rc {r.returncode}, finished={done})")
+    res, leak = {}, {}
+    groups = load_groups(cfg, copies, loads)
+    for gi, grp in enumerate(groups):
+        # leakage rides in the first session only
+        part, partleak = run_deck(spice.deck(cell, ports, ins, outs, grp, leak_states if gi == 0 else [],
+                                             corner, slews, models, os.path.abspath(netlist), settle),
+                                  rundir, "" if len(groups) == 1 else str(gi), f"{cell} {corner_name}")
+        res.update(part)
+        leak.update(partleak)
+    where = f"{cell} {corner_name}: see {rundir}/ngspice*.log"
     if len(leak) != len(leak_states) or len(res) != len(copies) * len(slews):
         raise SystemExit(f"{where}: {len(res)}/{len(copies) * len(slews)} measure lines, "
                          f"{len(leak)}/{len(leak_states)} leakage lines")

@@ -5,7 +5,15 @@ file of tt_025C_1v80 at the kit reference point (input slew 50 ps, load 5 fF),
 made Icarus -Wall warn "Choosing typ expression" on every path, so only tt is used.)
 State-dependent arcs (several timing groups with `when`): the largest delay over the states.
 
+Timing-check limits of the sequential models (the `specparam` line), from the same file at
+the same point (clock and data slew 50 ps), ns rounded to 1 ps; each name says what it is:
+  tsetup_P / thold_P      setup / hold of pin P (largest of rise and fall constraint)
+  trec_P / trem_P         recovery / removal of pin P
+  twidth_P_hi / _lo       min_pulse_width of P high (rise_constraint) / low (fall_constraint)
+  twidth_P                the pulse the model's `$width(posedge|negedge P ...)` checks
+
   checks/specify.py LIBDIR            print the specify lines per cell
+  checks/specify.py LIBDIR --write V  write path delays and specparams into V
   checks/specify.py LIBDIR --check V  fail unless V has exactly these lines
 """
 import os
@@ -61,9 +69,74 @@ def paths(libdir):
     return out
 
 
+SPECPARAM_RE = r"^(\s*)specparam\s+([^;]*);"
+KIND = {"setup": "tsetup", "hold": "thold", "recovery": "trec", "removal": "trem"}
+
+
+def interp1(g, x):
+    """Linear interpolation (extrapolation at the edges) in a one-index table."""
+    idx = liberty.nums(g.get("index_1")[0])
+    v = liberty.nums(g.get("values")[0])
+    k = 0
+    while k < len(idx) - 2 and x > idx[k + 1]:
+        k += 1
+    f = (x - idx[k]) / (idx[k + 1] - idx[k])
+    return (1 - f) * v[k] + f * v[k + 1]
+
+
+def constraints(libdir):
+    """{cell: {name: ns}} for every constraint and min_pulse_width group (tt, 50 ps)."""
+    lib = liberty.parse(open(os.path.join(libdir, f"ARLEQ_RH_SKY130A__{ORDER[0]}.lib")).read())
+    out = {}
+    for cell in lib.find("cell"):
+        if not (cell.find("ff") or cell.find("latch")):
+            continue
+        lim = out.setdefault(cell.args[0], {})
+        for pin in cell.find("pin"):
+            name = pin.args[0]
+            for t in pin.find("timing"):
+                ttype = t.get("timing_type") or ""
+                if ttype == "min_pulse_width":
+                    for k, sfx in (("rise_constraint", "hi"), ("fall_constraint", "lo")):
+                        if t.find(k):
+                            lim[f"twidth_{name}_{sfx}"] = interp1(t.find(k)[0], SLEW)
+                    continue
+                kind = ttype.split("_")[0]
+                if kind not in KIND:
+                    continue
+                v = [liberty.interp(liberty.read_table(t.find(k)[0]), SLEW, SLEW)
+                     for k in ("rise_constraint", "fall_constraint") if t.find(k)]
+                key = f"{KIND[kind]}_{name}"
+                lim[key] = max(v + ([lim[key]] if key in lim else []))
+    return out
+
+
+def specparam_line(body, lim):
+    """The model's specparam assignments with values from `lim`, in the model's own order.
+    twidth_P without _hi/_lo takes the pulse its $width check names (posedge: high)."""
+    m = re.search(SPECPARAM_RE, body, re.M | re.S)
+    if not m:
+        return None, None
+    names = [a.split("=")[0].strip() for a in m.group(2).split(",")]
+    vals = []
+    for n in names:
+        if n not in lim and n.startswith("twidth_"):
+            w = re.search(rf"\$width\((pos|neg)edge {n[len('twidth_'):]}\b", body)
+            n2 = n + ("_hi" if w and w.group(1) == "pos" else "_lo")
+            if n2 in lim:
+                vals.append(f"{n} = {lim[n2]:.3f}")
+                continue
+        if n not in lim:
+            raise SystemExit(f"specify: specparam {n} has no Liberty constraint to come from")
+        vals.append(f"{n} = {lim[n]:.3f}")
+    ind = m.group(1)
+    return m, f"{ind}specparam " + ", ".join(vals) + ";"
+
+
 def main(argv):
     libdir = argv[0]
     p = paths(libdir)
+    lims = constraints(libdir)
     if len(argv) == 3 and argv[1] == "--write":
         # fill the path delays under the `// path delays` line of each cell's specify
         # block (sequential models: the timing checks below it are left alone)
@@ -77,6 +150,10 @@ def main(argv):
             if "// path delays\n" not in new:
                 continue
             new = new.replace("// path delays\n", "// path delays\n" + "".join(f"    {ln}\n" for ln in lines), 1)
+            if cell in lims:
+                m, line = specparam_line(new, lims[cell])
+                if m:
+                    new = new[:m.start()] + line + new[m.end():]
             text = text.replace(body, new)
         open(argv[2], "w").write(text)
         return
@@ -90,9 +167,19 @@ def main(argv):
             if got != lines:
                 print(f"specify: {cell}: verilog has {got}, Liberty gives {lines}")
                 bad += 1
+            if cell in lims:
+                sm, line = specparam_line(body, lims[cell])
+                if sm is None:
+                    print(f"specify: {cell}: sequential model without a specparam line")
+                    bad += 1
+                elif sm.group(0).strip() != line.strip():
+                    print(f"specify: {cell}: verilog has `{' '.join(sm.group(0).split())}`, Liberty gives `{line.strip()}`")
+                    bad += 1
         if bad:
-            raise SystemExit("specify: verilog path delays differ from lib/ (run checks/specify.py lib and update)")
-        print(f"specify: path delays of {len(p)} cells match lib/ (tt @ 50 ps, 5 fF)")
+            raise SystemExit("specify: verilog path delays or timing-check limits differ from lib/ "
+                             "(run checks/specify.py ../lib --write ../verilog/ARLEQ_RH_SKY130A.v)")
+        print(f"specify: path delays of {len(p)} cells and timing-check limits of {len(lims)} match lib/ "
+              "(tt @ 50 ps, 5 fF)")
         return
     for cell, lines in p.items():
         print(cell)

@@ -203,3 +203,37 @@ class TestSpecify(unittest.TestCase):
             self.assertIn("$setuphold(posedge CLK, D, 1, 1, n);", body)
             specify.main([d, "--write", v])                       # idempotent
             self.assertEqual(open(v).read(), body)
+
+    def test_specparams(self):
+        import importlib.util
+        import os
+        import tempfile
+        here = os.path.dirname(os.path.abspath(__file__))
+        sp = importlib.util.spec_from_file_location("specify", os.path.join(here, "..", "checks", "specify.py"))
+        specify = importlib.util.module_from_spec(sp)
+        sp.loader.exec_module(specify)
+        text = TestWriteSeq().lib()
+        with tempfile.TemporaryDirectory() as d:
+            open(os.path.join(d, "ARLEQ_RH_SKY130A__tt_025C_1v80.lib"), "w").write(text)
+            lim = specify.constraints(d)
+            # C3 at (50 ps, 50 ps) is on the grid: 0.22; width 1-D at 50 ps: 0.3 (high pulse only)
+            self.assertAlmostEqual(lim["LATN"]["tsetup_D"], 0.22)
+            self.assertAlmostEqual(lim["LATN"]["twidth_GATE_N_hi"], 0.3)
+            self.assertNotIn("twidth_GATE_N_lo", lim["LATN"])
+            v = os.path.join(d, "m.v")
+            model = ("module LATN (\n);\n  specparam tsetup_D = 0.200,\n     twidth_GATE_N = 9.9;\n"
+                     "  specify\n    // path delays\n    $width(posedge GATE_N, twidth_GATE_N, 0, n);\n"
+                     "  endspecify\nendmodule\n"
+                     "module DFFR (\n);\n  specparam tsetup_D = 0;\n  specify\n    // path delays\n"
+                     "  endspecify\nendmodule\n")
+            open(v, "w").write(model)
+            with self.assertRaises(SystemExit):                   # old values: --check fails
+                specify.main([d, "--check", v])
+            specify.main([d, "--write", v])
+            body = open(v).read()
+            self.assertIn("  specparam tsetup_D = 0.220, twidth_GATE_N = 0.300;\n", body)
+            specify.main([d, "--check", v])
+            # a limit the Liberty file does not have is an error, not a silent default
+            open(v, "w").write(model.replace("tsetup_D", "thold_D"))
+            with self.assertRaises(SystemExit):
+                specify.main([d, "--write", v])

@@ -14,7 +14,7 @@ module RH_DICE_DFF_X1 (
     inout wire VNB
 `endif
 );
-  // timing-check limits (ns), placeholders (see above)
+  // timing-check limits (ns): placeholders until the cell is drawn and in lib/ (specify.py --write)
   specparam tsetup_D = 0.200, thold_D = 0.100, twidth_CLK_hi = 0.300, twidth_CLK_lo = 0.300;
   reg notifier;
 
@@ -64,7 +64,7 @@ module RH_DICE_DFFR_X1 (
     inout wire VNB
 `endif
 );
-  // timing-check limits (ns), placeholders (see above)
+  // timing-check limits (ns): placeholders until the cell is drawn and in lib/ (specify.py --write)
   specparam tsetup_D = 0.200, thold_D = 0.100, twidth_CLK_hi = 0.300, twidth_CLK_lo = 0.300,
             trec_RESET_B = 0.200, trem_RESET_B = 0.100, twidth_RESET_B = 0.300;
   reg notifier;

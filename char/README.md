@@ -18,7 +18,7 @@ Needs: python3 + PyYAML, ngspice, the PDK (`$PDK_ROOT`), build/pex/<CELL>.spice 
   output functions (Liberty syntax). Arcs, unateness and sensitising states (`when` when there is more
   than one) are derived from the function (`arleqchar/logic.py`).
 - `arleqchar/run.py CELLS_YAML CELL CORNER NETLIST OUT.json`: writes one deck (`arleqchar/spice.py`) and
-  runs **one** `ngspice -b` session per cell and corner, so the models load once (~4 s):
+  runs **one** `ngspice -b` session per cell and corner (per load group, below), so the models load once (~4 s):
   - one DUT copy per (arc, state, load) — all 7 loads in the same netlist — each with its own supply
     source (energy) and a 0 V ammeter on its input (pin capacitance); a common input ramp;
   - per slew: `alter` the ramp, one `tran` with both edges (input rise, then fall), `meas` of raw
@@ -27,6 +27,13 @@ Needs: python3 + PyYAML, ngspice, the PDK (`$PDK_ROOT`), build/pex/<CELL>.spice 
   - Python turns the measures into tables: 50 % delays, 20-80 % transitions, internal power
     = edge supply energy - C·VDD²/2 (kit convention, pJ), pin cap = input charge / VDD at 50 ps and
     the smallest load; it fails when a measure is missing or an output did not settle to its rail.
+  - Load groups (`load_groups` in cells.yaml): a cell with 3 arcs or more runs one session per
+    group of loads (loads 0-3, 4-5, 6): a transient lasts as long as its largest load takes to
+    settle, and at the 10 ps slew the 1 ps step over the 150 fF settle (15.7 ns) was most of the
+    work. RH_MAJ3_X1 at tt (42 copies) on the extracted netlist, both at once on the loaded box:
+    **one session 1022 s wall / 982 s CPU, three sessions 265 s / 234 s**; tables within 2.3 %
+    of each other (the largest load of the first group: the other edge settled 0.9 ns, not
+    7.8 ns), power within 5 % (shorter supply-integration windows hold less leakage).
   - Time step: max step = ramp/100 clamped to [1 ps, 20 ps] (within 1 % of a 0.1 ps reference over
     the whole RH_INV_X4 table; ramp/25 was off by up to 9 %).
 - `arleqchar/writelib.py`: assembles the corner's Liberty from the JSON files with fixed decimal
