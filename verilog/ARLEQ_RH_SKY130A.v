@@ -118,9 +118,9 @@ module RH_MAJ3_X1 (
   assign X = (A & B) | (A & C) | (B & C);
 
   specify
-    (A => X) = (0.203, 0.329);
-    (B => X) = (0.197, 0.291);
-    (C => X) = (0.200, 0.325);
+    (A => X) = (0.200, 0.317);
+    (B => X) = (0.195, 0.282);
+    (C => X) = (0.198, 0.318);
   endspecify
 endmodule
 
@@ -140,9 +140,9 @@ module RH_MAJ3_X2 (
   assign X = (A & B) | (A & C) | (B & C);
 
   specify
-    (A => X) = (0.202, 0.360);
-    (B => X) = (0.192, 0.317);
-    (C => X) = (0.197, 0.355);
+    (A => X) = (0.196, 0.345);
+    (B => X) = (0.189, 0.309);
+    (C => X) = (0.193, 0.345);
   endspecify
 endmodule
 
@@ -171,7 +171,7 @@ module RH_DICE_DLATCH_P_X1 (
 `endif
 );
   // timing-check limits (ns), placeholders (see above)
-  specparam tsetup_D = 0.200, thold_D = 0.100, twidth_GATE = 0.300;
+  specparam tsetup_D = 0.384, thold_D = -0.231, twidth_GATE = 0.217;
   reg notifier;
 
   // transparent while GATE = 1; holds while GATE = 0; GATE unknown: X unless D == Q
@@ -218,7 +218,7 @@ module RH_DICE_DLATCH_N_X1 (
 `endif
 );
   // timing-check limits (ns), placeholders (see above)
-  specparam tsetup_D = 0.200, thold_D = 0.100, twidth_GATE_N = 0.300;
+  specparam tsetup_D = 0.346, thold_D = -0.189, twidth_GATE_N = 0.287;
   reg notifier;
 
   // transparent while GATE_N = 0; holds while GATE_N = 1; GATE_N unknown: X unless D == Q

@@ -99,7 +99,8 @@ def characterise(cfg, cell, corner_name, netlist, rundir):
     for gi, grp in enumerate(groups):
         # leakage rides in the first session only
         part, partleak = run_deck(spice.deck(cell, ports, ins, outs, grp, leak_states if gi == 0 else [],
-                                             corner, slews, models, os.path.abspath(netlist), settle),
+                                             corner, slews, models, os.path.abspath(netlist), settle,
+                                             float((cfg.get("load_groups") or {}).get("settle_min_ns", 0.0))),
                                   rundir, "" if len(groups) == 1 else str(gi), f"{cell} {corner_name}")
         res.update(part)
         leak.update(partleak)

@@ -44,12 +44,14 @@ TMAX_MIN = 1e-12
 TMAX_MAX = 20e-12
 
 
-def timing(slew_ns, cmax_pf, settle_ns_per_pf=50.0):
+def timing(slew_ns, cmax_pf, settle_ns_per_pf=50.0, settle_min_ns=0.0):
     """Ramp, half-period, tstop and maximum step for one slew (seconds).
     settle_ns_per_pf: time per pF of the largest load for the output to reach the rail
-    (per drive class, cells.yaml); run.py checks the output did settle."""
+    (per drive class, cells.yaml), and at least settle_min_ns (a load group of small loads:
+    slow internal nodes, e.g. a series stack at ss, outlast the output's RC);
+    run.py checks the output did settle."""
     tr = slew_ns * 1e-9 * RAMP
-    settle = 0.3e-9 + settle_ns_per_pf * 1e-9 * cmax_pf + tr
+    settle = max(0.3e-9 + settle_ns_per_pf * 1e-9 * cmax_pf, settle_min_ns * 1e-9) + tr
     pw = settle
     t2 = TD + tr + pw
     tstop = t2 + tr + pw
@@ -81,7 +83,7 @@ def dut_line(name, cell, ports, conn):
 
 
 def deck(cell, ports, inputs, outputs, copies, leak_states, corner, slews, models, netlist,
-         settle_ns_per_pf=50.0):
+         settle_ns_per_pf=50.0, settle_min_ns=0.0):
     vdd = float(corner["vdd"])
     L = [f"* {cell} @ {corner['name']}: ARLEQ characteriser deck (generated, do not edit)",
          f".lib {models} {corner['lib']}",
@@ -125,7 +127,7 @@ def deck(cell, ports, inputs, outputs, copies, leak_states, corner, slews, model
     for si, slew in enumerate(slews):
         if not copies:
             break
-        tr, pw, t2, tstop, tmax = timing(slew, cmax, settle_ns_per_pf)
+        tr, pw, t2, tstop, tmax = timing(slew, cmax, settle_ns_per_pf, settle_min_ns)
         L.append(f"alter @vin[pulse] = [ 0 {g(vdd)} {g(TD)} {g(tr)} {g(tr)} {g(pw)} 1 ]")
         L.append(f"tran {g(tmax)} {g(tstop)} 0 {g(tmax)}")
         L.append(f"meas tran ti1 when v(in)={g(vh)} rise=1")

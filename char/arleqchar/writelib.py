@@ -266,7 +266,8 @@ def main(argv):
     cfgfile, leffile, corner, outlib, *jsons = argv
     cfg = yaml.safe_load(open(cfgfile))
     sizes = lef.sizes(open(leffile).read())
-    order = [n for n, s in cfg["cells"].items() if s["kind"] != "phys"]
+    # a cell joins the Liberty with its LEF macro (a manifest entry may wait for its layout)
+    order = [n for n, s in cfg["cells"].items() if s["kind"] != "phys" and n in sizes]
     got = {}
     for j in jsons:
         d = json.load(open(j))

@@ -147,9 +147,12 @@ def main(argv):
                 continue
             body = m.group(0)
             new = re.sub(PATH_RE + r"\n?", "", body, flags=re.M)
-            if "// path delays\n" not in new:
+            # the paths go under `// path delays` (sequential models: their timing checks
+            # follow), else at the top of the specify block
+            mark = "// path delays\n" if "// path delays\n" in new else "  specify\n"
+            if mark not in new:
                 continue
-            new = new.replace("// path delays\n", "// path delays\n" + "".join(f"    {ln}\n" for ln in lines), 1)
+            new = new.replace(mark, mark + "".join(f"    {ln}\n" for ln in lines), 1)
             if cell in lims:
                 m, line = specparam_line(new, lims[cell])
                 if m:
