@@ -20,6 +20,7 @@ compares with the committed .mag files). Coordinates are written in Magic
 internal units (magscale 1 2: 1 unit = 0.005 um).
 """
 import argparse
+import itertools
 import math
 import os
 import random
@@ -554,6 +555,14 @@ class Cell:
         pc_ymax = bound - u(0.11)
         lo = max(nd0 + isl["wn"] for isl in self.islands) + u(0.19) + CON // 2
         R = route.Router(W, H, diff, {"pc_ymax": pc_ymax, "pc_xmin": PC_EDGE, "pc_xmax": W - PC_EDGE})
+        if "window" in self.desc:
+            R.window = u(self.desc["window"])
+        R.step_cost.update(self.desc.get("step_cost", {}))
+        R.deep_ties = bool(self.desc.get("deep_ties", False))
+        R.net_cost = dict(self.desc.get("net_cost", {}))
+        # cells.yaml `notch_grow: true`: diagonal same-net gaps are bridged by a box grown into
+        # both shapes (route.fill_notches), not by the bare corner box that touches them at corners
+        R.notch_grow = bool(self.desc.get("notch_grow", False))
         for rail in self.tpl["rails"]:
             y = u(rail["y"])
             hm, hl = u(rail["met1_width"]) // 2, u(rail["li1_width"]) // 2
@@ -611,7 +620,23 @@ class Cell:
             R.shapes = {n: {l: list(v) for l, v in lays.items()} for n, lays in saved.items()}
             R.reserved, R.vias = {}, []
             try:
-                self.route_ripup(R, route, order, terms, pins, saved)
+                stages = self.desc.get("stages")
+                if stages:
+                    # Routing stages (cells.yaml `stages`: lists of nets; the rest join the
+                    # last): each stage is routed with rip-up among its own nets, on top of
+                    # the earlier stages' wires, which stay (a block routed, then frozen).
+                    if self.desc.get("stage_order") and order is orders[0]:
+                        # the described order: each stage as listed
+                        staged = [[n for n in st if n in nets] for st in stages]
+                    else:
+                        staged = [[n for n in order if n in st] for st in stages]
+                    staged[-1] += [n for n in order if not any(n in st for st in stages)]
+                    frozen = set()
+                    for sub in staged:
+                        self.route_ripup(R, route, sub, terms, pins, saved, frozen)
+                        frozen |= set(sub)
+                else:
+                    self.route_ripup(R, route, order, terms, pins, saved)
                 break
             except route.RouteError as e:
                 err = e
@@ -620,6 +645,8 @@ class Cell:
         else:
             raise err
         route.fill_notches(R)
+        if self.desc.get("jog_fill"):
+            self.fill_jogs(R, route)
         layer_of = {"poly": "poly", "li1": "locali", "met1": "metal1"}
         for net, lays in R.shapes.items():
             for l, rs in lays.items():
@@ -638,12 +665,34 @@ class Cell:
             x, y = pts[0]
             self.labels.append(("locali", x, y, x, y, net, True))
 
-    def route_ripup(self, R, route, order, terms, pins, saved):
+    @staticmethod
+    def fill_jogs(R, route):
+        """cells.yaml `jog_fill: true`: two li1 shapes of one net stacked with their
+        sides offset by less than a wire width (e.g. two poly-contact landings on one
+        gate, 0.02 um apart in x) leave a step narrower than li.1; cover both with their
+        bounding box where it keeps spacing to other nets."""
+        w = 2 * route.HALF["li1"]
+        for net, lays in R.shapes.items():
+            rs = lays.get("li1", [])
+            for a, b in itertools.combinations(list(rs), 2):
+                # sides compared (lo, hi) and the stacking axis (o0, o1): stacked in y, then in x
+                for lo, hi, o0, o1 in ((0, 2, 1, 3), (1, 3, 0, 2)):
+                    d0, d1 = abs(a[lo] - b[lo]), abs(a[hi] - b[hi])
+                    gap = max(a[o0], b[o0]) - min(a[o1], b[o1])
+                    if 0 < d0 + d1 and d0 < w and d1 < w and gap < route.SPACE["li1"]:
+                        f = (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
+                        if not any(r[0] <= f[0] and r[1] <= f[1] and f[2] <= r[2] and f[3] <= r[3] for r in rs) \
+                                and R.rect_open(net, "li1", f):
+                            rs.append(f)
+
+    def route_ripup(self, R, route, order, terms, pins, saved, frozen=frozenset()):
         """Route nets in order; when one finds no path, find the routed nets
         whose wires stand on the path it would take alone, rip them up and
         queue them again (rip-up and reroute, bounded by `rips`)."""
         queue = list(order)
         rips = self.desc.get("rips", 12)
+        seen = set()
+        rng = random.Random(self.name + " rips")
         while queue:
             net = queue.pop(0)
             try:
@@ -654,15 +703,41 @@ class Cell:
             except route.RouteError as e:
                 err = e
             self._rip(R, net, saved)
-            blockers = self._blockers(R, route, net, terms, saved) if rips > 0 else []
+            blockers = self._blockers(R, route, net, terms, saved, keep=sorted(frozen)) if rips > 0 else []
+            if self.desc.get("keep_pins"):
+                # pins once routed (with their access points) stay; rip around them
+                held = [b for b in blockers if b in pins]
+                if held:
+                    blockers = self._blockers(R, route, net, terms, saved, keep=sorted(frozen | set(held)))
+            if blockers and self.desc.get("rip_around") and (net, tuple(blockers)) in seen:
+                # the same conflict again: keep the blockers, and find the nets in the way of
+                # the path the net takes around them
+                around = self._blockers(R, route, net, terms, saved, keep=sorted(frozen) + blockers)
+                if self.desc.get("keep_pins"):
+                    around = [b for b in around if b not in pins]
+                if os.environ.get("GEN_DEBUG"):
+                    print(f"  {net} again: around {blockers}: {around}", file=sys.stderr, flush=True)
+                if around:
+                    seen.add((net, tuple(blockers)))
+                    blockers = around
             if os.environ.get("GEN_DEBUG"):
                 print(f"  rip for {net} ({err}): {blockers}, {rips} left", file=sys.stderr, flush=True)
             if not blockers:
                 raise err
             rips -= 1
+            if self.desc.get("history"):
+                for l, r in self._last_path:
+                    R.add_history(l, r, self.desc["history"])
             for b in blockers:
                 self._rip(R, b, saved)
-            queue = [net] + blockers + [n for n in queue if n not in blockers]
+            group = [net] + blockers
+            state = (net, tuple(blockers))
+            if self.desc.get("rip_shuffle") and state in seen:
+                # the same conflict again (nets taking turns to block each
+                # other): route the group in another (seeded) order
+                group = rng.sample(group, len(group))
+            seen.add(state)
+            queue = group + [n for n in queue if n not in blockers]
 
     @staticmethod
     def _rip(R, net, saved):
@@ -679,25 +754,32 @@ class Cell:
         out += [(l, r) for l, rs in R.reserved.get(net, {}).items() for r in rs]
         return out
 
-    def _blockers(self, R, route, net, terms, saved):
+    def _blockers(self, R, route, net, terms, saved, keep=()):
         """Nets whose routed wires come within spacing of the path `net`
-        takes when only terminals stand in the way."""
+        takes when only terminals (and the nets in `keep`) stand in the way."""
+        kept = keep
         keep = (R.shapes, R.reserved, R.vias)
         R.shapes = {n: {l: list(v) for l, v in lays.items()} for n, lays in saved.items()}
         R.reserved, R.vias = {}, []
+        for n in kept:
+            R.shapes[n] = {l: list(v) for l, v in keep[0].get(n, {}).items()}
+            if n in keep[1]:
+                R.reserved[n] = {l: list(v) for l, v in keep[1][n].items()}
+            R.vias += [v for v in keep[2] if v[0] == n]
         try:
             R.route(net, terms[net])
             path = self._routed(R, net, saved)
-            cuts = list(R.vias)
+            cuts = [v for v in R.vias if v[0] == net]
         except route.RouteError:
             path, cuts = None, []
         finally:
             R.shapes, R.reserved, R.vias = keep
+        self._last_path = path or []
         if not path:
             return []
         out = []
         for other in sorted(R.shapes):
-            if other == net:
+            if other == net or other in kept:
                 continue
             mine = self._routed(R, other, saved)
             hit = any(l == pl and r[0] < p[2] + route.SPACE[l] and p[0] < r[2] + route.SPACE[l]

@@ -84,6 +84,23 @@ class Grid:
         return [bytearray([fill]) * self.nx for _ in range(self.ny)]
 
 
+class XIndex:
+    """Rectangles binned by x (a speed-up only: queries answer exactly what a
+    scan of the whole list answers)."""
+    B = 64
+
+    def __init__(self, rects):
+        self.bins = {}
+        for r in rects:
+            for b in range(r[0] // self.B, r[2] // self.B + 1):
+                self.bins.setdefault(b, []).append(r)
+
+    def near(self, x1, x2):
+        """Candidates that may reach the open x interval (x1, x2)."""
+        for b in range(x1 // self.B, x2 // self.B + 1):
+            yield from self.bins.get(b, ())
+
+
 class Router:
     def __init__(self, width, height, diff, limits):
         """diff: diffusion rects (poly may only cross them as fixed gates).
@@ -98,6 +115,24 @@ class Router:
         self.vias = []     # (net, kind, x, y, orient)
         self.fixed_nets = set()
         self.cuts = {}     # kind -> [rect]: cuts drawn outside the router (rail mcons, diff contacts)
+        self._oth = None   # (net, {layer: XIndex}) while route(net) runs: other nets do not move
+        self._cutidx = None  # (len(vias), {kind: XIndex}) while route() runs: vias only grow
+        self._diffidx = XIndex(diff)
+        # Search window (internal units) beyond the x extent of a net's
+        # terminals, or None (the whole cell). A cell opts in (cells.yaml
+        # `window`): a net then stays near its terminals, and a search that
+        # finds no path ends at the window instead of flooding the cell.
+        self.window = None
+        self.step_cost = dict(STEP_COST)  # per-cell override (cells.yaml `step_cost`)
+        self.net_cost = {}  # net -> {layer: step cost} (cells.yaml `net_cost`, e.g. long nets on met1)
+        # Ties of A* (equal f) broken towards the deeper node (cells.yaml
+        # `deep_ties: true`) instead of first-in: far fewer nodes expanded on
+        # the fine grid's cost plateaus; another (equally cheap) path may win.
+        self.deep_ties = False
+        # Congestion history (cells.yaml `history`): per layer, an extra cost
+        # per node, raised by gen.py where a rip-up found nets in each
+        # other's way, so later searches try other ways round (PathFinder).
+        self.hist = None
 
     # ------------------------------------------------------------ shapes
     def add(self, net, layer, r):
@@ -135,15 +170,19 @@ class Router:
             if y - half < 0 or y + half > self.H:
                 m[j] = bytearray(g.nx)
         e = EDGE[layer]
+        bad = [i for i in range(g.nx) if i * SX - half < e or i * SX + half > self.W - e]
         for row in m:
-            for i in range(g.nx):
-                x = i * SX
-                if x - half < e or x + half > self.W - e:
-                    row[i] = 0
+            for i in bad:
+                row[i] = 0
         return m
 
     def rect_open(self, net, layer, r):
-        for o in self.others(net, layer):
+        sp = SPACE[layer]
+        if self._oth is not None and self._oth[0] == net:
+            cand = self._oth[1][layer].near(r[0] - sp - 1, r[2] + sp + 1)
+        else:
+            cand = self.others(net, layer)
+        for o in cand:
             if (r[0] < o[2] + SPACE[layer] and o[0] < r[2] + SPACE[layer]
                     and r[1] < o[3] + SPACE[layer] and o[1] < r[3] + SPACE[layer]):
                 return False
@@ -159,22 +198,35 @@ class Router:
             rr = inflate(r, HALF["poly"] + POLY_DIFF)
             i0, i1 = g.spanx(rr[0], rr[2])
             j0, j1 = g.spany(rr[1], rr[3])
+            if i0 > i1:
+                continue
+            h = HALF["poly"]
             for j in range(j0, j1 + 1):
-                for i in range(i0, i1 + 1):
-                    x, y = i * SX, j * SY + OY
-                    # inside the net's own gate poly only where the footprint
-                    # stays within its width (leaving sideways keeps poly.4)
-                    h = HALF["poly"]
-                    if not any(p[0] <= x - h and x + h <= p[2] and p[1] <= y <= p[3]
-                               for p in own_poly):
-                        mk["poly"][j][i] = 0
+                y = j * SY + OY
+                row = mk["poly"][j]
+                keep = row[i0:i1 + 1]
+                seg = bytearray(i1 - i0 + 1)
+                # inside the net's own gate poly only where the footprint
+                # stays within its width (leaving sideways keeps poly.4)
+                for p in own_poly:
+                    if p[1] <= y <= p[3]:
+                        for i in range(max(i0, -((-p[0] - h) // SX)), min(i1, (p[2] - h) // SX) + 1):
+                            seg[i - i0] = keep[i - i0]
+                row[i0:i1 + 1] = seg
         return mk
 
     def cut_free(self, kind, x, y):
         """licon.2 / ct.2: a new cut keeps its spacing to every cut of its
         kind, of any net (those placed so far and those drawn outside)."""
         sp = CUT_SPACE[kind]
-        rs = [r for _, k, r in self.vias if k == kind] + self.cuts.get(kind, [])
+        if self._cutidx is not None:
+            if self._cutidx[0] != len(self.vias):
+                self._cutidx = (len(self.vias), {
+                    k: XIndex([r for _, kk, r in self.vias if kk == k] + self.cuts.get(k, []))
+                    for k in CUT_SPACE})
+            rs = self._cutidx[1][kind].near(x - PC_HALF - sp - 1, x + PC_HALF + sp + 1)
+        else:
+            rs = [r for _, k, r in self.vias if k == kind] + self.cuts.get(kind, [])
         return not any(r[0] - sp < x + PC_HALF and x - PC_HALF < r[2] + sp
                        and r[1] - sp < y + PC_HALF and y - PC_HALF < r[3] + sp for r in rs)
 
@@ -185,7 +237,7 @@ class Router:
         if y + PC_HALF > L["pc_ymax"] or x - PC_HALF < L["pc_xmin"] or x + PC_HALF > L["pc_xmax"]:
             return None
         pc = (x - PC_HALF, y - PC_HALF, x + PC_HALF, y + PC_HALF)
-        for r in self.diff:
+        for r in self._diffidx.near(pc[0] - PC_DIFF - 1, pc[2] + PC_DIFF + 1):
             if (pc[0] < r[2] + PC_DIFF and r[0] < pc[2] + PC_DIFF
                     and pc[1] < r[3] + PC_DIFF and r[1] < pc[3] + PC_DIFF):
                 return None
@@ -193,7 +245,7 @@ class Router:
         lx, ly = PC_LI if orient == 0 else PC_LI[::-1]
         poly = (x - px, y - py, x + px, y + py)
         li = (x - lx, y - ly, x + lx, y + ly)
-        for r in self.diff:
+        for r in self._diffidx.near(poly[0] - POLY_DIFF - 1, poly[2] + POLY_DIFF + 1):
             if (poly[0] < r[2] + POLY_DIFF and r[0] < poly[2] + POLY_DIFF
                     and poly[1] < r[3] + POLY_DIFF and r[1] < poly[3] + POLY_DIFF):
                 return None
@@ -243,10 +295,25 @@ class Router:
         (they may already be net shapes). Adds wires and vias to the net."""
         if len(terminals) < 2:
             return
+        self._oth = (net, {l: XIndex(list(self.others(net, l))) for l in LAYERS})
+        self._cutidx = (-1, None)
+        try:
+            self._route(net, terminals, allow_met1)
+        finally:
+            self._oth = None
+            self._cutidx = None
+
+    def _route(self, net, terminals, allow_met1):
         mk = self.masks(net)
         if not allow_met1:
             mk["met1"] = self.g.new(0)
-        li = {l: i for i, l in enumerate(LAYERS)}
+        if self.window is not None:
+            xs = [v for t in terminals for rs in t.values() for r in rs for v in (r[0], r[2])]
+            i0, i1 = self.g.spanx(min(xs) - self.window, max(xs) + self.window)
+            for m in mk.values():
+                for row in m:
+                    row[:max(i0, 0)] = bytes(max(i0, 0))
+                    row[i1 + 1:] = bytes(max(len(row) - i1 - 1, 0))
         groups = []
         for t in terminals:
             nodes = set()
@@ -268,47 +335,7 @@ class Router:
             tj = [n[2] for n in tx]
             bi0, bi1, bj0, bj1 = min(ti), max(ti), min(tj), max(tj)
 
-            def h(n):
-                di = 0 if bi0 <= n[1] <= bi1 else min(abs(n[1] - bi0), abs(n[1] - bi1))
-                dj = 0 if bj0 <= n[2] <= bj1 else min(abs(n[2] - bj0), abs(n[2] - bj1))
-                return 2 * di + dj
-
-            cnt = itertools.count()
-            pq = []
-            best = {}
-            prev = {}
-            for n in sorted(tree):  # sorted: set order follows str hashing (PYTHONHASHSEED)
-                best[n] = 0
-                heapq.heappush(pq, (h(n), next(cnt), 0, n))
-            hit = None
-            while pq:
-                f, _, c, n = heapq.heappop(pq)
-                if c > best.get(n, 1 << 60):
-                    continue
-                if n in targets:
-                    hit = n
-                    break
-                layer, i, j = n
-                sc = STEP_COST[layer]
-                m = mk[layer]
-                for di, dj, k in ((1, 0, 2), (-1, 0, 2), (0, 1, 1), (0, -1, 1)):
-                    a, b = i + di, j + dj
-                    if 0 <= a < self.g.nx and 0 <= b < self.g.ny and m[b][a]:
-                        nn = (layer, a, b)
-                        nc = c + sc * k
-                        if nc < best.get(nn, 1 << 60):
-                            best[nn] = nc
-                            prev[nn] = n
-                            heapq.heappush(pq, (nc + h(nn), next(cnt), nc, nn))
-                # vias
-                x, y = i * SX, j * SY + OY
-                for other, cost in self.via_moves(net, layer, i, j, mk, vias_cache):
-                    nn = (other, i, j)
-                    nc = c + cost
-                    if nc < best.get(nn, 1 << 60):
-                        best[nn] = nc
-                        prev[nn] = n
-                        heapq.heappush(pq, (nc + h(nn), next(cnt), nc, nn))
+            hit = self._astar(net, tree, targets, (bi0, bi1, bj0, bj1), mk, vias_cache, prev := {})
             if hit is None:
                 raise RouteError(f"net {net}: no path to a terminal")
             path = [hit]
@@ -325,15 +352,141 @@ class Router:
                 if retries > 60:
                     raise RouteError(f"net {net}: cuts of one path too close")
                 continue
+            nv = len(self.vias)
             self.commit_path(net, path, vias_cache)
-            # cached via checks predate this path's cuts and pads
-            vias_cache = {k: None for k in forbidden}
+            # Cached via checks predate this path's cuts: a new cut changes
+            # only cut_free() of its own kind, within cut spacing, and only
+            # from open to blocked; drop the open entries it may block.
+            new = [(("pc" if k == "polycont" else "mc"), (r[0] + r[2]) // 2, (r[1] + r[3]) // 2)
+                   for _, k, r in self.vias[nv:]]
+            reach = {"pc": CUT_SPACE["polycont"] + 2 * PC_HALF, "mc": CUT_SPACE["viali"] + 2 * PC_HALF}
+            for key in [k for k, v in vias_cache.items() if v is not None]:
+                x, y = key[1] * SX, key[2] * SY + OY
+                if any(kk == key[0] and abs(cx - x) < reach[kk] + 1 and abs(cy - y) < reach[kk] + 1
+                       for kk, cx, cy in new):
+                    del vias_cache[key]
             tree |= set(path)
             for gp in left:
                 if hit in gp:
                     tree |= gp
             left = [gp for gp in left if hit not in gp]
             # the mask of this net does not change: other nets' shapes did not move
+
+    def _astar(self, net, tree, targets, box, mk, cache, prev):
+        """A* from the tree to the nearest target (nodes (layer, i, j)); fills
+        prev (node -> predecessor) and returns the target reached, or None.
+        Nodes are searched as flat integers; pushes happen in the order of the
+        plain formulation (four steps, then the vias), so ties break alike."""
+        nx, ny = self.g.nx, self.g.ny
+        plane = nx * ny
+        lid = {l: k for k, l in enumerate(LAYERS)}
+        flat = [bytearray().join(mk[l]) for l in LAYERS]
+        bi0, bi1, bj0, bj1 = box
+        tset = {lid[t[0]] * plane + t[2] * nx + t[1] for t in targets}
+        INF = 1 << 60
+        best = {}
+        pv = {}
+        pq = []
+        cnt = 0
+        push = heapq.heappush
+        pop = heapq.heappop
+        pc_rows = self.limits.get("pc_rows")
+        L_POLY, L_LI, L_M1 = lid["poly"], lid["li1"], lid["met1"]
+        cost = dict(self.step_cost, **self.net_cost.get(net, {}))
+        sc_of = [cost[l] for l in LAYERS]
+        deep = self.deep_ties
+        hist = self.hist
+
+        def h(i, j):
+            di = 0 if bi0 <= i <= bi1 else min(abs(i - bi0), abs(i - bi1))
+            dj = 0 if bj0 <= j <= bj1 else min(abs(j - bj0), abs(j - bj1))
+            return 2 * di + dj
+
+        for n in sorted(tree):  # sorted: set order follows str hashing (PYTHONHASHSEED)
+            v = lid[n[0]] * plane + n[2] * nx + n[1]
+            best[v] = 0
+            push(pq, (h(n[1], n[2]), 0, cnt, 0, v))
+            cnt += 1
+        hit = None
+        while pq:
+            f, _, _, c, v = pop(pq)
+            if c > best.get(v, INF):
+                continue
+            if v in tset:
+                hit = v
+                break
+            L, r = divmod(v, plane)
+            j, i = divmod(r, nx)
+            sc = sc_of[L]
+            m = flat[L]
+            base = L * plane
+            for a, b, k in ((i + 1, j, 2), (i - 1, j, 2), (i, j + 1, 1), (i, j - 1, 1)):
+                if 0 <= a < nx and 0 <= b < ny and m[b * nx + a]:
+                    w = base + b * nx + a
+                    nc = c + sc * k
+                    if hist is not None:
+                        nc += hist[L][b * nx + a]
+                    if nc < best.get(w, INF):
+                        best[w] = nc
+                        pv[w] = v
+                        push(pq, (nc + h(a, b), -nc if deep else 0, cnt, nc, w))
+                        cnt += 1
+            # vias (the order of via_moves: poly contact, then mcon)
+            moves = []
+            if L != L_M1:
+                o = L_LI if L == L_POLY else L_POLY
+                if flat[o][r]:
+                    key = ("pc", i, j)
+                    if key not in cache:
+                        cache[key] = next((q for q in (0, 1) if self.pc_ok(net, i * SX, j * SY + OY, q)), None)
+                    if cache[key] is not None:
+                        y = j * SY + OY
+                        lo, hi = pc_rows if pc_rows else (y, y)
+                        moves.append((o, PC_COST + 4 * min(abs(y - lo), abs(hi - y))))
+            if L != L_POLY:
+                o = L_M1 if L == L_LI else L_LI
+                if flat[o][r]:
+                    key = ("mc", i, j)
+                    if key not in cache:
+                        cache[key] = self.mcon_ok(net, i * SX, j * SY + OY)
+                    if cache[key] is not None:
+                        moves.append((o, MCON_COST))
+            for o, cost in moves:
+                w = o * plane + r
+                nc = c + cost
+                if hist is not None:
+                    nc += hist[o][r]
+                if nc < best.get(w, INF):
+                    best[w] = nc
+                    pv[w] = v
+                    push(pq, (nc + h(i, j), -nc if deep else 0, cnt, nc, w))
+                    cnt += 1
+        if hit is None:
+            return None
+
+        def node(v):
+            L, r = divmod(v, plane)
+            j, i = divmod(r, nx)
+            return (LAYERS[L], i, j)
+        # predecessors along the found path only (the caller walks prev)
+        w = hit
+        while w in pv:
+            prev[node(w)] = node(pv[w])
+            w = pv[w]
+        return node(hit)
+
+    def add_history(self, layer, r, inc):
+        """Raise the history cost of the nodes inside rect r on layer."""
+        if self.hist is None:
+            n = self.g.nx * self.g.ny
+            self.hist = [[0] * n for _ in LAYERS]
+        h = self.hist[LAYERS.index(layer)]
+        i0, i1 = self.g.spanx(r[0], r[2])
+        j0, j1 = self.g.spany(r[1], r[3])
+        nx = self.g.nx
+        for j in range(j0, j1 + 1):
+            for k in range(j * nx + i0, j * nx + i1 + 1):
+                h[k] += inc
 
     def via_moves(self, net, layer, i, j, mk, cache):
         x, y = i * SX, j * SY + OY
@@ -438,6 +591,11 @@ def fill_notches(router, layers=("li1", "met1", "poly")):
                         if gx >= sp or gy >= sp:
                             continue
                         f = (ox1, oy1, ox0, oy0)       # the corner box between them
+                        if getattr(router, "notch_grow", False):
+                            # grown by a wire width into both shapes: the bare corner box
+                            # touches each of them at a corner only (cells.yaml notch_grow)
+                            d = 2 * HALF[layer]
+                            f = (ox1 - d, oy1 - d, ox0 + d, oy0 + d)
                     elif gx > 0 and gx < sp and gy < 0:
                         f = (ox1, oy0, ox0, oy1)
                     elif gy > 0 and gy < sp and gx < 0:

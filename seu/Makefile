@@ -1,8 +1,9 @@
 # Single-event critical-charge sweeps (issue 7). Run from seu/ or with make -C seu.
-#   make check    CI: every DICE cell, tt and ss: no flip from a single-node strike at the
+#   make check    CI: every DICE cell and the guard-gate latch, tt and ss: no flip from a single-node strike at the
 #                 charge stated in stated.yaml (every node, state, phase); a strike on each
-#                 sensitive pair flips it within the sweep range
-#   make sweep    full bisection (DICE nodes and pairs, MAJ3 outputs, the kit's dlxtp_1)
+#                 sensitive pair flips it within the sweep range. Voters (MAJ3, MAJ3D): no excursion
+#                 of the struck output through VDD/2 at its stated charge (every output, driven level)
+#   make sweep    full bisection (DICE nodes and pairs, MAJ3/MAJ3D outputs, the kit's dlxtp_1)
 #                 -> ../reports/seu.md, plots and decks in ../build/seu/
 # Netlists: the Magic extraction with parasitics (../build/pex, make -C ../work lpe) for
 # every cell whose layout exists, otherwise the xschem netlist (../build/xschem).
@@ -10,10 +11,10 @@ PY    ?= python3
 JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
 B     := $(abspath ../build)
 D     := ../design/ARLEQ_RH_SKY130A
-DICE_ALL := RH_DICE_DLATCH_P_X1 RH_DICE_DLATCH_N_X1 RH_DICE_DFF_X1 RH_DICE_DFFR_X1
+DICE_ALL := RH_DICE_DLATCH_P_X1 RH_DICE_DLATCH_N_X1 RH_DICE_DFF_X1 RH_DICE_DFFR_X1 RH_GG_DLATCH_X1 RH_QUATRO_DLATCH_X1
 # cells of the library (a layout or a schematic in it); the flip-flops wait in design/pending/
 DICE  := $(foreach c,$(DICE_ALL),$(if $(wildcard $(D)/$(c).mag $(D)/$(c).sch),$(c)))
-VOTER := RH_MAJ3_X1 RH_MAJ3_X2
+VOTER := RH_MAJ3_X1 RH_MAJ3_X2 RH_MAJ3D_X1
 net = $(if $(wildcard $(D)/$(1).mag),$(B)/pex/$(1).spice,$(B)/xschem/$(1).spice)
 
 .PHONY: check sweep netlists-dice netlists-all
@@ -22,9 +23,9 @@ netlists-dice:
 netlists-all: netlists-dice
 	$(MAKE) -C ../work $(foreach c,$(VOTER),$(call net,$(c)))
 
-check: netlists-dice
+check: netlists-all
 	$(PY) -m unittest discover -s . -q
-	$(PY) seu.py check -j $(JOBS) --cells $(DICE)
+	$(PY) seu.py check -j $(JOBS) --cells $(DICE) $(VOTER)
 
 sweep: netlists-all
 	$(PY) seu.py sweep -j $(JOBS)

@@ -30,7 +30,7 @@ import yaml
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build")
-OUT = os.path.join(BUILD, "seu")
+OUT = os.environ.get("SEU_OUT") or os.path.join(BUILD, "seu")   # SEU_OUT: a private folder
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = os.path.join(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice")
 SPINIT = os.path.join(PDK_ROOT, "sky130A/libs.tech/combined/spinit")
@@ -53,7 +53,9 @@ CLOAD = "5f"
 INTEG_TOL = 0.01      # delivered charge within 1 % (or 0.05 fC) of the request
 
 DICE = ["RH_DICE_DLATCH_P_X1", "RH_DICE_DLATCH_N_X1", "RH_DICE_DFF_X1", "RH_DICE_DFFR_X1"]
-VOTERS = ["RH_MAJ3_X1", "RH_MAJ3_X2"]
+QUATRO = ["RH_QUATRO_DLATCH_X1"]   # Quatro latch: single nodes, critical charges stated
+GG = ["RH_GG_DLATCH_X1"]       # guard-gate latch: single nodes only (one storage loop, no pairs)
+VOTERS = ["RH_MAJ3_X1", "RH_MAJ3_X2", "RH_MAJ3D_X1"]   # outputs struck, stated per output
 KIT = ["sky130_fd_sc_hd__dlxtp_1"]
 
 # kind, ports in subckt order, storage rings (prefix), output
@@ -62,13 +64,38 @@ CELLS = {
     "RH_DICE_DLATCH_N_X1": dict(kind="latch", gate="GATE_N", open=0, rings=["X"], out="Q"),
     "RH_DICE_DFF_X1": dict(kind="dff", rings=["M", "S"], out="Q"),
     "RH_DICE_DFFR_X1": dict(kind="dff", reset="RESET_B", rings=["M", "S"], out="Q"),
-    "RH_MAJ3_X1": dict(kind="voter", out="X"),
-    "RH_MAJ3_X2": dict(kind="voter", out="X"),
+    # guard-gate latch: nodes S (C-element output), A (= !S, guarded), D1, B (delayed A), found
+    # by connectivity (find_gg)
+    "RH_GG_DLATCH_X1": dict(kind="latch", gate="GATE", open=1, out="Q", gg=True),
+    # Quatro latch: nodes A..D (nfet pairs A-B, C-D; pfet pairs A-D, B-C; A drives Q), found by
+    # connectivity (find_quatro)
+    "RH_QUATRO_DLATCH_X1": dict(kind="latch", gate="GATE", open=1, out="Q", quatro=True),
+    # voters: the outputs are the struck nodes; "driven" = each output's level per phase as a
+    # function of the input value v (inputs all v in "static"; A = B = v, C = !v in "split")
+    "RH_MAJ3_X1": dict(kind="voter", out="X", driven={"X": {"static": "v"}}),
+    "RH_MAJ3_X2": dict(kind="voter", out="X", driven={"X": {"static": "v"}}),
+    # with the disagreement flag: DIS = 0 when the inputs are all equal, 1 in "split"
+    "RH_MAJ3D_X1": dict(kind="voter", out="X", phases=["static", "split"],
+                        driven={"X": {"static": "v", "split": "v"}, "DIS": {"static": 0, "split": 1}}),
     # kit latch: a_560_47# is the stored node (= D), a_713_21# its complement (drives Q's inverter)
     "sky130_fd_sc_hd__dlxtp_1": dict(kind="latch", gate="GATE", open=1, out="Q",
                                      kitnodes={"a_560_47#": 1, "a_713_21#": 0}),
 }
 PHASES = {"latch": ["opaque"], "dff": ["master", "slave"], "voter": ["static"]}
+
+
+def phases_of(cell):
+    c = CELLS[cell]
+    return c.get("phases", PHASES[c["kind"]])
+
+
+def level(stored, v, phase):
+    """Level (0/1) of a node in state v and phase: stored True = v, False = !v; a voter output
+    carries {phase: "v" or a constant}."""
+    if isinstance(stored, dict):
+        x = stored[phase]
+        return v if x == "v" else int(x)
+    return v if stored else 1 - v
 
 
 def log(*a):
@@ -178,13 +205,92 @@ def find_rings(devs, ports, out):
     return res
 
 
+def find_gg(devs, out):
+    """Guard-gate latch nodes by connectivity: S drives the output inverter, A is the other
+    (plain or stacked) inverter output gated by S, D1 the stacked-inverter output gated by A, B the one gated
+    by D1 (the C-element's second input). Returns {label: net}."""
+    rails = ("VPWR", "VGND")
+
+    def inv_outs(x, stacked):
+        res = {}
+        for kind, rail in (("pfet", "VPWR"), ("nfet", "VGND")):
+            ends = set()
+            for d, g, s, b, m in devs:
+                if kind not in m or g != x:
+                    continue
+                for a, c in ((d, s), (s, d)):
+                    if c != rail:
+                        continue
+                    if not stacked:
+                        ends.add(a)
+                        continue
+                    for d2, g2, s2, b2, m2 in devs:   # second device of the stack
+                        if kind in m2 and g2 == x and (d2, s2) != (d, s):
+                            for a2, c2 in ((d2, s2), (s2, d2)):
+                                if c2 == a and a2 not in rails:
+                                    ends.add(a2)
+            res[kind] = ends
+        return res["pfet"] & res["nfet"]
+
+    drv = {g for d, g, s, b, m in devs if out in (d, s)}
+    for S in sorted(drv - {"VPWR", "VGND"}):
+        A = (inv_outs(S, False) | inv_outs(S, True)) - {out}   # plain or stacked inverter
+        if len(A) != 1:
+            continue
+        A = A.pop()
+        D1 = inv_outs(A, True)
+        if len(D1) != 1:
+            continue
+        D1 = D1.pop()
+        B = inv_outs(D1, True)
+        if len(B) == 1:
+            return {"S": S, "A": A, "D1": D1, "B": B.pop()}
+    raise SystemExit("seu: guard-gate latch: nodes S, A, D1, B not found by connectivity")
+
+
+def find_quatro(devs, out):
+    """Quatro nodes by connectivity: A and B gate each other's pull-down nfet, C and D too; A and D
+    gate each other's pull-up pfet, B and C too; A drives the output inverter. {label: net}."""
+    pu, pd = {}, {}
+    for d, g, s, b, m in devs:
+        for a, c in ((d, s), (s, d)):
+            if "pfet" in m and c == "VPWR":
+                pu.setdefault(a, set()).add(g)
+            if "nfet" in m and c == "VGND":
+                pd.setdefault(a, set()).add(g)
+
+    def partner(x, tab):
+        ps = [y for y in tab.get(x, ()) if x in tab.get(y, ())]
+        return ps[0] if len(ps) == 1 else None
+
+    drv = {g for d, g, s, b, m in devs if out in (d, s)} - {"VPWR", "VGND"}
+    for a in sorted(drv):
+        b, d = partner(a, pd), partner(a, pu)
+        c = partner(d, pd) if d else None
+        if b and d and c and partner(b, pu) == c and len({a, b, c, d}) == 4:
+            return {"A": a, "B": b, "C": c, "D": d}
+    raise SystemExit("seu: Quatro latch: nodes A..D not found by connectivity")
+
+
 def storage_nodes(cell, devs, ports):
     """[(label, net, stored value relative to state v: True = v, False = !v)]."""
     c = CELLS[cell]
     if c["kind"] == "voter":
-        return [(c["out"], c["out"], True)], "port"
+        return [(o, o, dict(d)) for o, d in c["driven"].items()], "port"
     if "kitnodes" in c:
         return [(n, n, bool(v)) for n, v in c["kitnodes"].items()], "kit names"
+    if c.get("quatro"):
+        nodes = find_quatro(devs, c["out"])
+        # Q = v = !A: A = C = !v, B = D = v
+        res = [(lab, nodes[lab], lab in ("B", "D")) for lab in ("A", "B", "C", "D")]
+        same = all(net.upper() == "N" + lab for lab, net, _ in res)
+        return res, "net names = labels" if same else "found by connectivity"
+    if c.get("gg"):
+        nodes = find_gg(devs, c["out"])
+        # Q = v: S = !v, A = v, D1 = !v, B = v
+        res = [(lab, nodes[lab], lab in ("A", "B")) for lab in ("S", "A", "D1", "B")]
+        same = all(net.upper() == lab for lab, net, _ in res)
+        return res, "net names = labels" if same else "found by connectivity"
     rings = find_rings(devs, ports, c["out"])
     want = c["rings"]
     if len(rings) != len(want):
@@ -227,9 +333,10 @@ def stimulus(cell, v, phase, vdd):
             st["D"] = [(0, v), (1e-9, v)]
         if "reset" in c:
             st[c["reset"]] = [(0, 1), (1e-9, 1)]
-    else:
+    else:   # voter: inputs all v ("static") or A = B = v, C = !v ("split")
         for p in ("A", "B", "C"):
-            st[p] = [(0, v), (1e-9, v)]
+            x = nv if (phase == "split" and p == "C") else v
+            st[p] = [(0, x), (1e-9, x)]
     return {k: pwl(p, vdd) for k, p in st.items()}
 
 
@@ -242,7 +349,8 @@ def cases_for(cell, nodes, mode, stated=None):
     c = CELLS[cell]
     out = []
     dice = cell in DICE
-    for phase in PHASES[c["kind"]]:
+    hard = dice or cell in GG + QUATRO + VOTERS   # checked against stated.yaml; pairs only in DICE rings
+    for phase in phases_of(cell):
         for v in (0, 1):
             groups = [[n] for n in nodes]
             if dice and mode == "sweep":
@@ -264,14 +372,15 @@ def cases_for(cell, nodes, mode, stated=None):
                         out.append(dict(nodes=gp, v=v, phase=phase, q=QMAX, expect_flip=True))
             for g in groups:
                 if mode == "check":
-                    if not dice:
+                    if not hard:
                         continue
-                    out.append(dict(nodes=g, v=v, phase=phase, q=stated, expect_flip=False))
+                    q = stated[g[0][0]] if isinstance(stated, dict) else stated   # voters: per output
+                    out.append(dict(nodes=g, v=v, phase=phase, q=q, expect_flip=False))
                 else:
                     out.append(dict(nodes=g, v=v, phase=phase, q=None))
-    if mode == "sweep" or dice:
+    if mode == "sweep" or hard:
         # write check: preset to the opposite state, then drive the state in
-        for phase in PHASES[c["kind"]][:1]:
+        for phase in phases_of(cell)[:1]:
             for v in (0, 1):
                 out.append(dict(nodes=[], v=v, phase=phase, q=0.0, write=True))
     for i, k in enumerate(out):
@@ -295,12 +404,13 @@ def write_deck(cell, corner, mode, stated, path):
          ".option reltol=1e-4",
          f"Vvpwr VPWR 0 {vdd}", "Vvgnd VGND 0 0", "Vvpb VPB VPWR 0", "Vvnb VNB VGND 0",
          f"Cload {safe(out)} 0 {CLOAD}"]
+    L += [f"Cload{o} {safe(o)} 0 {CLOAD}" for o in c.get("driven", {}) if o != out]   # voters: every output
     # the cell, flattened (port names are the top nets)
     for t in body:
         nn = 4 if t[0][0] in "XxMm" else 2    # node fields of MOS instances / capacitors
         L.append(" ".join(safe(x) if 1 <= i <= nn else x for i, x in enumerate(t)))
     # inputs
-    st0 = stimulus(cell, 0, PHASES[c["kind"]][0], vdd)
+    st0 = stimulus(cell, 0, phases_of(cell)[0], vdd)
     for p in st0:
         L.append(f"V{p} {p} 0 PWL({' '.join(st0[p])})")
     # strike sources: from VPB into the node (node stored at 0, p+ drain collects),
@@ -333,34 +443,37 @@ def write_deck(cell, corner, mode, stated, path):
         for p, w in st.items():
             L.append(f"alter @v{p.lower()}[pwl] = [ {' '.join(w)} ]")
         for lab, net, stored in nodes:
-            val = v if stored else 1 - v
+            val = level(stored, v, phase)
             if k.get("write"):
                 val = 1 - val
             L.append(f"alter vtg{lab} dc = {val * vdd}")
         for lab in alln:
             for p in "pn":
                 L.append(f"alter @i{p}{lab.lower()}[exp] = [ 0 0 {TD} {TR} {TD} {TF} ]")
-        exp_out = v * vdd
+        # voters: the struck output is the one watched; its driven level in this phase
+        onet = k["nodes"][0][1] if voter and k["nodes"] else out
+        k["exp"] = level(k["nodes"][0][2], v, phase) if voter and k["nodes"] else v
+        exp_out = k["exp"] * vdd
 
         def run():
             R = ["let samp = sq*1e-15/" + f"{TF - TR}"]
             for lab, net, stored in k["nodes"]:
-                val = v if stored else 1 - v
+                val = level(stored, v, phase)
                 p = "n" if val == 1 else "p"
                 R.append(f"alter @i{p}{lab.lower()}[exp] = [ 0 $&samp {TD} {TR} {TD} {TF} ]")
             R.append(f"tran 1p {TSTOP} 0 5p")
             vals = []
             for lab, net, stored in k["nodes"]:
-                val = v if stored else 1 - v
+                val = level(stored, v, phase)
                 p = "n" if val == 1 else "p"
                 R += [f"let spre{lab} = -99", f"let sqi{lab} = -99",
                       f"meas tran spre{lab} FIND v({safe(net)}) AT={TPRE}",
                       f"meas tran sqi{lab} INTEG i(vm{p}{lab}) from=0 to={TCHK}"]
                 vals += [f"$&spre{lab}", f"$&sqi{lab}"]
             R += ["let svo = -99", "let svx = -99",
-                  f"meas tran svo FIND v({safe(out)}) AT={TPRE}"]
-            if voter:   # a glitch through mid-rail at the output between strike and check
-                R.append(f"meas tran svx {'MIN' if v else 'MAX'} v({safe(out)}) from={TD} to={TCHK}")
+                  f"meas tran svo FIND v({safe(onet)}) AT={TPRE}"]
+            if voter:   # a glitch through mid-rail at the struck output between strike and check
+                R.append(f"meas tran svx {'MIN' if k['exp'] else 'MAX'} v({safe(onet)}) from={TD} to={TCHK}")
             else:
                 R.append(f"meas tran svx FIND v({safe(out)}) AT={TCHK}")
             R.append(f"let sflip = abs(svx - {exp_out}) gt {vdd / 2}")
@@ -394,13 +507,14 @@ def check_run(meta, k, t, errs):
         k["write_ok"] = abs(vo - k["v"] * vdd) < 0.1 * vdd and abs(vx - k["v"] * vdd) < 0.1 * vdd
         k["write_vo"] = vo
         return q, flip > 0.5
-    if abs(vo - k["v"] * vdd) > 0.1 * vdd:
-        errs.append(f"case {k['id']}: output {vo:.3f} V before the strike, want {k['v'] * vdd}")
+    want = k.get("exp", k["v"])   # voters: the struck output's driven level
+    if abs(vo - want * vdd) > 0.1 * vdd:
+        errs.append(f"case {k['id']}: output {vo:.3f} V before the strike, want {want * vdd}")
     if vx == -99:
         errs.append(f"case {k['id']}: output measure failed at q={q}")
     for i, (lab, net, stored) in enumerate(k["nodes"]):
         pre, qi = float(t[6 + 2 * i]), float(t[7 + 2 * i]) * 1e15
-        val = k["v"] if stored else 1 - k["v"]
+        val = level(stored, k["v"], k["phase"])
         if abs(pre - val * vdd) > 0.25 * vdd:
             errs.append(f"case {k['id']}: node {lab} at {pre:.3f} V before the strike, want {val * vdd}")
         if abs(qi - q) > max(INTEG_TOL * q, 0.05):
@@ -489,7 +603,7 @@ def secs(m):
 
 def report(metas, stated, path):
     by = {(m["cell"], m["corner"]): m for m in metas}
-    cells = [c for c in DICE + VOTERS + KIT if any(m["cell"] == c for m in metas)]
+    cells = [c for c in DICE + GG + QUATRO + VOTERS + KIT if any(m["cell"] == c for m in metas)]
     L = ["# Single-event critical charge (issue 7)", "",
          "Regenerated by `make -C seu sweep` (`python3 seu/seu.py sweep`). Do not edit.", "",
          f"Strike: double-exponential current, tau rise {TR * 1e12:g} ps, tau fall {TF * 1e12:g} ps, "
@@ -497,7 +611,7 @@ def report(metas, stated, path):
          f"Amplitude set so that the integral is Q; every run checks the delivered charge with "
          f"`meas tran INTEG` of an ammeter in series (within {INTEG_TOL:.0%} or 0.05 fC) and the stored "
          f"levels 10 ps before the strike. Flip: output wrong (beyond VDD/2) at the settle time after "
-         f"the strike (listed per session at the end; 6.7 or more fall time constants); for the voters, any output excursion through VDD/2 (reported only). "
+         f"the strike (listed per session at the end; 6.7 or more fall time constants); for the voters, any excursion of the struck output through VDD/2 between the strike and the settle time; voters are struck on every output at each driven level (RH_MAJ3D_X1: inputs all equal, DIS = 0, and `split` A = B = v, C = !v, DIS = 1; the state in brackets is the inputs' v). "
          f"Critical charge = smallest flipping Q, bisection to {QRES} fC over 0..{QMAX:g} fC "
          f"(`>{QMAX:g}` = no flip in range). Load {CLOAD}F on the output. Models "
          "`combined/sky130.lib.spice`; tt = 25 C 1.8 V, ss = 100 C 1.6 V.", "",
@@ -505,7 +619,7 @@ def report(metas, stated, path):
          "`slave` = CLK low after the edge (slave holds, master follows D). "
          "Min over both stored states (state of the min in brackets).", ""]
     L.append("Stated single-node charge (`seu/stated.yaml`, proved by `make -C seu check`): " +
-             ", ".join(f"{c} **{q:g} fC**" for c, q in stated.items()) + ".")
+             ", ".join(f"{c} **{fmt_stated(q)}**" for c, q in stated.items()) + ".")
     L.append("")
     L.append("## Summary (minimum over nodes, states and phases)")
     L.append("")
@@ -662,6 +776,48 @@ def load_stated():
         return yaml.safe_load(f)
 
 
+def stated_charges(st):
+    """{cell: fC} for the latches, {cell: {output: fC}} for the voters."""
+    res = {c: float(q) for c, q in st["single_node_fc"].items()}
+    for c, outs in (st.get("voter_output_fc") or {}).items():
+        if set(outs) != set(CELLS[c]["driven"]):
+            raise SystemExit(f"seu: stated.yaml: {c} needs a figure for each output {sorted(CELLS[c]['driven'])}")
+        res[c] = {o: float(q) for o, q in outs.items()}
+    return res
+
+
+def fmt_stated(q):
+    if isinstance(q, dict):
+        return ", ".join(f"{o} {x:g} fC" for o, x in q.items())
+    return f"{q:g} fC"
+
+
+def judge(metas):
+    """check mode: the failures (run errors, single-node / output strikes that flip, pair
+    strikes that do not); warnings for states the write path does not reach."""
+    bad = []
+    for m in metas:
+        bad += [f"{m['cell']} {m['corner']}: {e}" for e in m["errors"]]
+        voter = CELLS[m["cell"]]["kind"] == "voter"
+        for k in m["cases"]:
+            if k.get("write"):
+                if not k.get("write_ok"):
+                    log(f"seu check: WARNING {m['cell']} {m['corner']}: state {k['v']} is not written "
+                        f"from the opposite state (Q = {k.get('write_vo', float('nan')):.3f} V); "
+                        "the strikes start from a preset state")
+                continue
+            what = f"{m['cell']} {m['corner']} {'+'.join(n[0] for n in k['nodes'])} " \
+                   f"state {k['v']} {k['phase']} at {k['q']:g} fC"
+            if "flip" not in k:
+                continue
+            if k["expect_flip"] and not k["flip"]:
+                bad.append(f"{what}: pair strike does not flip it")
+            if not k["expect_flip"] and k["flip"]:
+                bad.append(f"{what}: " + (f"output driven to {k.get('exp')} crosses VDD/2" if voter
+                                          else "single-node strike flips it"))
+    return bad
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("mode", choices=["sweep", "check", "report"])
@@ -673,7 +829,7 @@ def main():
     ap.add_argument("--report", default=os.path.join(ROOT, "reports", "seu.md"))
     a = ap.parse_args()
     st = load_stated()
-    stated = {c: float(q) for c, q in st["single_node_fc"].items()}
+    stated = stated_charges(st)
     for c in DICE:
         if stated.get(c, 0) < 100:
             raise SystemExit(f"seu: stated.yaml: {c} single-node charge must be at least 100 fC")
@@ -685,30 +841,17 @@ def main():
     with open(SPINIT) as f, open(os.path.join(OUT, "decks", ".spiceinit"), "w") as g:
         g.write(f.read())
     if a.mode == "check":
-        cells = a.cells or DICE
+        cells = a.cells or (DICE + GG + QUATRO + VOTERS)
+        missing = [c for c in cells if c not in stated]
+        if missing:
+            raise SystemExit(f"seu: stated.yaml has no figure for {' '.join(missing)}")
         metas = sessions(cells, a.corners, "check", stated, a.jobs)
-        bad = []
+        bad = judge(metas)
         for m in metas:
-            bad += [f"{m['cell']} {m['corner']}: {e}" for e in m["errors"]]
-            for k in m["cases"]:
-                if k.get("write"):
-                    if not k.get("write_ok"):
-                        log(f"seu check: WARNING {m['cell']} {m['corner']}: state {k['v']} is not written "
-                            f"from the opposite state (Q = {k.get('write_vo', float('nan')):.3f} V); "
-                            "the strikes start from a preset state")
-                    continue
-                what = f"{m['cell']} {m['corner']} {'+'.join(n[0] for n in k['nodes'])} " \
-                       f"state {k['v']} {k['phase']} at {k['q']:g} fC"
-                if "flip" not in k:
-                    continue
-                if k["expect_flip"] and not k["flip"]:
-                    bad.append(f"{what}: pair strike does not flip it")
-                if not k["expect_flip"] and k["flip"]:
-                    bad.append(f"{what}: single-node strike flips it")
             n1 = sum(1 for k in m["cases"] if k.get("expect_flip") is False)
             n2 = sum(1 for k in m["cases"] if k.get("expect_flip"))
             log(f"seu check: {m['cell']} {m['corner']} ({m['src']}, {m['how']}): "
-                f"{n1} single-node strikes at {stated[m['cell']]:g} fC, {n2} sensitive-pair strikes at {QMAX:g} fC")
+                f"{n1} single-node strikes at {fmt_stated(stated[m['cell']])}, {n2} sensitive-pair strikes at {QMAX:g} fC")
         with open(os.path.join(OUT, "check.json"), "w") as f:
             json.dump(metas, f, indent=1, default=str)
         if bad:
@@ -737,7 +880,7 @@ def main():
                     if (m["cell"], m["corner"]) not in have and not m["errors"]:
                         metas.append(m)
         have = {(m['cell'], m['corner']) for m in metas}
-        for cell in DICE + VOTERS + KIT:   # no result file: the finished cases of the session log
+        for cell in DICE + GG + QUATRO + VOTERS + KIT:   # no result file: the finished cases of the session log
             for corner in CORNERS:
                 deck = os.path.join(OUT, "decks", f"{cell}.{corner}.sweep.spice")
                 if (cell, corner) in have or not os.path.exists(deck + ".log"):
@@ -751,13 +894,13 @@ def main():
                 if not m["errors"] and m["cases"]:
                     metas.append(m)
         have = {(m["cell"], m["corner"]) for m in metas}
-        order = {c: i for i, c in enumerate(DICE + VOTERS + KIT)}
+        order = {c: i for i, c in enumerate(DICE + GG + QUATRO + VOTERS + KIT)}
         metas.sort(key=lambda m: (order.get(m["cell"], 99), m["corner"] != "tt"))
         report(metas, stated, a.report)
         plots(metas)
         print(f"seu report: {len(metas)} sessions -> {a.report}")
         return
-    cells = a.cells or (DICE + VOTERS + KIT)
+    cells = a.cells or (DICE + GG + QUATRO + VOTERS + KIT)
     metas = sessions(cells, a.corners, "sweep", stated, a.jobs)
     with open(os.path.join(OUT, "sweep.json"), "w") as f:
         json.dump(metas, f, indent=1, default=str)
@@ -768,11 +911,14 @@ def main():
     report(metas, stated, a.report)
     plots(metas)
     # the sweep also proves the stated figure
-    low = [(m["cell"], m["corner"], k) for m in metas if m["cell"] in DICE for k in m["cases"]
-           if len(k["nodes"]) == 1 and k.get("qcrit") is not None and k["qcrit"] <= stated[m["cell"]]]
+    def stq(c, lab):
+        return stated[c][lab] if isinstance(stated[c], dict) else stated[c]
+    low = [(m["cell"], m["corner"], k) for m in metas if m["cell"] in DICE + GG + QUATRO + VOTERS
+           and m["cell"] in stated for k in m["cases"]
+           if len(k["nodes"]) == 1 and k.get("qcrit") is not None and k["qcrit"] <= stq(m["cell"], k["nodes"][0][0])]
     for c, co, k in low:
         print(f"{c} {co}: node {k['nodes'][0][0]} state {k['v']} {k['phase']} flips at {k['qcrit']} fC "
-              f"<= stated {stated[c]:g}")
+              f"<= stated {stq(c, k['nodes'][0][0]):g}")
     print(f"seu sweep: report {a.report}, plots {OUT}")
     if low:
         sys.exit(1)

@@ -42,6 +42,51 @@ class Rings(unittest.TestCase):
     def test_dffr(self):
         self.check("RH_DICE_DFFR_X1")
 
+    def test_gg_latch(self):
+        self.check("RH_GG_DLATCH_X1")
+
+    def test_quatro_latch(self):
+        self.check("RH_QUATRO_DLATCH_X1")
+
+
+
+class Voters(unittest.TestCase):
+    """The voter check strikes every output at each level it is driven to, at its stated charge,
+    and fails on an output excursion through VDD/2."""
+
+    def test_outputs_and_levels(self):
+        for cell, want in (("RH_MAJ3_X1", {("X", 0), ("X", 1)}),
+                           ("RH_MAJ3D_X1", {("X", 0), ("X", 1), ("DIS", 0), ("DIS", 1)})):
+            nodes, _ = seu.storage_nodes(cell, [], [])
+            q = {lab: 10.0 + i for i, (lab, _, _) in enumerate(nodes)}
+            cases = [k for k in seu.cases_for(cell, nodes, "check", q) if not k.get("write")]
+            got = {(k["nodes"][0][0], seu.level(k["nodes"][0][2], k["v"], k["phase"])) for k in cases}
+            self.assertEqual(got, want, cell)
+            for k in cases:
+                self.assertEqual(k["q"], q[k["nodes"][0][0]])
+                self.assertFalse(k["expect_flip"])
+
+    def test_check_fails_above_critical_charge(self):
+        # a real session: RH_MAJ3_X1 tt struck at 500 fC (critical charge about 28 fC) must fail
+        import shutil
+        import tempfile
+        nl = os.path.join(seu.BUILD, "pex", "RH_MAJ3_X1.spice")
+        if not os.path.exists(nl) or not shutil.which("ngspice") or not os.path.exists(seu.SPINIT):
+            raise unittest.SkipTest("needs ngspice, the PDK and " + nl)
+        out0 = seu.OUT
+        with tempfile.TemporaryDirectory() as d:
+            seu.OUT = d
+            try:
+                os.makedirs(os.path.join(d, "decks"))
+                shutil.copy(seu.SPINIT, os.path.join(d, "decks", ".spiceinit"))
+                m = seu.run_session("RH_MAJ3_X1", "tt", "check", {"RH_MAJ3_X1": {"X": 500.0}})
+            finally:
+                seu.OUT = out0
+        self.assertEqual(m["errors"], [])
+        bad = seu.judge([m])
+        self.assertEqual(len(bad), 2, bad)   # both driven levels of X
+        self.assertTrue(all("crosses VDD/2" in b for b in bad), bad)
+
 
 if __name__ == "__main__":
     unittest.main()

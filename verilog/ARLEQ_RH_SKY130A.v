@@ -146,13 +146,44 @@ module RH_MAJ3_X2 (
   endspecify
 endmodule
 
+// RH_MAJ3D_X1: majority with disagreement flag. DIS = 1 when A, B, C are not all equal.
+// Path delays: PROVISIONAL until lib/ has the cell and char/checks/specify.py writes them
+// from Liberty: (rise, fall) ns of the extracted netlist at tt_025C_1v80, 50 ps / 5 fF, from
+// the bench sim/RH_MAJ3D_X1 (first run: tpd_rise/fall, tpd_b_*, tpd_c_* for X and
+// tpd_dis_<pin>_* for DIS), one sensitising vector per arc, not the worst state.
+module RH_MAJ3D_X1 (
+    output wire X,
+    output wire DIS,
+    input  wire A,
+    input  wire B,
+    input  wire C
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+  assign X = (A & B) | (A & C) | (B & C);
+  assign DIS = ~((A & B & C) | (~A & ~B & ~C));
+
+  specify
+    (A => DIS) = (0.277, 0.345);
+    (A => X) = (0.202, 0.325);
+    (B => DIS) = (0.270, 0.331);
+    (B => X) = (0.197, 0.285);
+    (C => DIS) = (0.238, 0.316);
+    (C => X) = (0.200, 0.322);
+  endspecify
+endmodule
+
 // ---------------------------------------------------------------------------------------------
 // DICE sequential cells (RH_DICE_*). Functional models with a `notifier`: any change of the
 // notifier (a timing-check violation) makes Q unknown (X) until the next regular write.
-// Timing-check limits are specparams (ns). They are PLACEHOLDERS until the sequential Liberty
-// exists: replace the values from lib/ (setup/hold/width/recovery/removal at 50 ps, 5 fF).
-// Path delays are left out: char/checks/specify.py adds `(CLK => Q) = (rise, fall);` lines
-// (and GATE/GATE_N/D/RESET_B => Q) from lib/ in the `// path delays` slot of each specify block.
+// Timing-check limits are specparams (ns) and path delays are `(CLK => Q) = (rise, fall);` lines
+// (and GATE/GATE_N/D/RESET_B => Q); both are written from lib/ tt_025C_1v80 at 50 ps, 5 fF by
+// `char/checks/specify.py ../lib --write` and checked equal to it in CI (`make -C char verilog`).
 // The timing checks sit in `ifndef YOSYS` (Yosys' specify parser takes no notifier argument).
 // Icarus parses timing checks but does not execute them: define ARLEQ_BEHAVIOURAL_CHECKS to
 // check the same limits procedurally (verilog/tests/tb_sequential.v does).
@@ -170,7 +201,7 @@ module RH_DICE_DLATCH_P_X1 (
     inout wire VNB
 `endif
 );
-  // timing-check limits (ns), placeholders (see above)
+  // timing-check limits (ns) from lib/ tt (see above)
   specparam tsetup_D = 0.384, thold_D = -0.231, twidth_GATE = 0.217;
   reg notifier;
 
@@ -205,6 +236,114 @@ module RH_DICE_DLATCH_P_X1 (
 `endif
 endmodule
 
+// RH_GG_DLATCH_X1: guard-gate D latch, transparent while GATE = 1, holds while GATE = 0. The
+// feedback goes through a clocked C-element fed by the storage node A and its copy B delayed by
+// two stacked inverters: a transient on A shorter than that delay does not reach Q (see the
+// datasheet). Path delays and limits: PROVISIONAL, from the extracted tt_025C_1v80 bench
+// (sim/RH_GG_DLATCH_X1, 50 ps / 5 fF: D->Q 221/370 ps, GATE->Q 212/390 ps rise/fall) and
+// sim/tools/seqchar.py, until lib/ has the cell and char/checks/specify.py writes them from Liberty.
+module RH_GG_DLATCH_X1 (
+    output reg  Q,
+    input  wire D,
+    input  wire GATE
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+  // timing-check limits (ns), extracted tt: setup 284 ps (seqchar.py, max of rise/fall); hold
+  // measured -139 ps, checked at 0; width not measured (the DICE latch's 0.300)
+  specparam tsetup_D = 0.294, thold_D = -0.171, twidth_GATE = 0.202;
+  reg notifier;
+
+  // transparent while GATE = 1; holds while GATE = 0; GATE unknown: X unless D == Q
+  always @(D or GATE) begin
+    if (GATE === 1'b1) Q <= D;
+    else if (GATE !== 1'b0 && Q !== D) Q <= 1'bx;
+  end
+  always @(notifier) Q <= 1'bx;
+
+  specify
+    // path delays
+    (D => Q) = (0.221, 0.368);
+    (posedge GATE => (Q +: D)) = (0.212, 0.389);
+`ifndef YOSYS
+    $setuphold(negedge GATE, D, tsetup_D, thold_D, notifier);
+    $width(posedge GATE, twidth_GATE, 0, notifier);
+`endif
+  endspecify
+
+`ifdef ARLEQ_BEHAVIOURAL_CHECKS
+  realtime t_d = -1.0e9, t_close = -1.0e9, t_open = -1.0e9;
+  always @(D) begin
+    if ($realtime - t_close < thold_D) notifier <= (notifier === 1'b0);
+    t_d = $realtime;
+  end
+  always @(negedge GATE) begin
+    if ($realtime - t_d < tsetup_D || $realtime - t_open < twidth_GATE) notifier <= (notifier === 1'b0);
+    t_close = $realtime;
+  end
+  always @(posedge GATE) t_open = $realtime;
+`endif
+endmodule
+
+// RH_QUATRO_DLATCH_X1: Quatro D latch (storage after Jahinuzzaman et al. 2009), transparent while
+// GATE = 1, holds while GATE = 0; same function and pins as RH_DICE_DLATCH_P_X1. Path delays and
+// limits: PROVISIONAL, from the extracted tt_025C_1v80 runs (D->Q and GATE->Q: sim/RH_QUATRO_DLATCH_X1
+// bench at 50 ps / 5 fF, D->Q 320/479 ps, GATE->Q 280/317 ps rise/fall; setup 355 ps and hold
+// -230 ps (worst of rise/fall): sim/tools/seqchar.py; the GATE width 0.300 ns is the DICE
+// latches' placeholder, not measured), until lib/ has the cell and char/checks/specify.py
+// writes them from Liberty.
+module RH_QUATRO_DLATCH_X1 (
+    output reg  Q,
+    input  wire D,
+    input  wire GATE
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+  // timing-check limits (ns), extracted tt (see above)
+  specparam tsetup_D = 0.357, thold_D = -0.234, twidth_GATE = 0.230;
+  reg notifier;
+
+  // transparent while GATE = 1; holds while GATE = 0; GATE unknown: X unless D == Q
+  always @(D or GATE) begin
+    if (GATE === 1'b1) Q <= D;
+    else if (GATE !== 1'b0 && Q !== D) Q <= 1'bx;
+  end
+  always @(notifier) Q <= 1'bx;
+
+  specify
+    // path delays
+    (D => Q) = (0.319, 0.478);
+    (posedge GATE => (Q +: D)) = (0.280, 0.316);
+`ifndef YOSYS
+    $setuphold(negedge GATE, D, tsetup_D, thold_D, notifier);
+    $width(posedge GATE, twidth_GATE, 0, notifier);
+`endif
+  endspecify
+
+`ifdef ARLEQ_BEHAVIOURAL_CHECKS
+  realtime t_d = -1.0e9, t_close = -1.0e9, t_open = -1.0e9;
+  always @(D) begin
+    if ($realtime - t_close < thold_D) notifier <= (notifier === 1'b0);
+    t_d = $realtime;
+  end
+  always @(negedge GATE) begin
+    if ($realtime - t_d < tsetup_D || $realtime - t_open < twidth_GATE) notifier <= (notifier === 1'b0);
+    t_close = $realtime;
+  end
+  always @(posedge GATE) t_open = $realtime;
+`endif
+endmodule
+
 module RH_DICE_DLATCH_N_X1 (
     output reg  Q,
     input  wire D,
@@ -217,7 +356,7 @@ module RH_DICE_DLATCH_N_X1 (
     inout wire VNB
 `endif
 );
-  // timing-check limits (ns), placeholders (see above)
+  // timing-check limits (ns) from lib/ tt (see above)
   specparam tsetup_D = 0.346, thold_D = -0.189, twidth_GATE_N = 0.287;
   reg notifier;
 

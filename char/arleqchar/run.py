@@ -27,6 +27,57 @@ def canonical_netlist(text):
         lines.append(ln)
     return "\n".join(sorted(lines))
 
+def stable_netlist(text):
+    """The same circuit with its elements in one fixed order and renamed in that order.
+    The order in which ngspice meets the elements sets the order of floating-point sums,
+    and Magic's order varies from run to run: sub-fA leakage then moved in its 8th digit
+    and a regenerated Liberty file differed from the committed one. Continuation lines
+    are joined; a capacitor's or resistor's two nodes are sorted (the same stamp)."""
+    lines = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        else:
+            lines.append(ln)
+    out, body = [], None
+    for ln in lines:
+        low = ln.strip().lower()
+        if low.startswith(".subckt"):
+            out.append(ln)
+            body = []
+            continue
+        if body is not None and low.startswith(".ends"):
+            elems = []
+            for e in body:
+                f = e.split()
+                if f[0][0] in "CRcr" and len(f) >= 4:
+                    f = [f[0]] + sorted(f[1:3]) + f[3:]
+                elems.append((f[0][0].upper(), f[1:]))
+            elems.sort()
+            count = {}
+            for kind, rest in elems:
+                count[kind] = count.get(kind, 0) + 1
+                out.append(f"{kind}{count[kind] - 1} " + " ".join(rest))
+            out.append(ln)
+            body = None
+            continue
+        if body is not None:
+            if ln.strip() and not ln.lstrip().startswith("*"):
+                body.append(ln.strip())
+            continue
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def write_stable(netlist, rundir):
+    """rundir/netlist.spice: the netlist in stable order (see stable_netlist)."""
+    os.makedirs(rundir, exist_ok=True)
+    dst = os.path.join(rundir, "netlist.spice")
+    with open(dst, "w") as f:
+        f.write(stable_netlist(open(netlist).read()))
+    return dst
+
+
 def combined_models():
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     return os.path.join(pdk, "sky130A", "libs.tech", "combined")
@@ -41,14 +92,19 @@ def cell_io(spec):
 def load_groups(cfg, copies, loads):
     """Copies split into sessions by load (cells.yaml `load_groups`): a transient lasts as
     long as its largest load takes to settle, at the step the fastest slew needs, so the
-    small loads of a many-arc cell should not wait out the 150 fF settle. One session when
+    small loads of a many-arc cell should not wait out the 150 fF settle (and no session
+    holds more than `load_groups.max_copies` copies). One session when
     the cell has fewer arcs than `load_groups.min_arcs` (the model load, ~6 s, would cost
     more than it saves)."""
     lg = cfg.get("load_groups") or {}
     if not copies or len(copies) < lg.get("min_arcs", 0) * len(loads) or not lg.get("first"):
         return [copies]
     bounds = [0] + list(lg["first"]) + [len(loads)]
-    return [g for g in ([c for c in copies if lo <= c.load_idx < hi] for lo, hi in zip(bounds, bounds[1:])) if g]
+    groups = [g for g in ([c for c in copies if lo <= c.load_idx < hi] for lo, hi in zip(bounds, bounds[1:])) if g]
+    # and at most max_copies per session: ngspice's time per copy grows with the circuit
+    # (RH_MAJ3D_X1's 48-copy first group ran > 18 min where 12-copy sessions take ~1 min)
+    n = int(lg.get("max_copies", 0)) or max(len(g) for g in groups)
+    return [g[i:i + n] for g in groups for i in range(0, len(g), n)]
 
 
 def run_deck(text, rundir, tag, what):
@@ -70,7 +126,7 @@ def characterise(cfg, cell, corner_name, netlist, rundir):
     if spec["kind"] in ("ff", "latch"):
         from . import seq
         text = open(netlist).read()
-        return seq.characterise(cfg, cell, corner_name, netlist, rundir,
+        return seq.characterise(cfg, cell, corner_name, write_stable(netlist, rundir), rundir,
                                 os.path.join(combined_models(), "sky130.lib.spice"),
                                 os.path.join(combined_models(), "spinit"),
                                 hashlib.sha256(canonical_netlist(text).encode()).hexdigest()[:16])
@@ -93,17 +149,28 @@ def characterise(cfg, cell, corner_name, netlist, rundir):
     shutil.copy(os.path.join(combined_models(), "spinit"), os.path.join(rundir, ".spiceinit"))
     with open(os.path.join(rundir, ".spiceinit"), "a") as f:
         f.write("set num_threads=1\n")
-    settle = float(cfg["settle_ns_per_pf"][spec["loads"]]) if kind == "comb" else 0.0
+    # a cell may state its own settle rate (a weak output in a drive class, e.g. RH_MAJ3D_X1's DIS)
+    settle = float(spec.get("settle_ns_per_pf", cfg["settle_ns_per_pf"][spec["loads"]])) if kind == "comb" else 0.0
+    stable = write_stable(netlist, rundir)
     res, leak = {}, {}
     groups = load_groups(cfg, copies, loads)
+    lg = cfg.get("load_groups") or {}
     for gi, grp in enumerate(groups):
-        # leakage rides in the first session only
-        part, partleak = run_deck(spice.deck(cell, ports, ins, outs, grp, leak_states if gi == 0 else [],
-                                             corner, slews, models, os.path.abspath(netlist), settle,
-                                             float((cfg.get("load_groups") or {}).get("settle_min_ns", 0.0))),
+        # the step floor is the load group's (a large load's output moves slowly)
+        tmin = spice.TMAX_MIN
+        if len(groups) > 1 and lg.get("tmax_min_ps"):
+            g = sum(1 for b in lg["first"] if b <= grp[0].load_idx)
+            tmin = float(lg["tmax_min_ps"][g]) * 1e-12
+        part, partleak = run_deck(spice.deck(cell, ports, ins, outs, grp, leak_states if len(groups) == 1 else [],
+                                             corner, slews, models, stable, settle,
+                                             float(lg.get("settle_min_ns", 0.0)), tmin),
                                   rundir, "" if len(groups) == 1 else str(gi), f"{cell} {corner_name}")
         res.update(part)
         leak.update(partleak)
+    if len(groups) > 1:
+        # leakage in a session of its own: its DC copies would ride through every transient
+        _, leak = run_deck(spice.deck(cell, ports, ins, outs, [], leak_states, corner, slews, models, stable),
+                           rundir, "_leak", f"{cell} {corner_name}")
     where = f"{cell} {corner_name}: see {rundir}/ngspice*.log"
     if len(leak) != len(leak_states) or len(res) != len(copies) * len(slews):
         raise SystemExit(f"{where}: {len(res)}/{len(copies) * len(slews)} measure lines, "

@@ -44,7 +44,7 @@ TMAX_MIN = 1e-12
 TMAX_MAX = 20e-12
 
 
-def timing(slew_ns, cmax_pf, settle_ns_per_pf=50.0, settle_min_ns=0.0):
+def timing(slew_ns, cmax_pf, settle_ns_per_pf=50.0, settle_min_ns=0.0, tmax_min=TMAX_MIN):
     """Ramp, half-period, tstop and maximum step for one slew (seconds).
     settle_ns_per_pf: time per pF of the largest load for the output to reach the rail
     (per drive class, cells.yaml), and at least settle_min_ns (a load group of small loads:
@@ -55,7 +55,7 @@ def timing(slew_ns, cmax_pf, settle_ns_per_pf=50.0, settle_min_ns=0.0):
     pw = settle
     t2 = TD + tr + pw
     tstop = t2 + tr + pw
-    tmax = min(max(tr / TMAX_DIV, TMAX_MIN), TMAX_MAX)
+    tmax = min(max(tr / TMAX_DIV, tmax_min), TMAX_MAX)
     return tr, pw, t2, tstop, tmax
 
 
@@ -83,7 +83,7 @@ def dut_line(name, cell, ports, conn):
 
 
 def deck(cell, ports, inputs, outputs, copies, leak_states, corner, slews, models, netlist,
-         settle_ns_per_pf=50.0, settle_min_ns=0.0):
+         settle_ns_per_pf=50.0, settle_min_ns=0.0, tmax_min=TMAX_MIN):
     vdd = float(corner["vdd"])
     L = [f"* {cell} @ {corner['name']}: ARLEQ characteriser deck (generated, do not edit)",
          f".lib {models} {corner['lib']}",
@@ -127,7 +127,7 @@ def deck(cell, ports, inputs, outputs, copies, leak_states, corner, slews, model
     for si, slew in enumerate(slews):
         if not copies:
             break
-        tr, pw, t2, tstop, tmax = timing(slew, cmax, settle_ns_per_pf, settle_min_ns)
+        tr, pw, t2, tstop, tmax = timing(slew, cmax, settle_ns_per_pf, settle_min_ns, tmax_min)
         L.append(f"alter @vin[pulse] = [ 0 {g(vdd)} {g(TD)} {g(tr)} {g(tr)} {g(pw)} 1 ]")
         L.append(f"tran {g(tmax)} {g(tstop)} 0 {g(tmax)}")
         L.append(f"meas tran ti1 when v(in)={g(vh)} rise=1")

@@ -173,6 +173,42 @@ def dice_nodes(ex):
     return {f"X{i + 1}": n for i, n in enumerate(x)}
 
 
+def ring_from_x2(ex, x2):
+    """X1..X4 of the DICE ring through node x2 (X2), or None when it does not close."""
+    dev, nm = ex["devices"], ex["names"]
+    vdd, gnd = nm["VPWR"], nm["VGND"]
+    try:
+        x1 = _gate_of(dev, "p", x2, vdd)
+        x3 = _gate_of(dev, "n", x2, gnd)
+        x4 = _gate_of(dev, "n", x3, gnd)
+        x = [x1, x2, x3, x4]
+        for i in range(4):
+            if _gate_of(dev, "p", x[i], vdd) != x[i - 1] or _gate_of(dev, "n", x[i], gnd) != x[(i + 1) % 4]:
+                return None
+    except ValueError:
+        return None
+    return {f"X{i + 1}": n for i, n in enumerate(x)} if len(set(x)) == 4 else None
+
+
+def master_ring(ex, x):
+    """Flip-flop: the master DICE ring feeding the slave (x = the slave ring, from Q). The slave
+    access nfet of X1 connects it to SN = !M2 (hardened_netlists.md revision 2: SN = inverter of
+    M2); the master ring is the one through M2 as X2. None for a latch."""
+    dev, nm = ex["devices"], ex["names"]
+    rails = {nm["VPWR"], nm["VGND"]}
+    xs = set(x.values())
+    for d in dev:
+        if d["type"] == "n" and x["X1"] in d["sd"] and not (d["sd"] & rails) and d["g"] not in xs:
+            sn = next(iter(d["sd"] - {x["X1"]}))
+            drv = {e["g"] for e in dev if sn in e["sd"] and e["sd"] & rails}
+            for g in drv:
+                if g not in xs:
+                    r = ring_from_x2(ex, g)
+                    if r and not (set(r.values()) & xs):
+                        return r
+    return None
+
+
 def diff_rects(ex, net, only=None):
     """Diffusion rectangles of a net; with `only` (a set of rect indices), the diffusion pieces in it
     and the contacts/diffusion touching them."""
@@ -214,10 +250,15 @@ def measure(path):
     the drains of the ring devices (without the access devices)."""
     ex = extract(path)
     x = dice_nodes(ex)
-    core = core_pieces(ex, x)
+    m = master_ring(ex, x)
+    # a flip-flop has two rings: master M1..M4 and slave S1..S4 (Q = !S1); a latch one, X1..X4
+    rings = [("X", x)] if m is None else [("M", m), ("S", x)]
     out = {}
-    for a, b in (("X1", "X3"), ("X2", "X4")):
-        out[(a, b)] = {"all": pair_distance(ex, x[a], x[b]), "core": pair_distance(ex, x[a], x[b], core)}
+    for pre, r in rings:
+        core = core_pieces(ex, r)
+        for a, b in (("1", "3"), ("2", "4")):
+            na, nb = r["X" + a], r["X" + b]
+            out[(pre + a, pre + b)] = {"all": pair_distance(ex, na, nb), "core": pair_distance(ex, na, nb, core)}
     return out
 
 

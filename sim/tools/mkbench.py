@@ -172,7 +172,65 @@ def logic_multi(cell, c, cond):
     return spi, m
 
 
+def out_arcs(c, func, per):
+    """Every vector step that changes one input and toggles the output of `func`:
+    [(pin, out_sense, in_sense, t_edge)], the first per (pin, out_sense), input order."""
+    ins, vecs = c["inputs"], c["vectors"]
+    outv = [evaluate(func, dict(zip(ins, v))) for v in vecs]
+    edges = []
+    for p in ins:
+        i = ins.index(p)
+        for osense in ("rise", "fall"):
+            want = (0, 1) if osense == "rise" else (1, 0)
+            for k in range(1, len(vecs)):
+                diff = [j for j in range(len(ins)) if vecs[k][j] != vecs[k - 1][j]]
+                if diff == [i] and (outv[k - 1], outv[k]) == want:
+                    edges.append((p, osense, "rise" if vecs[k][i] else "fall", k * per))
+                    break
+    return edges
+
+
+def logic_multi_out(cell, c, cond):
+    """Logic cell with several inputs and several outputs (e.g. RH_MAJ3D_X1: X, DIS).
+    The first output is measured exactly as logic_multi() does (same names: tpd_rise,
+    tpd_fall, tr_out, tf_out, tpd_<pin>_rise|fall, e_int on the first input's arcs of
+    the first output). Each further output O has its function in `functions: {O: ..}`
+    and gets tpd_<o>_<pin>_rise|fall on every input's first step that toggles it, and
+    tr_<o> / tf_<o> on its first rising / falling arc. Every output gets a load of
+    `load` and functional samples <o>_s<k>."""
+    spi, m = logic_multi(cell, dict(c, outputs=c["outputs"][:1]), cond)
+    per, load = cond["period"], cond["load"]
+    first_out = c["outputs"][0]
+    extra = c["outputs"][1:]
+    i = spi.index(f"CL {first_out} 0 {fmt(load)}")
+    spi[i + 1:i + 1] = [f"CL{o} {o} 0 {fmt(load)}" for o in extra]
+    m[0:3] = [m[0], f"* outputs {', '.join(c['outputs'])}; {first_out} = {c['function']}; "
+              + "; ".join(f"{o} = {c['functions'][o]}" for o in extra) + ".",
+              f"* {first_out}: each input's first vector step that changes only that input and toggles {first_out}",
+              "* (td = 0.1 ns before the input edge); energy on the first input's arcs of " + first_out + "."]
+    for o in extra:
+        lo_ = o.lower()
+        m.append(f"* {o}: delay (50 %) on each input's first step that toggles {o}, transitions (20-80 %)")
+        m.append(f"let {lo_}n = v({lo_})/v(vpwr)")
+        done = set()
+        for p, osense, isense, t in out_arcs(c, c["functions"][o], per):
+            td = fmt(t - 1e-10)
+            m.append(f"meas tran tpd_{lo_}_{p.lower()}_{osense} trig {p.lower()}n val=0.5 {isense}=1 td={td} "
+                     f"targ {lo_}n val=0.5 {osense}=1 td={td}")
+            if osense not in done:
+                done.add(osense)
+                a, b = ("0.2", "0.8") if osense == "rise" else ("0.8", "0.2")
+                m.append(f"meas tran {'tr' if osense == 'rise' else 'tf'}_{lo_} trig {lo_}n val={a} {osense}=1 "
+                         f"td={td} targ {lo_}n val={b} {osense}=1 td={td}")
+        m.append(f"* {o}: functional samples, 0.1 ns before the end of each vector")
+        for k in range(len(c["vectors"])):
+            m.append(f"meas tran {lo_}_s{k} find v({lo_}) at={fmt((k + 1) * per - 1e-10)}")
+    return spi, m
+
+
 def logic(cell, c, cond):
+    if len(c["outputs"]) > 1:
+        return logic_multi_out(cell, c, cond)
     if len(c["inputs"]) > 1:
         return logic_multi(cell, c, cond)
     ports = pex_ports(cell)

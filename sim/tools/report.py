@@ -176,7 +176,11 @@ def report(simdir):
           "|---|---:|---:|---|---:|---:|---:|---|---|---|---|"]
     for c, d in cells.items():
         s = sites.get(c)
-        area = None if s is None else s * SITE_W * SITE_H
+        if s is None:      # a bench waiting for its layout (design/pending)
+            L.append(f"| {c} | not drawn | - | {d['kit']} | {kit[d['kit']]['sites']} | {f(kit[d['kit']]['area'], 3)} "
+                     "| - | - | - | - | - |")
+            continue
+        area = s * SITE_W * SITE_H
         h = kit[d["kit"]]
         L.append(f"| {c} | {s} | {f(area, 3)} | {d['kit']} | {h['sites']} | {f(h['area'], 3)} | "
                  f"{ratio(area, h['area'])} | {stamp(os.path.join(BUILD, 'drc', f'TT_{c}.magic.ok'))} | "

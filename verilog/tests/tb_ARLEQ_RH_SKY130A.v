@@ -4,7 +4,7 @@
 `default_nettype none
 module tb_ARLEQ_RH_SKY130A;
   reg A, B, C;
-  wire y_inv1, y_inv2, y_inv4, x_buf2, x_buf4, x_maj1, x_maj2, hi, lo;
+  wire y_inv1, y_inv2, y_inv4, x_buf2, x_buf4, x_maj1, x_maj2, x_maj3d, dis_maj3d, hi, lo;
   wire VPWR = 1'b1, VGND = 1'b0, VPB = 1'b1, VNB = 1'b0;
   integer errors = 0;
 
@@ -23,6 +23,7 @@ module tb_ARLEQ_RH_SKY130A;
   RH_BUF_X4 u_buf4 (.A(A), .X(x_buf4) `PWR);
   RH_MAJ3_X1 u_maj1 (.A(A), .B(B), .C(C), .X(x_maj1) `PWR);
   RH_MAJ3_X2 u_maj2 (.A(A), .B(B), .C(C), .X(x_maj2) `PWR);
+  RH_MAJ3D_X1 u_maj3d (.A(A), .B(B), .C(C), .X(x_maj3d), .DIS(dis_maj3d) `PWR);
   RH_TIEHI  u_tiehi (.HI(hi) `PWR);
   RH_TIELO  u_tielo (.LO(lo) `PWR);
   RH_DECAP  u_decap (`PWRONLY);
@@ -53,7 +54,7 @@ module tb_ARLEQ_RH_SKY130A;
       check("RH_TIEHI", hi, 1'b1);
       check("RH_TIELO", lo, 1'b0);
     end
-    // RH_MAJ3_*: all 8 input combinations, X = majority(A, B, C)
+    // RH_MAJ3_*, RH_MAJ3D_X1: all 8 input combinations, X = majority(A, B, C)
     for (int i = 0; i < 8; i++) begin
       {A, B, C} = i[2:0];
       #1;
@@ -61,6 +62,9 @@ module tb_ARLEQ_RH_SKY130A;
       check("RH_MAJ3_X2", x_maj2, (A & B) | (A & C) | (B & C));
       check("RH_MAJ3_X1", x_maj1, (i == 3 || i >= 5) ? 1'b1 : 1'b0);
       check("RH_MAJ3_X2", x_maj2, (i == 3 || i >= 5) ? 1'b1 : 1'b0);
+      // RH_MAJ3D_X1: X as RH_MAJ3, DIS = inputs not all equal (0 only for 000 and 111)
+      check("RH_MAJ3D_X1", x_maj3d, (i == 3 || i >= 5) ? 1'b1 : 1'b0);
+      check("RH_MAJ3D_X1", dis_maj3d, (i == 0 || i == 7) ? 1'b0 : 1'b1);
     end
     if (errors != 0) $fatal(1, "FAILED: %0d mismatches", errors);
     $display("PASS: all RH cell truth tables");

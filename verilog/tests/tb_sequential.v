@@ -1,4 +1,4 @@
-// Sequential test of the RH_DICE_* models (Icarus, -g2012, -DARLEQ_BEHAVIOURAL_CHECKS):
+// Sequential test of the RH_DICE_*, RH_GG_DLATCH_X1 and RH_QUATRO_DLATCH_X1 models (Icarus, -g2012, -DARLEQ_BEHAVIOURAL_CHECKS):
 // latch transparency and hold (both polarities), DFF capture on the rising edge only,
 // asynchronous dominant reset of the DFFR, notifier -> X (direct toggle and a setup,
 // hold, width and recovery violation caught by the behavioural checks).
@@ -7,7 +7,7 @@
 `default_nettype none
 module tb_sequential;
   reg D = 1'b0, GATE = 1'b0, GATE_N = 1'b1, CLK = 1'b0, RESET_B = 1'b1;
-  wire q_lp, q_ln, q_ff, q_ffr;
+  wire q_lp, q_ln, q_ff, q_ffr, q_lg, q_lq;
   wire VPWR = 1'b1, VGND = 1'b0, VPB = 1'b1, VNB = 1'b0;
   integer errors = 0, checks = 0;
 
@@ -18,6 +18,8 @@ module tb_sequential;
 `endif
 
   RH_DICE_DLATCH_P_X1 u_lp  (.D(D), .GATE(GATE), .Q(q_lp) `PWR);
+  RH_GG_DLATCH_X1     u_lg  (.D(D), .GATE(GATE), .Q(q_lg) `PWR);
+  RH_QUATRO_DLATCH_X1 u_lq  (.D(D), .GATE(GATE), .Q(q_lq) `PWR);
   RH_DICE_DLATCH_N_X1 u_ln  (.D(D), .GATE_N(GATE_N), .Q(q_ln) `PWR);
   RH_DICE_DFF_X1      u_ff  (.CLK(CLK), .D(D), .Q(q_ff) `PWR);
   RH_DICE_DFFR_X1     u_ffr (.CLK(CLK), .D(D), .RESET_B(RESET_B), .Q(q_ffr) `PWR);
@@ -40,32 +42,48 @@ module tb_sequential;
     GATE = 1'b1; GATE_N = 1'b0; step();
     D = 1'b1; step();
     check("DLATCH_P transparent D=1", q_lp, 1'b1);
+    check("GG_DLATCH transparent D=1", q_lg, 1'b1);
+    check("QUATRO_DLATCH transparent D=1", q_lq, 1'b1);
     check("DLATCH_N transparent D=1", q_ln, 1'b1);
     D = 1'b0; step();
     check("DLATCH_P transparent D=0", q_lp, 1'b0);
+    check("GG_DLATCH transparent D=0", q_lg, 1'b0);
+    check("QUATRO_DLATCH transparent D=0", q_lq, 1'b0);
     check("DLATCH_N transparent D=0", q_ln, 1'b0);
     D = 1'b1; step();
     GATE = 1'b0; GATE_N = 1'b1; step();            // close with Q = 1
     D = 1'b0; step();
     check("DLATCH_P holds 1 (GATE=0, D=0)", q_lp, 1'b1);
+    check("GG_DLATCH holds 1 (GATE=0, D=0)", q_lg, 1'b1);
+    check("QUATRO_DLATCH holds 1 (GATE=0, D=0)", q_lq, 1'b1);
     check("DLATCH_N holds 1 (GATE_N=1, D=0)", q_ln, 1'b1);
     D = 1'b1; step(); D = 1'b0; step();
     check("DLATCH_P still holds 1", q_lp, 1'b1);
+    check("GG_DLATCH still holds 1", q_lg, 1'b1);
+    check("QUATRO_DLATCH still holds 1", q_lq, 1'b1);
     check("DLATCH_N still holds 1", q_ln, 1'b1);
     GATE = 1'b1; GATE_N = 1'b0; step();            // reopen: follows D = 0
     check("DLATCH_P reopens, Q=D=0", q_lp, 1'b0);
+    check("GG_DLATCH reopens, Q=D=0", q_lg, 1'b0);
+    check("QUATRO_DLATCH reopens, Q=D=0", q_lq, 1'b0);
     check("DLATCH_N reopens, Q=D=0", q_ln, 1'b0);
     GATE = 1'b0; GATE_N = 1'b1; step();            // close with Q = 0
     D = 1'b1; step();
     check("DLATCH_P holds 0 (D=1)", q_lp, 1'b0);
+    check("GG_DLATCH holds 0 (D=1)", q_lg, 1'b0);
+    check("QUATRO_DLATCH holds 0 (D=1)", q_lq, 1'b0);
     check("DLATCH_N holds 0 (D=1)", q_ln, 1'b0);
     // the other cell's enable level does not open a latch
     GATE_N = 1'b0; step();                          // N opens (Q = D = 1), P stays closed
     check("DLATCH_P closed while GATE=0 (GATE_N=0)", q_lp, 1'b0);
+    check("GG_DLATCH closed while GATE=0 (GATE_N=0)", q_lg, 1'b0);
+    check("QUATRO_DLATCH closed while GATE=0 (GATE_N=0)", q_lq, 1'b0);
     check("DLATCH_N open while GATE_N=0", q_ln, 1'b1);
     GATE_N = 1'b1; step(); D = 1'b0; step(); GATE = 1'b1; step();   // P opens (Q = D = 0)
     check("DLATCH_N closed while GATE_N=1 (GATE=1)", q_ln, 1'b1);
     check("DLATCH_P open while GATE=1", q_lp, 1'b0);
+    check("GG_DLATCH open while GATE=1", q_lg, 1'b0);
+    check("QUATRO_DLATCH open while GATE=1", q_lq, 1'b0);
     GATE = 1'b0; step();
 
     // ---- DFF / DFFR: capture on the rising edge only ----------------------------------------
@@ -109,6 +127,7 @@ module tb_sequential;
 
     // no false violations so far: every step above respects the (placeholder) limits
     check("no notifier event, DLATCH_P", u_lp.notifier, 1'bx);
+    check("no notifier event, GG_DLATCH", u_lg.notifier, 1'bx);
     check("no notifier event, DLATCH_N", u_ln.notifier, 1'bx);
     check("no notifier event, DFF", u_ff.notifier, 1'bx);
     check("no notifier event, DFFR", u_ffr.notifier, 1'bx);
@@ -118,8 +137,11 @@ module tb_sequential;
     GATE = 1'b0; GATE_N = 1'b1;
     u_ff.notifier = (u_ff.notifier === 1'b0); #0.1;
     check("DFF notifier toggle -> X", q_ff, 1'bx);
-    u_lp.notifier = (u_lp.notifier === 1'b0); #0.1;
+    u_lp.notifier = (u_lp.notifier === 1'b0); u_lg.notifier = (u_lg.notifier === 1'b0);
+    u_lq.notifier = (u_lq.notifier === 1'b0); #0.1;
     check("DLATCH_P notifier toggle -> X", q_lp, 1'bx);
+    check("GG_DLATCH notifier toggle -> X", q_lg, 1'bx);
+    check("QUATRO_DLATCH notifier toggle -> X", q_lq, 1'bx);
     step(); clk_pulse();
     check("DFF recovers on the next clean edge", q_ff, 1'b1);
 
@@ -137,6 +159,7 @@ module tb_sequential;
     // setup violation of the latches: D changes 50 ps before the closing edge
     GATE = 1'b1; GATE_N = 1'b0; step(); D = 1'b1; #0.05 GATE = 1'b0; GATE_N = 1'b1; #0.1;
     check("DLATCH_P setup violation -> X", q_lp, 1'bx);
+    check("GG_DLATCH setup violation -> X", q_lg, 1'bx);
     check("DLATCH_N setup violation -> X", q_ln, 1'bx);
     step();
     // minimum pulse width: a 100 ps CLK pulse (limit 300 ps)
@@ -149,7 +172,7 @@ module tb_sequential;
     step(); CLK = 1'b0; step(); clk_pulse();
     check("DFFR clean edge after recovery violation", q_ffr, 1'b1);
     if (errors != 0) $fatal(1, "FAILED: %0d of %0d sequential checks", errors, checks);
-    $display("PASS: %0d sequential checks (DICE latches, DFF, DFFR)", checks);
+    $display("PASS: %0d sequential checks (DICE latches, guard-gate latch, Quatro latch, DFF, DFFR)", checks);
     $finish;
   end
 endmodule

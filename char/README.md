@@ -28,12 +28,18 @@ Needs: python3 + PyYAML, ngspice, the PDK (`$PDK_ROOT`), build/pex/<CELL>.spice 
     = edge supply energy - C·VDD²/2 (kit convention, pJ), pin cap = input charge / VDD at 50 ps and
     the smallest load; it fails when a measure is missing or an output did not settle to its rail.
   - Load groups (`load_groups` in cells.yaml): a cell with 3 arcs or more runs one session per
-    group of loads (loads 0-3, 4-5, 6): a transient lasts as long as its largest load takes to
-    settle, and at the 10 ps slew the 1 ps step over the 150 fF settle (15.7 ns) was most of the
-    work. RH_MAJ3_X1 at tt (42 copies) on the extracted netlist, both at once on the loaded box:
-    **one session 1022 s wall / 982 s CPU, three sessions 265 s / 234 s**; tables within 2.3 %
-    of each other (the largest load of the first group: the other edge settled 0.9 ns, not
-    7.8 ns), power within 5 % (shorter supply-integration windows hold less leakage).
+    group of loads (loads 0-3, 4-5, 6), at most 12 copies each, plus one session for leakage: a
+    transient lasts as long as its largest load takes to settle (at least 2 ns), and at the 10 ps
+    slew the 1 ps step over the 150 fF settle (15.7 ns) was most of the work; the larger-load groups
+    take a step floor of 5 and 10 ps (every RH_MAJ3_X1 tt table entry within 0.14 % of 1 ps).
+    RH_MAJ3_X1 at tt (42 copies) on the extracted netlist: **one session 982 s CPU, three load groups
+    234 s, with chunks and step floors 170 s**; the tables of the one-session and grouped runs differ by
+    up to 2.3 % (the other edge settled 0.9-2 ns, not 7.8 ns) and the independent re-simulation
+    (`accuracy`, from a DC start) agrees with the grouped run within 0.2 %. RH_MAJ3D_X1 (84 copies,
+    `settle_ns_per_pf: 250` for its weak DIS output): about 15 CPU-min per corner.
+  - Netlist order: each session reads `<rundir>/netlist.spice`, the extracted netlist with its elements
+    sorted and renamed (`run.stable_netlist`): Magic's element order varies between extractions and
+    moved sub-fA leakage in its 8th digit, so a regenerated file differed from the committed one.
   - Time step: max step = ramp/100 clamped to [1 ps, 20 ps] (within 1 % of a 0.1 ps reference over
     the whole RH_INV_X4 table; ramp/25 was off by up to 9 %).
 - `arleqchar/writelib.py`: assembles the corner's Liberty from the JSON files with fixed decimal

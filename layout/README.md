@@ -32,14 +32,94 @@ The single lane cannot hold complex gates: two poly pads on neighbouring gates a
   stay 0.19 from diffusion and 0.11 below psdm (licon.9, implant boundary 1.80 um); same-net notches
   are filled. Nets are routed in the described `route_order`, then in seeded shuffles (deterministic
   output) until all nets and two access points per signal pin fit.
+- `notch_grow: true` (RH_GG_DLATCH_X1 only): a diagonal gap between two shapes of one net is
+  bridged by the corner box grown by a wire width into both shapes; the default bare corner box
+  touches each shape at a corner only (met1.1/met1.2 in that cell). Off for every other cell,
+  whose .mag files are unchanged (`gen.py --check`).
 
 Measured: RH_MAJ3_X1 9 sites (hs maj3_1: 8), RH_MAJ3_X2 10 sites (hs maj3_2: 10); both Magic
 `drc(full)` and KLayout clean between taps and in the abutment array, LVS "match uniquely".
 `python3 layout/gen.py` writes all cells in about 20 s.
 
-## Still open (issue 6)
+## Hardened cells drawn (issue 6)
 
-- RH_MAJ3D_X1 (MAJ3 + NOR3 + AOI31 for DIS) does not route yet with the islands tried (input B must
-  cross three islands); the DICE, Quatro and guard-gate latches and the DICE flip-flops are not drawn.
-- The router is greedy per net with order shuffles; a negotiated-congestion loop (rip-up and reroute)
-  would route denser cells. Series stacks need a local dummy contact (0.43/0.48 pitch) where a pad goes.
+All through the per-cell gates (Magic `drc(full)` and KLayout between taps and in `ABUT_ARRAY`, LVS
+"match uniquely", extracted tt/ss benches); descriptions at the end of `cells.yaml`:
+- RH_MAJ3D_X1, 18 sites: MAJ3 (as RH_MAJ3_X1) plus NOR3 + AOI31 for DIS = !(ABC + !A!B!C) in one
+  island sharing the A, B, C gate columns (order N C B A A B C); inputs cross the cell on met1.
+  Uses the opt-in router keys below and `jog_fill` (two poly-contact landings 0.02 um apart on one
+  gate are covered by their bounding box: one li.1 error otherwise).
+- RH_DICE_DLATCH_P_X1 30 sites, RH_DICE_DLATCH_N_X1 34 sites: shared-gate DICE columns, nfet access
+  islands (`only: n`), 0.48 um routing gaps.
+- RH_QUATRO_DLATCH_X1, 26 sites: the DICE P latch with the Quatro core (no gaps around the access
+  islands; 24 and 25 sites did not route).
+- RH_GG_DLATCH_X1, 20 sites: clocked input inverter, delay chain, clocked C-element; `notch_grow`
+  (a diagonal same-net gap bridged by a box grown into both shapes; the bare corner box left a
+  met1.1/met1.2 error).
+The default router with `notch_grow` / `jog_fill` on for every cell would change the committed MAJ3 and
+DICE layouts; they stay opt-in until those cells are signed off again with them.
+`gen.py --check -j5` over all cells: 12 min 36 s wall, 15 min 47 s CPU (loaded 8-core box).
+
+## DICE flip-flops (RH_DICE_DFF_X1, RH_DICE_DFFR_X1): not in the library yet
+
+Status 2026-12-16: no description of RH_DICE_DFF_X1 routes; RH_DICE_DFFR_X1 was not attempted (it
+adds 16 devices to the DFF). The best description so far is kept in `layout/pending/RH_DICE_DFF_X1.yaml`
+(outside `cells.yaml`, so `gen.py` keeps working for every other cell).
+
+Latch-up choice: keep the DFF at or under 58 sites (27.84 um), so that it sits between two RH_TAP at
+the stated 29 um tap pitch like every other cell; no tap column inside the cell. A tap inside would join
+VNB to VGND and VPB to VPWR in the cell's own extraction: `ext2spice short resistor` then writes 0-ohm
+resistors that the DFF schematic does not draw (RH_TAP's schematic does), so LVS would need schematic
+changes. The island descriptions tried are 57-58 sites with `gap` 0.44 um (no extra column pitch) on
+the islands that carry few crossings and 0.48 um (one extra 0.48 pitch, room for about three li1
+tracks) beside the DICE core and access islands.
+
+What was tried (each with `GEN_DEBUG=1`, `timeout` 15-40 min, 1 job each, 2 at a time):
+- the master as the drawn N latch (clock inverter left, `[DB, DI, R, M1, SB]` after core 2) plus the
+  slave as the P latch; the clock island in the middle; the DB inverter beside the D inverters; the SB/SN
+  inverters in one island or split; the slave mirrored left of the clock island (clock between the two
+  blocks). With the plain router every variant cycles in rip-up among the master nets M1..M4, CKN, DB,
+  DN (the master core and access islands carry two more crossings than in the N latch: M2 to the SN
+  inverter and CKN to the CKP inverter, or CKP across the master).
+- Router options added for this (all opt-in per cell, below); the master alone then routes in a few
+  rip-ups when it is routed first as a stage (`stages`), but the net that joins the two blocks (CKP
+  from the clock island to the slave access gates) then finds no path over the frozen master, and
+  routed inside the master stage it brings the master back to cycling.
+- Untried: a clock inverter pair per block (CKP made from CKN beside the slave needs CKN across the
+  master instead), met2 inside the flat cell.
+
+Composite experiment (`layout/composite.py`, `layout/composites.yaml` -> `design/pending/RH_DICE_DFF_X1.mag`,
+schematic `design/pending/RH_DICE_DFF_X1.sch` now hierarchical: master N latch, RH_TAP, slave P latch):
+66 sites (31.68 um; the tap inside keeps every diffusion within the latch-up distance), CLK and
+master-Q -> slave-D on met2 with mcon/via1 stacks on the latches' access points. Measured 2026-12-16:
+Magic `drc(full)` 0 and KLayout 0 between two RH_TAP; the bench passes at tt and ss on a flattened
+extraction; tt CLK->Q 260/301 ps (1.36x/1.45x hs dfxtp_1), setup 660 ps, hold -184 ps; area 3.88x hs
+dfxtp_1. LVS fails: the inner tap merges VPB with VPWR and VNB with VGND, so the extracted top cell
+has 6 ports (hierarchical) or hangs the devices on the other name of each pair (flat, `short
+resistor`); a schematic with the latches' supplies moved to Magic's names matches uniquely, so only
+the supply naming differs. Open decision: how a cell with its own tap is compared (or a DFF narrow
+enough for two outer taps). Also open for it: arrays.py for a cell wider than the tap distance that
+holds its own tap, `klayout/assemble.py` renaming the inner RH_TAP (`RH_TAP$1`), arleq `wells` on the
+inner tap column, and the SEU ring naming of a composite master.
+
+### Router changes (route.py, gen.py)
+
+Output-identical (every committed .mag unchanged, `gen.py --check`; layout unit tests pass):
+other nets' shapes, cuts and diffusion are binned by x (`XIndex`) while one net routes; cached
+via checks are dropped only near the new cuts of a committed path (not all of them); the A* runs
+on flat integer nodes with the same push order and tie-breaks; `open_mask` and the poly/diffusion
+mask are row slices instead of per-node loops. RH_DICE_DLATCH_N_X1: 73 s -> 41 s.
+
+Opt-in keys in a cell's description (they change only the cells that set them):
+- `window: W` (um): a net searches only within W of its terminals' x extent (failed searches stop
+  there instead of flooding the cell);
+- `step_cost: {layer: c}`, `net_cost: {NET: {layer: c}}`: step costs (default poly 2, li1 1, met1 4;
+  e.g. long nets biased to met1);
+- `deep_ties: true`: A* ties broken towards the deeper node;
+- `rip_shuffle: true`: a rip-up conflict seen before routes its group in a seeded shuffled order;
+- `rip_around: true`: a conflict seen before keeps its blockers and rips the nets in the way of the
+  path around them;
+- `history: H`: PathFinder-style congestion cost, raised by H per node along a failed net's path;
+- `keep_pins: true`: pin nets, once routed with their access points, are not ripped;
+- `stages: [[nets], ..]` (+ `stage_order: true`): route in stages, each with rip-up among its own
+  nets on top of the frozen earlier stages (the rest of the nets join the last stage).

@@ -34,12 +34,15 @@ Tap and fill cells are not in our Liberty, as in the kit's (area from LEF only).
 | ARLEQ | RH_MAJ3_X2 | 15.984 | A->X | 183.0 | 345.1 | 62.7 | 64.7 | 19.29 | A=3.86 B=3.66 C=1.85 |
 | hs | maj3_2 | 15.984 | A->X | 107.7 | 211.3 | 36.0 | 38.3 | 31.25 | A=5.64 B=5.29 C=5.49 |
 | hd | maj3_2 | 11.261 | C->X | 187.5 | 310.6 | 50.6 | 57.0 | 18.75 | A=3.25 B=2.99 C=3.72 |
+| ARLEQ | RH_MAJ3D_X1 | 28.771 | A->DIS | 210.1 | 345.1 | 183.3 | 95.4 | 8.30 | A=7.76 B=7.80 C=5.28 |
 | ARLEQ | RH_DICE_DLATCH_P_X1 | 47.952 | D->Q | 309.9 | 486.7 | 96.2 | 69.7 | 100.58 | D=3.54 GATE=3.11 |
 | hs | dlxtp_1 | 25.574 | D->Q | 238.7 | 195.3 | 46.6 | 30.9 | 40.07 | D=2.10 GATE=2.57 |
 | hd | dlxtp_1 | 15.014 | D->Q | 337.1 | 234.6 | 61.6 | 36.4 | 20.28 | D=1.77 GATE=1.75 |
 | ARLEQ | RH_DICE_DLATCH_N_X1 | 54.346 | D->Q | 317.1 | 499.4 | 96.2 | 70.4 | 102.94 | D=3.59 GATE_N=1.92 |
 | hs | dlxtn_1 | 22.378 | GATE_N->Q | 249.5 | 191.2 | 42.9 | 29.6 | 47.38 | D=2.25 GATE_N=2.64 |
 | hd | dlxtn_1 | 15.014 | GATE_N->Q | 404.7 | 262.7 | 61.0 | 37.1 | 19.63 | D=1.80 GATE_N=1.75 |
+| ARLEQ | RH_QUATRO_DLATCH_X1 | 41.558 | D->Q | 319.5 | 477.8 | 96.0 | 73.9 | 98.28 | D=3.56 GATE=3.28 |
+| ARLEQ | RH_GG_DLATCH_X1 | 31.968 | GATE->Q | 211.8 | 388.5 | 96.6 | 95.8 | 47.33 | D=1.73 GATE=4.13 |
 | ARLEQ | RH_TIEHI | 3.197 | - | - | - | - | - | - | - |
 | hs | conb_1 | 4.795 | - | - | - | - | - | - | - |
 | hd | conb_1 | 3.754 | - | - | - | - | - | - | - |
@@ -61,6 +64,8 @@ rise/fall; ps)
 | ARLEQ | RH_DICE_DLATCH_N_X1 | hold D -188.6, setup D 345.6, width GATE_N 287.5 |
 | hs | sky130_fd_sc_hs__dlxtn_1 | hold D -25.4, setup D 143.4 |
 | hd | sky130_fd_sc_hd__dlxtn_1 | hold D -106.4, setup D 156.9, width GATE_N 195.7 |
+| ARLEQ | RH_QUATRO_DLATCH_X1 | hold D -234.3, setup D 356.9, width GATE 229.5 |
+| ARLEQ | RH_GG_DLATCH_X1 | hold D -171.1, setup D 294.5, width GATE 202.3 |
 
 ## ARLEQ across corners (same point)
 
@@ -87,12 +92,21 @@ rise/fall; ps)
 | RH_MAJ3_X2 | tt_025C_1v80 | A->X | 183.0 | 345.1 | 62.7 | 64.7 | 19.29 | 0.0058 | A=3.86 B=3.66 C=1.85 |
 | RH_MAJ3_X2 | ss_100C_1v60 | A->X | 311.7 | 537.2 | 99.8 | 95.0 | 15.44 | 0.0106 | A=3.78 B=3.57 C=1.81 |
 | RH_MAJ3_X2 | ff_n40C_1v95 | C->X | 128.1 | 240.5 | 46.5 | 50.0 | 23.45 | 0.0172 | A=3.93 B=3.73 C=1.89 |
+| RH_MAJ3D_X1 | tt_025C_1v80 | A->DIS | 210.1 | 345.1 | 183.3 | 95.4 | 8.30 | 0.0062 | A=7.76 B=7.80 C=5.28 |
+| RH_MAJ3D_X1 | ss_100C_1v60 | A->DIS | 321.7 | 558.1 | 271.2 | 154.0 | 6.68 | 0.0168 | A=7.59 B=7.66 C=5.20 |
+| RH_MAJ3D_X1 | ff_n40C_1v95 | A->DIS | 152.2 | 236.9 | 137.3 | 68.0 | 9.47 | 0.0176 | A=7.88 B=7.92 C=5.34 |
 | RH_DICE_DLATCH_P_X1 | tt_025C_1v80 | D->Q | 309.9 | 486.7 | 96.2 | 69.7 | 100.58 | 0.0138 | D=3.54 GATE=3.11 |
 | RH_DICE_DLATCH_P_X1 | ss_100C_1v60 | D->Q | 510.6 | 776.4 | 143.9 | 108.0 | 78.00 | 0.0289 | D=3.41 GATE=3.03 |
 | RH_DICE_DLATCH_P_X1 | ff_n40C_1v95 | D->Q | 216.8 | 341.4 | 79.2 | 51.3 | 118.25 | 0.0347 | D=3.65 GATE=3.19 |
 | RH_DICE_DLATCH_N_X1 | tt_025C_1v80 | D->Q | 317.1 | 499.4 | 96.2 | 70.4 | 102.94 | 0.0156 | D=3.59 GATE_N=1.92 |
 | RH_DICE_DLATCH_N_X1 | ss_100C_1v60 | D->Q | 520.3 | 797.9 | 144.9 | 109.4 | 79.67 | 0.0317 | D=3.45 GATE_N=1.87 |
 | RH_DICE_DLATCH_N_X1 | ff_n40C_1v95 | D->Q | 221.7 | 350.4 | 79.7 | 52.4 | 121.05 | 0.0396 | D=3.69 GATE_N=1.98 |
+| RH_QUATRO_DLATCH_X1 | tt_025C_1v80 | D->Q | 319.5 | 477.8 | 96.0 | 73.9 | 98.28 | 0.0138 | D=3.56 GATE=3.28 |
+| RH_QUATRO_DLATCH_X1 | ss_100C_1v60 | D->Q | 525.4 | 767.5 | 146.3 | 115.0 | 75.84 | 0.0289 | D=3.43 GATE=3.20 |
+| RH_QUATRO_DLATCH_X1 | ff_n40C_1v95 | D->Q | 224.5 | 333.2 | 79.4 | 55.8 | 115.88 | 0.0347 | D=3.65 GATE=3.36 |
+| RH_GG_DLATCH_X1 | tt_025C_1v80 | GATE->Q | 211.8 | 388.5 | 96.6 | 95.8 | 47.33 | 0.0085 | D=1.73 GATE=4.13 |
+| RH_GG_DLATCH_X1 | ss_100C_1v60 | GATE->Q | 355.3 | 619.5 | 144.0 | 144.3 | 35.18 | 0.0237 | D=1.67 GATE=3.92 |
+| RH_GG_DLATCH_X1 | ff_n40C_1v95 | GATE->Q | 148.9 | 265.1 | 76.2 | 72.8 | 55.61 | 0.0274 | D=1.78 GATE=4.20 |
 | RH_TIEHI | tt_025C_1v80 | - | - | - | - | - | - | 0.0000 | - |
 | RH_TIEHI | ss_100C_1v60 | - | - | - | - | - | - | 0.0000 | - |
 | RH_TIEHI | ff_n40C_1v95 | - | - | - | - | - | - | 0.0000 | - |

@@ -23,6 +23,7 @@ Run time of `make -C sim -j2 all` (26 ngspice sessions, clean build/sim, 2 cores
 | RH_BUF_X4 | 8 | 12.787 | buf_4 | 7 | 11.189 | 1.14 | 0 errors | 0 items | match | pass/pass |
 | RH_MAJ3_X1 | 9 | 14.386 | maj3_1 | 8 | 12.787 | 1.13 | 0 errors | 0 items | match | pass/pass |
 | RH_MAJ3_X2 | 10 | 15.984 | maj3_2 | 10 | 15.984 | 1.00 | 0 errors | 0 items | match | pass/pass |
+| RH_MAJ3D_X1 | 18 | 28.771 | maj3_1 | 8 | 12.787 | 2.25 | 0 errors | 0 items | match | pass/pass |
 | RH_TIEHI | 2 | 3.197 | conb_1 | 3 | 4.795 | 0.67 | 0 errors | 0 items | match | pass/pass |
 | RH_TIELO | 2 | 3.197 | conb_1 | 3 | 4.795 | 0.67 | 0 errors | 0 items | match | pass/pass |
 | RH_TAP | 2 | 3.197 | tapvpwrvgnd_1 | 1 | 1.598 | 2.00 | 0 errors | 0 items | match | pass/pass |
@@ -31,6 +32,12 @@ Run time of `make -C sim -j2 all` (26 ngspice sessions, clean build/sim, 2 cores
 | RH_FILL4 | 4 | 6.394 | fill_4 | 4 | 6.394 | 1.00 | 0 errors | 0 items | no devices on either side (fill) | pass/pass |
 | RH_FILL8 | 8 | 12.787 | fill_8 | 8 | 12.787 | 1.00 | 0 errors | 0 items | no devices on either side (fill) | pass/pass |
 | RH_DECAP | 4 | 6.394 | decap_4 | 4 | 6.394 | 1.00 | 0 errors | 0 items | match | pass/pass |
+| RH_DICE_DLATCH_P_X1 | 30 | 47.952 | dlxtp_1 | 16 | 25.574 | 1.87 | 0 errors | 0 items | match | pass/pass |
+| RH_DICE_DLATCH_N_X1 | 34 | 54.346 | dlxtn_1 | 14 | 22.378 | 2.43 | 0 errors | 0 items | match | pass/pass |
+| RH_GG_DLATCH_X1 | 20 | 31.968 | dlxtp_1 | 16 | 25.574 | 1.25 | 0 errors | 0 items | match | pass/pass |
+| RH_QUATRO_DLATCH_X1 | 26 | 41.558 | dlxtp_1 | 16 | 25.574 | 1.62 | 0 errors | 0 items | match | pass/pass |
+| RH_DICE_DFF_X1 | not drawn | - | dfxtp_1 | 17 | 27.173 | - | - | - | - | - |
+| RH_DICE_DFFR_X1 | not drawn | - | dfrtp_1 | 23 | 36.763 | - | - | - | - | - |
 
 ## Timing and energy (inv/buf)
 
@@ -46,17 +53,19 @@ Run time of `make -C sim -j2 all` (26 ngspice sessions, clean build/sim, 2 cores
 | RH_BUF_X2 | ss | 137.8 | 156.3 | 53.8 | 37.2 | 13.46 | | | | | | |
 | RH_BUF_X4 | tt | 93.3 | 138.7 | 27.9 | 28.6 | 29.44 | 81.8 | 85.3 | 30.55 | 1.14 | 1.63 | 0.96 |
 | RH_BUF_X4 | ss | 135.1 | 194.8 | 40.8 | 39.9 | 23.61 | | | | | | |
-| RH_MAJ3_X1 | tt | 202.7 | 328.7 | 86.7 | 71.6 | 17.44 | 121.2 | 180.7 | 23.58 | 1.67 | 1.82 | 0.74 |
-| RH_MAJ3_X1 | ss | 337.9 | 511.1 | 127.4 | 107.8 | 14.11 | | | | | | |
-| RH_MAJ3_X2 | tt | 202.0 | 359.8 | 59.0 | 66.6 | 22.08 | 119.4 | 211.3 | 31.25 | 1.69 | 1.70 | 0.71 |
-| RH_MAJ3_X2 | ss | 345.1 | 561.1 | 91.0 | 97.8 | 17.69 | | | | | | |
+| RH_MAJ3_X1 | tt | 200.5 | 316.8 | 86.5 | 70.5 | 17.06 | 121.2 | 180.7 | 23.58 | 1.65 | 1.75 | 0.72 |
+| RH_MAJ3_X1 | ss | 333.8 | 492.5 | 126.9 | 106.3 | 13.80 | | | | | | |
+| RH_MAJ3_X2 | tt | 195.7 | 345.2 | 58.1 | 64.7 | 21.39 | 119.4 | 211.3 | 31.25 | 1.64 | 1.63 | 0.68 |
+| RH_MAJ3_X2 | ss | 333.4 | 537.3 | 89.4 | 95.0 | 17.13 | | | | | | |
+| RH_MAJ3D_X1 | tt | 202.5 | 325.0 | 88.7 | 71.8 | 17.96 | 121.2 | 180.7 | 23.58 | 1.67 | 1.80 | 0.76 |
+| RH_MAJ3D_X1 | ss | 336.9 | 505.2 | 129.9 | 108.3 | 14.52 | | | | | | |
 
 ## Tie, tap, fill and decap
 
 | cell | check | tt | ss | limit |
 |---|---|---:|---:|---|
 | RH_TIEHI | \|HI - rail\| mV | 1.92e-11 | 1.35e-11 | <= 10 mV |
-| RH_TIELO | \|LO - rail\| mV | 1.26e-13 | 2.85e-10 | <= 10 mV |
+| RH_TIELO | \|LO - rail\| mV | 3.89e-13 | 2.85e-10 | <= 10 mV |
 | RH_TAP | R(VPWR-VPB) ohm, 1 mA | 1.11e-12 | 1.11e-12 | <= 1 ohm |
 | RH_TAP | R(VNB-VGND) ohm, 1 mA | 1e-12 | 1e-12 | <= 1 ohm |
 | RH_TAP | leakage \|I(VPWR)\| nA | 0 | 0 | <= 1 nA |

@@ -58,6 +58,26 @@ Library ARLEQ_RH_SKY130A. Schematic `RH_MAJ3_X2.sch`, symbol `RH_MAJ3_X2.sym`, l
 One finger per device (nf=1, mult=1); 14 devices. Internal nets: MN (mirror-gate output), XN/XP (A-B series
 node), Z/ZP (common node of the C device and the parallel A, B devices).
 
+## Single event
+
+Critical charge of a strike on the output (double exponential 10 ps / 150 ps, out of a node at 1 to VNB, into a
+node at 0 from VPB; `seu/README.md`), extracted layout (`build/pex/RH_MAJ3_X2.spice`), 5 fF on X: the smallest
+charge that takes the struck output through VDD/2 at any time in the 1 ns after the strike (a glitch counts).
+Inputs all equal (A = B = C = v, X driven to v):
+
+| output | driven level | tt (fC) | ss (fC) |
+|---|---|---:|---:|
+| X | 0 | 92.0 | 57.1 |
+| X | 1 | 47.1 | 33.8 |
+
+**Stated: 28 fC on X** (`seu/stated.yaml`, 17 % below the ss minimum 33.8 fC); `make -C seu check` strikes X at
+both levels at tt and ss with it and fails on an excursion through VDD/2 (RH_MAJ3_X1: 17 fC).
+
+```
+python3 seu/seu.py sweep --cells RH_MAJ3_X1 RH_MAJ3_X2 RH_MAJ3D_X1 -j 2   # critical charges (reports/seu.md)
+make -C seu check JOBS=2                                                  # stated figure, tt and ss (CI)
+```
+
 ## Measured
 
 <!-- figures: filled by make -C work datasheets -->
@@ -68,14 +88,14 @@ Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
 | quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
 |---|---:|---:|---|
 | Input slew 20-80 % (condition) (ps) | 50 | 50 | tt [49, 51] pass; ss [49, 51] pass |
-| Delay A to output rising (50 %) (ps) | 202 | 345 | tt [162, 242] pass; ss [276, 414] pass |
-| Delay A to output falling (50 %) (ps) | 360 | 561 | tt [288, 432] pass; ss [449, 673] pass |
-| Output rise transition (20-80 %) (ps) | 59 | 91 | tt [47.2, 70.8] pass; ss [72.8, 109] pass |
-| Output fall transition (20-80 %) (ps) | 66.6 | 97.8 | tt [53.3, 79.9] pass; ss [78.2, 117] pass |
-| Delay B to output rising (50 %) (ps) | 186 | 313 | tt [149, 223] pass; ss [250, 376] pass |
-| Delay B to output falling (50 %) (ps) | 295 | 468 | tt [236, 354] pass; ss [374, 562] pass |
-| Delay C to output rising (50 %) (ps) | 190 | 323 | tt [152, 228] pass; ss [258, 388] pass |
-| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 22.1 | 17.7 | tt [17.7, 26.5] pass; ss [14.2, 21.2] pass |
+| Delay A to output rising (50 %) (ps) | 196 | 333 | tt [162, 242] pass; ss [276, 414] pass |
+| Delay A to output falling (50 %) (ps) | 345 | 537 | tt [288, 432] pass; ss [449, 673] pass |
+| Output rise transition (20-80 %) (ps) | 58.1 | 89.4 | tt [47.2, 70.8] pass; ss [72.8, 109] pass |
+| Output fall transition (20-80 %) (ps) | 64.7 | 95 | tt [53.3, 79.9] pass; ss [78.2, 117] pass |
+| Delay B to output rising (50 %) (ps) | 182 | 305 | tt [149, 223] pass; ss [250, 376] pass |
+| Delay B to output falling (50 %) (ps) | 292 | 463 | tt [236, 354] pass; ss [374, 562] pass |
+| Delay C to output rising (50 %) (ps) | 185 | 315 | tt [152, 228] pass; ss [258, 388] pass |
+| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 21.4 | 17.1 | tt [17.7, 26.5] pass; ss [14.2, 21.2] pass |
 
 Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
 

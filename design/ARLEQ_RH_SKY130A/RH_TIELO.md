@@ -44,7 +44,7 @@ Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
 
 | quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
 |---|---:|---:|---|
-| \|LO - VGND\| after settling (5 fF load) (mV) | 1.26e-13 | 2.85e-10 | tt [0, 10] pass; ss [0, 10] pass |
+| \|LO - VGND\| after settling (5 fF load) (mV) | 3.89e-13 | 2.85e-10 | tt [0, 10] pass; ss [0, 10] pass |
 
 Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
 
