@@ -147,10 +147,8 @@ module RH_MAJ3_X2 (
 endmodule
 
 // RH_MAJ3D_X1: majority with disagreement flag. DIS = 1 when A, B, C are not all equal.
-// Path delays: PROVISIONAL until lib/ has the cell and char/checks/specify.py writes them
-// from Liberty: (rise, fall) ns of the extracted netlist at tt_025C_1v80, 50 ps / 5 fF, from
-// the bench sim/RH_MAJ3D_X1 (first run: tpd_rise/fall, tpd_b_*, tpd_c_* for X and
-// tpd_dis_<pin>_* for DIS), one sensitising vector per arc, not the worst state.
+// Path delays from lib/ tt_025C_1v80 at 50 ps / 5 fF (char/checks/specify.py --write; the
+// slowest of each arc's sensitising states), checked equal to it in CI.
 module RH_MAJ3D_X1 (
     output wire X,
     output wire DIS,
@@ -239,9 +237,7 @@ endmodule
 // RH_GG_DLATCH_X1: guard-gate D latch, transparent while GATE = 1, holds while GATE = 0. The
 // feedback goes through a clocked C-element fed by the storage node A and its copy B delayed by
 // two stacked inverters: a transient on A shorter than that delay does not reach Q (see the
-// datasheet). Path delays and limits: PROVISIONAL, from the extracted tt_025C_1v80 bench
-// (sim/RH_GG_DLATCH_X1, 50 ps / 5 fF: D->Q 221/370 ps, GATE->Q 212/390 ps rise/fall) and
-// sim/tools/seqchar.py, until lib/ has the cell and char/checks/specify.py writes them from Liberty.
+// datasheet). Path delays and timing-check limits from lib/ tt_025C_1v80 (see above).
 module RH_GG_DLATCH_X1 (
     output reg  Q,
     input  wire D,
@@ -292,11 +288,7 @@ endmodule
 
 // RH_QUATRO_DLATCH_X1: Quatro D latch (storage after Jahinuzzaman et al. 2009), transparent while
 // GATE = 1, holds while GATE = 0; same function and pins as RH_DICE_DLATCH_P_X1. Path delays and
-// limits: PROVISIONAL, from the extracted tt_025C_1v80 runs (D->Q and GATE->Q: sim/RH_QUATRO_DLATCH_X1
-// bench at 50 ps / 5 fF, D->Q 320/479 ps, GATE->Q 280/317 ps rise/fall; setup 355 ps and hold
-// -230 ps (worst of rise/fall): sim/tools/seqchar.py; the GATE width 0.300 ns is the DICE
-// latches' placeholder, not measured), until lib/ has the cell and char/checks/specify.py
-// writes them from Liberty.
+// timing-check limits from lib/ tt_025C_1v80 (see above).
 module RH_QUATRO_DLATCH_X1 (
     output reg  Q,
     input  wire D,
