@@ -147,8 +147,9 @@ module RH_MAJ3_X2 (
 endmodule
 
 // RH_MAJ3D_X1: majority with disagreement flag. DIS = 1 when A, B, C are not all equal.
-// Path delays from lib/ tt_025C_1v80 at 50 ps / 5 fF (char/checks/specify.py --write; the
-// slowest of each arc's sensitising states), checked equal to it in CI.
+// Path delays from its tt_025C_1v80 characterisation at 50 ps / 5 fF (char/checks/specify.py
+// --write, the slowest of each arc's sensitising states). The cell is `pending` in char/cells.yaml
+// (kept out of lib/ for CI time), so CI does not compare these lines with a committed Liberty.
 module RH_MAJ3D_X1 (
     output wire X,
     output wire DIS,

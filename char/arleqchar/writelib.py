@@ -267,7 +267,8 @@ def main(argv):
     cfg = yaml.safe_load(open(cfgfile))
     sizes = lef.sizes(open(leffile).read())
     # a cell joins the Liberty with its LEF macro (a manifest entry may wait for its layout)
-    order = [n for n, s in cfg["cells"].items() if s["kind"] != "phys" and n in sizes]
+    # (`pending: reason` keeps a drawn cell out until its characterisation fits the CI budget)
+    order = [n for n, s in cfg["cells"].items() if s["kind"] != "phys" and n in sizes and not s.get("pending")]
     got = {}
     for j in jsons:
         d = json.load(open(j))

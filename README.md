@@ -108,7 +108,8 @@ maintained fork of the deprecated serde_yaml, same serde API). No native-CPU cod
 
 Row cells (single-lane style): RH_INV_X1/X2/X4, RH_BUF_X2/X4, RH_TIEHI, RH_TIELO, RH_TAP, RH_FILL1/2/4/8,
 RH_DECAP. Hardened cells (complex style, `layout/route.py`), every one through the same gates as the row
-cells (DRC both decks between taps and in the abutment array, LVS, extracted tt/ss benches, Liberty):
+cells (DRC both decks between taps and in the abutment array, LVS, extracted tt/ss benches, Liberty;
+RH_MAJ3D_X1's Liberty is pending, see Known limits):
 
 | cell | sites | kit's nearest (hs) | area ratio | tt, 50 ps / 5 fF |
 |---|---:|---|---:|---|
@@ -125,6 +126,14 @@ Single event (tt and ss, extracted): the DICE latches take no single-node flip u
 checked in CI) and flip on a sensitive pair; Quatro stated 20 fC, guard-gate 15 fC, voters 11-28 fC per
 output (`seu/stated.yaml`; `make -C seu check`). The kit's hd dlxtp_1 flips at 9.7 / 6.7 fC (tt / ss).
 
+## CI time
+
+Measured 2026-12-16 on a clean clone (`CI=true taskset -c 2-7 bash .ci/run`, 6 cores of a loaded
+8-core box, RH_MAJ3D_X1 still in the Liberty): sign-off and benches took 18 min, the Liberty
+regeneration was then bounded by the three RH_MAJ3D_X1 sessions (~23 min each, one core each).
+Without that cell the characterisation is about 60 CPU-min (MAJ3_X1/X2 ~3-4 CPU-min per corner,
+each latch ~2 per corner), so on 2 cores CI should take about 60 min; not measured on 2 cores this session.
+
 ## Known limits
 
 - **RH_DICE_DFF_X1 and RH_DICE_DFFR_X1 are not in the library** (`design/pending/`): a flat DFF does not
@@ -137,6 +146,10 @@ output (`seu/stated.yaml`; `make -C seu check`). The kit's hd dlxtp_1 flips at 9
 - The DICE latch area aim (1.5x hs dlxtp_1) is missed: 1.87x (P) and 2.43x hs dlxtn_1 (N).
 - The DICE latches and the DICE DFF composite are wider than the flow's 14 um tap pitch
   (sky130hs `tapcell.tcl`); the library states its own 29 um.
+- **RH_MAJ3D_X1 is not in the committed Liberty**: characterised at all three corners (it works:
+  `make -C char all` after removing `pending` from its `char/cells.yaml` entry), but its 84 copies with
+  the 250 ns/pF settle its weak DIS output needs took ~23 CPU-min per corner here, which would take CI
+  past 90 min on 2 cores. It is drawn, signed off, simulated, SEU-checked, in LEF and Verilog.
 - RH_MAJ3D_X1's DIS output (NOR3 + AOI31, three pfets in series) is weak: its Liberty carries the x1
   load range (to 150 fF) like X, where its transition exceeds the 1.5 ns input limit at ss; a smaller
   `max_capacitance` per output is not supported by the characteriser yet.
