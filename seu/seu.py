@@ -156,9 +156,8 @@ def devices(body):
     return out
 
 
-def find_rings(devs, ports, out):
-    """DICE rings by connectivity: node n has a pfet to VPWR gated by prev(n) and an
-    nfet to VGND gated by next(n). Returns rings as {1: net, 2: net, 3: net, 4: net}."""
+def rail_gates(devs):
+    """{node: gates of its pfets to VPWR}, {node: gates of its nfets to VGND}."""
     pu, pd = {}, {}
     for d, g, s, b, m in devs:
         for a, c in ((d, s), (s, d)):
@@ -166,6 +165,13 @@ def find_rings(devs, ports, out):
                 pu.setdefault(a, set()).add(g)
             if "nfet" in m and c == "VGND":
                 pd.setdefault(a, set()).add(g)
+    return pu, pd
+
+
+def find_rings(devs, ports, out):
+    """DICE rings by connectivity: node n has a pfet to VPWR gated by prev(n) and an
+    nfet to VGND gated by next(n). Returns rings as {1: net, 2: net, 3: net, 4: net}."""
+    pu, pd = rail_gates(devs)
     nxt = {}
     for n in pd:
         for g in pd[n]:
@@ -251,13 +257,7 @@ def find_gg(devs, out):
 def find_quatro(devs, out):
     """Quatro nodes by connectivity: A and B gate each other's pull-down nfet, C and D too; A and D
     gate each other's pull-up pfet, B and C too; A drives the output inverter. {label: net}."""
-    pu, pd = {}, {}
-    for d, g, s, b, m in devs:
-        for a, c in ((d, s), (s, d)):
-            if "pfet" in m and c == "VPWR":
-                pu.setdefault(a, set()).add(g)
-            if "nfet" in m and c == "VGND":
-                pd.setdefault(a, set()).add(g)
+    pu, pd = rail_gates(devs)
 
     def partner(x, tab):
         ps = [y for y in tab.get(x, ()) if x in tab.get(y, ())]

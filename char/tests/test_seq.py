@@ -1,4 +1,6 @@
 import itertools
+import os
+import tempfile
 import unittest
 
 from arleqchar import liberty, seq, seqmodel, writelib
@@ -177,15 +179,20 @@ if __name__ == "__main__":
     unittest.main()
 
 
+def load_specify():
+    """checks/specify.py is a script, not a package module: load it by path."""
+    import importlib.util
+    import os
+    here = os.path.dirname(os.path.abspath(__file__))
+    sp = importlib.util.spec_from_file_location("specify", os.path.join(here, "..", "checks", "specify.py"))
+    specify = importlib.util.module_from_spec(sp)
+    sp.loader.exec_module(specify)
+    return specify
+
+
 class TestSpecify(unittest.TestCase):
     def test_edge_paths(self):
-        import importlib.util
-        import os
-        import tempfile
-        here = os.path.dirname(os.path.abspath(__file__))
-        sp = importlib.util.spec_from_file_location("specify", os.path.join(here, "..", "checks", "specify.py"))
-        specify = importlib.util.module_from_spec(sp)
-        sp.loader.exec_module(specify)
+        specify = load_specify()
         text = TestWriteSeq().lib()
         with tempfile.TemporaryDirectory() as d:
             open(os.path.join(d, "ARLEQ_RH_SKY130A__tt_025C_1v80.lib"), "w").write(text)
@@ -205,13 +212,7 @@ class TestSpecify(unittest.TestCase):
             self.assertEqual(open(v).read(), body)
 
     def test_specparams(self):
-        import importlib.util
-        import os
-        import tempfile
-        here = os.path.dirname(os.path.abspath(__file__))
-        sp = importlib.util.spec_from_file_location("specify", os.path.join(here, "..", "checks", "specify.py"))
-        specify = importlib.util.module_from_spec(sp)
-        sp.loader.exec_module(specify)
+        specify = load_specify()
         text = TestWriteSeq().lib()
         with tempfile.TemporaryDirectory() as d:
             open(os.path.join(d, "ARLEQ_RH_SKY130A__tt_025C_1v80.lib"), "w").write(text)

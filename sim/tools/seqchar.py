@@ -316,33 +316,19 @@ def misc_deck_flop(cell, k):
 
 
 def misc(cell, k, rundir):
+    """Energy, clock-pin charge and leakage from one misc deck; each leakage state's Q level
+    is checked before its current counts."""
     if is_flop(cell):
         deck, vdd = misc_deck_flop(cell, k)
-        r = run(deck, rundir, "misc")
         exp_q = {"leak_ck0_q0": 0, "leak_ck1_q0": 0, "leak_ck1_q1": 1, "leak_ck0_q1": 1}
-        for n, q in exp_q.items():
-            if (r[n + "_q"] > vdd / 2) != bool(q):
-                raise SystemExit(f"{cell} {k['name']}: state {n} has Q = {r[n + '_q']:.3f} V")
-        p = {n: r[n] for n in exp_q}
-        caps = [abs(r[f"q_ck{j}"]) / vdd for j in range(4)]
-        return {
-            "vdd": vdd,
-            "e_d_rise_fJ": r["e_d_rise"] * 1e15, "e_d_fall_fJ": r["e_d_fall"] * 1e15,
-            "e_int_fJ": ((r["e_d_rise"] + r["e_d_fall"]) / 2 - CL * vdd * vdd / 2) * 1e15,
-            "e_clk_fJ": sum(r[f"e_ck{j}"] for j in range(4)) / 4 * 1e15,
-            "c_clk_fF": sum(caps) / 4 * 1e15, "c_clk_max_fF": max(caps) * 1e15,
-            "leak_nW": {n: v * 1e9 for n, v in p.items()},
-            "leak_mean_nW": sum(p.values()) / len(p) * 1e9, "leak_max_nW": max(p.values()) * 1e9,
-        }
-    deck, vdd = misc_deck(cell, k)
+    else:
+        deck, vdd = misc_deck(cell, k)
+        exp_q = {"leak_tr_d0": 0, "leak_op_q0": 0, "leak_op_q1": 1, "leak_tr_d1": 1, "leak_op_q0b": 0}
     r = run(deck, rundir, "misc")
-    leaks = {n: r[n] / vdd for n in ("leak_tr_d0", "leak_op_q0", "leak_op_q1", "leak_tr_d1", "leak_op_q0b")}
-    # states as intended (Q levels)
-    exp_q = {"leak_tr_d0": 0, "leak_op_q0": 0, "leak_op_q1": 1, "leak_tr_d1": 1, "leak_op_q0b": 0}
     for n, q in exp_q.items():
         if (r[n + "_q"] > vdd / 2) != bool(q):
             raise SystemExit(f"{cell} {k['name']}: state {n} has Q = {r[n + '_q']:.3f} V")
-    p = {n: r[n] for n in leaks}
+    p = {n: r[n] for n in exp_q}
     caps = [abs(r[f"q_ck{j}"]) / vdd for j in range(4)]
     return {
         "vdd": vdd,
