@@ -5,7 +5,7 @@ use arleq::error::{ArqError, ArqResult};
 use arleq::library::{Library, Options};
 use arleq::profile::Profile;
 use arleq::report::{self, RunInfo, CHECKS};
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 use std::io::Write;
 use std::path::PathBuf;
 use std::process::ExitCode;
@@ -28,35 +28,7 @@ struct Cli {
 #[derive(Subcommand)]
 enum Cmd {
     /// Check a library: design/<LIB> or a kit lib dir with mag/ gds/ lef/
-    Check {
-        libdir: PathBuf,
-        /// Built-in profile name (sky130-rh333, sky130-hd) or a YAML file
-        #[arg(long, default_value = "sky130-rh333")]
-        profile: String,
-        /// Library GDS (default: build/gds/<LIB>.gds under the repo root)
-        #[arg(long)]
-        gds: Option<PathBuf>,
-        /// Library LEF (default: lef/<LIB>.lef under the repo root)
-        #[arg(long)]
-        lef: Option<PathBuf>,
-        /// Liberty file whose cells/pins lef-macro compares with the LEF, repeatable
-        /// (default: lib/<LIB>__*.lib under the repo root)
-        #[arg(long)]
-        liberty: Vec<PathBuf>,
-        /// Verilog models whose modules/ports lef-macro compares with the LEF
-        /// (default: verilog/<LIB>.v under the repo root)
-        #[arg(long)]
-        verilog: Option<PathBuf>,
-        /// Report folder (default: build/arleq/<LIB> under the repo root)
-        #[arg(long)]
-        out: Option<PathBuf>,
-        /// Only these checks, comma separated
-        #[arg(long, value_delimiter = ',')]
-        only: Vec<String>,
-        /// No progress on stderr
-        #[arg(short, long)]
-        quiet: bool,
-    },
+    Check(CheckArgs),
     /// Check ngspice measure output against the spec YAML: design/<LIB>,
     /// sim/<CELL> or build/sim/<CELL> (semantics: `cargo doc`, module spec)
     Spec {
@@ -70,6 +42,41 @@ enum Cmd {
         #[arg(short, long)]
         quiet: bool,
     },
+}
+
+#[derive(Args)]
+struct CheckArgs {
+    libdir: PathBuf,
+    /// Built-in profile name (sky130-rh333, sky130-hd) or a YAML file
+    #[arg(long, default_value = "sky130-rh333")]
+    profile: String,
+    /// Library GDS (default: build/gds/<LIB>.gds under the repo root)
+    #[arg(long)]
+    gds: Option<PathBuf>,
+    /// Library LEF (default: lef/<LIB>.lef under the repo root)
+    #[arg(long)]
+    lef: Option<PathBuf>,
+    /// Liberty file whose cells/pins lef-macro compares with the LEF, repeatable
+    /// (default: lib/<LIB>__*.lib under the repo root)
+    #[arg(long)]
+    liberty: Vec<PathBuf>,
+    /// Verilog models whose modules/ports lef-macro compares with the LEF
+    /// (default: verilog/<LIB>.v under the repo root)
+    #[arg(long)]
+    verilog: Option<PathBuf>,
+    /// Report folder (default: build/arleq/<LIB> under the repo root)
+    #[arg(long)]
+    out: Option<PathBuf>,
+    /// Only these checks, comma separated
+    #[arg(long, value_delimiter = ',')]
+    only: Vec<String>,
+    /// No progress on stderr
+    #[arg(short, long)]
+    quiet: bool,
+    /// A skipped check fails its cell (exit 1): for a library whose every view exists, as
+    /// ours in CI, where a skip can only mean a missing or unread input
+    #[arg(long)]
+    deny_skipped: bool,
 }
 
 fn main() -> ExitCode {
@@ -98,20 +105,8 @@ fn run(cli: Cli) -> ArqResult<bool> {
     if let Some(d) = &cli.svg {
         let _ = arleq::checks::lef_common::SVG_DIR.set(d.clone());
     }
-    let (libdir, profile, gds, lef, liberty, verilog, out, only, quiet) = match cli.cmd {
-        Cmd::Check {
-            libdir,
-            profile,
-            gds,
-            lef,
-            liberty,
-            verilog,
-            out,
-            only,
-            quiet,
-        } => (
-            libdir, profile, gds, lef, liberty, verilog, out, only, quiet,
-        ),
+    let a = match cli.cmd {
+        Cmd::Check(a) => a,
         Cmd::Spec {
             path,
             corner,
@@ -119,6 +114,18 @@ fn run(cli: Cli) -> ArqResult<bool> {
             quiet,
         } => return arleq::spec::cli::run(&path, &corner, out.as_deref(), quiet),
     };
+    let CheckArgs {
+        libdir,
+        profile,
+        gds,
+        lef,
+        liberty,
+        verilog,
+        out,
+        only,
+        quiet,
+        deny_skipped,
+    } = a;
     let only: Vec<&'static str> = if only.is_empty() {
         CHECKS.to_vec()
     } else {
@@ -176,7 +183,26 @@ fn run(cli: Cli) -> ArqResult<bool> {
         notes,
     };
     report::write_reports(&out, &info, &outcome.reports)?;
-    let failed = outcome.reports.iter().filter(|r| r.failed()).count();
+    let skipping: Vec<&str> = outcome
+        .reports
+        .iter()
+        .filter(|r| r.skipped())
+        .map(|r| r.cell.as_str())
+        .collect();
+    if deny_skipped && !skipping.is_empty() {
+        // Always said, even with -q: it is why the run fails.
+        eprintln!(
+            "arleq: --deny-skipped: {} cell(s) with a skipped check ({}); see {}",
+            skipping.len(),
+            skipping.join(", "),
+            out.join("summary.md").display()
+        );
+    }
+    let failed = outcome
+        .reports
+        .iter()
+        .filter(|r| r.failed() || (deny_skipped && r.skipped()))
+        .count();
     if !quiet {
         if let Some(s) = &outcome.abutment {
             eprintln!(

@@ -243,9 +243,6 @@ mod tests {
             Profile::parse(t, Path::new("t.yaml")),
             Err(ArqError::Profile { .. })
         ));
-        assert!(matches!(
-            Profile::load("no-such-profile"),
-            Err(ArqError::Usage(_))
-        ));
+        assert!(matches!(Profile::load("nokit"), Err(ArqError::Usage(_))));
     }
 }

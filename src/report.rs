@@ -119,6 +119,9 @@ impl CellReport {
     pub fn failed(&self) -> bool {
         self.checks.iter().any(|c| c.status == Status::Fail)
     }
+    pub fn skipped(&self) -> bool {
+        self.checks.iter().any(|c| c.status == Status::Skipped)
+    }
 }
 
 /// Library-wide facts shown in the summary header.

@@ -188,6 +188,43 @@ fn unreadable_dir_is_exit_2() {
     expect_exit2(&o, "ARQ-0007", &["expect"]);
 }
 
+/// `--deny-skipped` (CI on our own library): the clean case without its GDS skips `mag-gds` and
+/// the LEF checks, which then fail it (exit 1); the checks it can run pass with the flag too.
+#[test]
+fn deny_skipped_fails_a_skip_and_passes_without_one() {
+    let profile = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sky130-rh333-v1.yaml");
+    let out = std::env::temp_dir().join(format!("arleq-deny-skipped-{}", std::process::id()));
+    let run = |only: &str| {
+        arleq(&[
+            "check".as_ref(),
+            "-q".as_ref(),
+            "--deny-skipped".as_ref(),
+            "--profile".as_ref(),
+            profile.as_os_str(),
+            "--out".as_ref(),
+            out.as_os_str(),
+            "--only".as_ref(),
+            only.as_ref(),
+            lib_of(&clean_lib()).as_os_str(),
+        ])
+    };
+    let o = run("convention,grid,mag-gds");
+    let err = String::from_utf8_lossy(&o.stderr);
+    assert_eq!(o.status.code(), Some(1), "{err}");
+    assert!(
+        err.contains("--deny-skipped: 3 cell(s) with a skipped check"),
+        "{err}"
+    );
+    let o = run("convention,grid");
+    assert_eq!(
+        o.status.code(),
+        Some(0),
+        "{}",
+        String::from_utf8_lossy(&o.stderr)
+    );
+    let _ = std::fs::remove_dir_all(&out);
+}
+
 #[test]
 fn bad_usage_is_exit_2() {
     let o = arleq(&[

@@ -278,21 +278,23 @@ VIA L1M1_PR DEFAULT\n  LAYER li1 ;\n    RECT -0.085 -0.085 0.085 0.085 ;\nEND L1
     }
 
     #[test]
-    fn kit_tech_lefs_scan_when_present() {
+    fn kit_tech_lefs_scan() {
+        // A missing input fails the test (never a silent pass): `make setup` checks both kits.
+        let var = |v: &str| {
+            std::env::var(v).unwrap_or_else(|_| panic!("{v} unset: run through `make cargo-test`"))
+        };
         for p in [
-            std::env::var("FLOW_HOME")
-                .map(|f| format!("{f}/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef")),
-            std::env::var("PDK_ROOT").map(|f| {
-                format!("{f}/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
-            }),
-        ]
-        .into_iter()
-        .flatten()
-        {
+            format!(
+                "{}/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef",
+                var("FLOW_HOME")
+            ),
+            format!(
+                "{}/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
+                var("PDK_ROOT")
+            ),
+        ] {
             let p = Path::new(&p);
-            if !p.is_file() {
-                continue;
-            }
+            assert!(p.is_file(), "{} missing: see `make setup`", p.display());
             let t = read(p).unwrap();
             assert_eq!(t.manufacturing_grid, Some(0.005), "{}", p.display());
             for l in ["li1", "met1", "met2"] {

@@ -232,13 +232,15 @@ fn impossible_pair_is_reported_honestly() {
 
 #[test]
 fn tech_from_the_hs_tech_lef() {
-    let Ok(f) = std::env::var("FLOW_HOME") else {
-        return;
-    };
+    // A missing input fails the test (never a silent pass): `make setup` checks FLOW_HOME.
+    let f = std::env::var("FLOW_HOME")
+        .expect("FLOW_HOME unset: run through `make cargo-test`, which exports it");
     let p = std::path::PathBuf::from(f).join("platforms/sky130hs/lef/sky130_fd_sc_hs.tlef");
-    if !p.is_file() {
-        return;
-    }
+    assert!(
+        p.is_file(),
+        "{} missing: install OpenROAD-flow-scripts (make setup)",
+        p.display()
+    );
     let (t, missing) = Tech::from_tlef(&crate::lef::tech::read(&p).unwrap());
     assert!(missing.is_empty(), "{missing:?}");
     assert_eq!(t, Tech::sky130());
