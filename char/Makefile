@@ -25,7 +25,7 @@ CELLS    := $(COMB) $(SEQ_DRAWN)
 SEQ_SRC  := arleqchar/seq.py arleqchar/seqmodel.py
 SEQ_NETDIR ?= $(B)/xschem
 LEF      := ../lef/$(LIBNAME).lef
-SIM_SRC  := cells.yaml arleqchar/__init__.py arleqchar/run.py arleqchar/spice.py arleqchar/logic.py
+SIM_SRC  := cells.yaml arleqchar/__init__.py arleqchar/run.py arleqchar/spiceinit.py arleqchar/spice.py arleqchar/logic.py
 LIB_SRC  := cells.yaml arleqchar/writelib.py arleqchar/liberty.py arleqchar/lef.py
 GEN      := $(foreach k,$(CORNERS),$(C)/lib/$(LIBNAME)__$(k).lib)
 DEV      := $(foreach k,$(CORNERS),$(C)/dev/lib/$(LIBNAME)__$(k).lib)

@@ -4,7 +4,8 @@
 #                 sensitive pair flips it within the sweep range. Voters (MAJ3, MAJ3D): no excursion
 #                 of the struck output through VDD/2 at its stated charge (every output, driven level)
 #   make sweep    full bisection (DICE nodes and pairs, MAJ3/MAJ3D outputs, the kit's dlxtp_1)
-#                 -> ../reports/seu.md, plots and decks in ../build/seu/
+#                 -> ../reports/seu.md, plots and decks in ../build/seu/ (a folder per session)
+#   make unit     the unit tests (test_seu.py), after building every netlist they read
 # Netlists: the Magic extraction with parasitics (../build/pex, make -C ../work lpe) for
 # every cell whose layout exists, otherwise the xschem netlist (../build/xschem).
 PY    ?= python3
@@ -17,14 +18,20 @@ DICE  := $(foreach c,$(DICE_ALL),$(if $(wildcard $(D)/$(c).mag $(D)/$(c).sch),$(
 VOTER := RH_MAJ3_X1 RH_MAJ3_X2 RH_MAJ3D_X1
 net = $(if $(wildcard $(D)/$(1).mag),$(B)/pex/$(1).spice,$(B)/xschem/$(1).spice)
 
-.PHONY: check sweep netlists-dice netlists-all
+.PHONY: check sweep unit netlists-dice netlists-all netlists-test
 netlists-dice:
 	$(MAKE) -C ../work $(foreach c,$(DICE),$(call net,$(c)))
 netlists-all: netlists-dice
 	$(MAKE) -C ../work $(foreach c,$(VOTER),$(call net,$(c)))
+# the unit tests also read the schematic netlists of the latches (the net names there are the
+# ring labels): every file the tests read is built first, a missing one fails a test
+netlists-test: netlists-all
+	$(MAKE) -C ../work $(foreach c,$(DICE),$(if $(wildcard $(D)/$(c).sch),$(B)/xschem/$(c).spice))
 
-check: netlists-all
+unit: netlists-test
 	$(PY) -m unittest discover -s . -q
+
+check: unit
 	$(PY) seu.py check -j $(JOBS) --cells $(DICE) $(VOTER)
 
 sweep: netlists-all

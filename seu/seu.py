@@ -30,11 +30,12 @@ from concurrent.futures import ThreadPoolExecutor
 import yaml
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "char"))
+from arleqchar.spiceinit import write_spiceinit  # noqa: E402
 BUILD = os.path.join(ROOT, "build")
 OUT = os.environ.get("SEU_OUT") or os.path.join(BUILD, "seu")   # SEU_OUT: a private folder
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = os.path.join(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice")
-SPINIT = os.path.join(PDK_ROOT, "sky130A/libs.tech/combined/spinit")
 KIT_SPICE = os.path.join(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 CORNERS = {"tt": dict(lib="tt", temp=25, vdd=1.8), "ss": dict(lib="ss", temp=100, vdd=1.6)}
@@ -162,11 +163,14 @@ def netlist_for(cell):
     alt = os.environ.get("SEU_NETDIR")    # experiments: netlists from another folder first
     if alt and os.path.exists(os.path.join(alt, cell + ".spice")):
         return os.path.join(alt, cell + ".spice"), "SEU_NETDIR"
-    for d, src in (("pex", "pex"), ("xschem", "xschem")):
-        p = os.path.join(BUILD, d, cell + ".spice")
-        if os.path.exists(p):
-            return p, src
-    raise SystemExit(f"seu: no netlist for {cell} (make -C work lpe CELL={cell})")
+    # the Makefile's rule: the extraction with parasitics where the layout exists, else the
+    # schematic; never the other one silently when the right one is missing
+    drawn = os.path.exists(os.path.join(ROOT, "design", "ARLEQ_RH_SKY130A", cell + ".mag"))
+    src = "pex" if drawn else "xschem"
+    p = os.path.join(BUILD, src, cell + ".spice")
+    if os.path.exists(p):
+        return p, src
+    raise SystemExit(f"seu: {p} missing (make -C work {p})")
 
 
 def safe(net):
@@ -560,15 +564,23 @@ def check_run(meta, k, t, errs):
     return q, flip > 0.5
 
 
+def deck_path(cell, corner, mode):
+    """A session's deck: each session runs in a folder of its own (decks/<cell>.<corner>.<mode>/,
+    its .spiceinit, deck and log), so parallel sessions (-j) share no working directory."""
+    name = f"{cell}.{corner}.{mode}"
+    return os.path.join(OUT, "decks", name, name + ".spice")
+
+
 def run_session(cell, corner, mode, stated):
     stated = stated.get(cell)
-    os.makedirs(os.path.join(OUT, "decks"), exist_ok=True)
-    deck = os.path.join(OUT, "decks", f"{cell}.{corner}.{mode}.spice")
+    deck = deck_path(cell, corner, mode)
+    rundir = os.path.dirname(deck)
+    write_spiceinit(rundir)   # ngspice reads .spiceinit from its cwd: one thread per session
     meta = write_deck(cell, corner, mode, stated, deck)
     t0 = time.time()
     env = dict(os.environ, OMP_NUM_THREADS="1")   # see .spiceinit (num_threads); -j sets the parallelism
     with open(deck + ".log", "w") as f:   # written as it runs: grep -c ^RUN shows progress
-        subprocess.run(["ngspice", "-b", deck], cwd=os.path.join(OUT, "decks"),
+        subprocess.run(["ngspice", "-b", deck], cwd=rundir,
                        stdout=f, stderr=subprocess.STDOUT, env=env)
     dt = time.time() - t0
     return parse_log(meta, deck, dt, mode)
@@ -776,39 +788,6 @@ def report(metas, stated, path):
         f.write("\n".join(L))
 
 
-def plots(metas):
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        plots_klayout(metas)
-        return
-    for cell in sorted({m["cell"] for m in metas}):
-        ms = [m for m in metas if m["cell"] == cell]
-        fig, axes = plt.subplots(1, len(ms), figsize=(7 * len(ms), 5), squeeze=False)
-        for ax, m in zip(axes[0], ms):
-            labels, vals, cols = [], [], []
-            for k in m["cases"]:
-                if k.get("write"):
-                    continue
-                if len(k["nodes"]) > 1 and k.get("qcrit") is None:
-                    continue
-                labels.append(f"{'+'.join(n[0] for n in k['nodes'])} {k['phase'][0]}{k['v']}")
-                vals.append(QMAX if k.get("qcrit") is None else k["qcrit"])
-                cols.append("tab:gray" if k.get("qcrit") is None else
-                            ("tab:red" if len(k["nodes"]) > 1 else "tab:blue"))
-            ax.barh(range(len(vals)), vals, color=cols)
-            ax.set_yticks(range(len(vals)))
-            ax.set_yticklabels(labels, fontsize=6)
-            ax.set_xlabel("critical charge (fC); gray = no flip up to %g fC" % QMAX)
-            ax.set_title(f"{cell} {m['corner']} ({m['src']})")
-            ax.set_xscale("log")
-        fig.tight_layout()
-        fig.savefig(os.path.join(OUT, f"{cell}.png"), dpi=90)
-        plt.close(fig)
-
-
 def plot_rows(m):
     """(label, charge fC, single|pair|none) per strike of one session, write checks left out."""
     rows = []
@@ -821,11 +800,12 @@ def plot_rows(m):
     return rows
 
 
-def plots_klayout(metas):
-    """Without matplotlib: the same bar charts drawn by KLayout (seu/plot_klayout.py)."""
+def plots(metas):
+    """The critical-charge bar charts, <OUT>/<CELL>.png, drawn by KLayout (seu/plot_klayout.py;
+    KLayout is a required tool of the project, no plotting package is)."""
     if not shutil.which("klayout"):
-        log("seu: neither matplotlib nor klayout, no plots")
-        return
+        raise SystemExit("seu: klayout not found on PATH: it draws the plots (a required tool, "
+                         "see the README's tool list; make setup checks it)")
     for cell in sorted({m["cell"] for m in metas}):
         panels = [dict(title=f"{cell} {m['corner']} ({m['src']})", rows=plot_rows(m))
                   for m in metas if m["cell"] == cell]
@@ -836,7 +816,7 @@ def plots_klayout(metas):
         r = subprocess.run(["klayout", "-zz", "-r", os.path.join(ROOT, "seu", "plot_klayout.py"),
                             "-rd", f"data={data}", "-rd", f"out={png}"], capture_output=True, text=True)
         if r.returncode != 0 or not os.path.exists(png):
-            log(f"seu: klayout plot of {cell} failed: {r.stderr.strip()[:200]}")
+            raise SystemExit(f"seu: klayout plot of {cell} failed (rc {r.returncode}): {r.stderr.strip()[:400]}")
     log(f"seu: plots drawn by klayout into {OUT}")
 
 
@@ -903,13 +883,6 @@ def main():
         if stated.get(c, 0) < 100:
             raise SystemExit(f"seu: stated.yaml: {c} single-node charge must be at least 100 fC")
     os.makedirs(OUT, exist_ok=True)
-    # ngspice reads .spiceinit from the cwd (the decks folder). One thread per session: ngspice
-    # ignores OMP_NUM_THREADS and otherwise starts a thread per core in every session; six
-    # sessions on six cores then spent 8x the CPU time of one (482 s user vs 52 s, measured).
-    os.makedirs(os.path.join(OUT, "decks"), exist_ok=True)
-    with open(SPINIT) as f, open(os.path.join(OUT, "decks", ".spiceinit"), "w") as g:
-        g.write(f.read())
-        g.write("set num_threads=1\n")
     if a.mode == "check":
         cells = a.cells or (DICE + GG + QUATRO + VOTERS)
         missing = [c for c in cells if c not in stated]
@@ -952,11 +925,11 @@ def main():
         have = {(m['cell'], m['corner']) for m in metas}
         for cell in DICE + GG + QUATRO + VOTERS + KIT:   # no result file: the finished cases of the session log
             for corner in CORNERS:
-                deck = os.path.join(OUT, "decks", f"{cell}.{corner}.sweep.spice")
+                deck = deck_path(cell, corner, "sweep")
                 if (cell, corner) in have or not os.path.exists(deck + ".log"):
                     continue
                 meta = write_deck(cell, corner, "sweep", stated.get(cell),
-                                  os.path.join(OUT, "decks", "partial.spice"))
+                                  os.path.join(os.path.dirname(deck), "partial.spice"))
                 m = parse_log(meta, deck, 0, "sweep", partial=True)
                 with open(deck) as f:    # the settle time the log was made with
                     tstop = float(re.search(r"^tran 1p (\S+)", f.read(), re.M).group(1))

@@ -1,7 +1,9 @@
 """Node identification by connectivity (the extracted netlists may lose the labels).
-Run: python3 -m unittest discover -s seu"""
+Run: make -C seu unit (builds the netlists first), or python3 -m unittest discover -s seu
+after make -C seu netlists-test. A missing input fails the test, naming the command that builds it."""
 import os
 import random
+import shutil
 import sys
 import unittest
 
@@ -9,10 +11,17 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import seu  # noqa: E402
 
 
+def need(path, how):
+    """Fail (never skip) when an input of a test is missing, saying what provides it."""
+    if not os.path.exists(path):
+        raise AssertionError(f"{path} missing: {how} (every netlist these tests read: "
+                             "make -C seu netlists-test)")
+    return path
+
+
 def body_of(cell):
     p = os.path.join(seu.BUILD, "xschem", cell + ".spice")
-    if not os.path.exists(p):
-        raise unittest.SkipTest(f"{p} not built (make -C work {p})")
+    need(p, f"build it with make -C work {p}")
     return seu.read_subckt(p, cell)
 
 
@@ -39,9 +48,7 @@ class Rings(unittest.TestCase):
     def composite_flop(self, cell):
         # the flip-flops are composites of two latches: their schematic netlists are hierarchical,
         # so the rings are found on the flat extracted netlist (what `make check` strikes)
-        p = os.path.join(seu.BUILD, "pex", cell + ".spice")
-        if not os.path.exists(p):
-            raise unittest.SkipTest(f"{p} not built (make -C work lpe CELL={cell})")
+        p = need(os.path.join(seu.BUILD, "pex", cell + ".spice"), f"build it with make -C work lpe CELL={cell}")
         ports, body = seu.read_subckt(p, cell)
         devs = seu.devices(body)
         found, how = seu.storage_nodes(cell, devs, ports)
@@ -96,18 +103,20 @@ class Voters(unittest.TestCase):
 
     def test_check_fails_above_critical_charge(self):
         # a real session: RH_MAJ3_X1 tt struck at 500 fC (critical charge about 28 fC) must fail
-        import shutil
         import tempfile
-        nl = os.path.join(seu.BUILD, "pex", "RH_MAJ3_X1.spice")
-        if not os.path.exists(nl) or not shutil.which("ngspice") or not os.path.exists(seu.SPINIT):
-            raise unittest.SkipTest("needs ngspice, the PDK and " + nl)
+        need(os.path.join(seu.BUILD, "pex", "RH_MAJ3_X1.spice"), "build it with make -C work lpe CELL=RH_MAJ3_X1")
+        self.assertTrue(shutil.which("ngspice"), "ngspice not on PATH: a required tool (make setup checks it)")
+        need(seu.MODELS, "the sky130A PDK is expected under $PDK_ROOT (make setup checks it)")
         out0 = seu.OUT
         with tempfile.TemporaryDirectory() as d:
             seu.OUT = d
-            try:
-                os.makedirs(os.path.join(d, "decks"))
-                shutil.copy(seu.SPINIT, os.path.join(d, "decks", ".spiceinit"))
+            try:   # the session writes its own folder and .spiceinit, as in make check
                 m = seu.run_session("RH_MAJ3_X1", "tt", "check", {"RH_MAJ3_X1": {"X": 500.0}})
+                # the session ran in a folder of its own, one ngspice thread
+                init = os.path.join(d, "decks", "RH_MAJ3_X1.tt.check", ".spiceinit")
+                with open(init) as f:
+                    self.assertIn("set num_threads=1\n", f.read())
+                self.assertEqual(os.path.dirname(seu.deck_path("RH_MAJ3_X1", "tt", "check")), os.path.dirname(init))
             finally:
                 seu.OUT = out0
         self.assertEqual(m["errors"], [])

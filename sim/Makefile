@@ -21,7 +21,7 @@ PEX     ?= $(B)/pex
 export ARLEQ_PEX_DIR := $(PEX)
 LPE_DEP ?= lpe
 CORNERS := tt ss
-TOOLS   := tools/run.py cells.yaml
+TOOLS   := tools/run.py cells.yaml ../char/arleqchar/spiceinit.py
 RUNS    := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(S)/$(c)/$(k)/results.yaml))
 
 .SECONDARY:

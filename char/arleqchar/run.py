@@ -5,11 +5,11 @@ import hashlib
 import itertools
 import json
 import os
-import shutil
 import subprocess
 import sys
 
 from . import logic, spice
+from .spiceinit import combined_models, write_spiceinit
 
 
 
@@ -78,11 +78,6 @@ def write_stable(netlist, rundir):
     return dst
 
 
-def combined_models():
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return os.path.join(pdk, "sky130A", "libs.tech", "combined")
-
-
 def cell_io(spec):
     outputs = list((spec.get("outputs") or {}).keys())
     ins = sorted({p for f in (spec.get("outputs") or {}).values() for p in logic.pins(f)})
@@ -120,7 +115,6 @@ def characterise(cfg, cell, corner_name, netlist, rundir):
         text = open(netlist).read()
         return seq.characterise(cfg, cell, corner_name, write_stable(netlist, rundir), rundir,
                                 os.path.join(combined_models(), "sky130.lib.spice"),
-                                os.path.join(combined_models(), "spinit"),
                                 hashlib.sha256(canonical_netlist(text).encode()).hexdigest()[:16])
     corner = dict(cfg["corners"][corner_name], name=corner_name)
     vdd = float(corner["vdd"])
@@ -140,10 +134,7 @@ def characterise(cfg, cell, corner_name, netlist, rundir):
     copies = spice.plan(spec, ins, out_arcs, loads, settle, lambda j: step_floor(cfg, j))
     leak_states = [dict(zip(ins, b)) for b in itertools.product((0, 1), repeat=len(ins))]
     models = os.path.join(combined_models(), "sky130.lib.spice")
-    os.makedirs(rundir, exist_ok=True)
-    shutil.copy(os.path.join(combined_models(), "spinit"), os.path.join(rundir, ".spiceinit"))
-    with open(os.path.join(rundir, ".spiceinit"), "a") as f:
-        f.write("set num_threads=1\n")
+    write_spiceinit(rundir)
     stable = write_stable(netlist, rundir)
     res, leak = run_deck(spice.deck(cell, ports, ins, outs, copies, leak_states, corner, slews, models,
                                     stable, float(cfg.get("settle_min_ns", 0.0))),

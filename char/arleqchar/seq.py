@@ -24,11 +24,11 @@ copy -- the load time per device grows with the circuit size beyond that):
 import os
 import time
 import re
-import shutil
 import subprocess
 
 from . import seqmodel
 from .spice import g, subckt_ports
+from .spiceinit import write_spiceinit
 
 PUSHOUT = 0.10
 K = 1                    # DUT copies in the netlist (see the module docstring)
@@ -666,7 +666,7 @@ def leakage(cell, run, where):
 
 
 # ----------------------------------------------------------------- main
-def characterise(cfg, cellname, corner_name, netlist, rundir, models, spinit, sha):
+def characterise(cfg, cellname, corner_name, netlist, rundir, models, sha):
     import time
     cell = Cell(cfg, cellname, corner_name)
     text = open(netlist).read()
@@ -674,10 +674,7 @@ def characterise(cfg, cellname, corner_name, netlist, rundir, models, spinit, sh
     need = set(cell.pins) | {cell.out, "VPWR", "VGND", "VPB", "VNB"}
     if set(ports) != need:
         raise SystemExit(f"{cellname}: netlist ports {ports} != expected {sorted(need)}")
-    os.makedirs(rundir, exist_ok=True)
-    shutil.copy(spinit, os.path.join(rundir, ".spiceinit"))
-    with open(os.path.join(rundir, ".spiceinit"), "a") as f:
-        f.write("set num_threads=1\n")
+    write_spiceinit(rundir)
     with open(os.path.join(rundir, "seq.cir"), "w") as f:
         f.write(deck(cellname, ports, cell.pins, cell.out, cell.corner, models,
                      os.path.abspath(netlist)))

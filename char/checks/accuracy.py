@@ -15,19 +15,19 @@ import argparse
 import concurrent.futures as cf
 import os
 import re
-import shutil
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from arleqchar import liberty  # noqa: E402  (reader only)
+from arleqchar.spiceinit import combined_models, write_spiceinit  # noqa: E402
 
 TOL = 0.10
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
 POINT = (3, 3)
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 PEX_DIR = os.environ.get("ARLEQ_PEX_DIR", os.path.join(ROOT, "build", "pex"))
-COMBINED = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+COMBINED = combined_models()
 
 
 def arcs_of(lib):
@@ -167,10 +167,7 @@ def one(libfile, corner, cell, outpin, t, outdir):
         deck, rise_first = bench(cell, t.get("related_pin"), outpin, t.get("timing_sense"),
                                  slew, load, vdd, temp, section, tend, t.get("when"))
     d = os.path.join(outdir, corner, cell)
-    os.makedirs(d, exist_ok=True)
-    shutil.copy(os.path.join(COMBINED, "spinit"), os.path.join(d, ".spiceinit"))
-    with open(os.path.join(d, ".spiceinit"), "a") as f:
-        f.write("set num_threads=1\n")
+    write_spiceinit(d)
     open(os.path.join(d, "acc.cir"), "w").write(deck)
     r = subprocess.run(["ngspice", "-b", "acc.cir"], cwd=d, capture_output=True, text=True,
                        stdin=subprocess.DEVNULL)

@@ -27,7 +27,9 @@ import yaml
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "seu"))
+sys.path.insert(0, os.path.join(ROOT, "char"))
 import seu  # noqa: E402
+from arleqchar.spiceinit import write_spiceinit  # noqa: E402
 
 CELL = "RH_GG_DLATCH_X1"
 OUT = os.path.join(ROOT, "build", "ggfilter")
@@ -62,11 +64,12 @@ def deck(body, nodes, corner, v, lab, w, path):
 
 
 def trial(body, nodes, corner, v, lab, w):
-    os.makedirs(os.path.join(OUT, "decks"), exist_ok=True)
-    p = os.path.join(OUT, "decks", f"{corner}_{v}_{lab}.spice")
+    # one folder per parallel bisection (its own .spiceinit: ngspice reads it from the cwd)
+    d = os.path.join(OUT, "decks", f"{corner}_{v}_{lab}")
+    write_spiceinit(d)
+    p = os.path.join(d, "trial.spice")
     deck(body, nodes, corner, v, lab, w, p)
-    o = subprocess.run(["ngspice", "-b", p], capture_output=True, text=True,
-                       cwd=os.path.join(OUT, "decks")).stdout
+    o = subprocess.run(["ngspice", "-b", p], capture_output=True, text=True, cwd=d).stdout
     m = {k: float(x) for k, x in re.findall(r"^(qpre|qend)\s+=\s+(\S+)", o, re.M)}
     vdd = seu.CORNERS[corner]["vdd"]
     if "qpre" not in m or "qend" not in m or abs(m["qpre"] - v * vdd) > 0.1 * vdd:
@@ -92,7 +95,8 @@ def leakage(netlist, corner):
     c = seu.CORNERS[corner]
     vdd = c["vdd"]
     out = {}
-    os.makedirs(os.path.join(OUT, "decks"), exist_ok=True)
+    d = os.path.join(OUT, "decks", f"leak_{corner}")
+    write_spiceinit(d)
     for mode in ("transparent", "opaque"):
         for v in (0, 1):
             head = [f"* {CELL} leakage {corner} {mode} {v}", f'.lib "{seu.MODELS}" {c["lib"]}',
@@ -105,11 +109,10 @@ def leakage(netlist, corner):
                 body = [f"VD D 0 PWL(0 {v * vdd} 6n {v * vdd} 6.05n {(1 - v) * vdd})",
                         f"VG GATE 0 PWL(0 {vdd} 5n {vdd} 5.05n 0)", ".control", "tran 10p 2u 0 1n",
                         f"let p = -i(vdd)*{vdd}", "meas tran p avg p from=1.9u to=2u"]
-            path = os.path.join(OUT, "decks", f"leak_{corner}_{mode}_{v}.spice")
+            path = os.path.join(d, f"leak_{mode}_{v}.spice")
             with open(path, "w") as f:
                 f.write("\n".join(head + body + ["quit", ".endc", ".end"]) + "\n")
-            o = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True,
-                               cwd=os.path.join(OUT, "decks")).stdout
+            o = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=d).stdout
             m = re.search(r"^p\s+=\s+(\S+)", o, re.M)
             if not m:
                 raise SystemExit(f"ggfilter: leakage {corner} {mode} {v}: no result (see {path})")
@@ -128,11 +131,6 @@ def main():
     ap.add_argument("-j", type=int, default=2)
     ap.add_argument("--leakage", action="store_true", help="settled leakage instead of the filter")
     a = ap.parse_args()
-    with open(seu.SPINIT) as f:   # ngspice reads .spiceinit from the cwd (the decks folder)
-        spinit = f.read()
-    os.makedirs(os.path.join(OUT, "decks"), exist_ok=True)
-    with open(os.path.join(OUT, "decks", ".spiceinit"), "w") as f:
-        f.write(spinit)
     if a.leakage:
         res = {k: leakage(os.path.abspath(a.netlist), k) for k in a.corners}
         with open(os.path.join(OUT, "leakage.yaml"), "w") as f:

@@ -15,7 +15,6 @@ Exit status is non-zero only if the simulation itself could not run.
 """
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -24,8 +23,10 @@ import yaml
 HERE = os.path.dirname(os.path.abspath(__file__))
 SIM = os.path.dirname(HERE)
 ROOT = os.path.dirname(SIM)
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-COMBINED = os.path.join(PDK, "sky130A", "libs.tech", "combined")
+sys.path.insert(0, os.path.join(ROOT, "char"))
+from arleqchar.spiceinit import combined_models, write_spiceinit  # noqa: E402
+
+COMBINED = combined_models()
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RES_RE = re.compile(r"^\s*(\w+)\s*=\s*(" + NUM + r")(?:\s|$)")
 
@@ -99,9 +100,7 @@ def main(cell, corner, rundir):
     if have != want:
         raise SystemExit(f"{cell}: extracted port order {have} != bench {want}; "
                          "re-run python3 sim/tools/mkbench.py and review")
-    shutil.copy(os.path.join(COMBINED, "spinit"), os.path.join(RUNDIR, ".spiceinit"))
-    with open(os.path.join(RUNDIR, ".spiceinit"), "a") as f:
-        f.write("set num_threads=1\n")
+    write_spiceinit(RUNDIR)
     with open(os.path.join(RUNDIR, "corner.spi"), "w") as f:
         f.write(f"* corner {k['name']}\n"
                 f".lib {COMBINED}/sky130.lib.spice {k['lib']}\n"

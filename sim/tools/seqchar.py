@@ -34,7 +34,6 @@ unchanged; leakage in the four (CLK, Q) states.
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 import threading
@@ -45,8 +44,10 @@ import yaml
 HERE = os.path.dirname(os.path.abspath(__file__))
 SIM = os.path.dirname(HERE)
 ROOT = os.path.dirname(SIM)
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-COMBINED = os.path.join(PDK, "sky130A", "libs.tech", "combined")
+sys.path.insert(0, os.path.join(ROOT, "char"))
+from arleqchar.spiceinit import combined_models, write_spiceinit  # noqa: E402
+
+COMBINED = combined_models()
 PEX = os.environ.get("ARLEQ_PEX_DIR", os.path.join(ROOT, "build", "pex"))
 OUT = os.path.join(ROOT, "build", "seqchar")
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -103,9 +104,7 @@ def inst(cell, name, d, g, q):
 
 def run(deck, rundir, name, need_meas=None):
     os.makedirs(rundir, exist_ok=True)
-    shutil.copy(os.path.join(COMBINED, "spinit"), os.path.join(rundir, ".spiceinit"))
-    with open(os.path.join(rundir, ".spiceinit"), "a") as f:
-        f.write("set num_threads=1\n")
+    write_spiceinit(rundir)
     with open(os.path.join(rundir, name + ".cir"), "w") as f:
         f.write(deck)
     with open(os.path.join(rundir, name + ".log"), "w") as log, SLOTS:

@@ -52,10 +52,12 @@ class Table(unittest.TestCase):
         self.assertIn("RH_G_X1: not drawn", text)
 
 
-@unittest.skipUnless(all(os.path.exists(p) for p in hr.KIT.values()), "kit Liberty not installed")
 class Kit(unittest.TestCase):
     def test_kind_from_liberty(self):
         lib = hr.KIT[("hd", "tt")]
+        # a missing input fails (never skips): the kit's Liberty comes with the PDK
+        self.assertTrue(os.path.exists(lib), f"{lib} missing: the sky130A PDK (sky130_fd_sc_hd) is expected "
+                        "under $PDK_ROOT (make setup checks it)")
         self.assertEqual(hr.kit_seq(lib, "sky130_fd_sc_hd__dlxtp_1", "GATE")["kind"], "latch")
         ff = hr.kit_seq(lib, "sky130_fd_sc_hd__dfrtp_1", "CLK")
         self.assertEqual(ff["kind"], "flop")

@@ -6,7 +6,8 @@ make -C seu sweep      # full bisection -> reports/seu.md, build/seu/<CELL>.png,
 python3 -m unittest discover -s seu     # node identification by connectivity
 ```
 
-`seu.py` writes one ngspice deck per cell and corner (`build/seu/decks/`, log beside it) and runs
+`seu.py` writes one ngspice deck per cell and corner, each in its own folder with its own `.spiceinit`
+(`build/seu/decks/<CELL>.<corner>.<mode>/`, log beside it; `set num_threads=1`) and runs
 it with `ngspice -b`; the models load once and the `.control` block walks every case and bisects
 inside ngspice (`alter` of the strike sources, `destroy all` after each run).
 
