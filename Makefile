@@ -1,7 +1,8 @@
 # ARLEQ top level. Read README.md first.
-#   make setup   check the tools this machine must have, build arleq
+#   make setup   install what the project uses (tools/setup.sh: apt-get, pip, Debian's Rust where
+#                rustup has none; checks Magic, Netgen, OpenROAD, ORFS, sky130A), build arleq
 #   make check   build ARLEQ_RH_SKY130A from source, sign it off, simulate it, run arleq check on it
-#   make test    every gate CI runs (.ci/run calls exactly this)
+#   make test    every gate CI runs (.ci/run calls setup, then exactly this); prints reports/unmet.md last
 #   make flow    a block of our cells through OpenROAD-flow-scripts, routed, DRC-clean (in test)
 #   make bench   arleq speed on the kit's sky130_fd_sc_hd (a benchmark, not a test)
 
@@ -11,19 +12,21 @@ export PDK_ROOT FLOW_HOME
 LIB      := ARLEQ_RH_SKY130A
 JOBS     ?= $(shell nproc 2>/dev/null || echo 2)
 ARLEQ    := target/release/arleq
-TOOLS    := magic netgen klayout ngspice xschem iverilog yosys openroad sta cargo python3
+# rustup's cargo keeps its toolchains under $HOME and does not run where HOME is new and empty:
+# then Debian's cargo and rustc (make setup installs them) are called directly.
+CARGO    := $(if $(shell cargo --version 2>/dev/null),cargo,env RUSTC=/usr/bin/rustc RUSTDOC=/usr/bin/rustdoc /usr/bin/cargo)
+# Caches live under build/, never under $HOME.
+export CARGO_HOME := $(CURDIR)/build/cargo
+export XDG_CACHE_HOME := $(CURDIR)/build/cache
 
-.PHONY: setup check test library sim liberty verilog cargo-test layout-test arleq bench flow
+.PHONY: setup check test library sim liberty verilog cargo-test layout-test arleq bench flow unmet fuzz
 setup:
-	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "setup: $$t not found on PATH"; exit 1; }; done
-	@test -f $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc || { echo "setup: sky130A not under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
-	@python3 -c 'import yaml' || { echo "setup: python3 lacks PyYAML"; exit 1; }
-	@test -f $(FLOW_HOME)/Makefile || { echo "setup: OpenROAD-flow-scripts not under FLOW_HOME=$(FLOW_HOME)"; exit 1; }
-	cargo build --release --locked
-	@echo "setup: tools found, arleq built"
+	@bash tools/setup.sh
+	$(CARGO) build --release --locked
+	@echo "setup: tools installed and found, arleq built"
 
 arleq:
-	cargo build --release --locked
+	$(CARGO) build --release --locked
 
 # The library: generated views equal the committed ones; GDS, DRC (Magic full and
 # the kit's KLayout deck, each cell between taps and the abutment array), LVS, LPE.
@@ -37,20 +40,22 @@ verilog:
 	$(MAKE) -C verilog test
 
 cargo-test:
-	cargo test --release --locked
+	$(CARGO) test --release --locked
 
 layout-test:
 	python3 -m unittest discover -s layout/tests
 	python3 -m unittest discover -s sim/tools -p "test_*.py"
+	python3 -m unittest discover -s tools -p "test_*.py"
 
 # Liberty: regenerate every corner from the extracted cells and compare with lib/;
 # re-simulation accuracy; OpenSTA/Yosys read the files; Verilog specify delays.
 liberty: library
 	$(MAKE) -C char -j$(JOBS) test
 
-# arleq's geometric checks, and its spec check over the fresh bench results
+# arleq's geometric checks, and its spec check over the fresh bench results; every view of our
+# library exists here, so a skipped check fails (--deny-skipped)
 check: arleq library sim
-	$(ARLEQ) check design/$(LIB)
+	$(ARLEQ) check --deny-skipped design/$(LIB)
 
 # A block of our cells placed and routed by ORFS (tap checkerboard from the template), its
 # GDS DRC-clean in Magic drc(full) and the kit's KLayout deck (flow/README in flow/Makefile)
@@ -60,6 +65,16 @@ flow: library
 test: cargo-test layout-test verilog check liberty flow
 	$(MAKE) -C seu check JOBS=$(JOBS)
 	@echo "make test: all gates passed"
+	@$(MAKE) --no-print-directory unmet
+
+# The one list of figures not yet met and cells left out of a gate, printed last.
+unmet:
+	@bash tools/unmet.sh reports/unmet.md
 
 bench: arleq
 	@bash tools/bench.sh
+
+# The .mag reader's fuzz target: a fixed seed and a count of runs. cargo-fuzz needs a nightly
+# toolchain (rustup's, under $HOME), so it is not part of make test.
+fuzz:
+	cd fuzz && cargo +nightly fuzz run mag_read -- -seed=1 -runs=200000

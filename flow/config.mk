@@ -15,4 +15,6 @@ export CORE_UTILIZATION ?= 40
 export PLACE_DENSITY     = 0.55
 
 export TNS_END_PERCENT   = 100
+# The flow's only seed (detailed routing's -or_seed): fixed, so a rerun routes the same.
+export OR_SEED           = 42
 export EQUIVALENCE_CHECK = 0

@@ -1,0 +1,69 @@
+"""reports/unmet.md, the one list of unmet figures: well formed, and in step with the issue aims
+that reports/hardened_cells.md judges (a NOT met there has its row here; a met aim has none).
+Run: python3 -m unittest discover -s tools -p "test_*.py" """
+import os
+import re
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+UNMET = os.path.join(ROOT, "reports", "unmet.md")
+HARDENED = os.path.join(ROOT, "reports", "hardened_cells.md")
+
+
+def rows(text):
+    """Body rows of the one table: lists of 4 stripped cells."""
+    lines = [ln for ln in text.splitlines() if ln.startswith("|")]
+    return [[c.strip() for c in ln.strip().strip("|").split("|")] for ln in lines[2:]]
+
+
+def aim_verdicts(text):
+    """{(cell, 'area' | 'clock->Q'): met?} from the report's aim lines."""
+    out = {}
+    for m in re.finditer(r"^- (RH_\w+): .*$", text, re.M):
+        line = m.group(0)
+        a = re.search(r"area \*\*(NOT met|met)\*\*", line)
+        if a:
+            out[(m.group(1), "area")] = a.group(1) == "met"
+        c = re.search(r"clock->Q .*?\*\*(NOT met|met)\*\*", line)
+        if c:
+            out[(m.group(1), "clock->Q")] = c.group(1) == "met"
+    return out
+
+
+class Unmet(unittest.TestCase):
+    def setUp(self):
+        for p in (UNMET, HARDENED):
+            self.assertTrue(os.path.isfile(p), f"{p} missing (it is committed: git checkout it)")
+        self.rows = rows(open(UNMET).read())
+        self.aims = aim_verdicts(open(HARDENED).read())
+
+    def test_rows_are_complete(self):
+        self.assertTrue(self.rows)
+        for r in self.rows:
+            self.assertEqual(len(r), 4, r)
+            self.assertTrue(all(r), f"empty column in {r}")
+
+    def test_report_aims_found(self):
+        # the parser must see the aim lines, or the next test proves nothing
+        self.assertIn(("RH_DICE_DFF_X1", "area"), self.aims)
+        self.assertIn(("RH_DICE_DFF_X1", "clock->Q"), self.aims)
+
+    def test_in_step_with_hardened_report(self):
+        figures = {r[0] for r in self.rows}
+        for (cell, what), met in self.aims.items():
+            name = f"{cell} {what}" if what == "area" else f"{cell} clock->Q, tt"
+            if met:
+                self.assertNotIn(name, figures, f"{name} is met in {HARDENED}: remove its row")
+            else:
+                self.assertIn(name, figures, f"{name} NOT met in {HARDENED}: add a row to {UNMET}")
+
+    def test_parser_sees_a_met_and_a_missing_row(self):
+        # the must-fail side of the two checks above, on made-up text
+        t = "- RH_X: 1 um^2 = 1.0x hs a: area **met**.\n- RH_Y: 2 um^2: area **NOT met**; clock->Q tt 1 / 2 ps = 1.4x / 1.5x: **NOT met**.\n"
+        self.assertEqual(aim_verdicts(t), {("RH_X", "area"): True, ("RH_Y", "area"): False,
+                                           ("RH_Y", "clock->Q"): False})
+        self.assertEqual(rows("| a | b | c | d |\n|---|---|---|---|\n| x | y | z | w |\n"), [["x", "y", "z", "w"]])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,8 +1,8 @@
 # ARLEQ
 
 ```sh
-make setup && make check     # fresh Debian "chip" machine: check tools, build arleq; build the library from source, sign it off, run arleq on it
-make test                    # every gate CI runs (.ci/run calls exactly this)
+make setup && make check     # a fresh Debian machine (as root): install what the project uses, build arleq; build the library from source, sign it off, run arleq on it
+make test                    # every gate CI runs (.ci/run: make setup, then exactly this); prints reports/unmet.md last
 ```
 
 ARLEQ is two things that prove each other:
@@ -14,8 +14,21 @@ ARLEQ is two things that prove each other:
    a cell library is fit to place and route: one JSON report per cell, a merged Markdown summary, non-zero
    exit on any violation.
 
-The machine needs what a `chip` machine has (magic, netgen, klayout, ngspice, xschem, iverilog, Rust
-stable, python3 with PyYAML, sky130A under `$PDK_ROOT`, ORFS under `$FLOW_HOME`); `make setup` checks them.
+`make setup` (`tools/setup.sh`, safe to run again) installs and checks, with an empty `HOME` too:
+- Debian packages with `apt-get update` and `apt-get install`: make, diffutils, gawk, python3 and pip,
+  ngspice, xschem, iverilog, yosys, klayout. `PATH` decides which build runs: on a `chip` machine the newer
+  builds in `/usr/local/bin` come first; the Debian ones are what a machine without them gets.
+- Rust: rustup's `cargo` when it runs; where it does not (rustup keeps its toolchains under `$HOME`, so a
+  new empty `HOME` has none) Debian's `cargo` and `rustc` 1.85, which the Makefile then calls directly.
+  `Cargo.toml` states `rust-version = "1.85"`; builds are `--locked`; `CARGO_HOME`, pip's and every other
+  cache live under `build/`.
+- Python: `requirements.txt` (PyYAML) with pip, for the interpreter the Makefiles call, `python3` on
+  `PATH` (here pyenv's 3.11.7; on Debian's own `/usr/bin/python3`, which refuses pip, `python3-yaml`).
+  KLayout scripts import `pya`, which comes with klayout.
+- Checked, one line each naming what is missing and where it looked: what Debian does not serve, Magic,
+  Netgen, OpenROAD with OpenSTA, OpenROAD-flow-scripts with sky130hs under `$FLOW_HOME` (default
+  `/opt/orfs/flow`), sky130A under `$PDK_ROOT` (default `/opt/pdk`). It ends by printing which binary of
+  each tool runs, then builds arleq.
 
 ## Where things are
 
@@ -78,10 +91,11 @@ about 35 s wall; `make -C sim -j2 all` 47 s wall median of 3 with farm-bench).
 ## arleq
 
 ```
-arleq check <LIBDIR> [--profile NAME|FILE] [--gds FILE] [--lef FILE] [--liberty FILE].. [--verilog FILE] [--out DIR] [--only CHECK,..] [-q] [--svg DIR]
+arleq check <LIBDIR> [--profile NAME|FILE] [--gds FILE] [--lef FILE] [--liberty FILE].. [--verilog FILE] [--out DIR] [--only CHECK,..] [-q] [--deny-skipped] [--svg DIR]
 arleq spec  <LIBDIR|CELL-SIM-DIR> [--corner NAME..] [--out DIR]
 ```
-Exit 0 when every check passes, 1 on any violation, 2 on bad usage or unreadable input (one message
+Exit 0 when every check passes, 1 on any violation (with `--deny-skipped`, as `make check` runs it on our
+library, a skipped check too), 2 on bad usage or unreadable input (one message
 `error[ARQ-NNNN] file:line: ...`). Writes `<CELL>.json` and `summary.md` into `build/arleq/<LIB>/` atomically.
 Checks (stable IDs): `convention`, `mag-use-path`, `grid`, `site-width`, `cell-height`, `rails`, `wells`,
 `abutment`, `mag-gds`, `lef-macro`, `lef-pin-shape`, `lef-obs`, `lef-grid`, `pin-access`, `array-route`,
@@ -158,26 +172,21 @@ output (`seu/stated.yaml`; `make -C seu check`). The kit's hd dlxtp_1 flips at 9
 
 ## Known limits
 
-- **The DICE flip-flops miss the issue's aims** (RH_DICE_DFFR_X1: 3.35x hs dfrtp_1, CLK->Q 452/476 ps at
-  tt, its reset latches' NAND gates in the clock and data paths). RH_DICE_DFF_X1 is a composite of the two drawn DICE latches with an
-  RH_TAP between them (`layout/composite.py`; a flat DFF did not route within the 28 um between two
-  taps, about 25 island orders tried, `layout/pending/RH_DICE_DFF_X1.yaml`): 66 sites, 3.88x hs
-  dfxtp_1 (aim 1.6x); CLK->Q 260/301 ps at tt = 1.36x/1.45x hs dfxtp_1 (aim 1.3x); setup 660 ps at tt
-  (hs 113 ps). Its own tap joins VPB/VPWR and VNB/VGND, so LVS compares it as a row places it
-  (`work/tools/lvs_wrap.py`) and its simulation netlist drops the two 0-ohm port shorts
-  (`work/tools/pex_ports.py`). At 31.68 um (DFFR 36.96 um) neither fits between two taps of
+**Unmet figures and cells left out of a gate: [`reports/unmet.md`](reports/unmet.md)**, the one list,
+printed with its row count at the end of `make test`. No release is cut while it holds a row. Notes on
+the designs behind some of its rows:
+
+- RH_DICE_DFF_X1 is a composite of the two drawn DICE latches with an RH_TAP between them
+  (`layout/composite.py`; a flat DFF did not route within the 28 um between two taps, about 25 island
+  orders tried, `layout/pending/RH_DICE_DFF_X1.yaml`). Its own tap joins VPB/VPWR and VNB/VGND, so LVS
+  compares it as a row places it (`work/tools/lvs_wrap.py`) and its simulation netlist drops the two 0-ohm
+  port shorts (`work/tools/pex_ports.py`). At 31.68 um (DFFR 36.96 um) neither fits between two taps of
   sky130hs's tap checkerboard (distance 14, ~28 um per row) or in a row tapped at the library's 29 um
-  pitch; the block flow uses a checkerboard at distance 20 with end caps (`flow/`, `reports/block.md`:
-  48 DICE flip-flops placed and routed, Magic drc(full) 0 errors with LU.2/LU.3).
-- The DICE latch area aim (1.5x hs dlxtp_1) is missed: 1.87x (P) and 2.43x hs dlxtn_1 (N).
-- **RH_MAJ3D_X1 does not route in a block** (found by `flow/`, `reports/block.md`; it is left out of the
-  test block): its DIS pin's li1 lies where the cell's own met1 blocks every access (57/24/18 router
-  violations on the DIS nets in three set-ups), and a router mcon on its X pin came 0.086 um from the
-  cell's own mcon (mcon.2), which the router cannot see: **our LEF has no mcon (cut) obstructions**.
-  arleq's `pin-access` passes both pins, so it does not yet check the spacing of an access cut to the
-  cell's internal cuts; the LEF writer and that check need mcon OBS, and the cell a reroute.
-- The routed block has one antenna violation (net `clk`, met4, ratio 494 over 400): the library has no
-  antenna diode cell.
+  pitch; the block flow uses a checkerboard at distance 20 with end caps (`flow/`, `reports/block.md`).
+  RH_DICE_DFFR_X1's reset latches put NAND gates in the clock and data paths.
+- RH_MAJ3D_X1's DIS pin: its li1 lies where the cell's own met1 blocks every access, and our LEF has no
+  mcon (cut) obstructions, so the router cannot see the cell's own mcons; arleq's `pin-access` does not yet
+  check an access cut's spacing to the cell's internal cuts (`reports/block.md`).
 - RH_MAJ3D_X1's DIS output (AOI31 pull-up: two 0.64 um hvt pfets in series) is a half-drive output:
   its Liberty tables it on its own load class to 40 fF (`max_capacitance 0.04`, where its ss rise
   reaches the 1.5 ns input limit; X keeps the x1 range to 150 fF). A synthesised netlist buffers DIS

@@ -141,7 +141,7 @@ Sensitive-pair distances measured on `RH_DICE_DLATCHR_N_X1.mag` by `python3 sim/
 
 ## Measured
 
-<!-- figures: filled by make -C work datasheets -->
+<!-- figures: filled by make -C sim report -->
 
 Extracted netlist (Magic, parasitics) in ngspice with the combined sky130 models; bench `sim/RH_DICE_DLATCHR_N_X1/tran.spi`, measures `sim/RH_DICE_DLATCHR_N_X1/tran.meas`, spec `sim/RH_DICE_DLATCHR_N_X1/tran.yaml`.
 Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.

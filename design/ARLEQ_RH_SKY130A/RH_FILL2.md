@@ -25,7 +25,7 @@ None (no transistors).
 
 ## Measured
 
-<!-- figures: filled by make -C work datasheets -->
+<!-- figures: filled by make -C sim report -->
 
 Extracted netlist (Magic, parasitics) in ngspice with the combined sky130 models; bench `sim/RH_FILL2/tran.spi`, measures `sim/RH_FILL2/tran.meas`, spec `sim/RH_FILL2/tran.yaml`.
 Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.

@@ -45,7 +45,7 @@ One finger per device (nf=1, mult=1).
 
 ## Measured
 
-<!-- figures: filled by make -C work datasheets -->
+<!-- figures: filled by make -C sim report -->
 
 Extracted netlist (Magic, parasitics) in ngspice with the combined sky130 models; bench `sim/RH_INV_X4/tran.spi`, measures `sim/RH_INV_X4/tran.meas`, spec `sim/RH_INV_X4/tran.yaml`.
 Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.

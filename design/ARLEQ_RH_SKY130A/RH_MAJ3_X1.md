@@ -79,7 +79,7 @@ make -C seu check JOBS=2                                                  # stat
 
 ## Measured
 
-<!-- figures: filled by make -C work datasheets -->
+<!-- figures: filled by make -C sim report -->
 
 Extracted netlist (Magic, parasitics) in ngspice with the combined sky130 models; bench `sim/RH_MAJ3_X1/tran.spi`, measures `sim/RH_MAJ3_X1/tran.meas`, spec `sim/RH_MAJ3_X1/tran.yaml`.
 Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.

@@ -161,7 +161,7 @@ SEU_NETDIR=build/h_quatro/pex SEU_OUT=build/h_quatro/seu python3 seu/seu.py chec
 
 ## Measured
 
-<!-- figures: filled by make -C work datasheets -->
+<!-- figures: filled by make -C sim report -->
 
 Extracted netlist (Magic, parasitics) in ngspice with the combined sky130 models; bench `sim/RH_QUATRO_DLATCH_X1/tran.spi`, measures `sim/RH_QUATRO_DLATCH_X1/tran.meas`, spec `sim/RH_QUATRO_DLATCH_X1/tran.yaml`.
 Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.

@@ -34,7 +34,7 @@ None (no transistors).
 
 ## Measured
 
-<!-- figures: filled by make -C work datasheets -->
+<!-- figures: filled by make -C sim report -->
 
 Extracted netlist (Magic, parasitics) in ngspice with the combined sky130 models; bench `sim/RH_TAP/tran.spi`, measures `sim/RH_TAP/tran.meas`, spec `sim/RH_TAP/tran.yaml`.
 Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.

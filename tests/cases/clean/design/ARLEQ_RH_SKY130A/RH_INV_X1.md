@@ -39,4 +39,4 @@ One finger per device (nf=1, mult=1).
 
 ## Measured
 
-<!-- figures: filled by make -C work datasheets -->
+<!-- figures: filled by make -C sim report -->

@@ -27,4 +27,4 @@ None (no transistors).
 
 ## Measured
 
-<!-- figures: filled by make -C work datasheets -->
+<!-- figures: filled by make -C sim report -->
