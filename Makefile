@@ -74,7 +74,9 @@ unmet:
 bench: arleq
 	@bash tools/bench.sh
 
-# The .mag reader's fuzz target: a fixed seed and a count of runs. cargo-fuzz needs a nightly
-# toolchain (rustup's, under $HOME), so it is not part of make test.
+# The .mag reader's fuzz target: a fixed seed, a count of runs, a fresh corpus each time (so a run
+# repeats). cargo-fuzz needs a nightly toolchain (rustup's, under $HOME): not part of make test.
 fuzz:
-	cd fuzz && cargo +nightly fuzz run mag_read -- -seed=1 -runs=200000
+	test -x $(CARGO_HOME)/bin/cargo-fuzz || cargo install --locked cargo-fuzz
+	rm -rf build/fuzz && mkdir -p build/fuzz/corpus
+	cd fuzz && cargo +nightly fuzz run mag_read ../build/fuzz/corpus -- -seed=1 -runs=200000

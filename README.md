@@ -122,6 +122,10 @@ module has a macro and the reverse (Liberty may omit tap/fill). Malformed Libert
 this finds 8 `sky130_ef_sc_hd__*` Verilog modules without a LEF macro and 4 Verilog ports (VPB/VNB of 3 tap
 cells) missing from their LEF macros; all 18 kit Liberty corners (300 MB) read in 1.3 s.
 
+Fuzzing (`make fuzz`, not in `make test`: cargo-fuzz needs rustup's nightly under `$HOME`): the `.mag`
+reader's target from a fresh corpus with `-seed=1 -runs=200000`; two runs here gave the same
+`cov: 373 ft: 916 corp: 203/13805b`, no crash, 3.7 s wall on 4 cores (2026-12-16).
+
 Crates: gds21 and lef21 pinned `=3.0.0-pre.2` (Cargo.lock committed; GDS is read with
 `GdsLibrary::from_bytes`), clap, serde, serde_json, rayon, thiserror, and **serde_norway** for YAML (a
 maintained fork of the deprecated serde_yaml, same serde API). No native-CPU code generation.
