@@ -16,12 +16,11 @@ PY       ?= python3
 LIBNAME  := ARLEQ_RH_SKY130A
 CORNERS  := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 COMB     := RH_INV_X1 RH_INV_X2 RH_INV_X4 RH_BUF_X2 RH_BUF_X4 RH_MAJ3_X1 RH_MAJ3_X2 RH_MAJ3D_X1 RH_TIEHI RH_TIELO RH_DECAP
-# Sequential cells join the libs once their layouts exist (characterised from build/pex, the
-# extracted netlist, like every cell); until then `make seqdev` characterises them from
-# SEQ_NETDIR (default: the xschem netlists) into build/char/dev (never committed).
+# Sequential cells are characterised from build/pex, the extracted netlist, like every cell (a
+# cell without its layout fails the build, never drops out of the libs); `make seqdev`
+# characterises them from SEQ_NETDIR (default: the xschem netlists) into build/char/dev.
 SEQ      := RH_DICE_DLATCH_P_X1 RH_DICE_DLATCH_N_X1 RH_DICE_DLATCHR_P_X1 RH_DICE_DLATCHR_N_X1 RH_DICE_DFF_X1 RH_DICE_DFFR_X1 RH_GG_DLATCH_X1 RH_QUATRO_DLATCH_X1
-SEQ_DRAWN := $(foreach c,$(SEQ),$(if $(wildcard ../design/$(LIBNAME)/$(c).mag),$(c)))
-CELLS    := $(COMB) $(SEQ_DRAWN)
+CELLS    := $(COMB) $(SEQ)
 SEQ_SRC  := arleqchar/seq.py arleqchar/seqmodel.py
 SEQ_NETDIR ?= $(B)/xschem
 LEF      := ../lef/$(LIBNAME).lef

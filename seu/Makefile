@@ -13,8 +13,8 @@ JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
 B     := $(abspath ../build)
 D     := ../design/ARLEQ_RH_SKY130A
 DICE_ALL := RH_DICE_DLATCH_P_X1 RH_DICE_DLATCH_N_X1 RH_DICE_DLATCHR_P_X1 RH_DICE_DLATCHR_N_X1 RH_DICE_DFF_X1 RH_DICE_DFFR_X1 RH_GG_DLATCH_X1 RH_QUATRO_DLATCH_X1
-# cells of the library (a layout or a schematic in it)
-DICE  := $(foreach c,$(DICE_ALL),$(if $(wildcard $(D)/$(c).mag $(D)/$(c).sch),$(c)))
+# every one is in the library: a missing view fails the netlist build, never drops the cell
+DICE  := $(DICE_ALL)
 VOTER := RH_MAJ3_X1 RH_MAJ3_X2 RH_MAJ3D_X1
 net = $(if $(wildcard $(D)/$(1).mag),$(B)/pex/$(1).spice,$(B)/xschem/$(1).spice)
 
@@ -26,7 +26,7 @@ netlists-all: netlists-dice
 # the unit tests also read the schematic netlists of the latches (the net names there are the
 # ring labels): every file the tests read is built first, a missing one fails a test
 netlists-test: netlists-all
-	$(MAKE) -C ../work $(foreach c,$(DICE),$(if $(wildcard $(D)/$(c).sch),$(B)/xschem/$(c).spice))
+	$(MAKE) -C ../work $(foreach c,$(DICE),$(B)/xschem/$(c).spice)
 
 unit: netlists-test
 	$(PY) -m unittest discover -s . -q
