@@ -15,9 +15,12 @@ ARLEQ    := target/release/arleq
 # rustup's cargo keeps its toolchains under $HOME and does not run where HOME is new and empty:
 # then Debian's cargo and rustc (make setup installs them) are called directly.
 CARGO    := $(if $(shell cargo --version 2>/dev/null),cargo,env RUSTC=/usr/bin/rustc RUSTDOC=/usr/bin/rustdoc /usr/bin/cargo)
-# Caches live under build/, never under $HOME.
+# Caches and tool state live under build/, never under $HOME (yosys keeps its history in
+# XDG_STATE_HOME, KLayout its folders in KLAYOUT_HOME).
 export CARGO_HOME := $(CURDIR)/build/cargo
 export XDG_CACHE_HOME := $(CURDIR)/build/cache
+export XDG_STATE_HOME := $(CURDIR)/build/state
+export KLAYOUT_HOME := $(CURDIR)/build/klayout-home
 
 .PHONY: setup check test library sim liberty verilog cargo-test layout-test arleq bench flow unmet fuzz
 setup:
