@@ -17,6 +17,8 @@ cd "$(dirname "$0")/.."
 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 say() { echo "setup: $*"; }
+# a registry that fails once (a dropped connection) gets two more tries; a 'no' fails all three
+retry() { local i; for i in 1 2 3; do "$@" && return 0; say "try $i failed: $*"; sleep 5; done; return 1; }
 
 if [ "$(id -u)" = 0 ]; then SUDO=; elif command -v sudo >/dev/null; then SUDO=sudo; else
   say "apt-get needs root: run as root or install sudo"; exit 1; fi
@@ -28,8 +30,8 @@ debs=(make diffutils gawk coreutils util-linux ca-certificates   # make, diff/cm
 cargo --version >/dev/null 2>&1 || debs+=(cargo rustc)
 say "apt-get install ${debs[*]}"
 export DEBIAN_FRONTEND=noninteractive
-$SUDO apt-get update -qq
-$SUDO apt-get install -y -qq --no-install-recommends "${debs[@]}" >/dev/null
+retry $SUDO apt-get update -qq
+retry $SUDO apt-get install -y -qq --no-install-recommends "${debs[@]}" >/dev/null
 
 # 2. Rust (the same choice as the Makefile's CARGO)
 if cargo --version >/dev/null 2>&1; then CARGO=(cargo); RUST="$(cargo --version) (rustup)"
@@ -42,10 +44,10 @@ PY=$(command -v python3)
 export PIP_CACHE_DIR=$PWD/build/cache/pip PIP_DISABLE_PIP_VERSION_CHECK=1
 if "$PY" -m pip --version >/dev/null 2>&1 && ! "$PY" -c 'import sys, sysconfig, os; sys.exit(not os.path.exists(os.path.join(sysconfig.get_path("stdlib"), "EXTERNALLY-MANAGED")))'; then
   say "$PY -m pip install -r requirements.txt"
-  "$PY" -m pip install -q --root-user-action=ignore -r requirements.txt
+  retry "$PY" -m pip install -q --root-user-action=ignore -r requirements.txt
 else
   say "$PY is Debian's: apt-get install python3-yaml"
-  $SUDO apt-get install -y -qq --no-install-recommends python3-yaml >/dev/null
+  retry $SUDO apt-get install -y -qq --no-install-recommends python3-yaml >/dev/null
 fi
 "$PY" -c 'import yaml' || { say "$PY still lacks PyYAML (requirements.txt)"; exit 1; }
 
