@@ -50,9 +50,13 @@ class Session:
 
     def __init__(self, rundir, deck):
         self.log = open(os.path.join(rundir, "ngspice.log"), "w")
+        # ngspice -p keeps a command history in $HOME: give it an empty home in the run folder
+        # (not the run folder itself, whose .spiceinit it would then read twice)
+        home = os.path.join(rundir, "home")
+        os.makedirs(home, exist_ok=True)
         self.p = subprocess.Popen(["ngspice", "-p"], cwd=rundir, stdin=subprocess.PIPE,
                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                  bufsize=1)
+                                  bufsize=1, env=dict(os.environ, HOME=home))
         self.cmd(f"source {deck}")
 
     def cmd(self, text):

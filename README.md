@@ -158,21 +158,18 @@ output (`seu/stated.yaml`; `make -C seu check`). The kit's hd dlxtp_1 flips at 9
 
 ## CI time
 
-- The last landed submission's CI (clean clone, the grader's machine): **1412 s** (23.5 min), before
-  RH_DICE_DFF_X1 joined.
-- Liberty regeneration alone, 2026-12-16, all 19 characterised cells with RH_MAJ3D_X1 (one DUT per
-  transient, `char/README.md`): `rm -rf build/char && time taskset -c 2,3 make -C char -j2 all` on two
-  otherwise idle cores: **13 min 13 s wall, 25.7 CPU-min**; a second run later on the same host
-  (`rm -rf build/char && time taskset -c 0,1 make -C char -j2 check` in a clean clone, box otherwise
-  idle): **19 min 30 s wall, 38.0 CPU-min**, files equal. The host's speed varies this much; the issue's
-  aim (under 15 min on 2 cores) is met only in the first run.
-- Full clean-clone CI on 2 cores, 2026-12-16 (`git clone -q . ../ci-check && cd ../ci-check && time
-  CI=true taskset -c 0,1 bash .ci/run`, the other 6 cores of the box busy with other jobs): at 267508c
-  (before RH_MAJ3D_X1 joined the Liberty) **29 min 10 s wall, 52.8 CPU-min**; at dceb097 (RH_MAJ3D_X1 in
-  the Liberty) **40 min 54 s wall, 71.4 CPU-min**; at 7082bbd (with the block flow, `flow/`) **46 min
-  59 s wall, 77.7 CPU-min**, all gates passed. `make -C char test` now regenerates and compares the
-  Liberty first and prints its time: 1072 s in that run (2 cores, while another CI run characterised
-  on two other cores of the box; 13 min 13 s above on quieter cores). The block flow: ~4 min of it.
+- **Clean clone, empty `HOME`, 2 cores** (the command run before every stop: `rm -rf ../ci-check && git
+  clone -q . ../ci-check && cd ../ci-check && time HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`),
+  2026-12-16, all gates passed, 9 unmet figures printed last: at 859bf1c **27 min 14 s wall, 50.2
+  CPU-min** (setup with Debian's cargo 1.85 and the crates fetched into `build/cargo`: about 40 s of it);
+  at a2ce31c and 1522ad5, run two at a time on cores 0,1 and 2,3 of the 8-core box, 27 min 03 s and
+  27 min 01 s. After such a run `HOME` holds only rustup's `settings.toml` (written by the probe that
+  finds rustup without a toolchain).
+- Liberty regeneration (three corners, 19 characterised cells), printed by `make -C char test` in those
+  runs: 668 s, 665 s, 715 s. Earlier on the same host: 13 min 13 s (`rm -rf build/char && time taskset
+  -c 2,3 make -C char -j2 all`, cores otherwise idle), 1072 s and 19 min 30 s; the 15-minute aim is not
+  reliably met (`reports/unmet.md`).
+- The last landed submission's CI (clean clone, the grader's machine): 1669 s (27.8 min).
 
 ## Known limits
 
