@@ -24,7 +24,7 @@ export KLAYOUT_HOME := $(CURDIR)/build/klayout-home
 
 .PHONY: setup check test library sim liberty verilog cargo-test layout-test arleq bench flow unmet fuzz
 setup:
-	@bash tools/setup.sh
+	@CARGO="$(CARGO)" bash tools/setup.sh
 	$(CARGO) build --release --locked
 	@echo "setup: tools installed and found, arleq built"
 
@@ -72,7 +72,7 @@ test: cargo-test layout-test verilog check liberty flow
 
 # The one list of figures not yet met and cells left out of a gate, printed last.
 unmet:
-	@bash tools/unmet.sh reports/unmet.md
+	@python3 tools/unmet.py reports/unmet.md
 
 bench: arleq
 	@bash tools/bench.sh

@@ -12,9 +12,8 @@ PY    ?= python3
 JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
 B     := $(abspath ../build)
 D     := ../design/ARLEQ_RH_SKY130A
-DICE_ALL := RH_DICE_DLATCH_P_X1 RH_DICE_DLATCH_N_X1 RH_DICE_DLATCHR_P_X1 RH_DICE_DLATCHR_N_X1 RH_DICE_DFF_X1 RH_DICE_DFFR_X1 RH_GG_DLATCH_X1 RH_QUATRO_DLATCH_X1
 # every one is in the library: a missing view fails the netlist build, never drops the cell
-DICE  := $(DICE_ALL)
+DICE  := RH_DICE_DLATCH_P_X1 RH_DICE_DLATCH_N_X1 RH_DICE_DLATCHR_P_X1 RH_DICE_DLATCHR_N_X1 RH_DICE_DFF_X1 RH_DICE_DFFR_X1 RH_GG_DLATCH_X1 RH_QUATRO_DLATCH_X1
 VOTER := RH_MAJ3_X1 RH_MAJ3_X2 RH_MAJ3D_X1
 net = $(if $(wildcard $(D)/$(1).mag),$(B)/pex/$(1).spice,$(B)/xschem/$(1).spice)
 

@@ -31,11 +31,11 @@ import yaml
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "char"))
-from arleqchar.spiceinit import write_spiceinit  # noqa: E402
+from arleqchar.spiceinit import combined_models, write_spiceinit  # noqa: E402
 BUILD = os.path.join(ROOT, "build")
 OUT = os.environ.get("SEU_OUT") or os.path.join(BUILD, "seu")   # SEU_OUT: a private folder
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = os.path.join(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice")
+MODELS = os.path.join(combined_models(), "sky130.lib.spice")
 KIT_SPICE = os.path.join(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 CORNERS = {"tt": dict(lib="tt", temp=25, vdd=1.8), "ss": dict(lib="ss", temp=100, vdd=1.6)}

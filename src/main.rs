@@ -105,15 +105,6 @@ fn run(cli: Cli) -> ArqResult<bool> {
     if let Some(d) = &cli.svg {
         let _ = arleq::checks::lef_common::SVG_DIR.set(d.clone());
     }
-    let a = match cli.cmd {
-        Cmd::Check(a) => a,
-        Cmd::Spec {
-            path,
-            corner,
-            out,
-            quiet,
-        } => return arleq::spec::cli::run(&path, &corner, out.as_deref(), quiet),
-    };
     let CheckArgs {
         libdir,
         profile,
@@ -125,7 +116,15 @@ fn run(cli: Cli) -> ArqResult<bool> {
         only,
         quiet,
         deny_skipped,
-    } = a;
+    } = match cli.cmd {
+        Cmd::Check(a) => a,
+        Cmd::Spec {
+            path,
+            corner,
+            out,
+            quiet,
+        } => return arleq::spec::cli::run(&path, &corner, out.as_deref(), quiet),
+    };
     let only: Vec<&'static str> = if only.is_empty() {
         CHECKS.to_vec()
     } else {

@@ -5,8 +5,8 @@
 #      serves. PATH decides which build runs: on a `chip` machine the newer ones in
 #      /usr/local/bin come first; the Debian ones are what a machine without them gets.
 #   2. Rust: rustup's cargo keeps its toolchains under $HOME and does not run where HOME is
-#      new and empty; then Debian's cargo and rustc are installed and used (the Makefile picks
-#      the cargo that runs; Cargo.toml states rust-version, the build is --locked).
+#      new and empty; then Debian's cargo and rustc are installed and used. The Makefile picks
+#      the cargo (CARGO, passed in here); Cargo.toml states rust-version, the build is --locked.
 #   3. Python: the packages in requirements.txt, for the interpreter the Makefiles call
 #      (`python3` on PATH, PY in the sub-Makefiles), with pip's cache under build/.
 #   4. What Debian does not serve (Magic, Netgen, OpenROAD with OpenSTA, OpenROAD-flow-scripts,
@@ -16,6 +16,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+CARGO=${CARGO:?run as make setup, whose CARGO is the cargo that runs (rustup or Debian)}
 say() { echo "setup: $*"; }
 # a registry that fails once (a dropped connection) gets two more tries; a 'no' fails all three
 retry() { local i; for i in 1 2 3; do "$@" && return 0; say "try $i failed: $*"; sleep 5; done; return 1; }
@@ -27,16 +28,11 @@ if [ "$(id -u)" = 0 ]; then SUDO=; elif command -v sudo >/dev/null; then SUDO=su
 debs=(make diffutils gawk coreutils util-linux ca-certificates   # make, diff/cmp, awk, taskset
       python3 python3-pip                                            # a python3 where PATH has none
       ngspice xschem iverilog yosys klayout)                         # the tools Debian serves
-cargo --version >/dev/null 2>&1 || debs+=(cargo rustc)
+[ "$CARGO" = cargo ] || debs+=(cargo rustc)
 say "apt-get install ${debs[*]}"
 export DEBIAN_FRONTEND=noninteractive
 retry $SUDO apt-get update -qq
 retry $SUDO apt-get install -y -qq --no-install-recommends "${debs[@]}" >/dev/null
-
-# 2. Rust (the same choice as the Makefile's CARGO)
-if cargo --version >/dev/null 2>&1; then CARGO=(cargo); RUST="$(cargo --version) (rustup)"
-else CARGO=(env RUSTC=/usr/bin/rustc RUSTDOC=/usr/bin/rustdoc /usr/bin/cargo)
-     RUST="$(/usr/bin/cargo --version) (Debian; rustup has no toolchain for HOME=$HOME)"; fi
 
 # 3. Python packages for python3 on PATH. Debian's own python3 refuses pip (PEP 668): there
 #    the same packages come from Debian.
@@ -63,11 +59,11 @@ for t in ngspice xschem iverilog vvp yosys klayout; do
   need "sky130A ngspice models: no $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 [ -f "$FLOW_HOME/Makefile" ] && [ -d "$FLOW_HOME/platforms/sky130hs" ] ||
   need "OpenROAD-flow-scripts with sky130hs: no $FLOW_HOME/Makefile or platforms/sky130hs (set FLOW_HOME)"
-"${CARGO[@]}" --version >/dev/null 2>&1 || need "cargo: neither rustup's nor /usr/bin/cargo runs"
+$CARGO --version >/dev/null 2>&1 || need "cargo: $CARGO does not run"
 [ $miss = 0 ] || exit 1
 
 say "python3 = $PY ($("$PY" --version 2>&1), PyYAML $("$PY" -c 'import yaml; print(yaml.__version__)'))"
-say "rust    = $RUST"
+say "rust    = $($CARGO --version) ($CARGO)"
 for t in magic netgen ngspice xschem iverilog yosys klayout openroad; do
   printf 'setup: %-8s= %s\n' "$t" "$(command -v $t)"; done
 say "PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME"

@@ -3,17 +3,13 @@ that reports/hardened_cells.md judges (a NOT met there has its row here; a met a
 Run: python3 -m unittest discover -s tools -p "test_*.py" """
 import os
 import re
+import sys
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-UNMET = os.path.join(ROOT, "reports", "unmet.md")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from unmet import ROOT, UNMET, rows  # noqa: E402  (the parser make test's print counts with)
+
 HARDENED = os.path.join(ROOT, "reports", "hardened_cells.md")
-
-
-def rows(text):
-    """Body rows of the one table: lists of 4 stripped cells."""
-    lines = [ln for ln in text.splitlines() if ln.startswith("|")]
-    return [[c.strip() for c in ln.strip().strip("|").split("|")] for ln in lines[2:]]
 
 
 def aim_verdicts(text):

@@ -15,15 +15,10 @@ def combined_models():
     return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 
 
-def spinit():
-    """The combined models' spinit."""
-    return os.path.join(combined_models(), "spinit")
-
-
 def write_spiceinit(folder):
     """folder/.spiceinit = the combined models' spinit + `set num_threads=1` (folder made if
     missing); returns its path."""
-    src = spinit()
+    src = os.path.join(combined_models(), "spinit")
     if not os.path.isfile(src):
         raise SystemExit(f"{src} missing: the sky130A PDK is expected under $PDK_ROOT "
                          f"(PDK_ROOT={os.environ.get('PDK_ROOT', 'unset, /opt/pdk assumed')})")

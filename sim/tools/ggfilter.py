@@ -63,10 +63,13 @@ def deck(body, nodes, corner, v, lab, w, path):
         f.write("\n".join(L) + "\n")
 
 
+def trial_dir(corner, v, lab):
+    """One folder per parallel bisection (its own .spiceinit: ngspice reads it from the cwd)."""
+    return os.path.join(OUT, "decks", f"{corner}_{v}_{lab}")
+
+
 def trial(body, nodes, corner, v, lab, w):
-    # one folder per parallel bisection (its own .spiceinit: ngspice reads it from the cwd)
-    d = os.path.join(OUT, "decks", f"{corner}_{v}_{lab}")
-    write_spiceinit(d)
+    d = trial_dir(corner, v, lab)
     p = os.path.join(d, "trial.spice")
     deck(body, nodes, corner, v, lab, w, p)
     o = subprocess.run(["ngspice", "-b", p], capture_output=True, text=True, cwd=d).stdout
@@ -79,6 +82,7 @@ def trial(body, nodes, corner, v, lab, w):
 
 def bisect(args):
     body, nodes, corner, v, lab = args
+    write_spiceinit(trial_dir(corner, v, lab))
     if not trial(body, nodes, corner, v, lab, WMAX):
         return corner, v, lab, None
     lo, hi = 0.0, WMAX

@@ -103,8 +103,7 @@ def inst(cell, name, d, g, q):
 
 
 def run(deck, rundir, name, need_meas=None):
-    os.makedirs(rundir, exist_ok=True)
-    write_spiceinit(rundir)
+    write_spiceinit(rundir)   # makes rundir
     with open(os.path.join(rundir, name + ".cir"), "w") as f:
         f.write(deck)
     with open(os.path.join(rundir, name + ".log"), "w") as log, SLOTS:

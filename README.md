@@ -50,7 +50,7 @@ ARLEQ is two things that prove each other:
 | `src/`, `tests/`, `fuzz/` | arleq (library + binary), integration tests and `tests/cases/` damaged libraries, the `.mag` fuzz target |
 | `tools/bench.sh` | `make bench`: arleq on the kit's sky130_fd_sc_hd |
 | `tools/setup.sh`, `requirements.txt` | `make setup`: what it installs and checks (below) |
-| `reports/unmet.md` | the one list of unmet figures and cells left out of a gate, printed last by `make test` (`tools/unmet.sh`; `tools/test_unmet.py` keeps it in step with `reports/hardened_cells.md`) |
+| `reports/unmet.md` | the one list of unmet figures and cells left out of a gate, printed last by `make test` (`tools/unmet.py`; `tools/test_unmet.py` keeps it in step with `reports/hardened_cells.md`) |
 | `char/arleqchar/spiceinit.py` | the one writer of every ngspice run folder's `.spiceinit` (combined models' spinit, `set num_threads=1`), for char, sim and seu |
 
 GDS, extraction output, waveforms and reports of runs are built into `build/` (ignored), never committed.
