@@ -4,6 +4,7 @@
 #   make check   build ARLEQ_RH_SKY130A from source, sign it off, simulate it, run arleq check on it
 #   make test    every gate CI runs (.ci/run calls setup, then exactly this); prints reports/unmet.md last
 #   make flow    a block of our cells through OpenROAD-flow-scripts, routed, DRC-clean (in test)
+#   make synth   ORFS's gcd synthesised onto our tt Liberty (area and speed ABC scripts), proven equal (in test)
 #   make bench   arleq speed on the kit's sky130_fd_sc_hd (a benchmark, not a test)
 
 PDK_ROOT ?= /opt/pdk
@@ -22,7 +23,7 @@ export XDG_CACHE_HOME := $(CURDIR)/build/cache
 export XDG_STATE_HOME := $(CURDIR)/build/state
 export KLAYOUT_HOME := $(CURDIR)/build/klayout-home
 
-.PHONY: setup check test library sim liberty verilog cargo-test layout-test arleq bench flow unmet fuzz
+.PHONY: setup check test library sim liberty verilog cargo-test layout-test arleq bench flow synth unmet fuzz
 setup:
 	@CARGO="$(CARGO)" bash tools/setup.sh
 	$(CARGO) build --release --locked
@@ -65,7 +66,12 @@ check: arleq library sim
 flow: library
 	$(MAKE) -C flow check
 
-test: cargo-test layout-test verilog check liberty flow
+# Real RTL (ORFS's gcd) through Yosys + ABC onto the committed tt Liberty, proven equal to the RTL
+# by yosys-abc dsec, beside sky130hs; with its must-fail cases (synth/Makefile)
+synth:
+	$(MAKE) -C synth check
+
+test: cargo-test layout-test verilog check liberty synth flow
 	$(MAKE) -C seu check JOBS=$(JOBS)
 	@echo "make test: all gates passed"
 	@$(MAKE) --no-print-directory unmet

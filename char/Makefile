@@ -2,6 +2,7 @@
 #   make -C char -j2 all        characterise every cell x corner, write ../lib/*.lib
 #   make -C char -j2 check      regenerate into ../build/char/lib and diff with ../lib (CI)
 #   make -C char -j2 accuracy   independent re-simulation, one arc per cell, tt and ss, 10 %
+#   make -C char drive          cells stating `drive: REF` in cells.yaml drive their load as REF does (10 %)
 #   make -C char tools          OpenSTA + Yosys read every lib; STA times an inv/buf chain
 #   make -C char verilog        specify delays of verilog/ match lib/ (tt); Icarus -gspecify test
 #   make -C char report         ../reports/liberty.md (ours vs sky130_fd_sc_hs/hd at 50 ps, 5 fF)
@@ -15,7 +16,8 @@ C        := $(B)/char
 PY       ?= python3
 LIBNAME  := ARLEQ_RH_SKY130A
 CORNERS  := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
-COMB     := RH_INV_X1 RH_INV_X2 RH_INV_X4 RH_BUF_X2 RH_BUF_X4 RH_MAJ3_X1 RH_MAJ3_X2 RH_MAJ3D_X1 RH_TIEHI RH_TIELO RH_DECAP
+COMB     := RH_INV_X1 RH_INV_X2 RH_INV_X4 RH_BUF_X2 RH_BUF_X4 RH_NAND2_X1 RH_NAND2_X2 RH_NOR2_X1 RH_NOR2_X2 \
+            RH_MAJ3_X1 RH_MAJ3_X2 RH_MAJ3D_X1 RH_TIEHI RH_TIELO RH_DECAP RH_DIODE
 # Sequential cells are characterised from build/pex, the extracted netlist, like every cell (a
 # cell without its layout fails the build, never drops out of the libs); `make seqdev`
 # characterises them from SEQ_NETDIR (default: the xschem netlists) into build/char/dev.
@@ -31,7 +33,7 @@ DEV      := $(foreach k,$(CORNERS),$(C)/dev/lib/$(LIBNAME)__$(k).lib)
 
 .SECONDARY:
 .DELETE_ON_ERROR:
-.PHONY: all check accuracy tools verilog report unit test lpe clean seqdev seqdev-tools
+.PHONY: all check accuracy drive tools verilog report unit test lpe clean seqdev seqdev-tools
 all: $(GEN)
 	mkdir -p ../lib
 	cp $(GEN) ../lib/
@@ -70,6 +72,9 @@ accuracy: | lpe
 tools:
 	bash checks/tools.sh ../lib $(C)/tools
 
+drive:
+	$(PY) checks/drive.py cells.yaml ../lib
+
 report:
 	$(PY) checks/report.py ../lib ../reports/liberty.md checks/report_notes.md
 
@@ -89,7 +94,7 @@ verilog:
 test: unit
 	@t0=$$(date +%s); $(MAKE) --no-print-directory check && \
 	  echo "liberty regeneration and compare: $$(( $$(date +%s) - t0 )) s"
-	$(MAKE) --no-print-directory accuracy tools verilog
+	$(MAKE) --no-print-directory accuracy drive tools verilog
 
 clean:
 	rm -rf $(C)

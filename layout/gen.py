@@ -59,6 +59,7 @@ TAP_ENC = u(0.12)    # licon.7 tap enclosure of licon, one direction
 # the cell edge keeps NPC 0.135 inside, so two abutted cells keep npc.2 (0.27).
 PC_EDGE = u(0.235)
 NW_ENC_TAP = u(0.18)  # diff/tap.10 nwell enclosure of n-tap
+NDIFF_NW = u(0.34)   # diff/tap.9 n+ diffusion (and ndiode) to nwell
 
 
 class GenError(Exception):
@@ -478,6 +479,44 @@ class Cell:
         self.add("locali", m + DIFF_ENC, 0, W - m - DIFF_ENC, py1 - TAP_ENC + LI_ENC)
         self.add("locali", mn + DIFF_ENC, ny0 + TAP_ENC - LI_ENC, W - mn - DIFF_ENC, self.height)
 
+    # ---------------------------------------------------------------- diode
+    def draw_diode(self):
+        """Antenna diode (kind: diode): one n+ diffusion in the p-well (Magic `ndiode`, extracted
+        as sky130_fd_pr__diode_pw2nd_05v5 from the pin to VNB) filling the template's ndiff zone
+        (edge margins, y0 up to diff/tap.9 below the nwell), contacted by one `ndiodec` (licon.5a/5c
+        enclosures; Magic cuts its 0.17 licons) to one li1 strip, the pin. The strip spans the
+        li1 tracks inside the cell and runs from li.5 below the contact up to li.3 below the VPWR
+        rail's li1, so the pin holds every met1 track crossing between the rails on each track."""
+        ports = self.desc["ports"]
+        pins = [n for n in ports if n not in ("VGND", "VPWR", "VPB", "VNB")]
+        if len(pins) != 1:
+            raise GenError(f"{self.name}: a diode cell has exactly one signal pin, not {pins}")
+        net = pins[0]
+        W, m, H = self.width, self.margin, CON // 2
+        top = u(self.tpl["wells"]["nwell"]["y0"]) - NDIFF_NW
+        if top - self.nd_y0 < CON + 2 * DIFF_ENC_Y:
+            raise GenError(f"{self.name}: no room for a contacted diode below the nwell")
+        self.add("ndiode", m, self.nd_y0, W - m, top)
+        cx1, cx2 = m + DIFF_ENC, W - m - DIFF_ENC
+        cy1, cy2 = self.nd_y0 + DIFF_ENC_Y, top - DIFF_ENC_Y
+        self.add("ndiodec", cx1, cy1, cx2, cy2)
+        tx0, tp = self.li_x
+        tracks = [t for t in range(tx0, W, tp) if m <= t - H and t + H <= W - m]
+        rail_li = {r["net"]: (u(r["y"]) - u(r["li1_width"]) // 2, u(r["y"]) + u(r["li1_width"]) // 2)
+                   for r in self.tpl["rails"]}
+        lx1, lx2 = min([cx1] + [t - H for t in tracks]), max([cx2] + [t + H for t in tracks])
+        ly1, ly2 = cy1 - LI_ENC, rail_li["VPWR"][0] - LI_SP
+        if ly1 < rail_li["VGND"][1] + LI_SP:
+            raise GenError(f"{self.name}: diode li1 closer than li.3 to the VGND rail")
+        self.add("locali", lx1, ly1, lx2, ly2)
+        pts = sorted((t, y) for t in tracks for y in self.met1_tracks()
+                     if lx1 <= t - H and t + H <= lx2 and ly1 <= y - H and y + H <= ly2)
+        if len(pts) < 2:
+            raise GenError(f"{self.name}: pin {net} has {len(pts)} access point(s), needs 2")
+        self.access_points = {net: pts}
+        self.pin_xy = {net: pts[0]}
+        self.labels.append(("locali", pts[0][0], pts[0][1], pts[0][0], pts[0][1], net, True))
+
     # ---------------------------------------------------------------- write
     def build(self):
         kind = self.desc.get("kind", "logic")
@@ -485,6 +524,8 @@ class Cell:
             self.frame(self.desc["sites"] * self.site)
             if kind == "tap":
                 self.draw_tap()
+            elif kind == "diode":
+                self.draw_diode()
             return self
         if self.desc.get("style") == "complex":
             return self.build_complex()
@@ -855,8 +896,8 @@ class Cell:
             R.reserve(net, "met1", R.mcon_ok(net, x, y))
 
     def mag_text(self):
-        order = ["nwell", "pwell", "ndiff", "pdiff", "psubdiff", "nsubdiff", "nmos", "pmoshvt",
-                 "poly", "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont",
+        order = ["nwell", "pwell", "ndiff", "pdiff", "psubdiff", "nsubdiff", "ndiode", "nmos", "pmoshvt",
+                 "poly", "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "ndiodec", "polycont",
                  "locali", "viali", "metal1"]
         out = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
         for layer in order:

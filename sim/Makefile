@@ -10,8 +10,8 @@
 B       := $(abspath ../build)
 S       := $(B)/sim
 PY      ?= python3
-ALL_CELLS := RH_INV_X1 RH_INV_X2 RH_INV_X4 RH_BUF_X2 RH_BUF_X4 RH_MAJ3_X1 RH_MAJ3_X2 RH_MAJ3D_X1 RH_TIEHI RH_TIELO \
-             RH_TAP RH_FILL1 RH_FILL2 RH_FILL4 RH_FILL8 RH_DECAP
+ALL_CELLS := RH_INV_X1 RH_INV_X2 RH_INV_X4 RH_BUF_X2 RH_BUF_X4 RH_NAND2_X1 RH_NAND2_X2 RH_NOR2_X1 RH_NOR2_X2 \
+             RH_MAJ3_X1 RH_MAJ3_X2 RH_MAJ3D_X1 RH_TIEHI RH_TIELO RH_TAP RH_FILL1 RH_FILL2 RH_FILL4 RH_FILL8 RH_DECAP RH_DIODE
 # DICE, Quatro and guard-gate sequential cells (kind seq), all drawn: a missing layout fails the build
 DICE_CELLS := RH_DICE_DLATCH_P_X1 RH_DICE_DLATCH_N_X1 RH_DICE_DLATCHR_P_X1 RH_DICE_DLATCHR_N_X1 RH_DICE_DFF_X1 RH_DICE_DFFR_X1 RH_GG_DLATCH_X1 RH_QUATRO_DLATCH_X1
 ALL_CELLS += $(DICE_CELLS)

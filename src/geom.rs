@@ -410,3 +410,32 @@ mod tests {
         );
     }
 }
+
+/// Union-find over shape indices (path compression): the nets of a cell's
+/// shapes, shared by the checks that join shapes into nets.
+pub struct Dsu(pub Vec<usize>);
+impl Dsu {
+    /// n singletons.
+    pub fn new(n: usize) -> Dsu {
+        Dsu((0..n).collect())
+    }
+    pub fn find(&mut self, a: usize) -> usize {
+        let mut r = a;
+        while self.0[r] != r {
+            r = self.0[r];
+        }
+        let mut x = a;
+        while self.0[x] != r {
+            let n = self.0[x];
+            self.0[x] = r;
+            x = n;
+        }
+        r
+    }
+    pub fn join(&mut self, a: usize, b: usize) {
+        let (a, b) = (self.find(a), self.find(b));
+        if a != b {
+            self.0[a] = b;
+        }
+    }
+}

@@ -25,6 +25,7 @@ pub const CHECKS: &[&str] = &[
     "lef-grid",
     "pin-access",
     "array-route",
+    "lef-antenna",
 ];
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize)]

@@ -3,6 +3,7 @@
 //!   lib <LIBNAME>        library folder under design/
 //!   fires <check-id>     a check that must fail (none listed: must exit 0)
 //!   fires <check-id> <CELL> [text]   ... for that cell, with a finding containing text
+//!   passes <check-id> [<CELL>]   a check that must run and pass (on that cell, else on every cell)
 //!   profile <FILE>       profile (row template) file, relative to the case folder
 
 use std::path::{Path, PathBuf};
@@ -15,6 +16,7 @@ fn cases_dir() -> PathBuf {
 struct Expect {
     lib: String,
     fires: Vec<String>,
+    passes: Vec<String>,
     profile: Option<String>,
 }
 
@@ -23,6 +25,7 @@ fn read_expect(p: &Path) -> Expect {
     let mut e = Expect {
         lib: String::new(),
         fires: Vec::new(),
+        passes: Vec::new(),
         profile: None,
     };
     for l in text
@@ -33,6 +36,7 @@ fn read_expect(p: &Path) -> Expect {
         match l.split_once(' ') {
             Some(("lib", v)) => e.lib = v.trim().to_string(),
             Some(("fires", v)) => e.fires.push(v.trim().to_string()),
+            Some(("passes", v)) => e.passes.push(v.trim().to_string()),
             Some(("profile", v)) => e.profile = Some(v.trim().to_string()),
             _ => panic!("{}: bad line `{l}`", p.display()),
         }
@@ -105,6 +109,37 @@ fn every_case_fires_its_named_check() {
                 });
                 assert!(failed, "case {name}: `fires {spec}` did not happen");
             }
+        }
+        for spec in &exp.passes {
+            let mut parts = spec.splitn(2, ' ');
+            let check = parts.next().unwrap();
+            let cell = parts.next().map(str::trim);
+            let mut ran = 0;
+            for e in std::fs::read_dir(&out).unwrap() {
+                let p = e.unwrap().path();
+                if p.extension().is_none_or(|x| x != "json") {
+                    continue;
+                }
+                let v: serde_json::Value =
+                    serde_json::from_str(&std::fs::read_to_string(&p).unwrap()).unwrap();
+                if cell.is_some_and(|c| v["cell"] != c) {
+                    continue;
+                }
+                for c in v["checks"].as_array().unwrap() {
+                    if c["id"] == check {
+                        ran += 1;
+                        assert_eq!(
+                            c["status"], "pass",
+                            "case {name}: `passes {spec}`: {} is {}: {}",
+                            v["cell"], c["status"], c["findings"]
+                        );
+                    }
+                }
+            }
+            assert!(
+                ran > 0,
+                "case {name}: `passes {spec}`: the check did not run"
+            );
         }
         assert!(
             out.join("summary.md").is_file(),

@@ -102,6 +102,86 @@ module RH_BUF_X4 (
   endspecify
 endmodule
 
+module RH_NAND2_X1 (
+    output wire Y,
+    input  wire A,
+    input  wire B
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+  assign Y = ~(A & B);
+
+  specify
+    (A => Y) = (0.101, 0.047);
+    (B => Y) = (0.083, 0.043);
+  endspecify
+endmodule
+
+module RH_NAND2_X2 (
+    output wire Y,
+    input  wire A,
+    input  wire B
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+  assign Y = ~(A & B);
+
+  specify
+    (A => Y) = (0.084, 0.039);
+    (B => Y) = (0.065, 0.036);
+  endspecify
+endmodule
+
+module RH_NOR2_X1 (
+    output wire Y,
+    input  wire A,
+    input  wire B
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+  assign Y = ~(A | B);
+
+  specify
+    (A => Y) = (0.096, 0.052);
+    (B => Y) = (0.082, 0.045);
+  endspecify
+endmodule
+
+module RH_NOR2_X2 (
+    output wire Y,
+    input  wire A,
+    input  wire B
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+  assign Y = ~(A | B);
+
+  specify
+    (A => Y) = (0.079, 0.046);
+    (B => Y) = (0.065, 0.038);
+  endspecify
+endmodule
+
 module RH_MAJ3_X1 (
     output wire X,
     input  wire A,
@@ -461,6 +541,19 @@ endmodule
 
 module RH_FILL8 (
 `ifdef USE_POWER_PINS
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+endmodule
+
+// Antenna diode (n+ diffusion to VNB): DIODE only loads the net it is tied to; no logic.
+module RH_DIODE (
+    input  wire DIODE
+`ifdef USE_POWER_PINS
+    ,
     inout wire VPWR,
     inout wire VGND,
     inout wire VPB,

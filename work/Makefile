@@ -92,10 +92,12 @@ $(B)/ext/%.lvs.spice $(B)/ext/%.pex.spice: $(D)/%.mag
 	  $(MAGIC) $(CURDIR)/magic/ext.tcl > ../$*.ext.log 2>&1
 	@test -s $(B)/ext/$*.lvs.spice
 
-# a composite (a .mag with `use` lines) loses its port-short resistors (tools/pex_ports.py says why)
-$(B)/pex/%.spice: $(B)/ext/%.pex.spice tools/pex_ports.py
+# a composite (a .mag with `use` lines) loses its port-short resistors (tools/pex_ports.py says why);
+# a cell with a diode (RH_DIODE) gets its diode area/perim in the units ngspice simulates (tools/pex_diode.py)
+$(B)/pex/%.spice: $(B)/ext/%.pex.spice tools/pex_ports.py tools/pex_diode.py
 	@mkdir -p $(@D)
-	if grep -q '^use ' $(D)/$*.mag; then $(PY) tools/pex_ports.py $< $@; else cp $< $@; fi
+	if grep -q '^use ' $(D)/$*.mag; then $(PY) tools/pex_ports.py $< $@; \
+	elif grep -q ' sky130_fd_pr__diode_' $<; then $(PY) tools/pex_diode.py $< $@; else cp $< $@; fi
 
 $(B)/lvs/%.ok: $(B)/ext/%.lvs.spice $(B)/xschem/%.spice
 	@mkdir -p $(@D)

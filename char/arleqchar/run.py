@@ -79,8 +79,10 @@ def write_stable(netlist, rundir):
 
 
 def cell_io(spec):
+    """Inputs: the pins the output functions read, and `inputs` (kind diode: a pin without arcs)."""
     outputs = list((spec.get("outputs") or {}).keys())
-    ins = sorted({p for f in (spec.get("outputs") or {}).values() for p in logic.pins(f)})
+    ins = sorted({p for f in (spec.get("outputs") or {}).values() for p in logic.pins(f)}
+                 | set(spec.get("inputs") or []))
     return ins, outputs
 
 
@@ -125,6 +127,8 @@ def characterise(cfg, cell, corner_name, netlist, rundir):
     need = set(ins) | set(outs) | {"VPWR", "VGND", "VPB", "VNB"}
     if set(ports) != need:
         raise SystemExit(f"{cell}: netlist ports {ports} != expected {sorted(need)}")
+    if kind == "diode":
+        return characterise_pins(cfg, cell, corner, ports, ins, netlist, rundir, text)
     slews = cfg["slews"] if kind == "comb" else []
     out_arcs = [(o, logic.arcs(spec["outputs"][o], ins)) for o in outs] if kind == "comb" else []
     # each output its load class: the cell's (`loads`), or its own (`out_loads`, a weaker output)
@@ -189,6 +193,33 @@ def characterise(cfg, cell, corner_name, netlist, rundir):
                     out["pincap"][pin] = {"rise": abs(m["q1"]) / vdd * 1e12,
                                           "fall": abs(m["q2"]) / vdd * 1e12}
     return out
+
+
+def characterise_pins(cfg, cell, corner, ports, ins, netlist, rundir, text):
+    """Input-only cell (kind diode, RH_DIODE): no outputs, no arcs. Leakage per input state with
+    the power the inputs deliver (spice.pin_deck), pin capacitance = input charge / VDD of one
+    rise and one fall at the index slew nearest 50 ps, as for every other input pin."""
+    vdd = float(corner["vdd"])
+    leak_states = [dict(zip(ins, b)) for b in itertools.product((0, 1), repeat=len(ins))]
+    slew = min(cfg["slews"], key=lambda s: abs(s - 0.05))
+    models = os.path.join(combined_models(), "sky130.lib.spice")
+    write_spiceinit(rundir)
+    stable = write_stable(netlist, rundir)
+    what = f"{cell} {corner['name']}"
+    res, leak = run_deck(spice.pin_deck(cell, ports, ins, leak_states, corner, slew, models, stable,
+                                        float(cfg.get("settle_min_ns", 0.0))), rundir, what)
+    caps = spice.parse_caps(open(os.path.join(rundir, "ngspice.log")).read())
+    if len(leak) != len(leak_states) or set(caps) != set(ins):
+        raise SystemExit(f"{what}: see {rundir}/ngspice.log: {len(leak)}/{len(leak_states)} leakage lines, "
+                         f"capacitance of {sorted(caps)} (inputs {ins})")
+    return {"cell": cell, "corner": corner["name"], "kind": "diode", "vdd": vdd,
+            "netlist_sha256": hashlib.sha256(canonical_netlist(text).encode()).hexdigest()[:16],
+            "inputs": ins, "outputs": [], "functions": {},
+            "leakage": [{"when": logic.when(st), "nW": -leak[s] * vdd * 1e9}
+                        for s, st in enumerate(leak_states)],
+            "slews": [], "loads": {}, "load_class": {}, "arcs": [],
+            "pincap": {p: {"rise": abs(caps[p][0]) / vdd * 1e12, "fall": abs(caps[p][1]) / vdd * 1e12}
+                       for p in ins}}
 
 
 def main(argv):

@@ -18,6 +18,9 @@ RAMP = 1.0 / (SLEW_HI - SLEW_LO)  # 0-100 % ramp time per 20-80 % slew
 
 LEAK_GMIN = 1e-15
 TRAN_GMIN = 1e-12
+# input-only cells (kind diode): ngspice puts gmin across every junction, and the antenna diode's
+# leakage IS one junction's current (a few fA at tt): 1e-15 S would add 1.8 fA at 1.8 V, 1e-18 S 2 aA
+DIODE_LEAK_GMIN = 1e-18
 RES_FIELDS = ["o1", "o2", "a1", "b1", "a2", "b2", "e1", "e2", "q1", "q2", "f1", "f2", "ti1", "ti2"]
 
 
@@ -95,6 +98,23 @@ def const(vdd, level):
     return f"[ {v} {v} {g(TD)} 1e-11 1e-11 1e-09 1 ]"
 
 
+def head(cell, corner, models, netlist, inputs, what=""):
+    """The top of a deck: models, temperature, the cell, the supply VS and per input a source
+    behind a 0 V ammeter VQ<pin>. Returns (lines, conn) with conn the DUT's port -> node map."""
+    L = [f"* {cell} @ {corner['name']}: ARLEQ characteriser deck{what} (generated, do not edit)",
+         f".lib {models} {corner['lib']}",
+         f".temp {corner['temp']}",
+         ".option tnom=25",
+         f".include {netlist}",
+         f"VS p 0 {g(float(corner['vdd']))}"]
+    conn = {"VGND": "0", "VNB": "0", "VPWR": "p", "VPB": "p"}
+    for p in inputs:
+        L.append(f"VI{p} s{p} 0 PULSE(0 0 {g(TD)} 1e-11 1e-11 1e-09 1)")
+        L.append(f"VQ{p} s{p} i{p} 0")
+        conn[p] = f"i{p}"
+    return L, conn
+
+
 def deck(cell, ports, inputs, outputs, copies, leak_states, corner, slews, models, netlist,
          settle_min_ns=0.0):
     """ONE DUT, every point a transient of its own. Each input is a PULSE source VI<pin>
@@ -107,17 +127,7 @@ def deck(cell, ports, inputs, outputs, copies, leak_states, corner, slews, model
     circuit, and a copy in a shared transient waits out the slowest one's settle.
     Leakage: per input state, `op` at gmin 1e-15 with the inputs held."""
     vdd = float(corner["vdd"])
-    L = [f"* {cell} @ {corner['name']}: ARLEQ characteriser deck (generated, do not edit)",
-         f".lib {models} {corner['lib']}",
-         f".temp {corner['temp']}",
-         ".option tnom=25",
-         f".include {netlist}",
-         f"VS p 0 {g(vdd)}"]
-    conn = {"VGND": "0", "VNB": "0", "VPWR": "p", "VPB": "p"}
-    for p in inputs:
-        L.append(f"VI{p} s{p} 0 PULSE(0 0 {g(TD)} 1e-11 1e-11 1e-09 1)")
-        L.append(f"VQ{p} s{p} i{p} 0")
-        conn[p] = f"i{p}"
+    L, conn = head(cell, corner, models, netlist, inputs)
     for o in outputs:
         conn[o] = f"y{o}"
         L.append(f"CL{o} y{o} 0 0")
@@ -171,9 +181,61 @@ def deck(cell, ports, inputs, outputs, copies, leak_states, corner, slews, model
     return "\n".join(L) + "\n"
 
 
+def pin_deck(cell, ports, inputs, leak_states, corner, slew, models, netlist, settle_min_ns=0.0):
+    """Input-only cell (kind diode: an antenna diode, no outputs, no arcs), ONE DUT as deck()
+    wires it. Leakage: per input state `op` at gmin DIODE_LEAK_GMIN; `LEAK` carries the supply
+    current minus the power the inputs deliver into the cell over VDD (the diode's junction
+    current enters through its pin; run.py's nW = -LEAK x VDD is then the cell's total static
+    power). Pin capacitance: per input, the others at 0, one transient with a rise and a fall of
+    `slew` (20-80 %), the input charge of each edge through the ammeter VQ<pin>: `CAP pin q1 q2`."""
+    vdd = float(corner["vdd"])
+    L, conn = head(cell, corner, models, netlist, inputs, ", input-only cell")
+    L.append(dut_line("D", cell, ports, conn))
+    L.append(".control")
+    L.append(f"option gmin={g(DIODE_LEAK_GMIN)}")
+    for s, st in enumerate(leak_states):
+        for p in inputs:
+            L.append(f"alter @vi{p}[pulse] = {const(vdd, st[p])}")
+        L.append("op")
+        L.append(f"let lk{s} = vs#branch" + "".join(f" - v(s{p})*vq{p}#branch/{g(vdd)}" for p in inputs))
+        L.append(f"echo LEAK {s} $&lk{s}")
+        L.append("destroy all")
+    L.append(f"option gmin={g(TRAN_GMIN)}")
+    tr, pw, t2, tstop, tmax = timing(slew, 0.0, 50.0, settle_min_ns)
+    w0 = TD - 0.05e-9
+    for p in inputs:
+        for o in inputs:
+            L.append(f"alter @vi{o}[pulse] = {const(vdd, 0)}")
+        L.append(f"alter @vi{p}[pulse] = [ 0 {g(vdd)} {g(TD)} {g(tr)} {g(tr)} {g(pw)} 1 ]")
+        L.append(f"tran {g(tmax)} {g(tstop)} 0 {g(tmax)}")
+        L += [f"meas tran q1 integ i(vq{p}) from={g(w0)} to={g(t2)}",
+              f"meas tran q2 integ i(vq{p}) from={g(t2)} to={g(tstop)}",
+              f"echo CAP {p} $&q1 $&q2",
+              "destroy all"]
+    L.append("echo DONE")
+    L.append("quit")
+    L.append(".endc")
+    L.append(".end")
+    return "\n".join(L) + "\n"
+
+
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RES_RE = re.compile(r"^RES (\d+) (\d+) (.*)$")
 LEAK_RE = re.compile(rf"^LEAK (\d+) ({_NUM})\s*$")
+CAP_RE = re.compile(r"^CAP (\S+) (.*)$")
+
+
+def parse_caps(text):
+    """pin_deck's `CAP pin q1 q2` lines -> {pin: (q1, q2)} (C); a failed measure is an error."""
+    caps = {}
+    for line in text.splitlines():
+        m = CAP_RE.match(line.strip())
+        if m:
+            vals = m.group(2).split()
+            if len(vals) != 2 or not all(re.fullmatch(_NUM, v) for v in vals):
+                raise ValueError(f"ngspice: incomplete capacitance line: {line.strip()}")
+            caps[m.group(1)] = tuple(map(float, vals))
+    return caps
 
 
 def parse_log(text):

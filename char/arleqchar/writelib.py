@@ -37,10 +37,17 @@ def header(cfg, corner, cells, models):
               " * Pin capacitance: input charge / VDD, slew 50 ps, smallest load. Leakage: DC `op`, per input",
               " *   state, outputs open, gmin 1e-15, nW (negative solver noise written as 0).",
               " * Not characterised: tap and fill cells (physical only, as the kit Liberty).",
-              ] + (seq_header(cfg) if any(c["kind"] in SEQ for c in cells) else []) + [
+              ] + (seq_header(cfg) if any(c["kind"] in SEQ for c in cells) else [])
+    lines += (DIODE_HEADER if any(c["kind"] == "diode" for c in cells) else []) + [
               " * Netlist sha256 (first 16 hex): " + ", ".join(f"{c['cell']} {c['netlist_sha256']}" for c in cells),
               " */"]
     return "\n".join(lines) + "\n"
+
+
+DIODE_HEADER = [
+    " * Antenna diode cells (kind diode, no arcs): leakage per input state is the total static power,",
+    " *   the supply's and the input's (the junction current enters through the pin), gmin 1e-18",
+    " *   (1e-15 S would double the fA junction current); pin capacitance as above."]
 
 
 def seq_header(cfg):

@@ -16,8 +16,9 @@ HS = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", "s
 HD = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd",
                   "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
 KIT = {"RH_INV_X1": "inv_1", "RH_INV_X2": "inv_2", "RH_INV_X4": "inv_4", "RH_BUF_X2": "buf_2",
-       "RH_BUF_X4": "buf_4", "RH_MAJ3_X1": "maj3_1", "RH_MAJ3_X2": "maj3_2", "RH_TIEHI": "conb_1", "RH_TIELO": "conb_1",
-       "RH_DECAP": {"hs": "decap_4", "hd": "decap_3"},
+       "RH_BUF_X4": "buf_4", "RH_NAND2_X1": "nand2_1", "RH_NAND2_X2": "nand2_2", "RH_NOR2_X1": "nor2_1",
+       "RH_NOR2_X2": "nor2_2", "RH_MAJ3_X1": "maj3_1", "RH_MAJ3_X2": "maj3_2", "RH_TIEHI": "conb_1", "RH_TIELO": "conb_1",
+       "RH_DECAP": {"hs": "decap_4", "hd": "decap_3"}, "RH_DIODE": "diode_2",
        "RH_DICE_DLATCH_P_X1": "dlxtp_1", "RH_DICE_DLATCH_N_X1": "dlxtn_1", "RH_DICE_DFF_X1": "dfxtp_1",
        "RH_DICE_DFFR_X1": "dfrtp_1", "RH_MAJ3D_X1": "maj3_1", "RH_QUATRO_DLATCH_X1": "dlxtp_1",
        "RH_GG_DLATCH_X1": "dlxtp_1", "RH_DICE_DLATCHR_P_X1": "dlrtp_1", "RH_DICE_DLATCHR_N_X1": "dlrtn_1"}

@@ -94,6 +94,27 @@ DONE
         self.assertIn("alter clZ = 5e-15", second)
         self.assertIn("meas tran o1 when v(yZ)=0.9 cross=1", second)
 
+    def test_pin_deck(self):
+        corner = {"name": "tt_025C_1v80", "lib": "tt", "temp": 25, "vdd": 1.8}
+        args = ("RH_DIODE", ["DIODE", "VGND", "VNB", "VPB", "VPWR"], ["DIODE"], [{"DIODE": 0}, {"DIODE": 1}],
+                corner, 0.05, "m.lib", "n.spice", 2.0)
+        d = spice.pin_deck(*args)
+        self.assertIn("XD iDIODE 0 0 p p RH_DIODE", d)          # one DUT, bodies as in a row
+        self.assertIn("option gmin=1e-18", d)                    # leakage: the junction's own fA
+        self.assertEqual(d.count("\nop\n"), 2)                   # a DC point per input state
+        # the supply's current and the power the input delivers (the diode's current enters there)
+        self.assertIn("let lk1 = vs#branch - v(sDIODE)*vqDIODE#branch/1.8", d)
+        self.assertEqual(d.count("\ntran "), 1)                   # one transient per input
+        self.assertIn("alter @viDIODE[pulse] = [ 0 1.8 1e-10 8.333333333333334e-11", d)
+        self.assertIn("echo CAP DIODE $&q1 $&q2", d)
+        self.assertNotIn("echo RES", d)                          # no arcs
+        self.assertEqual(d, spice.pin_deck(*args))               # deterministic
+
+    def test_parse_caps(self):
+        self.assertEqual(spice.parse_caps("x\nCAP DIODE 1.9E-15 -1.8e-15\nDONE\n"), {"DIODE": (1.9e-15, -1.8e-15)})
+        with self.assertRaises(ValueError):
+            spice.parse_caps("CAP DIODE 1.9E-15 $&q2\n")
+
     def test_timing(self):
         tr, pw, t2, tstop, tmax = spice.timing(0.06, 0.15, 50.0)
         self.assertAlmostEqual(tr, 1e-10)

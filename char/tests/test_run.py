@@ -12,6 +12,10 @@ class TestPlan(unittest.TestCase):
                          [1e-12] * 4 + [5e-12] * 2 + [10e-12])
         self.assertEqual(run.step_floor({}, 6), spice.TMAX_MIN)   # not configured
 
+    def test_cell_io_takes_pins_without_arcs(self):
+        self.assertEqual(run.cell_io({"kind": "diode", "inputs": ["DIODE"]}), (["DIODE"], []))
+        self.assertEqual(run.cell_io({"kind": "comb", "outputs": {"Y": "(!A)"}}), (["A"], ["Y"]))
+
     def test_outputs_take_their_own_loads_and_settle(self):
         arcs = [("X", [("A", [({}, "positive_unate")])]), ("DIS", [("A", [({}, "positive_unate")])])]
         small = [0.0005, 0.005, 0.04]

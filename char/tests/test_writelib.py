@@ -21,6 +21,13 @@ TIE = {"cell": "TIE", "corner": "tt_025C_1v80", "kind": "tie", "vdd": 1.8, "netl
        "leakage": [{"when": "", "nW": 0.0}], "slews": [], "loads": [], "pincap": {}, "arcs": []}
 
 
+DIODE = {"cell": "DIODE", "corner": "tt_025C_1v80", "kind": "diode", "vdd": 1.8, "netlist_sha256": "2" * 16,
+         "inputs": ["DIODE"], "outputs": [], "functions": {},
+         "leakage": [{"when": "!DIODE", "nW": -0.0}, {"when": "DIODE", "nW": 3.2e-06}],
+         "slews": [], "loads": {}, "load_class": {}, "arcs": [],
+         "pincap": {"DIODE": {"rise": 0.00113, "fall": 0.00111}}}
+
+
 class TestWriteLib(unittest.TestCase):
     def text(self):
         lib = writelib.build(CFG, "tt_025C_1v80", [INV, TIE], {"INV": 0.96 * 3.33, "TIE": 0.96 * 3.33})
@@ -59,6 +66,25 @@ class TestWriteLib(unittest.TestCase):
         self.assertEqual(d.find("timing")[0].find("cell_rise")[0].args, ["delay_xh_2x2"])
         self.assertEqual(liberty.read_table(d.find("timing")[0].find("cell_rise")[0])[1], [0.001, 0.004])
         self.assertEqual(y.find("timing")[0].find("cell_rise")[0].args, ["delay_x1_2x2"])
+
+    def test_diode_cell(self):
+        cfg = dict(CFG, cells=dict(CFG["cells"], DIODE={"kind": "diode", "footprint": "RH_DIODE", "inputs": ["DIODE"]}))
+        text = writelib.build(cfg, "tt_025C_1v80", [INV, DIODE], {"INV": 1.0, "DIODE": 0.96 * 3.33}).text(
+            writelib.header(cfg, "tt_025C_1v80", [INV, DIODE], None))
+        self.assertIn("Antenna diode cells (kind diode", text)
+        cell = liberty.parse(text).find("cell", "DIODE")[0]
+        self.assertEqual(cell.get("area"), "3.1968")
+        self.assertEqual(cell.get("cell_footprint"), "RH_DIODE")
+        self.assertEqual(cell.get("cell_leakage_power"), "0.000001600")
+        self.assertEqual([(lp.get("when"), lp.get("value")) for lp in cell.find("leakage_power")],
+                         [("!DIODE", "0.000000000"), ("DIODE", "0.000003200")])
+        (pin,) = cell.find("pin")                                 # the one pin, an input, no arcs
+        self.assertEqual(pin.args, ["DIODE"])
+        self.assertEqual(pin.get("direction"), "input")
+        self.assertEqual(pin.get("capacitance"), "0.001120")
+        self.assertEqual(pin.find("timing"), [])
+        # libs without a diode cell keep their header
+        self.assertNotIn("Antenna diode", self.text())
 
     def test_byte_identical(self):
         self.assertEqual(self.text(), self.text())

@@ -55,6 +55,26 @@ class GeneratorTest(unittest.TestCase):
         with self.assertRaisesRegex(gen.GenError, "no room in the lane for net A_N"):
             build(bad)
 
+    def test_diode_cell(self):
+        c = build({"sites": 2, "kind": "diode", "class": "CORE ANTENNACELL",
+                   "ports": ["DIODE", "VGND", "VNB", "VPB", "VPWR"]}, "D")
+        t = c.mag_text()
+        (x1, y1, x2, y2), = c.rects["ndiode"]
+        # n+ diffusion in the ndiff zone, diff/tap.9 (0.34) below the nwell, 0.135 from the edges
+        self.assertEqual((x1, y1, x2, y2), (27, 56, 165, 289 - 68))
+        self.assertEqual(len(c.rects["ndiodec"]), 1)
+        self.assertIn("port 1 nsew signal input", t)
+        self.assertIn("string LEFclass CORE ANTENNACELL", t)
+        pts = c.access_points["DIODE"]
+        self.assertGreaterEqual(len(pts), 2)
+        for x, y in pts:
+            self.assertEqual((x - 48) % 96, 0)
+            self.assertEqual((y - 37) % 74, 0)
+
+    def test_diode_cell_needs_one_signal_pin(self):
+        with self.assertRaises(gen.GenError):
+            build({"sites": 2, "kind": "diode", "ports": ["VGND", "VNB", "VPB", "VPWR"]})
+
     def test_off_grid_value_is_refused(self):
         with self.assertRaises(ValueError):
             gen.u(0.1234)

@@ -373,6 +373,43 @@ def decap(cell, c, cond):
     return spi, m
 
 
+def diode(cell, c, cond):
+    """Antenna diode (n+ diffusion in the p-well, pin `pin`, to VNB): DC only, bodies tied as in a
+    row (VNB = VGND = 0), the pin driven by VD. op1: pin at VDD, the junction reverse-biased by
+    VDD: reverse leakage i_rev; op2: pin `v_forward` V below VNB: forward current i_fwd; dc1: pin
+    swept from 0 to -1.2 V: v_fwd, how far below VNB the pin sits when the diode carries
+    `i_forced` A. gmin 1e-18: ngspice puts gmin across every junction, and the default 1e-12 S
+    adds 1.8 pA at VDD to a junction that leaks a few fA."""
+    ports, spi = dc_common(cell, "diode DC")
+    pin = c["pin"].upper()
+    spi += ["VDD VPWR 0 {vdd}", "VSS VGND 0 0",
+            f"* bodies tied as in a row (VNB = VGND = 0); VD drives {pin}",
+            f"VD {pin} 0 {{vdd}}"]
+    spi += dut(cell, ports, {"VPB": "VPWR", "VNB": "VGND"})
+    spi += ["", ".control",
+            "option gmin=1e-18",
+            f"* op1: {pin} at VDD (reverse bias VDD) -> reverse leakage",
+            "op",
+            f"* op2: {pin} {fmt(c['v_forward'])} V below VNB -> forward current",
+            f"alter vd dc={fmt(-c['v_forward'])}",
+            "op",
+            f"* dc1: {pin} swept 0 .. -1.2 V -> forward voltage at {fmt(c['i_forced'])} A",
+            "dc vd 0 -1.2 -0.005",
+            "*#MEAS",
+            ".endc", ".end", ""]
+    p = pin.lower()
+    m = [f"* {cell}: measures (inserted at *#MEAS); VD's branch current is the current out of {pin}",
+         "* (positive: the diode conducts forward, from VNB into the pin)",
+         "let vdd_run = op1.v(vpwr)",
+         "let i_rev = abs(op1.vd#branch)",
+         "let i_fwd = op2.vd#branch",
+         "print vdd_run i_rev i_fwd",
+         "let ifw = vd#branch",
+         f"let vbelow = v(vgnd) - v({p})",
+         f"meas dc v_fwd find vbelow when ifw={fmt(c['i_forced'])}"]
+    return spi, m
+
+
 def seq_times(c, per):
     """Sequential cells: per input, its value and change time in each vector. Data inputs
     change at the start of vector k (k*per), the clock input (`clock`) at mid-vector
@@ -465,7 +502,7 @@ def seq(cell, c, cond):
     return spi, m
 
 
-KINDS = {"logic": logic, "tie": tie, "tap": tap, "fill": fill, "decap": decap, "seq": seq}
+KINDS = {"logic": logic, "tie": tie, "tap": tap, "fill": fill, "decap": decap, "diode": diode, "seq": seq}
 
 
 def main(argv):

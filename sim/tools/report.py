@@ -203,7 +203,7 @@ def report(simdir):
                          f"{ratio(tf, h['t_fall'])} | {ratio(e, h['e_int'])} |")
             else:
                 L.append(f"| {c} | ss | {f(tr)} | {f(tf)} | {f(sr)} | {f(sf)} | {f(e, 2)} | | | | | | |")
-    L += ["", "## Tie, tap, fill and decap", "",
+    L += ["", "## Tie, tap, fill, decap and diode", "",
           "| cell | check | tt | ss | limit |", "|---|---|---:|---:|---|"]
     for c, d in cells.items():
         if d["kind"] == "tie":
@@ -219,6 +219,14 @@ def report(simdir):
         if d["kind"] in ("tap", "fill", "decap"):
             L.append(f"| {c} | leakage \\|I(VPWR)\\| nA | {m(res, c, 'tt', 'i_leak', 1e9):.3g} | "
                      f"{m(res, c, 'ss', 'i_leak', 1e9):.3g} | <= 1 nA |")
+        if d["kind"] == "diode":
+            p = d["pin"]
+            for key, nm, sc in (("i_rev", f"reverse leakage \\|I({p})\\| fA, {p} at VDD", 1e15),
+                                ("i_fwd", f"forward current nA, {p} {d['v_forward']:g} V below VNB", 1e9),
+                                ("v_fwd", f"forward voltage mV at {d['i_forced'] * 1e6:g} uA", 1e3)):
+                v = [m(res, c, k, key, sc) for k in CORNERS]
+                L.append(f"| {c} | {nm} | " + " | ".join("-" if x is None else f"{x:.3g}" for x in v)
+                         + " | tran.yaml |")
     L += ["", "Notes: the combined model set's pfet_01v8_hvt is weaker than the one the kit Liberty was made with;",
           "extracted kit cells read about 1.2-1.3x the Liberty on rising outputs with these models",
           "(../shared/notes/characterisation.md), so t_rise ratios above ~1.2 are partly model, not layout.",

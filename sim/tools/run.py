@@ -10,7 +10,8 @@ Checks written to results.yaml (check.py turns them into the exit status):
   to CORNER (cicsim fields: src, typ, min, max [absolute or % of typ], scale);
 - func: for cells with vectors, each sampled output thresholded at VDD/2 equals
   the Verilog model's output from Icarus (../expected.yaml, made by expect.py);
-(the tap/fill/decap DC tests are tran.yaml entries too: i_leak, r_vpb, r_vnb).
+(the tap/fill/decap DC tests are tran.yaml entries too: i_leak, r_vpb, r_vnb; the diode's
+i_rev, i_fwd, v_fwd).
 Exit status is non-zero only if the simulation itself could not run.
 """
 import os

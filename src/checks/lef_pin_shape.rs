@@ -6,7 +6,7 @@
 //! on nwell; pwell ports have no GDS layer and are not compared.
 
 use super::lef_common::per_macro;
-use crate::geom::{boolean, Layout, Op, Rect};
+use crate::geom::{boolean, Dsu, Layout, Op, Rect};
 use crate::library::Library;
 use crate::report::{CheckResult, Finding};
 use std::collections::{BTreeMap, BTreeSet};
@@ -15,28 +15,6 @@ pub const ID: &str = "lef-pin-shape";
 const COND: [&str; 3] = ["li1", "met1", "met2"];
 const CUT: [&str; 2] = ["mcon", "via"];
 
-struct Dsu(Vec<usize>);
-impl Dsu {
-    fn find(&mut self, a: usize) -> usize {
-        let mut r = a;
-        while self.0[r] != r {
-            r = self.0[r];
-        }
-        let mut x = a;
-        while self.0[x] != r {
-            let n = self.0[x];
-            self.0[x] = r;
-            x = n;
-        }
-        r
-    }
-    fn join(&mut self, a: usize, b: usize) {
-        let (a, b) = (self.find(a), self.find(b));
-        if a != b {
-            self.0[a] = b;
-        }
-    }
-}
 
 /// Connectivity of a layout's conductors: (layer, rect, component) and the label texts per component.
 pub struct Nets {
@@ -55,7 +33,7 @@ pub fn connect(l: &Layout) -> Nets {
     }
     let mut order: Vec<usize> = (0..items.len()).collect();
     order.sort_by_key(|&i| items[i].1.x0);
-    let mut d = Dsu((0..items.len()).collect());
+    let mut d = Dsu::new(items.len());
     for a in 0..order.len() {
         let (ka, ra) = items[order[a]];
         for &j in &order[a + 1..] {

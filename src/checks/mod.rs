@@ -6,6 +6,7 @@ pub mod array_route;
 pub mod cell_height;
 pub mod convention;
 pub mod grid;
+pub mod lef_antenna;
 pub mod lef_common;
 pub mod lef_grid;
 pub mod lef_macro;
@@ -87,13 +88,14 @@ pub fn run(
         }
     }
     // LEF checks: library-wide runs keyed by cell (or by LEF macro without a cell).
-    let lef_runs: [LefRun; 6] = [
+    let lef_runs: [LefRun; 7] = [
         (lef_macro::ID, &|| lef_macro::run(lib, profile)),
         (lef_pin_shape::ID, &|| lef_pin_shape::run(lib)),
         (lef_obs::ID, &|| lef_obs::run(lib)),
         (lef_grid::ID, &|| lef_grid::run(lib, profile)),
         (pin_access::ID, &|| pin_access::run(lib, profile)),
         (array_route::ID, &|| array_route::run(lib, profile)),
+        (lef_antenna::ID, &|| lef_antenna::run(lib)),
     ];
     for (id, f) in lef_runs {
         if want(id) {

@@ -14,6 +14,7 @@ pub mod tech;
 
 use crate::error::{ArqError, ArqResult};
 use crate::geom::Rect;
+use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 
 /// One rectangle of a pin port or OBS, on a LEF layer name (li1, met1, nwell, pwell, ...).
@@ -30,11 +31,35 @@ pub struct LefPin {
     pub use_: String,
     pub direction: Option<String>,
     pub shapes: Vec<LayerRect>,
+    /// `ANTENNA*` statements of the pin (ANTENNAGATEAREA, ANTENNADIFFAREA, ...).
+    pub antenna: Vec<LefAntenna>,
+    /// 1-based line of `PIN <name>` in the LEF file, when found.
+    pub line: Option<usize>,
+}
+
+/// One pin `ANTENNA<KEY> value [LAYER name] ;` statement.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LefAntenna {
+    /// Upper case, e.g. "ANTENNAGATEAREA".
+    pub key: String,
+    pub value: f64,
+    /// The value as written (exact decimal), for messages.
+    pub text: String,
+    pub layer: Option<String>,
+    /// 1-based line of the statement in the LEF file, when found.
+    pub line: Option<usize>,
 }
 
 impl LefPin {
     pub fn is_supply(&self) -> bool {
         self.use_ == "POWER" || self.use_ == "GROUND"
+    }
+    /// The `key` statements without a LAYER qualifier (Magic writes only these).
+    pub fn antenna_plain(&self, key: &str) -> Vec<&LefAntenna> {
+        self.antenna
+            .iter()
+            .filter(|a| a.key == key && a.layer.is_none())
+            .collect()
     }
 }
 
@@ -181,7 +206,8 @@ pub fn read(path: &Path) -> ArqResult<LefLib> {
         }
         Err(_) => return Err(parse_err(path, "parser aborted")),
     };
-    let macros = lib.macros.iter().map(convert).collect();
+    let lines = pin_lines(&text);
+    let macros = lib.macros.iter().map(|m| convert(m, &lines)).collect();
     Ok(LefLib {
         path: path.to_path_buf(),
         macros,
@@ -189,7 +215,52 @@ pub fn read(path: &Path) -> ArqResult<LefLib> {
     })
 }
 
-fn convert(m: &lef21::LefMacro) -> LefMacro {
+/// Where each pin and its `ANTENNA*` statements are: (macro, pin) -> (PIN line,
+/// [(KEY, line)] in file order). lef21 keeps no line numbers; this scan only
+/// locates what lef21 parsed (comments after `#` are ignored).
+type PinLines = HashMap<(String, String), (usize, Vec<(String, usize)>)>;
+
+fn pin_lines(text: &str) -> PinLines {
+    let mut out: PinLines = HashMap::new();
+    let mut mac: Option<String> = None;
+    let mut pin: Option<String> = None;
+    for (i, raw) in text.lines().enumerate() {
+        let code = raw.split('#').next().unwrap_or("");
+        let t: Vec<&str> = code.split_whitespace().collect();
+        let Some(first) = t.first() else { continue };
+        let kw = first.to_ascii_uppercase();
+        match (kw.as_str(), t.get(1)) {
+            ("MACRO", Some(n)) => {
+                mac = Some(n.to_string());
+                pin = None;
+            }
+            ("PIN", Some(n)) if mac.is_some() && pin.is_none() => {
+                let key = (mac.clone().unwrap_or_default(), n.to_string());
+                out.entry(key).or_insert((i + 1, Vec::new()));
+                pin = Some(n.to_string());
+            }
+            ("END", Some(n)) => {
+                if pin.as_deref() == Some(*n) {
+                    pin = None;
+                } else if mac.as_deref() == Some(*n) {
+                    mac = None;
+                    pin = None;
+                }
+            }
+            (k, _) if k.starts_with("ANTENNA") => {
+                if let (Some(m), Some(p)) = (&mac, &pin) {
+                    if let Some(e) = out.get_mut(&(m.clone(), p.clone())) {
+                        e.1.push((k.to_string(), i + 1));
+                    }
+                }
+            }
+            _ => {}
+        }
+    }
+    out
+}
+
+fn convert(m: &lef21::LefMacro, lines: &PinLines) -> LefMacro {
     let mut out = LefMacro {
         name: m.name.clone(),
         class: m.class.as_ref().map(class_text),
@@ -283,6 +354,28 @@ fn convert(m: &lef21::LefMacro) -> LefMacro {
         for port in &p.ports {
             shapes.extend(geoms(&format!("PIN {}", p.name), &port.layers, &mut out));
         }
+        let found = lines.get(&(m.name.clone(), p.name.clone()));
+        let mut seen: HashMap<String, usize> = HashMap::new();
+        let antenna = p
+            .antenna_attrs
+            .iter()
+            .map(|a| {
+                let key = a.key.to_ascii_uppercase();
+                let k = seen.entry(key.clone()).or_insert(0);
+                // The k-th statement of this key in the pin is the k-th one lef21 kept.
+                let line = found
+                    .and_then(|(_, v)| v.iter().filter(|(kk, _)| *kk == key).nth(*k).map(|x| x.1));
+                *k += 1;
+                let text = a.val.to_string();
+                LefAntenna {
+                    key,
+                    value: text.parse().unwrap_or(f64::NAN),
+                    text,
+                    layer: a.layer.clone(),
+                    line,
+                }
+            })
+            .collect();
         out.pins.push(LefPin {
             name: p.name.clone(),
             use_: p
@@ -292,6 +385,8 @@ fn convert(m: &lef21::LefMacro) -> LefMacro {
                 .unwrap_or_else(|| "SIGNAL".into()),
             direction: p.direction.as_ref().map(|d| d.to_string()),
             shapes,
+            antenna,
+            line: found.map(|(l, _)| *l),
         });
     }
     let obs = geoms("OBS", &m.obs, &mut out);
@@ -336,6 +431,30 @@ mod tests {
         let _ = std::fs::remove_file(&p);
         assert_eq!(lib.notes.len(), 1);
         assert_eq!(lib.macros[0].size, Some((480, 3330)));
+    }
+
+    #[test]
+    fn antenna_statements_keep_value_layer_and_line() {
+        let t = "VERSION 5.7 ;\nMACRO a\n  CLASS CORE ANTENNACELL ;\n  PIN A # the input\n    DIRECTION INPUT ;\n    ANTENNAGATEAREA 0.279000 ;\n    ANTENNAGATEAREA 0.5 LAYER met1 ;\n    ANTENNADIFFAREA 0.4929 ;\n  END A\n  PIN B\n    DIRECTION OUTPUT ;\n  END B\nEND a\nEND LIBRARY\n";
+        let p = std::env::temp_dir().join(format!("arleq-lef-ant-{}.lef", std::process::id()));
+        std::fs::write(&p, t).unwrap();
+        let lib = read(&p).unwrap();
+        let _ = std::fs::remove_file(&p);
+        let m = &lib.macros[0];
+        assert_eq!(m.class.as_deref(), Some("CORE ANTENNACELL"));
+        let a = m.pin("A").unwrap();
+        assert_eq!(a.line, Some(4));
+        assert_eq!(a.antenna.len(), 3);
+        assert_eq!(a.antenna[0].key, "ANTENNAGATEAREA");
+        assert_eq!(a.antenna[0].value, 0.279);
+        assert_eq!(a.antenna[0].text, "0.279000");
+        assert_eq!(a.antenna[0].line, Some(6));
+        assert_eq!(a.antenna[1].layer.as_deref(), Some("met1"));
+        assert_eq!(a.antenna[1].line, Some(7));
+        assert_eq!(a.antenna_plain("ANTENNAGATEAREA").len(), 1);
+        assert_eq!(a.antenna_plain("ANTENNADIFFAREA")[0].line, Some(8));
+        assert!(m.pin("B").unwrap().antenna.is_empty());
+        assert_eq!(m.pin("B").unwrap().line, Some(10));
     }
 
     #[test]

@@ -8,8 +8,18 @@ index). A flow that connects supplies by pin name needs them apart, as the
 layout's ports are: VPWR/VGND on li1/met1 (USE POWER/GROUND, SHAPE
 ABUTMENT) and VPB/VNB on nwell/pwell.
 
+Antenna cells (CLASS CORE ANTENNACELL, RH_DIODE): Magic writes the pin's
+ANTENNADIFFAREA from the tech's `tiedown alldiffnonfet` types on the pin's net,
+which is the n+ diffusion area of the diode (`ndiode`, 0.69 x 0.825 um =
+0.569250 um^2 in RH_DIODE). It also writes ANTENNAGATEAREA of the same figure:
+it counts as gate every device-identifier type of a MOSFET-like device, and
+sky130A.tech declares the diode as `device msubcircuit ... *ndiode`. A diode
+has no gate (the kit's diode cells carry ANTENNADIFFAREA only), so the
+ANTENNAGATEAREA lines of an ANTENNACELL macro are dropped.
+
 Usage: lef_body_pins.py IN.lef OUT.lef  (rewrites only pins that mix a well
-layer with routing layers; every other line is copied unchanged).
+layer with routing layers and the ANTENNAGATEAREA lines of antenna cells;
+every other line is copied unchanged).
 """
 import os
 import re
@@ -61,7 +71,12 @@ def main():
     src, dst = sys.argv[1:3]
     text = open(src).readlines()
     out, i = [], 0
+    antenna_cell = False
     while i < len(text):
+        if re.match(r"MACRO ", text[i]):
+            antenna_cell = False
+        elif re.match(r"\s*CLASS .*\bANTENNACELL\b", text[i]):
+            antenna_cell = True
         m = re.match(r"  PIN (\S+)", text[i])
         if not m:
             out.append(text[i])
@@ -70,7 +85,10 @@ def main():
         j = i
         while not re.match(rf"  END {re.escape(m.group(1))}\s*$", text[j]):
             j += 1
-        res = split_pin(text[i:j + 1])
+        block = text[i:j + 1]
+        if antenna_cell:
+            block = [ln for ln in block if not re.match(r"\s*ANTENNAGATEAREA ", ln)]
+        res = split_pin(block)
         if isinstance(res, tuple):
             for b in res:
                 out += b

@@ -1,0 +1,94 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {RH_NOR2_X2: Y = !(A | B), four fingered pfet stacks} 0 -160 0 0 0.4 0.4 {}
+C {devices/ipin.sym} 0 -80 0 0 {name=p1 lab=A}
+C {devices/ipin.sym} 0 -60 0 0 {name=p2 lab=B}
+C {devices/iopin.sym} 120 -80 0 0 {name=p3 lab=VGND}
+C {devices/iopin.sym} 120 -60 0 0 {name=p4 lab=VNB}
+C {devices/iopin.sym} 120 -40 0 0 {name=p5 lab=VPB}
+C {devices/iopin.sym} 120 -20 0 0 {name=p6 lab=VPWR}
+C {devices/opin.sym} 260 -80 0 0 {name=p7 lab=Y}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 120 0 0 {name=MP1 L=0.15 W=1.12 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 80 120 0 0 {name=l1 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 120 150 2 0 {name=l2 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 120 90 2 0 {name=l3 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 120 120 2 0 {name=l4 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 220 0 0 {name=MP2 L=0.15 W=1.12 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 80 220 0 0 {name=l5 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 120 250 2 0 {name=l6 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 120 190 2 0 {name=l7 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 120 220 2 0 {name=l8 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 100 440 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 440 0 0 {name=l9 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 120 410 2 0 {name=l10 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 120 470 2 0 {name=l11 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 120 440 2 0 {name=l12 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 260 440 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 240 440 0 0 {name=l13 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 280 410 2 0 {name=l14 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 280 470 2 0 {name=l15 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 280 440 2 0 {name=l16 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 120 0 0 {name=MP3 L=0.15 W=1.12 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 400 120 0 0 {name=l17 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 440 150 2 0 {name=l18 sig_type=std_logic lab=P2}
+C {devices/lab_pin.sym} 440 90 2 0 {name=l19 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 440 120 2 0 {name=l20 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 220 0 0 {name=MP4 L=0.15 W=1.12 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 400 220 0 0 {name=l21 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 440 250 2 0 {name=l22 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 440 190 2 0 {name=l23 sig_type=std_logic lab=P2}
+C {devices/lab_pin.sym} 440 220 2 0 {name=l24 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=MN3 L=0.15 W=0.42 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 400 440 0 0 {name=l25 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 440 410 2 0 {name=l26 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 440 470 2 0 {name=l27 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 440 440 2 0 {name=l28 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 580 440 0 0 {name=MN4 L=0.15 W=0.42 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 440 0 0 {name=l29 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 600 410 2 0 {name=l30 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 600 470 2 0 {name=l31 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 600 440 2 0 {name=l32 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 740 120 0 0 {name=MP5 L=0.15 W=1.12 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 120 0 0 {name=l33 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 760 150 2 0 {name=l34 sig_type=std_logic lab=P3}
+C {devices/lab_pin.sym} 760 90 2 0 {name=l35 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 760 120 2 0 {name=l36 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 740 220 0 0 {name=MP6 L=0.15 W=1.12 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 220 0 0 {name=l37 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 760 250 2 0 {name=l38 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 760 190 2 0 {name=l39 sig_type=std_logic lab=P3}
+C {devices/lab_pin.sym} 760 220 2 0 {name=l40 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 740 440 0 0 {name=MN5 L=0.15 W=0.42 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 440 0 0 {name=l41 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 760 410 2 0 {name=l42 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 760 470 2 0 {name=l43 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 760 440 2 0 {name=l44 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 900 440 0 0 {name=MN6 L=0.15 W=0.42 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 440 0 0 {name=l45 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 920 410 2 0 {name=l46 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 920 470 2 0 {name=l47 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 920 440 2 0 {name=l48 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 120 0 0 {name=MP7 L=0.15 W=1.12 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1040 120 0 0 {name=l49 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 1080 150 2 0 {name=l50 sig_type=std_logic lab=P4}
+C {devices/lab_pin.sym} 1080 90 2 0 {name=l51 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1080 120 2 0 {name=l52 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 220 0 0 {name=MP8 L=0.15 W=1.12 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1040 220 0 0 {name=l53 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 1080 250 2 0 {name=l54 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 1080 190 2 0 {name=l55 sig_type=std_logic lab=P4}
+C {devices/lab_pin.sym} 1080 220 2 0 {name=l56 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 440 0 0 {name=MN7 L=0.15 W=0.42 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 440 0 0 {name=l57 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 1080 410 2 0 {name=l58 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 1080 470 2 0 {name=l59 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 1080 440 2 0 {name=l60 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 440 0 0 {name=MN8 L=0.15 W=0.42 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="0" nrs="0" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 440 0 0 {name=l61 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 1240 410 2 0 {name=l62 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 1240 470 2 0 {name=l63 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 1240 440 2 0 {name=l64 sig_type=std_logic lab=VNB}

@@ -102,12 +102,18 @@ library, a skipped check too), 2 on bad usage or unreadable input (one message
 `error[ARQ-NNNN] file:line: ...`). Writes `<CELL>.json` and `summary.md` into `build/arleq/<LIB>/` atomically.
 Checks (stable IDs): `convention`, `mag-use-path`, `grid`, `site-width`, `cell-height`, `rails`, `wells`,
 `abutment`, `mag-gds`, `lef-macro`, `lef-pin-shape`, `lef-obs`, `lef-grid`, `pin-access`, `array-route`,
-`spec`. `spec` reads the cicsim-style `sim/<CELL>/tran.yaml` and the ngspice measures of the last bench run
+`lef-antenna`, `spec`. `spec` reads the cicsim-style `sim/<CELL>/tran.yaml` and the ngspice measures of the last bench run
 (`build/sim/<CELL>/<corner>/`); its semantics (which value, percent of typ, scale, corner restriction) are
 documented in `src/spec/mod.rs`. `pin-access` asks for two on-grid access points per signal pin: an
 li1-x / met1-y track crossing where a whole mcon cut lies on the pin's li1 and its met1 pad keeps spacing.
 That rule is why RH_INV_X1 is 3 sites (not 2) and RH_BUF_X2/X4 are 6/8 sites (hs: 5/7): the generator
 searches for the smallest width that gives every pin two such points.
+`lef-antenna` recomputes each pin's `ANTENNAGATEAREA` (channel W x L on the pin's poly) and
+`ANTENNADIFFAREA` (diffusion not under a gate on the pin's net, diode and contacts included) from the
+cell's `.mag`, flattened through its use paths, by its own connectivity (li1/contacts/met1/via1/met2; a
+gate cuts the diffusion it crosses), and fails a cell whose INPUT pin lacks a gate area, whose OUTPUT pin
+(or `ANTENNACELL` pin) lacks a diffusion area, or whose stated figure is more than 0.01 % off (Magic's
+figures agree to all 6 decimals on every cell, 2026-12-17; `TOLERANCE` in `src/checks/lef_antenna.rs`).
 
 Benchmark (`make bench`): `arleq check` over the kit's sky130_fd_sc_hd (446 GDS cells, profile
 `sky130-hd`) with all-pairs abutment: **4.8–5.0 s wall on 2 threads** (1,591,328 placements,
@@ -116,7 +122,8 @@ Benchmark (`make bench`): `arleq check` over the kit's sky130_fd_sc_hd (446 GDS 
 **0.85–0.89 s wall on 2 cores** (`taskset -c 0,1 arleq check $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 --profile sky130-hd --only pin-access`, 3 runs, including reading the 446 .mag and the GDS);
 with `array-route` too 2.0 s. Our 13-cell library, all checks: 0.05 s. LEF checks: `lef-macro`,
-`lef-pin-shape`, `lef-obs`, `lef-grid`, `pin-access`, `array-route` (`--svg DIR` draws grids and routes).
+`lef-pin-shape`, `lef-obs`, `lef-grid`, `pin-access`, `array-route` (`--svg DIR` draws grids and routes),
+`lef-antenna`.
 `lef-macro` also compares the LEF with the Liberty and Verilog views (default `lib/<LIB>__*.lib` and
 `verilog/<LIB>.v` under the repo root, or the kit dir's `lib/` (tt corner only) and `verilog/`; a note when
 absent): every Liberty pin/pg_pin and Verilog port is a LEF pin with the same direction, every Verilog

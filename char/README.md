@@ -56,6 +56,9 @@ Needs: python3 + PyYAML, ngspice, the PDK (`$PDK_ROOT`), build/pex/<CELL>.spice 
   formatting (6 decimals; leakage 9) — same inputs give the same bytes. The header records the model
   file and section, thresholds, index values and a hash of each netlist.
 - Tap and fill cells are left out of the Liberty, like the kit's; decap and tie cells carry leakage only.
+  The antenna diode (kind `diode`, RH_DIODE, as the kit's diode_2) carries leakage per input state (the
+  junction current enters through its pin, so that input's power counts; gmin 1e-18) and its pin's
+  capacitance (input charge / VDD of one 50 ps rise and fall), from one session (`spice.pin_deck`), no arcs.
 
 ## Measured run time
 `rm -rf build/char && make -C char -j2 check` (24 sessions) on the shared 8-core box at load 2.5-4:

@@ -42,6 +42,24 @@ Measured: RH_MAJ3_X1 9 sites (hs maj3_1: 8), RH_MAJ3_X2 10 sites (hs maj3_2: 10)
 `drc(full)` and KLayout clean between taps and in the abutment array, LVS "match uniquely".
 `python3 layout/gen.py` writes all cells in about 20 s.
 
+## Two-input gates (RH_NAND2_X1/X2, RH_NOR2_X1/X2; complex style)
+
+One island each, one Euler path of both networks (n side VGND A - B Y B - A VGND, p side
+VPWR A Y B VPWR B Y A VPWR for NAND2, the dual for NOR2; "-" an uncontacted stack node), repeated
+for X2. Their drives equal RH_INV_X1 / RH_INV_X2 on both edges (`make -C char drive`), so the series
+stack is fingered: NAND2 two (X1) / four (X2) stacks of 0.64 um nfets (one stack of two 0.64 um nfets
+carries 0.51x the current of one 0.74 um nfet at Vgs 1.8 V, Vds 0.9 V, tt; two 0.74 um ones 0.61x) and
+0.56 um pfets; NOR2 two / four stacks of 1.12 um pfets (0.51x of one) and 0.42 um nfets. With 0.74 um
+nfets NAND2_X2 did not route within 20 minutes (its poly-contact band between the nfets and the psdm
+edge shrinks to 0.40 um); at 0.64 um every cell routes in under 2 s. Measured: 6 / 10 sites for X1 / X2
+(hs nand2_1, nor2_1: 3; nand2_2, nor2_2: 5 sites, with hs nand2_1's fall and nor2_1's rise 1.5x and
+2.1x weaker than hs inv_1's, delay slope over load in the hs Liberty); `reports/unmet.md`.
+
+## Antenna diode (RH_DIODE; kind: diode)
+
+`kind: diode` in `cells.yaml`: an n+ diffusion diode (`ndiode` + `ndiodec`, sky130_fd_pr__diode_pw2nd_05v5
+to the pwell/VNB) in the nfet zone, its pin one li1 strip, 2 sites, LEF `CLASS CORE ANTENNACELL`.
+
 ## Hardened cells drawn (issue 6)
 
 All through the per-cell gates (Magic `drc(full)` and KLayout between taps and in `ABUT_ARRAY`, LVS

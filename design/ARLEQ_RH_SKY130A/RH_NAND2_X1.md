@@ -1,0 +1,58 @@
+# RH_NAND2_X1
+
+Library ARLEQ_RH_SKY130A. Schematic `RH_NAND2_X1.sch`, symbol `RH_NAND2_X1.sym`, layout `RH_NAND2_X1.mag`, model in `verilog/ARLEQ_RH_SKY130A.v`.
+
+## Function
+
+2-input NAND, drive 1: Y = !(A & B). 2 series nfet stacks (A at VGND, B at Y) of 0.64 um in parallel, and 2 pfets of 0.56 um per input in parallel: each edge as strong as RH_INV_X1 (a stack of two 0.64 um nfets carries 0.51x the current of one 0.74 um nfet, so 2 of them match RH_INV_X1's 0.74 um; 2 x 0.56 um pfets match its 1.12 um).
+
+## Drive
+
+Checked by `make -C char drive` (`char/checks/drive.py`, in `make test`): the slope over load of every
+delay and transition table of every arc (input slew 50 ps, 5 fF to the class's second-largest load) is
+within 10 % of RH_INV_X1's, at tt, ss and ff.
+
+## Truth table
+
+| A | B | Y |
+|---|---|---|
+| 0 | 0 | 1 |
+| 0 | 1 | 1 |
+| 1 | 0 | 1 |
+| 1 | 1 | 0 |
+
+## Pins
+
+| pin | direction | layer |
+|---|---|---|
+| A | input | li1 |
+| B | input | li1 |
+| VGND | inout (supply) | met1 (rail) |
+| VNB | inout (supply) | pwell (body) |
+| VPB | inout (supply) | nwell (body) |
+| VPWR | inout (supply) | met1 (rail) |
+| Y | output | li1 |
+
+## Size
+
+6 sites x 0.48 um = 2.88 um wide, 3.33 um high; area 9.5904 um^2.
+
+## Devices
+
+| name | type | D | G | S | B | W (um) | L (um) |
+|---|---|---|---|---|---|---|---|
+| MN1 | nfet_01v8 | N1 | A | VGND | VNB | 0.64 | 0.15 |
+| MN2 | nfet_01v8 | Y | B | N1 | VNB | 0.64 | 0.15 |
+| MP1 | pfet_01v8_hvt | Y | A | VPWR | VPB | 0.56 | 0.15 |
+| MP2 | pfet_01v8_hvt | Y | B | VPWR | VPB | 0.56 | 0.15 |
+| MN3 | nfet_01v8 | N2 | A | VGND | VNB | 0.64 | 0.15 |
+| MN4 | nfet_01v8 | Y | B | N2 | VNB | 0.64 | 0.15 |
+| MP3 | pfet_01v8_hvt | Y | A | VPWR | VPB | 0.56 | 0.15 |
+| MP4 | pfet_01v8_hvt | Y | B | VPWR | VPB | 0.56 | 0.15 |
+
+One finger per device (nf=1, mult=1); 8 devices. Internal nets N1, N2: the node inside each series stack
+(uncontacted diffusion in the layout).
+
+## Measured
+
+<!-- figures: filled by make -C sim report -->
