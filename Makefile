@@ -50,6 +50,7 @@ layout-test:
 	python3 -m unittest discover -s layout/tests
 	python3 -m unittest discover -s sim/tools -p "test_*.py"
 	python3 -m unittest discover -s tools -p "test_*.py"
+	python3 -m unittest discover -s flow -p "test_*.py"
 
 # Liberty: regenerate every corner from the extracted cells and compare with lib/;
 # re-simulation accuracy; OpenSTA/Yosys read the files; Verilog specify delays.

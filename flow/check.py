@@ -5,6 +5,9 @@
   (5_route_drc.rpt) and in the log's last "Number of violations";
 - Magic drc(full) (flattened) on 6_final.gds: "errors 0";
 - the kit's KLayout deck sky130A_mr.drc (feol, beol, offgrid) on 6_final.gds: 0 items;
+- OpenROAD's antenna check after detailed routing (the last ANT-0002 / ANT-0001 of 5_2_route.log):
+  0 net and 0 pin violations, the diodes that repair_antennas placed (RH_DIODE, CLASS CORE
+  ANTENNACELL) counted from 6_final.def;
 - 6_final.v holds exactly the expected instance counts (CELL=N or CELL+CELL=N arguments; sums
   where the resizer may swap drive strengths), at least one RH_TAP, every instance is an
   RH_ cell, and the final GDS holds no cell outside ARLEQ_RH_SKY130A (no kit cell).
@@ -47,6 +50,8 @@ def main():
             nlog = int(m.group(1))
     ok(nlog == 0, f"router log last 'Number of violations' = {nlog}")
     ok(os.path.exists(a.gds), f"final GDS {a.gds} exists")
+    nets, pins = antenna_counts(open(log).read()) if os.path.exists(log) else (None, None)
+    ok(nets == 0 and pins == 0, f"antenna check after detailed routing ({log}): {nets} net, {pins} pin violations")
 
     # Magic
     if os.path.exists(a.magic):
@@ -88,7 +93,7 @@ def main():
     d = os.path.join(a.res, "6_final.def")
     if os.path.exists(d):
         comps = open(d).read().split("COMPONENTS", 2)[1]
-        phys.update(m.group(1) for m in re.finditer(r"^\s*- \S+ (RH_TAP|RH_FILL\d|RH_DECAP)\b", comps, re.M))
+        phys.update(m.group(1) for m in re.finditer(r"^\s*- \S+ (RH_TAP|RH_FILL\d|RH_DECAP|RH_DIODE)\b", comps, re.M))
     ok(phys["RH_TAP"] > 0, f"RH_TAP well ties in 6_final.def: {phys['RH_TAP']}")
     print("physical-only cells: " + ", ".join(f"{c} {n}" for c, n in sorted(phys.items())))
     foreign = sorted(c for c in counts if not c.startswith("RH_"))
@@ -103,6 +108,14 @@ def main():
 
     print("RESULT: " + ("PASS" if not fails else f"FAIL ({len(fails)})"))
     return 1 if fails else 0
+
+
+def antenna_counts(text):
+    """(net, pin) violations of the last antenna check in a log (OpenROAD ANT-0002 / ANT-0001),
+    None where the log holds no such line."""
+    nets = re.findall(r"\[INFO ANT-0002\] Found (\d+) net violations", text)
+    pins = re.findall(r"\[INFO ANT-0001\] Found (\d+) pin violations", text)
+    return (int(nets[-1]) if nets else None, int(pins[-1]) if pins else None)
 
 
 def gds_cell_names(path):

@@ -10,6 +10,20 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from unmet import ROOT, UNMET, rows  # noqa: E402  (the parser make test's print counts with)
 
 HARDENED = os.path.join(ROOT, "reports", "hardened_cells.md")
+ROW_CELLS = os.path.join(ROOT, "reports", "row_cells.md")
+# cells whose aim is "no larger than the hs cell beside them" (issue 14): reports/row_cells.md's
+# area ratio above 1.00 must have an "<cell> area" row here, at or below 1.00 none
+AREA_AIM = ["RH_NAND2_X1", "RH_NAND2_X2", "RH_NOR2_X1", "RH_NOR2_X2", "RH_DIODE"]
+
+
+def area_ratios(text):
+    """{cell: area ratio} from the area table of reports/row_cells.md."""
+    out = {}
+    for ln in text.splitlines():
+        c = [x.strip() for x in ln.strip().strip("|").split("|")]
+        if ln.startswith("| RH_") and len(c) >= 7 and re.fullmatch(r"\d+\.\d+", c[6]):
+            out[c[0]] = float(c[6])
+    return out
 
 
 def aim_verdicts(text):
@@ -52,6 +66,20 @@ class Unmet(unittest.TestCase):
                 self.assertNotIn(name, figures, f"{name} is met in {HARDENED}: remove its row")
             else:
                 self.assertIn(name, figures, f"{name} NOT met in {HARDENED}: add a row to {UNMET}")
+
+    def test_in_step_with_row_cells_area(self):
+        ratios = area_ratios(open(ROW_CELLS).read())
+        figures = {r[0] for r in self.rows}
+        for cell in AREA_AIM:
+            self.assertIn(cell, ratios, f"{cell} has no area ratio in {ROW_CELLS}")
+            if ratios[cell] > 1.0:
+                self.assertIn(f"{cell} area", figures, f"{cell} area {ratios[cell]}x hs: add a row to {UNMET}")
+            else:
+                self.assertNotIn(f"{cell} area", figures, f"{cell} area {ratios[cell]}x hs is met: remove its row")
+
+    def test_area_parser(self):
+        t = "| RH_A | 6 | 9.590 | nand2_1 | 3 | 4.795 | 2.00 | 0 errors |\n| RH_B | 2 | 3.197 | d | 2 | 3.197 | 1.00 | x |\n"
+        self.assertEqual(area_ratios(t), {"RH_A": 2.0, "RH_B": 1.0})
 
     def test_parser_sees_a_met_and_a_missing_row(self):
         # the must-fail side of the two checks above, on made-up text

@@ -76,11 +76,12 @@ def hs_cells(names):
             d["slew_f"] = max(tabs["fall_transition"]) * 1e3
             d["e_int"] = max((r + f) / 2 for r, f in zip(tabs["rise_power"], tabs["fall_power"])) * 1e3
         out[name] = d
+    # Areas from the LEF SIZE, the footprint a placer uses, for every cell: the Liberty's area is the
+    # same for all but diode_2 (2.5024 there, 0.96 x 3.33 = 3.197 in the LEF)
     lef = open(HS_LEF).read()
     for name in names:
-        if name not in out:
-            m = re.search(r"MACRO sky130_fd_sc_hs__%s\s.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)" % name, lef, re.S)
-            out[name] = {"src": "lef", "area": float(m.group(1)) * float(m.group(2))}
+        m = re.search(r"MACRO sky130_fd_sc_hs__%s\s.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)" % name, lef, re.S)
+        out.setdefault(name, {"src": "lef"})["area"] = float(m.group(1)) * float(m.group(2))
     for d in out.values():
         d["sites"] = round(d["area"] / SITE_H / SITE_W)
     return out
@@ -163,7 +164,7 @@ def report(simdir):
          "`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, one session per cell and corner:",
          f"tt = {corners['tt']['name']}, ss = {corners['ss']['name']}. Input slew 50 ps (20-80 %), load 5 fF.",
          "Kit: sky130_fd_sc_hs tt_025C_1v80 Liberty, bilinear at 50 ps / 5 fF (there is no ss hs Liberty);",
-         "fill/tap area from the hs LEF. Delays at 50 %, transitions 20-80 %;",
+         "areas from the hs LEF SIZE. Delays at 50 %, transitions 20-80 %;",
          "E = internal energy per output transition = mean(E_rise, E_fall) - CV^2/2, as the kit's Liberty.",
          ""]
     if rt:

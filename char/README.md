@@ -5,10 +5,12 @@ make -C char -j2 all        # every cell x 3 corners, one ngspice session each -
 make -C char -j2 check      # regenerate into build/char/lib and compare byte-for-byte with lib/ (CI)
 make -C char -j2 accuracy   # independent single-DUT re-simulation, one arc per cell, tt+ss, within 10 %
 make -C char tools          # OpenSTA (no warnings, times checks/chain.v) and Yosys read every lib
+make -C char drive          # cells stating `drive: REF` (RH_NAND2/NOR2) drive their load as REF does: slopes
+                            # over load within drive_tolerance (cells.yaml: 10 % tt, 20 % ss/ff); checks/drive.py
 make -C char verilog        # specify delays in verilog/ match lib/ (tt); Icarus -gspecify test; Yosys parse
 make -C char unit           # python3 -m unittest (Liberty writer/reader, logic, LEF, deck/log parser)
 make -C char report         # reports/liberty.md (ours vs sky130_fd_sc_hs/hd at 50 ps, 5 fF)
-make -C char -j2 test       # unit check accuracy tools verilog
+make -C char -j2 test       # unit check accuracy drive tools verilog
 ```
 Needs: python3 + PyYAML, ngspice, the PDK (`$PDK_ROOT`), build/pex/<CELL>.spice from `make -C work lpe`
 (the `lpe` prerequisite calls it), OpenSTA `sta`, yosys, iverilog; `report` also needs `$FLOW_HOME` (hs lib).

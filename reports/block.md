@@ -81,7 +81,7 @@ No kit cell is used. The sky130hs tech LEF is used only for its site `unit`, lay
 | TritonRoute (`5_route_drc.rpt`, last iteration) | **0 violations** |
 | Magic 8.3.629 `drc(full)`, `6_final.gds` read, flattened (`work/magic/drc.tcl`, GDS/TOP) | **errors 0** (8.7 s) |
 | KLayout `sky130A_mr.drc` `feol=1 beol=1 offgrid=1` on `6_final.gds` with top-level pin shapes copied /16→/20 (`flow/pins16to20.py`, 23 shapes) | **0 items** (9.2 s) |
-| ORFS antenna check (not a pass mark) | **1 net: `clk`**, met4 side-area ratio 493.6 > 400 at `clkbuf_0_clk/A`. The library has no antenna diode (`GRT-0246 No diode with LEF class CORE ANTENNACELL`). Neither DRC deck checks antenna rules |
+| OpenROAD antenna check after detailed routing (`flow/check.py`, pass mark since 2026-12-17) | **0 net, 0 pin violations**. Global routing found 1 (`clk`, met4 side-area ratio 493.6 > 400 at `clkbuf_0_clk/A` before RH_DIODE existed); `repair_antennas` placed one RH_DIODE (`ANTENNA_1` on `clk`, `GRT-0015 Inserted 1 diodes`), the merged GDS with it Magic- and KLayout-clean. Neither DRC deck checks antenna rules |
 
 ## Step times (clean run, ORFS elapsed per step, s)
 

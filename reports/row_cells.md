@@ -7,7 +7,7 @@ Simulation: Magic-extracted netlists with parasitics (`build/pex`, ext2spice cth
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, one session per cell and corner:
 tt = tt_025C_1v80, ss = ss_100C_1v60. Input slew 50 ps (20-80 %), load 5 fF.
 Kit: sky130_fd_sc_hs tt_025C_1v80 Liberty, bilinear at 50 ps / 5 fF (there is no ss hs Liberty);
-fill/tap area from the hs LEF. Delays at 50 %, transitions 20-80 %;
+areas from the hs LEF SIZE. Delays at 50 %, transitions 20-80 %;
 E = internal energy per output transition = mean(E_rise, E_fall) - CV^2/2, as the kit's Liberty.
 
 Run time of `make -C sim -j2 all` (26 ngspice sessions, clean build/sim, 2 cores): **47.0 s wall** median of 3 (min 38.6, max 62.1), cpu 76.8 s; measured 2026-12-16.
@@ -24,6 +24,10 @@ Run time of `make -C sim -j2 all` (26 ngspice sessions, clean build/sim, 2 cores
 | RH_MAJ3_X1 | 9 | 14.386 | maj3_1 | 8 | 12.787 | 1.13 | 0 errors | 0 items | match | pass/pass |
 | RH_MAJ3_X2 | 10 | 15.984 | maj3_2 | 10 | 15.984 | 1.00 | 0 errors | 0 items | match | pass/pass |
 | RH_MAJ3D_X1 | 18 | 28.771 | maj3_1 | 8 | 12.787 | 2.25 | 0 errors | 0 items | match | pass/pass |
+| RH_NAND2_X1 | 6 | 9.590 | nand2_1 | 3 | 4.795 | 2.00 | 0 errors | 0 items | match | pass/pass |
+| RH_NAND2_X2 | 10 | 15.984 | nand2_2 | 5 | 7.992 | 2.00 | 0 errors | 0 items | match | pass/pass |
+| RH_NOR2_X1 | 6 | 9.590 | nor2_1 | 3 | 4.795 | 2.00 | 0 errors | 0 items | match | pass/pass |
+| RH_NOR2_X2 | 10 | 15.984 | nor2_2 | 5 | 7.992 | 2.00 | 0 errors | 0 items | match | pass/pass |
 | RH_TIEHI | 2 | 3.197 | conb_1 | 3 | 4.795 | 0.67 | 0 errors | 0 items | match | pass/pass |
 | RH_TIELO | 2 | 3.197 | conb_1 | 3 | 4.795 | 0.67 | 0 errors | 0 items | match | pass/pass |
 | RH_TAP | 2 | 3.197 | tapvpwrvgnd_1 | 1 | 1.598 | 2.00 | 0 errors | 0 items | match | pass/pass |
@@ -32,6 +36,7 @@ Run time of `make -C sim -j2 all` (26 ngspice sessions, clean build/sim, 2 cores
 | RH_FILL4 | 4 | 6.394 | fill_4 | 4 | 6.394 | 1.00 | 0 errors | 0 items | no devices on either side (fill) | pass/pass |
 | RH_FILL8 | 8 | 12.787 | fill_8 | 8 | 12.787 | 1.00 | 0 errors | 0 items | no devices on either side (fill) | pass/pass |
 | RH_DECAP | 4 | 6.394 | decap_4 | 4 | 6.394 | 1.00 | 0 errors | 0 items | match | pass/pass |
+| RH_DIODE | 2 | 3.197 | diode_2 | 2 | 3.197 | 1.00 | 0 errors | 0 items | match | pass/pass |
 | RH_DICE_DLATCH_P_X1 | 30 | 47.952 | dlxtp_1 | 16 | 25.574 | 1.87 | 0 errors | 0 items | match | pass/pass |
 | RH_DICE_DLATCH_N_X1 | 34 | 54.346 | dlxtn_1 | 14 | 22.378 | 2.43 | 0 errors | 0 items | match | pass/pass |
 | RH_DICE_DLATCHR_P_X1 | 38 | 60.739 | dlrtp_1 | 14 | 22.378 | 2.71 | 0 errors | 0 items | match | pass/pass |
@@ -61,8 +66,16 @@ Run time of `make -C sim -j2 all` (26 ngspice sessions, clean build/sim, 2 cores
 | RH_MAJ3_X2 | ss | 333.4 | 537.3 | 89.4 | 95.0 | 17.13 | | | | | | |
 | RH_MAJ3D_X1 | tt | 202.5 | 325.0 | 88.7 | 71.8 | 17.96 | 121.2 | 180.7 | 23.58 | 1.67 | 1.80 | 0.76 |
 | RH_MAJ3D_X1 | ss | 336.9 | 505.2 | 129.9 | 108.3 | 14.52 | | | | | | |
+| RH_NAND2_X1 | tt | 101.4 | 46.1 | 86.1 | 30.1 | 8.40 | 58.2 | 48.2 | 8.46 | 1.74 | 0.96 | 0.99 |
+| RH_NAND2_X1 | ss | 144.0 | 68.8 | 127.6 | 48.7 | 6.97 | | | | | | |
+| RH_NAND2_X2 | tt | 83.6 | 38.5 | 62.1 | 21.9 | 16.42 | 52.5 | 41.3 | 16.74 | 1.59 | 0.93 | 0.98 |
+| RH_NAND2_X2 | ss | 117.3 | 56.8 | 92.2 | 33.6 | 13.67 | | | | | | |
+| RH_NOR2_X1 | tt | 96.2 | 52.5 | 77.4 | 33.6 | 10.07 | 93.0 | 40.7 | 11.84 | 1.03 | 1.29 | 0.85 |
+| RH_NOR2_X1 | ss | 133.0 | 78.7 | 110.7 | 56.0 | 8.33 | | | | | | |
+| RH_NOR2_X2 | tt | 79.3 | 45.6 | 54.9 | 25.9 | 20.12 | 76.8 | 48.9 | 21.24 | 1.03 | 0.93 | 0.95 |
+| RH_NOR2_X2 | ss | 108.7 | 67.3 | 78.7 | 41.8 | 16.68 | | | | | | |
 
-## Tie, tap, fill and decap
+## Tie, tap, fill, decap and diode
 
 | cell | check | tt | ss | limit |
 |---|---|---:|---:|---|
@@ -77,6 +90,9 @@ Run time of `make -C sim -j2 all` (26 ngspice sessions, clean build/sim, 2 cores
 | RH_FILL8 | leakage \|I(VPWR)\| nA | 0 | 0 | <= 1 nA |
 | RH_DECAP | C(VPWR-VGND) fF, 1 MHz at VDD | 15.22 | 14.97 | tran.yaml typ +-20 % |
 | RH_DECAP | leakage \|I(VPWR)\| nA | 1.39e-08 | 3.47e-09 | <= 1 nA |
+| RH_DIODE | reverse leakage \|I(DIODE)\| fA, DIODE at VDD | 1.8 | 5.92e+03 | tran.yaml |
+| RH_DIODE | forward current nA, DIODE 0.6 V below VNB | 126 | 1.1e+04 | tran.yaml |
+| RH_DIODE | forward voltage mV at 10 uA | 745 | 596 | tran.yaml |
 
 Notes: the combined model set's pfet_01v8_hvt is weaker than the one the kit Liberty was made with;
 extracted kit cells read about 1.2-1.3x the Liberty on rising outputs with these models

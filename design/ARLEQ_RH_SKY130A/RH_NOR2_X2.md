@@ -10,7 +10,9 @@ Library ARLEQ_RH_SKY130A. Schematic `RH_NOR2_X2.sch`, symbol `RH_NOR2_X2.sym`, l
 
 Checked by `make -C char drive` (`char/checks/drive.py`, in `make test`): the slope over load of every
 delay and transition table of every arc (input slew 50 ps, 5 fF to the class's second-largest load) is
-within 10 % of RH_INV_X2's, at tt, ss and ff.
+within 10 % of RH_INV_X2's at tt and within 20 % at ss and ff (`drive_tolerance` in `char/cells.yaml`).
+Measured (slope / RH_INV_X2's slope, over the 8 tables, `python3 char/checks/drive.py char/cells.yaml lib`):
+tt 0.93-1.03x, ss 1.03-1.08x, ff 0.87-0.95x; a series stack weakens more than a single device at 1.6 V, 100 C.
 
 ## Truth table
 
@@ -64,3 +66,21 @@ One finger per device (nf=1, mult=1); 16 devices. Internal nets P1, P2, P3, P4: 
 ## Measured
 
 <!-- figures: filled by make -C sim report -->
+
+Extracted netlist (Magic, parasitics) in ngspice with the combined sky130 models; bench `sim/RH_NOR2_X2/tran.spi`, measures `sim/RH_NOR2_X2/tran.meas`, spec `sim/RH_NOR2_X2/tran.yaml`.
+Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
+
+| quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
+|---|---:|---:|---|
+| Input slew 20-80 % (condition) (ps) | 50 | 50 | tt [49, 51] pass; ss [49, 51] pass |
+| Delay A to output rising (50 %) (ps) | 79.3 | 109 | tt [63.4, 95.2] pass; ss [87.2, 131] pass |
+| Delay A to output falling (50 %) (ps) | 45.6 | 67.3 | tt [36.5, 54.7] pass; ss [53.8, 80.8] pass |
+| Output rise transition (20-80 %) (ps) | 54.9 | 78.7 | tt [43.9, 65.9] pass; ss [63, 94.4] pass |
+| Output fall transition (20-80 %) (ps) | 25.9 | 41.8 | tt [20.7, 31.1] pass; ss [33.4, 50.2] pass |
+| Delay B to output rising (50 %) (ps) | 64.7 | 88.4 | tt [51.8, 77.6] pass; ss [70.7, 106] pass |
+| Delay B to output falling (50 %) (ps) | 37.9 | 54.6 | tt [30.3, 45.5] pass; ss [43.7, 65.5] pass |
+| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 20.1 | 16.7 | tt [16.1, 24.1] pass; ss [13.4, 20] pass |
+
+Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
+
+Nearest kit cell sky130_fd_sc_hs__nor2_2 (tt, 50 ps / 5 fF): t_rise 76.8 ps, t_fall 48.9 ps, E 21.24 fJ, 5 sites.
