@@ -117,8 +117,8 @@ module RH_NAND2_X1 (
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.101, 0.047);
-    (B => Y) = (0.083, 0.043);
+    (A => Y) = (0.102, 0.047);
+    (B => Y) = (0.083, 0.044);
   endspecify
 endmodule
 

@@ -66,7 +66,7 @@ module tb_specify;
     expect_edge("RH_BUF_X4", tx4, 0.139);
     expect_edge("RH_MAJ3_X1", tm1, 0.317);
     expect_edge("RH_MAJ3_X2", tm2, 0.345);
-    expect_edge("RH_NAND2_X1", tna1, 0.101);
+    expect_edge("RH_NAND2_X1", tna1, 0.102);
     expect_edge("RH_NAND2_X2", tna2, 0.084);
     expect_edge("RH_NOR2_X1", tno1, 0.096);
     expect_edge("RH_NOR2_X2", tno2, 0.079);

@@ -65,13 +65,13 @@ Produced by `make -C work -j2 lpe && make -C sim -j2 all && make -C sim report`.
 | quantity | tt_025C_1v80 | ss_100C_1v60 | spec |
 |---|---:|---:|---|
 | Input slew 20-80 % (condition) (ps) | 50 | 50 | tt [49, 51] pass; ss [49, 51] pass |
-| Delay A to output rising (50 %) (ps) | 101 | 144 | tt [80.8, 121] pass; ss [115, 173] pass |
-| Delay A to output falling (50 %) (ps) | 46.1 | 68.8 | tt [36.9, 55.3] pass; ss [55, 82.6] pass |
-| Output rise transition (20-80 %) (ps) | 86.1 | 128 | tt [68.9, 103] pass; ss [102, 154] pass |
-| Output fall transition (20-80 %) (ps) | 30.1 | 48.7 | tt [24.1, 36.1] pass; ss [39, 58.4] pass |
-| Delay B to output rising (50 %) (ps) | 82.9 | 117 | tt [66.3, 99.5] pass; ss [93.6, 140] pass |
-| Delay B to output falling (50 %) (ps) | 43.4 | 62.6 | tt [34.7, 52.1] pass; ss [50.1, 75.1] pass |
-| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 8.4 | 6.97 | tt [6.72, 10.1] pass; ss [5.58, 8.36] pass |
+| Delay A to output rising (50 %) (ps) | 102 | 145 | tt [80.8, 121] pass; ss [115, 173] pass |
+| Delay A to output falling (50 %) (ps) | 46.4 | 69.3 | tt [36.9, 55.3] pass; ss [55, 82.6] pass |
+| Output rise transition (20-80 %) (ps) | 86.8 | 129 | tt [68.9, 103] pass; ss [102, 154] pass |
+| Output fall transition (20-80 %) (ps) | 30.4 | 49.2 | tt [24.1, 36.1] pass; ss [39, 58.4] pass |
+| Delay B to output rising (50 %) (ps) | 83.2 | 117 | tt [66.3, 99.5] pass; ss [93.6, 140] pass |
+| Delay B to output falling (50 %) (ps) | 43.5 | 62.8 | tt [34.7, 52.1] pass; ss [50.1, 75.1] pass |
+| Internal energy per output transition, mean(rise, fall) - CV^2/2 (fJ) | 8.54 | 7.09 | tt [6.72, 10.1] pass; ss [5.58, 8.36] pass |
 
 Functional: outputs for every input vector equal the Verilog model (Icarus): tt pass, ss pass.
 
