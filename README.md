@@ -181,15 +181,16 @@ output (`seu/stated.yaml`; `make -C seu check`). The kit's hd dlxtp_1 flips at 9
   clone -q . ../ci-check && cd ../ci-check && time HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`):
   at cfdf73c (29 cells: the two-input gates and RH_DIODE, `synth/`), 2026-12-17, all gates passed, 12 unmet
   figures printed last: **39 min 09 s wall, 72.6 CPU-min** (the rest of the 8-core box idle); of it the
-  Liberty regeneration 1083 s and `make -C synth check` 21 s. Before the new cells, 2026-12-16/17, 9 unmet
+  Liberty regeneration 1083 s and `make -C synth check` 21 s. At 7d9b90e (README and unmet text only since):
+  41 min 36 s, 77.7 CPU-min, Liberty regeneration 1139 s; `HOME` held only `.rustup` afterwards. Before the new cells, 2026-12-16/17, 9 unmet
   figures: at 4c64c74 **26 min 28 s wall, 48.6
   CPU-min** (box otherwise idle); at 859bf1c 27 min 14 s (50.2 CPU-min); at a2ce31c and 1522ad5, run two
   at a time on cores 0,1 and 2,3 of the 8-core box, 27 min 03 s and 27 min 01 s. `make setup` with
   Debian's cargo 1.85 and the crates fetched into `build/cargo` takes about 40 s of it. After such a run
   `HOME` holds only rustup's `.rustup/settings.toml` (written by the probe that finds rustup without a
   toolchain).
-- Liberty regeneration (three corners), printed by `make -C char test`: 1083 s with 24 characterised cells
-  (cfdf73c); with 19 cells in the runs before: 666 s, 715 s, 668 s, 665 s. Earlier on the same host: 13 min 13 s (`rm -rf build/char && time taskset
+- Liberty regeneration (three corners), printed by `make -C char test`: 1083 s and 1139 s with 24
+  characterised cells (cfdf73c, 7d9b90e); with 19 cells in the runs before: 666 s, 715 s, 668 s, 665 s. Earlier on the same host: 13 min 13 s (`rm -rf build/char && time taskset
   -c 2,3 make -C char -j2 all`, cores otherwise idle), 1072 s and 19 min 30 s; the 15-minute aim is not
   reliably met (`reports/unmet.md`).
 - The last landed submission's CI (clean clone, the grader's machine): 1669 s (27.8 min).
