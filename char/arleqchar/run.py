@@ -127,8 +127,14 @@ def characterise(cfg, cell, corner_name, netlist, rundir):
     need = set(ins) | set(outs) | {"VPWR", "VGND", "VPB", "VNB"}
     if set(ports) != need:
         raise SystemExit(f"{cell}: netlist ports {ports} != expected {sorted(need)}")
+    leak_states = [dict(zip(ins, b)) for b in itertools.product((0, 1), repeat=len(ins))]
+    models = os.path.join(combined_models(), "sky130.lib.spice")
+    write_spiceinit(rundir)
+    stable = write_stable(netlist, rundir)
+    head = {"cell": cell, "corner": corner_name, "kind": kind, "vdd": vdd,
+            "netlist_sha256": hashlib.sha256(canonical_netlist(text).encode()).hexdigest()[:16]}
     if kind == "diode":
-        return characterise_pins(cfg, cell, corner, ports, ins, netlist, rundir, text)
+        return characterise_pins(cfg, head, corner, ports, ins, leak_states, models, stable, rundir)
     slews = cfg["slews"] if kind == "comb" else []
     out_arcs = [(o, logic.arcs(spec["outputs"][o], ins)) for o in outs] if kind == "comb" else []
     # each output its load class: the cell's (`loads`), or its own (`out_loads`, a weaker output)
@@ -136,10 +142,6 @@ def characterise(cfg, cell, corner_name, netlist, rundir):
     loads = {o: cfg["loads"][c] for o, c in cls.items()}
     settle = {o: float(cfg["settle_ns_per_pf"][c]) for o, c in cls.items()}
     copies = spice.plan(spec, ins, out_arcs, loads, settle, lambda j: step_floor(cfg, j))
-    leak_states = [dict(zip(ins, b)) for b in itertools.product((0, 1), repeat=len(ins))]
-    models = os.path.join(combined_models(), "sky130.lib.spice")
-    write_spiceinit(rundir)
-    stable = write_stable(netlist, rundir)
     res, leak = run_deck(spice.deck(cell, ports, ins, outs, copies, leak_states, corner, slews, models,
                                     stable, float(cfg.get("settle_min_ns", 0.0))),
                          rundir, f"{cell} {corner_name}")
@@ -147,13 +149,9 @@ def characterise(cfg, cell, corner_name, netlist, rundir):
     if len(leak) != len(leak_states) or len(res) != len(copies) * len(slews):
         raise SystemExit(f"{where}: {len(res)}/{len(copies) * len(slews)} measure lines, "
                          f"{len(leak)}/{len(leak_states)} leakage lines")
-    out = {"cell": cell, "corner": corner_name, "kind": kind, "vdd": vdd,
-           "netlist_sha256": hashlib.sha256(canonical_netlist(text).encode()).hexdigest()[:16],
-           "inputs": ins, "outputs": outs,
-           "functions": spec.get("outputs") or {},
-           "leakage": [{"when": logic.when(st), "nW": -leak[s] * vdd * 1e9}
-                       for s, st in enumerate(leak_states)],
-           "slews": slews, "loads": loads, "load_class": cls, "arcs": [], "pincap": {}}
+    out = dict(head, inputs=ins, outputs=outs, functions=spec.get("outputs") or {},
+               leakage=leakage(leak, leak_states, vdd))
+    out.update({"slews": slews, "loads": loads, "load_class": cls, "arcs": [], "pincap": {}})
     for o, arcs in out_arcs:
         for pin, states in arcs:
             for st, sense in states:
@@ -195,31 +193,28 @@ def characterise(cfg, cell, corner_name, netlist, rundir):
     return out
 
 
-def characterise_pins(cfg, cell, corner, ports, ins, netlist, rundir, text):
+def leakage(leak, leak_states, vdd):
+    """The deck's LEAK lines as the JSON's leakage list: nW per input state (`when`)."""
+    return [{"when": logic.when(st), "nW": -leak[s] * vdd * 1e9} for s, st in enumerate(leak_states)]
+
+
+def characterise_pins(cfg, head, corner, ports, ins, leak_states, models, stable, rundir):
     """Input-only cell (kind diode, RH_DIODE): no outputs, no arcs. Leakage per input state with
     the power the inputs deliver (spice.pin_deck), pin capacitance = input charge / VDD of one
     rise and one fall at the index slew nearest 50 ps, as for every other input pin."""
-    vdd = float(corner["vdd"])
-    leak_states = [dict(zip(ins, b)) for b in itertools.product((0, 1), repeat=len(ins))]
+    vdd = head["vdd"]
     slew = min(cfg["slews"], key=lambda s: abs(s - 0.05))
-    models = os.path.join(combined_models(), "sky130.lib.spice")
-    write_spiceinit(rundir)
-    stable = write_stable(netlist, rundir)
-    what = f"{cell} {corner['name']}"
-    res, leak = run_deck(spice.pin_deck(cell, ports, ins, leak_states, corner, slew, models, stable,
+    what = f"{head['cell']} {corner['name']}"
+    res, leak = run_deck(spice.pin_deck(head["cell"], ports, ins, leak_states, corner, slew, models, stable,
                                         float(cfg.get("settle_min_ns", 0.0))), rundir, what)
     caps = spice.parse_caps(open(os.path.join(rundir, "ngspice.log")).read())
     if len(leak) != len(leak_states) or set(caps) != set(ins):
         raise SystemExit(f"{what}: see {rundir}/ngspice.log: {len(leak)}/{len(leak_states)} leakage lines, "
                          f"capacitance of {sorted(caps)} (inputs {ins})")
-    return {"cell": cell, "corner": corner["name"], "kind": "diode", "vdd": vdd,
-            "netlist_sha256": hashlib.sha256(canonical_netlist(text).encode()).hexdigest()[:16],
-            "inputs": ins, "outputs": [], "functions": {},
-            "leakage": [{"when": logic.when(st), "nW": -leak[s] * vdd * 1e9}
-                        for s, st in enumerate(leak_states)],
-            "slews": [], "loads": {}, "load_class": {}, "arcs": [],
-            "pincap": {p: {"rise": abs(caps[p][0]) / vdd * 1e12, "fall": abs(caps[p][1]) / vdd * 1e12}
-                       for p in ins}}
+    return dict(head, inputs=ins, outputs=[], functions={}, leakage=leakage(leak, leak_states, vdd),
+                slews=[], loads={}, load_class={}, arcs=[],
+                pincap={p: {"rise": abs(caps[p][0]) / vdd * 1e12, "fall": abs(caps[p][1]) / vdd * 1e12}
+                        for p in ins})
 
 
 def main(argv):

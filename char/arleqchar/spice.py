@@ -115,6 +115,16 @@ def head(cell, corner, models, netlist, inputs, what=""):
     return L, conn
 
 
+def leak_ops(inputs, leak_states, vdd, gmin, extra=""):
+    """Control lines of the leakage: per input state `op` at gmin, `LEAK s <supply current extra>`,
+    then gmin back to TRAN_GMIN for the transients."""
+    L = [f"option gmin={g(gmin)}"]
+    for s, st in enumerate(leak_states):
+        L += [f"alter @vi{p}[pulse] = {const(vdd, st[p])}" for p in inputs]
+        L += ["op", f"let lk{s} = vs#branch{extra}", f"echo LEAK {s} $&lk{s}", "destroy all"]
+    return L + [f"option gmin={g(TRAN_GMIN)}"]
+
+
 def deck(cell, ports, inputs, outputs, copies, leak_states, corner, slews, models, netlist,
          settle_min_ns=0.0):
     """ONE DUT, every point a transient of its own. Each input is a PULSE source VI<pin>
@@ -135,15 +145,7 @@ def deck(cell, ports, inputs, outputs, copies, leak_states, corner, slews, model
     L.append(".control")
     # leakage: gmin 1e-15 (the default 1e-12 S across each junction is worth ~2 pA at
     # 1.8 V, more than the real off-state current of our cells at tt); tran keeps 1e-12.
-    L.append(f"option gmin={g(LEAK_GMIN)}")
-    for s, st in enumerate(leak_states):
-        for p in inputs:
-            L.append(f"alter @vi{p}[pulse] = {const(vdd, st[p])}")
-        L.append("op")
-        L.append(f"let lk{s} = vs#branch")
-        L.append(f"echo LEAK {s} $&lk{s}")
-        L.append("destroy all")
-    L.append(f"option gmin={g(TRAN_GMIN)}")
+    L += leak_ops(inputs, leak_states, vdd, LEAK_GMIN)
     vh, v20, v80 = DELAY_TH * vdd, SLEW_LO * vdd, SLEW_HI * vdd
     w0 = TD - 0.05e-9
     for c in copies:
@@ -192,15 +194,8 @@ def pin_deck(cell, ports, inputs, leak_states, corner, slew, models, netlist, se
     L, conn = head(cell, corner, models, netlist, inputs, ", input-only cell")
     L.append(dut_line("D", cell, ports, conn))
     L.append(".control")
-    L.append(f"option gmin={g(DIODE_LEAK_GMIN)}")
-    for s, st in enumerate(leak_states):
-        for p in inputs:
-            L.append(f"alter @vi{p}[pulse] = {const(vdd, st[p])}")
-        L.append("op")
-        L.append(f"let lk{s} = vs#branch" + "".join(f" - v(s{p})*vq{p}#branch/{g(vdd)}" for p in inputs))
-        L.append(f"echo LEAK {s} $&lk{s}")
-        L.append("destroy all")
-    L.append(f"option gmin={g(TRAN_GMIN)}")
+    L += leak_ops(inputs, leak_states, vdd, DIODE_LEAK_GMIN,
+                  "".join(f" - v(s{p})*vq{p}#branch/{g(vdd)}" for p in inputs))
     tr, pw, t2, tstop, tmax = timing(slew, 0.0, 50.0, settle_min_ns)
     w0 = TD - 0.05e-9
     for p in inputs:
