@@ -39,13 +39,12 @@
 //! A cell whose subcells cannot be read, or that paints a type this check
 //! does not model, is a finding ("not verified"), never a silent pass.
 
-use super::lef_common::lef_of;
+use super::lef_common::{lef_of, per_macro};
 use crate::geom::{boolean, Dsu, Op, Rect, Transform};
 use crate::lef::{LefAntenna, LefMacro, LefPin};
 use crate::library::{Cell, Library};
 use crate::mag::{self, MagFile};
 use crate::report::{CheckResult, Finding};
-use rayon::prelude::*;
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
@@ -226,7 +225,6 @@ fn shown_name(p: &Path) -> String {
         .to_string()
 }
 
-
 /// Overlap, or a shared edge of positive length (a corner alone does not connect).
 fn touches(a: &Rect, b: &Rect) -> bool {
     let ox = a.x1.min(b.x1) - a.x0.max(b.x0);
@@ -401,30 +399,11 @@ pub fn measure(f: &MagFile, path: &Path) -> Result<Measured, String> {
 const GATE: &str = "ANTENNAGATEAREA";
 const DIFF: &str = "ANTENNADIFFAREA";
 
-/// Every cell against its macro, in parallel (as `per_macro`: no LEF, or no
-/// macro for a cell, is skipped with the reason; `lef-macro` reports it).
+/// Every cell against its macro (`per_macro`: no LEF, or no macro for a cell,
+/// is skipped with the reason; `lef-macro` reports it).
 pub fn run(lib: &Library) -> BTreeMap<String, CheckResult> {
-    let lef = match lef_of(lib) {
-        Ok(l) => l,
-        Err(e) => {
-            return lib
-                .cells
-                .iter()
-                .map(|c| (c.name.clone(), CheckResult::skipped(ID, e.clone())))
-                .collect()
-        }
-    };
-    let lef_file = lib.shown(&lef.path);
-    lib.cells
-        .par_iter()
-        .map(|c| {
-            let r = match lef.get(&c.name) {
-                Some(m) => check_macro(c, m, &lef_file),
-                None => CheckResult::skipped(ID, "no LEF macro (see lef-macro)"),
-            };
-            (c.name.clone(), r)
-        })
-        .collect()
+    let lef_file = lef_of(lib).map(|l| lib.shown(&l.path)).unwrap_or_default();
+    per_macro(lib, ID, |c, m| check_macro(c, m, &lef_file))
 }
 
 fn at(file: &str, line: Option<usize>) -> String {

@@ -8,6 +8,7 @@ use crate::library::{Cell, Library};
 use crate::profile::Profile;
 use crate::report::CheckResult;
 use crate::router::{layer_index, Grid, Lattice, Shape, Tech, NL};
+use rayon::prelude::*;
 use std::collections::{BTreeMap, HashMap};
 
 /// What every router-based check needs, built once per run.
@@ -31,12 +32,12 @@ pub fn lef_of(lib: &Library) -> Result<&LefLib, String> {
     })
 }
 
-/// Runs `check` on every cell that has a LEF macro, in cell order. A library
-/// without a LEF, or a cell without a macro, is reported as skipped with the
-/// reason: `lef-macro` is the check that reports the missing macro itself.
-pub fn per_macro<F>(lib: &Library, id: &'static str, mut check: F) -> BTreeMap<String, CheckResult>
+/// Runs `check` on every cell that has a LEF macro, cells in parallel. A
+/// library without a LEF, or a cell without a macro, is reported as skipped
+/// with the reason: `lef-macro` is the check that reports the missing macro itself.
+pub fn per_macro<F>(lib: &Library, id: &'static str, check: F) -> BTreeMap<String, CheckResult>
 where
-    F: FnMut(&Cell, &LefMacro) -> CheckResult,
+    F: Fn(&Cell, &LefMacro) -> CheckResult + Sync,
 {
     let lef = match lef_of(lib) {
         Ok(l) => l,
@@ -49,7 +50,7 @@ where
         }
     };
     lib.cells
-        .iter()
+        .par_iter()
         .map(|c| {
             let r = match lef.get(&c.name) {
                 Some(m) => check(c, m),

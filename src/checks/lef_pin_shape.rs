@@ -15,7 +15,6 @@ pub const ID: &str = "lef-pin-shape";
 const COND: [&str; 3] = ["li1", "met1", "met2"];
 const CUT: [&str; 2] = ["mcon", "via"];
 
-
 /// Connectivity of a layout's conductors: (layer, rect, component) and the label texts per component.
 pub struct Nets {
     pub items: Vec<(usize, Rect, usize)>,
