@@ -17,6 +17,7 @@ drive class (and loads its inputs more).
 
 Usage: checks/drive.py CELLS_YAML LIBDIR     (every corner's lib in LIBDIR)
 """
+import collections
 import os
 import sys
 
@@ -28,6 +29,8 @@ from arleqchar import liberty  # noqa: E402
 SLEW = 0.05
 LOAD_LO = 0.005
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# one compared table: slopes in ns/pF, ratio = slope / ref_slope, ok = within the tolerance
+Row = collections.namedtuple("Row", "cell ref pin related when kind slope ref_slope ratio ok")
 
 
 def slopes(cell_group):
@@ -48,8 +51,8 @@ def slopes(cell_group):
 
 
 def check(lib, pairs, tol):
-    """Rows (cell, ref, pin, related, when, kind, slope, ref_slope, ratio, ok) for every
-    (cell, ref) of pairs found in lib; a cell or reference missing from the lib is an error."""
+    """A Row per table of every (cell, ref) of pairs; a cell or reference missing from the lib
+    is an error."""
     cells = {c.args[0].strip('"'): c for c in lib.find("cell")}
     rows = []
     for cell, ref in pairs:
@@ -68,7 +71,7 @@ def check(lib, pairs, tol):
                 raise SystemExit(f"drive: reference {ref} has no {k} table")
             r = max(ref_by_kind[k])   # a single-arc inverter: one value
             ratio = s / r
-            rows.append((cell, ref, pin, rel, when, k, s, r, ratio, abs(ratio - 1) <= tol))
+            rows.append(Row(cell, ref, pin, rel, when, k, s, r, ratio, abs(ratio - 1) <= tol))
     return rows
 
 
@@ -94,16 +97,15 @@ def main(argv):
         rows = check(lib, pairs, tol)
         worst = {}
         for row in rows:
-            cell, ratio = row[0], row[8]
-            if cell not in worst or abs(ratio - 1) > abs(worst[cell][8] - 1):
-                worst[cell] = row
-            if not row[9]:
+            if row.cell not in worst or abs(row.ratio - 1) > abs(worst[row.cell].ratio - 1):
+                worst[row.cell] = row
+            if not row.ok:
                 bad += 1
-                print(f"drive: FAIL {corner} {cell} {row[3]}->{row[2]} {row[4] or ''} {row[5]}: "
-                      f"{row[6]:.3f} ns/pF vs {row[1]} {row[7]:.3f} ({row[8]:.3f}x, limit 1 +- {tol})")
+                print(f"drive: FAIL {corner} {row.cell} {row.related}->{row.pin} {row.when or ''} {row.kind}: "
+                      f"{row.slope:.3f} ns/pF vs {row.ref} {row.ref_slope:.3f} ({row.ratio:.3f}x, limit 1 +- {tol})")
         for cell, row in worst.items():
-            print(f"drive: {corner} {cell} vs {row[1]}: worst {row[5]} {row[3]}->{row[2]} {row[8]:.3f}x "
-                  f"(limit 1 +- {tol}, {len([r for r in rows if r[0] == cell])} tables)")
+            print(f"drive: {corner} {cell} vs {row.ref}: worst {row.kind} {row.related}->{row.pin} {row.ratio:.3f}x "
+                  f"(limit 1 +- {tol}, {len([r for r in rows if r.cell == cell])} tables)")
     if bad:
         raise SystemExit(f"drive: {bad} table(s) outside their corner's tolerance of their reference's drive")
     print(f"drive: {len(pairs)} cells as strong as their reference at every corner ({tols})")

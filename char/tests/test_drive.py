@@ -42,7 +42,7 @@ class TestDrive(unittest.TestCase):
     def ratios(self, k, tol):
         rows = drive.check(lib(6.0, k), [("GATE", "REF")], tol)
         self.assertEqual(len(rows), 4)
-        return {round(r[8], 4) for r in rows}, all(r[9] for r in rows)
+        return {round(r.ratio, 4) for r in rows}, all(r.ok for r in rows)
 
     def test_tolerances_stated_per_corner(self):
         self.assertEqual(set(CFG["drive_tolerance"]), set(CFG["corners"]))
