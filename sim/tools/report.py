@@ -55,7 +55,7 @@ def bilinear(i1, i2, rows, x, y):
 
 
 def hs_cells(names):
-    """{kit name: {area, t_rise, t_fall, slew_r, slew_f (ps), e_int (fJ), src}}."""
+    """{kit name: {area (LEF), sites, t_rise, t_fall, slew_r, slew_f (ps), e_int (fJ) (Liberty)}}."""
     text = open(HS_LIB).read()
     starts = [(m.start(), m.group(1)) for m in re.finditer(r'cell\s*\(\s*"sky130_fd_sc_hs__(\w+)"\s*\)', text)]
     out = {}
@@ -63,7 +63,7 @@ def hs_cells(names):
         if name not in names:
             continue
         body = text[pos:starts[n + 1][0] if n + 1 < len(starts) else len(text)]
-        d = {"src": "lib", "area": float(re.search(r"area\s*:\s*([\d.]+)", body).group(1))}
+        d = {}
         tabs = {}
         for m in TABLE_RE.finditer(body):
             rows = [floats(r) for r in re.findall(r'"([^"]*)"', m.group(4))]
@@ -81,7 +81,7 @@ def hs_cells(names):
     lef = open(HS_LEF).read()
     for name in names:
         m = re.search(r"MACRO sky130_fd_sc_hs__%s\s.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)" % name, lef, re.S)
-        out.setdefault(name, {"src": "lef"})["area"] = float(m.group(1)) * float(m.group(2))
+        out.setdefault(name, {})["area"] = float(m.group(1)) * float(m.group(2))
     for d in out.values():
         d["sites"] = round(d["area"] / SITE_H / SITE_W)
     return out
