@@ -348,6 +348,35 @@ pub fn to_dbu(v_um: f64) -> i64 {
     (v_um * DBU_PER_UM).round() as i64
 }
 
+/// Union-find over shape indices (path compression): the nets of a cell's
+/// shapes, shared by the checks that join shapes into nets.
+pub struct Dsu(pub Vec<usize>);
+impl Dsu {
+    /// n singletons.
+    pub fn new(n: usize) -> Dsu {
+        Dsu((0..n).collect())
+    }
+    pub fn find(&mut self, a: usize) -> usize {
+        let mut r = a;
+        while self.0[r] != r {
+            r = self.0[r];
+        }
+        let mut x = a;
+        while self.0[x] != r {
+            let n = self.0[x];
+            self.0[x] = r;
+            x = n;
+        }
+        r
+    }
+    pub fn join(&mut self, a: usize, b: usize) {
+        let (a, b) = (self.find(a), self.find(b));
+        if a != b {
+            self.0[a] = b;
+        }
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -408,34 +437,5 @@ mod tests {
             c.apply(3, 4),
             flip.apply(shift.apply(3, 4).0, shift.apply(3, 4).1)
         );
-    }
-}
-
-/// Union-find over shape indices (path compression): the nets of a cell's
-/// shapes, shared by the checks that join shapes into nets.
-pub struct Dsu(pub Vec<usize>);
-impl Dsu {
-    /// n singletons.
-    pub fn new(n: usize) -> Dsu {
-        Dsu((0..n).collect())
-    }
-    pub fn find(&mut self, a: usize) -> usize {
-        let mut r = a;
-        while self.0[r] != r {
-            r = self.0[r];
-        }
-        let mut x = a;
-        while self.0[x] != r {
-            let n = self.0[x];
-            self.0[x] = r;
-            x = n;
-        }
-        r
-    }
-    pub fn join(&mut self, a: usize, b: usize) {
-        let (a, b) = (self.find(a), self.find(b));
-        if a != b {
-            self.0[a] = b;
-        }
     }
 }

@@ -40,7 +40,7 @@
 //! does not model, is a finding ("not verified"), never a silent pass.
 
 use super::lef_common::{lef_of, per_macro};
-use crate::geom::{boolean, Dsu, Op, Rect, Transform};
+use crate::geom::{boolean, Dsu, Op, Rect};
 use crate::lef::{LefAntenna, LefMacro, LefPin};
 use crate::library::{Cell, Library};
 use crate::mag::{self, MagFile};
@@ -177,45 +177,39 @@ pub struct Measured {
     pub unattached: BTreeSet<String>,
 }
 
-const MAX_DEPTH: usize = 16;
-
-/// Every painted rectangle of the cell and its subcells, in nm of the top
-/// cell, with its Magic type.
-fn flatten(
-    f: &MagFile,
-    path: &Path,
-    t: &Transform,
-    depth: usize,
-    out: &mut Vec<(String, Rect)>,
-) -> Result<(), String> {
-    let s = f.unit_nm;
-    for r in &f.rects {
-        let q = Rect::new(r.rect.x0 * s, r.rect.y0 * s, r.rect.x1 * s, r.rect.y1 * s).transform(t);
-        out.push((r.ty.clone(), q));
+/// Every painted rectangle of the cell and its subcells (`mag::walk`), in nm of
+/// the top cell, with its Magic type. A subcell that does not resolve is an error.
+fn flatten(f: &MagFile, path: &Path) -> Result<Vec<(String, Rect)>, String> {
+    let mut out = Vec::new();
+    let mut lost: Option<String> = None;
+    mag::walk(
+        f,
+        path,
+        &mut |f, _, t, _| {
+            let s = f.unit_nm;
+            for r in &f.rects {
+                let q = Rect::new(r.rect.x0 * s, r.rect.y0 * s, r.rect.x1 * s, r.rect.y1 * s);
+                out.push((r.ty.clone(), q.transform(t)));
+            }
+            Ok(())
+        },
+        &mut |path, u| {
+            lost.get_or_insert_with(|| {
+                format!(
+                    "{}:{}: subcell {} not found through its use path ({})",
+                    shown_name(path),
+                    u.line,
+                    u.cell,
+                    u.path.as_deref().unwrap_or("none; see mag-use-path")
+                )
+            });
+        },
+    )
+    .map_err(|e| e.to_string())?;
+    match lost {
+        Some(e) => Err(e),
+        None => Ok(out),
     }
-    for u in &f.uses {
-        let at = format!("{}:{}", shown_name(path), u.line);
-        if depth >= MAX_DEPTH {
-            return Err(format!(
-                "{at}: subcell nesting deeper than {MAX_DEPTH} (recursive use?)"
-            ));
-        }
-        let Some(child) = mag::resolve_use(path, u) else {
-            return Err(format!(
-                "{at}: subcell {} not found through its use path ({})",
-                u.cell,
-                u.path.as_deref().unwrap_or("none; see mag-use-path")
-            ));
-        };
-        let cf = mag::read_file(&child).map_err(|e| format!("{at}: subcell {}: {e}", u.cell))?;
-        let local = Transform {
-            c: u.transform.c * s,
-            f: u.transform.f * s,
-            ..u.transform
-        };
-        flatten(&cf, &child, &t.compose(&local), depth + 1, out)?;
-    }
-    Ok(())
 }
 
 fn shown_name(p: &Path) -> String {
@@ -243,8 +237,7 @@ enum Counted {
 /// read through their use paths, relative to `path`). Err names what could
 /// not be read or modelled: the cell is then not verified.
 pub fn measure(f: &MagFile, path: &Path) -> Result<Measured, String> {
-    let mut flat = Vec::new();
-    flatten(f, path, &Transform::IDENTITY, 0, &mut flat)?;
+    let flat = flatten(f, path)?;
     let mut unknown = BTreeSet::new();
     // Regions by role.
     let (mut fets, mut polys, mut plain) = (Vec::new(), Vec::new(), Vec::new());

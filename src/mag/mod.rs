@@ -8,7 +8,7 @@ mod read;
 #[cfg(test)]
 mod tests;
 
-pub use read::{parse, read_file, resolve_use, to_layout};
+pub use read::{parse, read_file, resolve_use, to_layout, walk};
 
 use crate::geom::{Port, Rect, Transform};
 

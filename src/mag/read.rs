@@ -284,7 +284,21 @@ pub fn to_layout(f: &MagFile, name: &str, path: &Path) -> ArqResult<Layout> {
         name: name.to_string(),
         ..Default::default()
     };
-    flatten_into(f, path, &Transform::IDENTITY, 0, &mut out, true)?;
+    let mut notes = Vec::new();
+    walk(
+        f,
+        path,
+        &mut |f, path, t, top| add_file(f, path, t, top, &mut out),
+        &mut |path, u| {
+            notes.push(format!(
+                "{}:{}: subcell {} not found; not flattened",
+                path.display(),
+                u.line,
+                u.cell
+            ))
+        },
+    )?;
+    out.notes.extend(notes);
     if let Some(b) = prop_rects(f, "FIXED_BBOX", path)?.first() {
         let s = f.unit_nm;
         let r = Rect::new(b.x0 * s, b.y0 * s, b.x1 * s, b.y1 * s);
@@ -294,15 +308,8 @@ pub fn to_layout(f: &MagFile, name: &str, path: &Path) -> ArqResult<Layout> {
     Ok(out)
 }
 
-fn flatten_into(
-    f: &MagFile,
-    path: &Path,
-    t: &Transform,
-    depth: usize,
-    out: &mut Layout,
-    top: bool,
-) -> ArqResult<()> {
-    // `t` maps nm of this file to nm of the top cell.
+/// One file's own paint, implants and (top cell only) labels, `t` mapping its nm to the top's.
+fn add_file(f: &MagFile, path: &Path, t: &Transform, top: bool, out: &mut Layout) -> ArqResult<()> {
     let s = f.unit_nm;
     let to_nm = |r: &Rect| Rect::new(r.x0 * s, r.y0 * s, r.x1 * s, r.y1 * s).transform(t);
     for mr in &f.rects {
@@ -340,6 +347,37 @@ fn flatten_into(
             });
         }
     }
+    Ok(())
+}
+
+/// A visit of one file of a cell's hierarchy: the file, its path, the transform from
+/// its nm to the top cell's nm, and whether it is the top cell.
+pub type Visit<'a> = dyn FnMut(&MagFile, &Path, &Transform, bool) -> ArqResult<()> + 'a;
+
+/// Visits a cell and, through their use lines, its subcells (the shared walk of
+/// `to_layout` and the checks that read a composite flattened). A use line whose
+/// subcell does not resolve goes to `missing` (this file's path, the use line)
+/// and is not walked; nesting deeper than 16 levels is an error.
+pub fn walk(
+    f: &MagFile,
+    path: &Path,
+    visit: &mut Visit,
+    missing: &mut dyn FnMut(&Path, &MagUse),
+) -> ArqResult<()> {
+    walk_at(f, path, &Transform::IDENTITY, 0, true, visit, missing)
+}
+
+fn walk_at(
+    f: &MagFile,
+    path: &Path,
+    t: &Transform,
+    depth: usize,
+    top: bool,
+    visit: &mut Visit,
+    missing: &mut dyn FnMut(&Path, &MagUse),
+) -> ArqResult<()> {
+    visit(f, path, t, top)?;
+    let s = f.unit_nm;
     for u in &f.uses {
         if depth >= MAX_DEPTH {
             return Err(ArqError::MagDepth {
@@ -351,21 +389,23 @@ fn flatten_into(
         match resolve_use(path, u) {
             Some(child) => {
                 let cf = read_file(&child)?;
-                let u_t = u.transform;
                 // The use transform's offsets are in this file's units.
                 let local = Transform {
-                    c: u_t.c * s,
-                    f: u_t.f * s,
-                    ..u_t
+                    c: u.transform.c * s,
+                    f: u.transform.f * s,
+                    ..u.transform
                 };
-                flatten_into(&cf, &child, &t.compose(&local), depth + 1, out, false)?;
+                walk_at(
+                    &cf,
+                    &child,
+                    &t.compose(&local),
+                    depth + 1,
+                    false,
+                    visit,
+                    missing,
+                )?;
             }
-            None => out.notes.push(format!(
-                "{}:{}: subcell {} not found; not flattened",
-                path.display(),
-                u.line,
-                u.cell
-            )),
+            None => missing(path, u),
         }
     }
     Ok(())
