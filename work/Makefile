@@ -93,11 +93,12 @@ $(B)/ext/%.lvs.spice $(B)/ext/%.pex.spice: $(D)/%.mag
 	@test -s $(B)/ext/$*.lvs.spice
 
 # a composite (a .mag with `use` lines) loses its port-short resistors (tools/pex_ports.py says why);
-# a cell with a diode (RH_DIODE) gets its diode area/perim in the units ngspice simulates (tools/pex_diode.py)
+# then any netlist with a diode (RH_DIODE, or a composite holding one) gets its diode area/perim in
+# the units ngspice simulates (tools/pex_diode.py)
 $(B)/pex/%.spice: $(B)/ext/%.pex.spice tools/pex_ports.py tools/pex_diode.py
 	@mkdir -p $(@D)
-	if grep -q '^use ' $(D)/$*.mag; then $(PY) tools/pex_ports.py $< $@; \
-	elif grep -q ' sky130_fd_pr__diode_' $<; then $(PY) tools/pex_diode.py $< $@; else cp $< $@; fi
+	if grep -q '^use ' $(D)/$*.mag; then $(PY) tools/pex_ports.py $< $@.tmp; else cp $< $@.tmp; fi
+	if grep -q ' sky130_fd_pr__diode_' $@.tmp; then $(PY) tools/pex_diode.py $@.tmp $@ && rm $@.tmp; else mv $@.tmp $@; fi
 
 $(B)/lvs/%.ok: $(B)/ext/%.lvs.spice $(B)/xschem/%.spice
 	@mkdir -p $(@D)
