@@ -3,7 +3,9 @@
 The one list of aims not yet reached and cells left out of a gate. `make test` prints it last, after
 every gate passed, with its row count; no release is cut while it holds a row. A change that meets a
 figure removes its row in the same commit (`tools/test_unmet.py` ties the area and clock->Q rows to
-the "NOT met" lines of `reports/hardened_cells.md`). One table, one row per figure.
+the "NOT met" lines of `reports/hardened_cells.md`, the two-input gates' area rows to
+`reports/row_cells.md`). One table, one row per figure; an item of `../shared/brief.md` that no gate
+proves yet is a row named `brief <ID>`.
 
 | figure | aim | measured | command |
 |---|---|---|---|
@@ -19,3 +21,14 @@ the "NOT met" lines of `reports/hardened_cells.md`). One table, one row per figu
 | RH_NAND2_X2 area | no larger than hs nand2_2 (5 sites) | 10 sites = 2.00x (four fingered stacks, drive of RH_INV_X2) | `make -C sim report` -> `reports/row_cells.md` |
 | RH_NOR2_X1 area | no larger than hs nor2_1 (3 sites) | 6 sites = 2.00x: two pfet stacks so its rise matches RH_INV_X1 (hs nor2_1's rise is 2.08x weaker than hs inv_1's); 1.20x hs nor2_2 (5 sites) | `make -C sim report` -> `reports/row_cells.md` |
 | RH_NOR2_X2 area | no larger than hs nor2_2 (5 sites) | 10 sites = 2.00x (four pfet stacks, drive of RH_INV_X2) | `make -C sim report` -> `reports/row_cells.md` |
+| RH_NAND2_X1/X2, RH_NOR2_X1/X2, RH_DECAP in the routed block | every cell placed and routed in `flow/` (brief C6) | left out: the block is instanced cell by cell (`flow/rh_tmr_chain.v`) and uses none of them; RH_DIODE is placed by `repair_antennas` (1, on `clk`) | `make -C flow check` -> `reports/block.md` |
+| brief R5: gcd through the stock flow | ORFS's gcd synthesised, placed, routed, merged GDS clean in DRC, LVS and antenna | synthesised only: `make -C synth check` maps it with both ABC scripts and proves it equal (565 / 739 cells, 2.52x / 2.82x hs area); not placed or routed | `make -C synth check` -> `reports/synth_gcd.md` |
+| brief C7: LVS of the routed block | the merged GDS of every routed block matches its netlist in netgen | not built: the block is checked for DRC and antenna only | `make -C flow check` |
+| brief I7: access points legal against the real rules | every access point arleq reports is clean in the kit's KLayout deck with an mcon dropped on it | not built: no gate drops an mcon on arleq's access points | `arleq check --only pin-access` |
+| brief P8: findings report over sky130_fd_sc_hd | a committed report, each finding confirmed true | not built: `make bench` runs arleq on hd (findings printed, not committed or confirmed) | `make bench` |
+| brief C10: XOR against the kit | no cell equal to a kit cell in diff, poly and met1 | not built | - |
+| brief C11-C15: CI damages caught | a spacing cut, a removed contact, swapped inputs / a cut inner node, a moved LEF pin, a halved Liberty delay, each caught in CI | not built (arleq's own damaged cases in `tests/cases/` cover its geometric checks only) | - |
+| brief R1: must-fail cases for every gate | a case just past each limit, each side and kind, run in CI | partly: arleq's checks, `synth/`, `make -C char drive`, the block's antenna mark, the unmet list have them; Magic/KLayout DRC, LVS, the extracted-vs-Verilog check, the Liberty compare and 10 % re-simulation, tap pitch, single-event check and the block checks do not | `make test` |
+| brief R2: timing spec of the blocks | a test compares the blocks' SDC, derates, limits and corner-RC pairs with a written spec | not built: a two-line SDC, tt only | - |
+| brief R3: every Liberty entry type against an independent simulation | every entry type of every cell at every corner compared | partly: `make -C char accuracy` re-simulates one arc per output (42 arcs) at tt and ss; power, leakage, capacitance, constraints, limits and ff not compared | `make -C char accuracy` |
+| brief N1-N4: next release | antenna check, metal-density check, hdll profile, 2.72 um template profile | not built (the routed block has OpenROAD's antenna check as a pass mark; arleq has none of the four) | - |
